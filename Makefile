@@ -14,7 +14,10 @@ CELLS    := envdet_core
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layouts test clean
+.PHONY: all netlists layouts venv unit-tests signoff gate-offset test clean
+
+PYTHON   := $(BUILD)/venv/bin/python
+SYSTEM_PYTHON := /usr/bin/python3
 
 all: netlists layouts
 
@@ -51,6 +54,47 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/sizing.json
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.magic.log 2>&1
 	test -s $@
+
+# ----------------------------------------------------------------------------
+# Corner list
+# ----------------------------------------------------------------------------
+
+# read from the locked specification, never retyped
+$(BUILD)/corners.json: signoff/envdet.limits.toml
+	mkdir -p $(@D)
+	$(SYSTEM_PYTHON) -c 'import json, sys, tomllib; \
+	  json.dump(tomllib.load(open(sys.argv[1], "rb"))["corner"], open(sys.argv[2], "w"), indent=1)' $< $@
+
+# ----------------------------------------------------------------------------
+# Python environment of the cross-check
+# ----------------------------------------------------------------------------
+
+venv: $(PYTHON)
+
+$(PYTHON): check/requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet --no-cache-dir -r $<
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit-tests:
+	tclsh tests/all.tcl
+
+# SIGNOFF FAIL and ERROR exit non-zero, and the pending list is printed either way
+signoff: all
+	signoff run signoff/envdet.toml; status=$$?; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+gate-offset: $(BUILD)/corners.json $(BUILD)/sizing.json
+	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/run.log
+
+test: venv
+	$(MAKE) unit-tests
+	$(MAKE) signoff
+	$(MAKE) gate-offset
 
 clean:
 	rm -rf $(BUILD)

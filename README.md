@@ -1,0 +1,51 @@
+# Pigtrim
+
+Pigtrim sizes the front end of a wake-up receiver on IHP SG13G2 and proves the result on layout. The front end is one analog block, `envdet`: a subthreshold inverter used as an envelope detector at 0.5 V, and the 1.2 V bias that places its input at the point of greatest curvature. Pigtrim is a Tcl program built on the equations of "Analysis of an Inverter-Based CMOS Envelope Detector" (J. Ou and P. M. Ferreira, ICECS 2022). The detector and its bias are drawn by Magic scripts from the chosen sizes, and every figure is held against the specification after extraction by the sign-off command `signoff`.
+
+## 1. Status
+
+The detector core `envdet_core` (four repeated unit inverters, the pseudo-resistor R_B and the coupling capacitor C_C) is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. Its sizes are hand-chosen starting values (sizing/hand.json). Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+
+## 2. Tools
+
+The tools below must be on the PATH. `.ci/run` installs the Debian and Python packages that are missing and stops with a message when one of the EDA tools is absent.
+
+| Tool | Version | Used for |
+|---|---|---|
+| tclsh with tcllib | 8.6, tcllib 2.0 | Pigtrim, own checks, tcltest |
+| ngspice | 45 | every simulation |
+| xschem | 3.4 (3.4.7 on the build machine) | schematics and their netlists |
+| Magic | 8.3 | layout generators, extraction |
+| KLayout | 0.30 | the kit's DRC and LVS decks |
+| OpenVAF | OpenVAF-reloaded | Verilog-A model of k(V_B) (not used yet) |
+| Python | 3.13, with numpy and scipy in `build/venv` | cross-check of the equation core |
+| signoff | as installed on the machine | sign-off (Section 4) |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for every run, because the machine's default names another kit. numpy and scipy are taken from PyPI into a virtual environment of `/usr/bin/python3`, since the system Python carries no scipy.
+
+## 3. Commands
+
+Two commands cover the project. Each installs what it needs.
+
+| Command | Does |
+|---|---|
+| `make` | copies the sizing, netlists the schematics with xschem and draws the layouts under `build/` |
+| `make test` | the unit tests, the build, `signoff run` on what was just built, and the own checks that read its results |
+
+## 4. Sign-off
+
+`signoff` is a required tool. `make test` runs `signoff run signoff/envdet.toml` whole on the freshly built layouts and netlists. The specification (corners and rows) is `signoff/envdet.limits.toml`, a locked copy that `signoff/envdet.toml` includes and that is never edited. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
+
+## 5. Repository
+
+The project is organised as follows.
+
+| Path | Contents |
+|---|---|
+| `xschem/` | schematics and symbols |
+| `layout/` | Magic Tcl generators |
+| `bench/` | ngspice benches and the own checks that read them |
+| `sizing/` | hand-chosen starting sizes |
+| `signoff/` | sign-off configuration, the locked specification and `pending` |
+| `tests/` | tcltest files, own test inputs (`cases/`), files from elsewhere (`fixtures/`), fault patches (`faults/`) |
+| `doc/` | characterisation, design review table |
