@@ -1,0 +1,95 @@
+======================================
+envdet design review: findings and fixes
+======================================
+
+The plan of the ``envdet`` block was reviewed once before any design work, by reviewers who saw only the request and the plan and worked concrete cases with short schematic runs on ``cornerMOSlv.lib``. A second reading of the plan later added five cases (S1 to S5). This table keeps each finding, how the plan was changed, and the test or run that covers it in the project. Where the covering part is built in a later step, the table says so, and the part stands in ``signoff/pending``.
+
+1. Findings of the first review
+===============================
+
+The table below gives one line for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Transient k with a 100 MHz carrier, a 1 MHz tone and 5 mV of v_m stays far below the rows at every grid point (best 155 1/V at ``tt_27`` against 500, 57 1/V at ``ss_m20`` against 250), because the output cannot follow the carrier and the N and P curvatures cancel.
+     - high
+     - None within an inverter at 0.5 V and 1 uA. Pigtrim will model the carrier-frequency k, and the transient study makes three recorded attempts (split carrier path, well bias, output node). The k_tran rows stay binding. ``envdet_core`` already brings the NMOS and PMOS gates out as separate nets joined by one strap, and the n-well out to its own tap, so that the attempts need no redrawn unit.
+     - Not built yet: the ``ktran`` bench and the study (``pigtrim:study:transient_k``, ``envdet:spec:k_tran_*`` in ``signoff/pending``).
+   * - R2
+     - A sizing filter that needs every row met with margin keeps no candidate, because k_tran at ``ss_m20`` is near 10 1/V everywhere. Predicting k_tran by equation 20 instead passes every candidate and drives area to short channels.
+     - high
+     - A row that no candidate meets does not empty the search. It is reported with its best predicted figure, candidates are ranked by that figure before area, and the row goes to ``signoff/pending``. A grid with no candidate at all is an error.
+     - Not built yet: tests of ``pigtrim size`` (``pigtrim:tool:size``).
+   * - R3
+     - At ``sf_m20`` about 0.2 pA of gate current through a 124 GOhm pseudo-resistor with its gate on the vb side moves the input 28 mV above V_B. R_B spreads over four decades across the corners, so a fixed 1 GOhm to 100 GOhm window cannot hold.
+     - high
+     - Two bounds replace the window: gate current times R_B below 1 mV at every corner, and the R_B and C_C corner at least 10 times below the carrier at ``ff_85``. In ``envdet_core`` the gate of R_B sits on ``vdet``, which keeps R_B between about 1 MOhm and 8 MOhm over the corners (Section 3 of the core characterisation). Pigtrim will add the offset to its DC input.
+     - Project row ``core_gate_offset`` (``core`` bench, extracted netlist, all 11 corners), and ``make gate-offset``, which holds the ``sf_m20`` figure against the gate current times R_B from a separate run (``tests/gate_offset.test``).
+   * - R4
+     - A quarter-width replica sits 12.6 mV below the detector's V_S at ``fs_85``, so the chosen code lands where k is about 100 1/V.
+     - high
+     - The detector is four repeated instances of one unit inverter (``envdet_unit``), and the replica will be one more. The replica has its own width parameter, so the ``pmos_width_x3`` patch moves only the detector. A project check will hold the replica to detector difference within 2 mV at all 11 corners.
+     - Unit and four repeated instances: ``xschem/envdet_core.sch``, held to the layout by LVS. Replica check: not built yet (``pigtrim:cell:envdet_bias``).
+   * - R5
+     - At ``ff_85`` a fit window 50 mV to 150 mV below the inverter's V_GS finds the PMOS in moderate inversion, so min A_V is 30 percent and A'_V 57 percent off.
+     - high
+     - n and lambda_DS are fitted within 30 mV of each device's own operating point in the detector, and a table whose operating point lies outside its window is refused.
+     - Not built yet: tests of ``pigtrim extract`` (``pigtrim:tool:extract``).
+   * - R6
+     - Equations 12 to 17 always give equal and opposite A'_V extremes, while ngspice gives unequal lobes, and the alpha and beta swap moves the extremes without changing their values.
+     - medium
+     - The symmetry is stated. The lobe is chosen by a fixed rule, the cross-check compares the signed curve and the locations of the extremes, and the predict sweep step is 0.1 mV. The ``core`` bench prints both extremes with their locations, which shows the asymmetry at every corner.
+     - ``core`` bench (both extremes and locations at 11 corners). Cross-check, ``eq17_alpha_beta_swapped`` and ``predict``: not built yet (``pigtrim:tool:crosscheck``, ``pigtrim:fault:eq17_alpha_beta_swapped``, ``envdet:spec:*_prediction``).
+   * - R7
+     - Three sigma of the replica to detector mismatch of a small replica (21 mV) exceeds the 16 mV shift that ``pmos_width_x3`` must push out of the trim window.
+     - medium
+     - The code is chosen per corner, not per die, so mismatch is carried by the mismatch stretch row. The step target is 1.3 mV to 2.2 mV at ``tt_27``.
+     - Not built yet: ``ladder`` bench and the mismatch stretch row (``envdet:spec:trim_*``, ``envdet:spec:k_mismatch_spread``).
+
+2. Cases of the second reading
+==============================
+
+The second reading worked five cases through the plan without simulation. Each case was taken to the shortest run that shows it where a built part allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A code chosen per corner is held at one temperature only. An ``ff`` part trimmed at ``ff_m20`` and heated to 85 C can sit 1 mV from V_S while the lobe is 8 mV away, so k falls to about 230 1/V and no bench sees it.
+     - high
+     - One code per process library, used at both temperatures of that library in every bench, chosen for the best worst-case k over those temperatures.
+     - Not built yet: ``pigtrim trim`` (``pigtrim:tool:trim:one_code_per_library`` in ``signoff/pending``).
+   * - S2
+     - A ``reference`` bench that starts from all nodes at 0 V with a 10 us ramp passes with a dead start-up branch, because the PMOS mirror gate starts low and the ramp couples charge into the loop. A 100 ms ramp would leave the loop off.
+     - high
+     - The bench also starts from the forced zero-current state (PMOS gate at ``vdd``, NMOS gate at 0 V) with the supply already up, and with a 100 ms ramp, and reports the worst ``iref_na``.
+     - Not built yet: ``envdet_bias`` and its ``reference`` bench (``pigtrim:cell:envdet_bias:startup_from_zero_current``).
+   * - S3
+     - ``ktran`` leaves ``out`` open, so a row met there is missed once a comparator input is connected. A schematic transient of ``envdet_core`` at ``tt_27`` (V_B at the positive lobe, 172.8 mV) gave 78 1/V open and 38 1/V with 20 fF on ``out`` (``bench/load_probe.sp``, ngspice's fourier over the last period).
+     - high
+     - ``out`` gets a stated maximum load of 20 fF in the port table, and ``ktran`` connects that load from the first attempt of the study.
+     - Not built yet: ``ktran`` (``pigtrim:study:transient_k:out_load_20ff``).
+   * - S4
+     - Choosing the larger lobe at each corner flips the sign of the detected signal between corners. In the ``core`` bench the positive lobe is the larger one at nine corners and the negative one at ``ss_m20`` and ``ss_85``.
+     - high
+     - One lobe sign for every corner, stated with the polarity of ``out`` in the port table, and ``kdc`` and ``ktran`` fail on the wrong sign.
+     - Lobes: ``core`` bench at 11 corners. Sign rule: not built yet (``pigtrim:tool:trim:fixed_lobe_sign``).
+   * - S5
+     - The port table says that ``iref`` is sunk from the pin while the bias section feeds it from a PMOS mirror, and a bench that holds the pin at 0.6 V passes either way.
+     - medium
+     - ``iref`` sources current from ``vdd`` into a load to ``vss``, and the ``reference`` bench fails when the current flows the other way.
+     - Not built yet: ``envdet_bias`` (``pigtrim:cell:envdet_bias:iref_sources_current``).
