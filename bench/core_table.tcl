@@ -6,6 +6,8 @@
 package require csv
 package require json
 
+source [file join [file dirname [file normalize [info script]]] gate_offset.tcl]
+
 namespace eval core_table {
     # row, heading, format
     variable columns {
@@ -83,29 +85,65 @@ proc core_table::markdown {table} {
     return $text
 }
 
-proc core_table::main {values_path corners_path template_path output_path} {
+# R_B and the gate current at each corner, from the hand deck of
+# gate_offset.tcl at the V_S that the bench found there.
+proc core_table::resistor_rows {values corners_path sizing_path netlist folder} {
+    set sizing [json::json2dict [gate_offset::read_file $sizing_path]]
+    set table {}
+    foreach corner [json::json2dict [gate_offset::read_file $corners_path]] {
+        set name [dict get $corner name]
+        foreach row {core_vs core_gate_offset_signed} {
+            if {![dict exists $values $row $name]} {
+                error "core table: no $row at $name"
+            }
+        }
+        set vs_v [expr {[lindex [dict get $values core_vs $name] 0] * 1e-3}]
+        set hand [gate_offset::simulate $corner $sizing $netlist $vs_v [file join $folder $name]]
+        set hand_uv [expr {1e3 * [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]}]
+        set bench_uv [expr {1e3 * [lindex [dict get $values core_gate_offset_signed $name] 0]}]
+        lappend table [list $name [format %.2f [dict get $hand rb_mohm]] \
+            [format %.3f [dict get $hand leak_pa]] [format %.2f $hand_uv] [format %.2f $bench_uv]]
+    }
+    return $table
+}
+
+proc core_table::resistor_markdown {table} {
+    set text "| Corner | R_B (MOhm) | gate current (pA) | hand offset (uV) | bench offset (uV) |\n|---|---|---|---|---|\n"
+    foreach line $table {
+        append text "| `[lindex $line 0]` | [join [lrange $line 1 end] { | }] |\n"
+    }
+    return $text
+}
+
+proc core_table::fill {template figures resistors} {
+    foreach mark {@TABLE@ @RB_TABLE@} {
+        if {[string first $mark $template] < 0} {
+            error "core table: the template has no $mark line"
+        }
+    }
+    return [string map [list @TABLE@ [string trimright $figures] \
+        @RB_TABLE@ [string trimright $resistors]] $template]
+}
+
+proc core_table::main {values_path corners_path sizing_path netlist template_path output_path} {
     set corners {}
-    set channel [open $corners_path]
-    foreach corner [json::json2dict [read $channel]] {
+    foreach corner [json::json2dict [gate_offset::read_file $corners_path]] {
         lappend corners [dict get $corner name]
     }
-    close $channel
-    set table [markdown [rows [read_values $values_path] $corners]]
+    set values [read_values $values_path]
+    set figures [markdown [rows $values $corners]]
+    set resistors [resistor_markdown [resistor_rows $values $corners_path $sizing_path $netlist \
+        [file join build checks core_table]]]
+    set text [fill [gate_offset::read_file $template_path] $figures $resistors]
 
-    set channel [open $template_path]
-    set template [read $channel]
-    close $channel
-    if {[string first @TABLE@ $template] < 0} {
-        error "core table: $template_path has no @TABLE@ line"
-    }
     set channel [open $output_path w]
-    puts -nonewline $channel [string map [list @TABLE@ [string trimright $table]] $template]
+    puts -nonewline $channel $text
     close $channel
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 4} {
-        puts stderr "usage: core_table.tcl VALUES_CSV CORNERS_JSON TEMPLATE OUTPUT"
+    if {[llength $::argv] != 6} {
+        puts stderr "usage: core_table.tcl VALUES_CSV CORNERS_JSON SIZING_JSON NETLIST TEMPLATE OUTPUT"
         exit 2
     }
     if {[catch {core_table::main {*}$::argv} message]} {

@@ -5,8 +5,11 @@
 
 package require tcltest
 
-tcltest::configure -testdir [file dirname [file normalize [info script]]] \
-    -file *.test -verbose e
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+
+tcltest::configure -testdir $here -tmpdir $scratch -file *.test -verbose e
 
 # runAllTests only returns the failure, so turn it into the exit status
 if {[tcltest::runAllTests]} {

@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# envdet_core.tcl : Magic generator of the detector core
+# ----------------------------------------------------------------------------
+
+package require json
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+set sizing_file [open build/sizing.json]
+set sizing      [json::json2dict [read $sizing_file]]
+close $sizing_file
+
+set nmos_w      [dict get $sizing unit nmos_w]
+set nmos_l      [dict get $sizing unit nmos_l]
+set pmos_w      [dict get $sizing unit pmos_w]
+set pmos_l      [dict get $sizing unit pmos_l]
+set unit_count  [dict get $sizing detector_units]
+set rb_w        [dict get $sizing rb w]
+set rb_l        [dict get $sizing rb l]
+set cc_w        [dict get $sizing cc w]
+set cc_l        [dict get $sizing cc l]
+
+set out_dir     [file normalize build/layout]
+file mkdir $out_dir
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+# every coordinate lands on the 5 nm manufacturing grid
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc snap_up {value step} {
+    return [expr {ceil($value / $step - 1e-9) * $step}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+}
+
+# label position of a device terminal, in the device's own coordinates
+proc terminal {cell text} {
+    pushstack $cell
+    findlabel $text
+    set corners [box values]
+    popstack
+    return [lrange $corners 0 1]
+}
+
+proc pin {text layer index x1 y1 x2 y2} {
+    select clear
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $text c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+array set via_cells {}
+
+# kit via stack centred on (x, y)
+proc via {bottom top x y} {
+    global via_cells
+    if {![info exists via_cells($bottom,$top)]} {
+        set via_cells($bottom,$top) [magic::gencell_makecell sg13g2::via \
+            metalbot $bottom metaltop $top nxcuts 1 nycuts 1]
+    }
+    box values 0 0 0 0
+    getcell $via_cells($bottom,$top) child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Terminal vias are left out of the kit devices and placed by hand, because
+# the kit's metal2 stubs on the poly contacts block the gate buses.
+set bare_terminals {viagate 0 viasrc 0 viadrn 0 m 1 nf 1}
+
+set nmos_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+    w $nmos_w l $nmos_l topc 1 botc 0 polycov 40 {*}$bare_terminals]
+set pmos_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+    w $pmos_w l $pmos_l topc 0 botc 1 polycov 40 {*}$bare_terminals]
+set rb_cell   [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+    w $rb_w l $rb_l topc 0 botc 1 {*}$bare_terminals]
+set cc_cell   [magic::gencell_makecell sg13g2::cap_cmim \
+    w $cc_w l $cc_l nx 1 ny 1]
+
+foreach device {nmos pmos rb} {
+    foreach text {D S G} {
+        set ${device}_[string tolower $text] [terminal [set ${device}_cell] $text]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Unit floor plan
+# ----------------------------------------------------------------------------
+
+# y values are the unit's own, from the bottom of the vss rail
+set rail          0.30
+set unit_pitch    [snap_up [expr {max($nmos_l, $pmos_l) + 1.0}] 0.1]
+set unit_centre   [expr {$unit_pitch / 2.0}]
+set nmos_bottom   0.60
+set nmos_centre   [expr {$nmos_bottom + $nmos_w / 2.0}]
+set nmos_top      [expr {$nmos_bottom + $nmos_w}]
+set gate_gap      1.10
+set pmos_bottom   [expr {$nmos_top + $gate_gap}]
+set pmos_centre   [expr {$pmos_bottom + $pmos_w / 2.0}]
+set pmos_top      [expr {$pmos_bottom + $pmos_w}]
+set out_track     [expr {$nmos_top + $gate_gap / 2.0}]
+set vdet_rail     [expr {$pmos_top + 0.25}]
+set vnw_rail      [expr {$vdet_rail + $rail + 0.25}]
+set unit_height   [expr {$vnw_rail + $rail + 0.31}]
+
+set nmos_origin_x $unit_centre
+set nmos_origin_y [expr {$nmos_centre - [lindex $nmos_s 1]}]
+set pmos_origin_x $unit_centre
+set pmos_origin_y [expr {$pmos_centre - [lindex $pmos_s 1]}]
+
+set gn_x  [expr {$nmos_origin_x + [lindex $nmos_g 0]}]
+set gn_y  [expr {$nmos_origin_y + [lindex $nmos_g 1]}]
+set gp_x  [expr {$pmos_origin_x + [lindex $pmos_g 0]}]
+set gp_y  [expr {$pmos_origin_y + [lindex $pmos_g 1]}]
+set dn_x  [expr {$nmos_origin_x + [lindex $nmos_d 0]}]
+set sn_x  [expr {$nmos_origin_x + [lindex $nmos_s 0]}]
+set dp_x  [expr {$pmos_origin_x + [lindex $pmos_d 0]}]
+set sp_x  [expr {$pmos_origin_x + [lindex $pmos_s 0]}]
+
+# ----------------------------------------------------------------------------
+# Cell envdet_unit
+# ----------------------------------------------------------------------------
+
+cellname rename "(UNNAMED)" envdet_core
+cellname create envdet_unit
+pushstack envdet_unit
+
+place $nmos_cell mn $nmos_origin_x $nmos_origin_y
+place $pmos_cell mp $pmos_origin_x $pmos_origin_y
+
+# substrate tie row under the vss rail
+rect psd 0 0 $unit_pitch $rail
+rect psc 0.10 0.07 [expr {$unit_pitch - 0.10}] 0.23
+rect m1  0 0 $unit_pitch $rail
+
+# n-well with its own tap row on top
+rect nwell 0 [expr {$pmos_bottom - 0.31}] $unit_pitch $unit_height
+rect nsd 0 $vnw_rail $unit_pitch [expr {$vnw_rail + $rail}]
+rect nsc 0.10 [expr {$vnw_rail + 0.07}] [expr {$unit_pitch - 0.10}] [expr {$vnw_rail + 0.23}]
+rect m1  0 $vnw_rail $unit_pitch [expr {$vnw_rail + $rail}]
+
+# vdet rail
+rect m1 0 $vdet_rail $unit_pitch [expr {$vdet_rail + $rail}]
+
+# sources to their rails
+rect m1 [expr {$sn_x - 0.13}] 0 [expr {$sn_x + 0.13}] $nmos_centre
+rect m1 [expr {$sp_x - 0.13}] $pmos_centre [expr {$sp_x + 0.13}] [expr {$vdet_rail + $rail}]
+
+# gate pads
+rect m1 [expr {$gn_x - 0.40}] [expr {$gn_y - 0.08}] [expr {$gn_x + 0.40}] [expr {$gn_y + 0.08}]
+rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$gp_x + 0.40}] [expr {$gp_y + 0.08}]
+
+# Drain vias sit 50 nm off the contact centre, away from the gate pads, to
+# keep metal1 spacing to the gate buses.
+set dn_via_y [expr {$nmos_centre - 0.05}]
+set dp_via_y [expr {$pmos_centre + 0.05}]
+rect m1 [expr {$dn_x - 0.13}] [expr {$dn_via_y - 0.105}] [expr {$dn_x + 0.13}] $nmos_centre
+rect m1 [expr {$dp_x - 0.13}] $pmos_centre [expr {$dp_x + 0.13}] [expr {$dp_via_y + 0.105}]
+via metal1 metal2 $dn_x $dn_via_y
+via metal1 metal2 $dp_x $dp_via_y
+
+# drains joined on metal2
+rect m2 [expr {$dn_x - 0.12}] $dn_via_y [expr {$dn_x + 0.12}] [expr {$out_track + 0.12}]
+rect m2 [expr {min($dn_x, $dp_x) - 0.12}] [expr {$out_track - 0.12}] \
+        [expr {max($dn_x, $dp_x) + 0.12}] [expr {$out_track + 0.12}]
+rect m2 [expr {$dp_x - 0.12}] [expr {$out_track - 0.12}] [expr {$dp_x + 0.12}] $dp_via_y
+
+# unit ports
+pin gn   m1 1 $gn_x $gn_y $gn_x $gn_y
+pin gp   m1 2 $gp_x $gp_y $gp_x $gp_y
+pin out  m2 3 $dn_x $out_track $dn_x $out_track
+pin vdet m1 4 0.1 [expr {$vdet_rail + 0.15}] 0.1 [expr {$vdet_rail + 0.15}]
+pin vnw  m1 5 0.1 [expr {$vnw_rail + 0.15}] 0.1 [expr {$vnw_rail + 0.15}]
+pin vss  m1 6 0.1 0.15 0.1 0.15
+
+popstack
+
+# ----------------------------------------------------------------------------
+# Top floor plan
+# ----------------------------------------------------------------------------
+
+set row_width   [expr {$unit_count * $unit_pitch}]
+set strap_x     $row_width
+set stack_x     [expr {$row_width + 0.70}]
+set spine_x     -0.45
+
+# R_B sits under the vss rail, its right terminal on the stack column
+set rb_centre   -0.50
+set rb_origin_x [expr {$stack_x - [lindex $rb_s 0]}]
+set rb_origin_y [expr {$rb_centre - [lindex $rb_s 1]}]
+set rb_d_x      [expr {$rb_origin_x + [lindex $rb_d 0]}]
+set rb_g_x      [expr {$rb_origin_x + [lindex $rb_g 0]}]
+set rb_g_y      [expr {$rb_origin_y + [lindex $rb_g 1]}]
+set floor_y     [expr {$rb_g_y - 0.40}]
+
+# C_C to the right of the gate stack, its bottom plate on the floor line
+set cc_edge     0.60
+set cc_left     [expr {$stack_x + 1.00}]
+set cc_centre_x [expr {$cc_left + $cc_edge + $cc_w / 2.0}]
+set cc_centre_y [expr {$floor_y + $cc_edge + $cc_l / 2.0}]
+
+# ----------------------------------------------------------------------------
+# Cell envdet_core
+# ----------------------------------------------------------------------------
+
+load envdet_core
+
+for {set index 0} {$index < $unit_count} {incr index} {
+    place envdet_unit x[expr {$index + 1}] [expr {$index * $unit_pitch}] 0
+}
+place $rb_cell xm1 $rb_origin_x $rb_origin_y
+place $cc_cell xc1 $cc_centre_x $cc_centre_y
+
+# gn and gp buses
+set last_x [expr {($unit_count - 1) * $unit_pitch}]
+rect m1 [expr {$gn_x - 0.40}] [expr {$gn_y - 0.08}] [expr {$stack_x + 0.10}] [expr {$gn_y + 0.08}]
+rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$strap_x + 0.20}] [expr {$gp_y + 0.08}]
+
+# gate strap
+rect m1 $strap_x [expr {$gn_y - 0.08}] [expr {$strap_x + 0.20}] [expr {$gp_y + 0.08}]
+
+# out bus
+rect m2 [expr {min($dn_x, $dp_x) - 0.12}] [expr {$out_track - 0.12}] \
+        [expr {$last_x + max($dn_x, $dp_x) + 0.12}] [expr {$out_track + 0.12}]
+
+# gate net to R_B and up to the top plate
+rect m1 [expr {$stack_x - 0.13}] [expr {$rb_centre - 0.08}] [expr {$stack_x + 0.13}] $gn_y
+via metal1 metal6 $stack_x $gn_y
+rect m6 [expr {$stack_x - 0.82}] [expr {$gn_y - 0.82}] \
+        [expr {$cc_left + $cc_edge + 1.20}] [expr {$gn_y + 0.82}]
+
+# vb pad
+rect m1 [expr {$rb_d_x - 0.60}] [expr {$rb_centre - 0.08}] [expr {$rb_d_x + 0.13}] [expr {$rb_centre + 0.08}]
+
+# vdet from the rail down to the R_B gate
+set vdet_y [expr {$vdet_rail + $rail / 2.0}]
+rect m1 [expr {$spine_x - 0.145}] $vdet_rail 0.05 [expr {$vdet_rail + $rail}]
+via metal1 metal2 $spine_x $vdet_y
+rect m2 [expr {$spine_x - 0.12}] [expr {$rb_g_y - 0.12}] [expr {$spine_x + 0.12}] $vdet_y
+rect m2 [expr {$spine_x - 0.12}] [expr {$rb_g_y - 0.12}] $rb_g_x [expr {$rb_g_y + 0.12}]
+via metal1 metal2 $rb_g_x $rb_g_y
+
+# well strap
+rect m1 0.20 [expr {$vdet_rail + 0.20}] 0.50 [expr {$vnw_rail + 0.10}]
+
+# ports
+pin vdet m2 1 $spine_x [expr {$vdet_y - 1.0}] $spine_x [expr {$vdet_y - 1.0}]
+rect m1 0.20 0.05 0.60 0.25
+pin vss  m1 2 0.40 0.15 0.40 0.15
+rect m5 [expr {$cc_left + 0.10}] [expr {$cc_centre_y - 0.30}] [expr {$cc_left + 0.50}] [expr {$cc_centre_y + 0.30}]
+pin rfin m5 3 [expr {$cc_left + 0.30}] $cc_centre_y [expr {$cc_left + 0.30}] $cc_centre_y
+pin vb   m1 4 [expr {$rb_d_x - 0.40}] $rb_centre [expr {$rb_d_x - 0.40}] $rb_centre
+pin out  m2 5 [expr {$dn_x + 0.50}] $out_track [expr {$dn_x + 0.50}] $out_track
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+puts "envdet_core bbox (um): [box values]"
+
+cd $out_dir
+writeall force
+gds write envdet_core.gds
+
+quit -noprompt
