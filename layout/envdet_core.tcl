@@ -29,7 +29,7 @@ file mkdir $out_dir
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-# every coordinate lands on the 5 nm manufacturing grid
+# 5 nm grid
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
@@ -52,6 +52,7 @@ proc place {cell name x y} {
 # label position of a device terminal, in the device's own coordinates
 proc terminal {cell text} {
     pushstack $cell
+    box values 0 0 0 0
     findlabel $text
     set corners [box values]
     popstack
@@ -84,8 +85,9 @@ proc via {bottom top x y} {
 # Devices
 # ----------------------------------------------------------------------------
 
-# Terminal vias are left out of the kit devices and placed by hand, because
-# the kit's metal2 stubs on the poly contacts block the gate buses.
+# The kit's terminal vias are turned off and vias are placed by hand, so that
+# its metal2 stubs on the gate contacts do not crowd the out track.
+box values 0 0 0 0
 set bare_terminals {viagate 0 viasrc 0 viadrn 0 m 1 nf 1}
 
 set nmos_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos \
@@ -107,11 +109,13 @@ foreach device {nmos pmos rb} {
 # Unit floor plan
 # ----------------------------------------------------------------------------
 
-# y values are the unit's own, from the bottom of the vss rail
+# Heights are the unit's own, from the bottom of the vss rail. The NMOS sits
+# 0.7 um up so that its gate stays more than 0.3 um from the tie row's pSD
+# (pSD.j).
 set rail          0.30
 set unit_pitch    [snap_up [expr {max($nmos_l, $pmos_l) + 1.0}] 0.1]
 set unit_centre   [expr {$unit_pitch / 2.0}]
-set nmos_bottom   0.60
+set nmos_bottom   0.70
 set nmos_centre   [expr {$nmos_bottom + $nmos_w / 2.0}]
 set nmos_top      [expr {$nmos_bottom + $nmos_w}]
 set gate_gap      1.10
@@ -119,7 +123,7 @@ set pmos_bottom   [expr {$nmos_top + $gate_gap}]
 set pmos_centre   [expr {$pmos_bottom + $pmos_w / 2.0}]
 set pmos_top      [expr {$pmos_bottom + $pmos_w}]
 set out_track     [expr {$nmos_top + $gate_gap / 2.0}]
-set vdet_rail     [expr {$pmos_top + 0.25}]
+set vdet_rail     [expr {$pmos_top + 0.30}]
 set vnw_rail      [expr {$vdet_rail + $rail + 0.25}]
 set unit_height   [expr {$vnw_rail + $rail + 0.31}]
 
@@ -154,9 +158,11 @@ rect psc 0.10 0.07 [expr {$unit_pitch - 0.10}] 0.23
 rect m1  0 0 $unit_pitch $rail
 
 # n-well with its own tap row on top
+# The tap stops 0.31 um short of the unit edges, so the well still encloses it
+# at both ends of the row (NW.e).
 rect nwell 0 [expr {$pmos_bottom - 0.31}] $unit_pitch $unit_height
-rect nsd 0 $vnw_rail $unit_pitch [expr {$vnw_rail + $rail}]
-rect nsc 0.10 [expr {$vnw_rail + 0.07}] [expr {$unit_pitch - 0.10}] [expr {$vnw_rail + 0.23}]
+rect nsd 0.31 $vnw_rail [expr {$unit_pitch - 0.31}] [expr {$vnw_rail + $rail}]
+rect nsc 0.38 [expr {$vnw_rail + 0.07}] [expr {$unit_pitch - 0.38}] [expr {$vnw_rail + 0.23}]
 rect m1  0 $vnw_rail $unit_pitch [expr {$vnw_rail + $rail}]
 
 # vdet rail
@@ -174,8 +180,8 @@ rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$gp_x + 0.40}] [expr 
 # keep metal1 spacing to the gate buses.
 set dn_via_y [expr {$nmos_centre - 0.05}]
 set dp_via_y [expr {$pmos_centre + 0.05}]
-rect m1 [expr {$dn_x - 0.13}] [expr {$dn_via_y - 0.105}] [expr {$dn_x + 0.13}] $nmos_centre
-rect m1 [expr {$dp_x - 0.13}] $pmos_centre [expr {$dp_x + 0.13}] [expr {$dp_via_y + 0.105}]
+rect m1 [expr {$dn_x - 0.17}] [expr {$nmos_centre - 0.21}] [expr {$dn_x + 0.17}] [expr {$nmos_centre + 0.08}]
+rect m1 [expr {$dp_x - 0.17}] [expr {$pmos_centre - 0.08}] [expr {$dp_x + 0.17}] [expr {$pmos_centre + 0.21}]
 via metal1 metal2 $dn_x $dn_via_y
 via metal1 metal2 $dp_x $dp_via_y
 
@@ -203,6 +209,7 @@ set row_width   [expr {$unit_count * $unit_pitch}]
 set strap_x     $row_width
 set stack_x     [expr {$row_width + 0.70}]
 set spine_x     -0.45
+set last_x      [expr {($unit_count - 1) * $unit_pitch}]
 
 # R_B sits under the vss rail, its right terminal on the stack column
 set rb_centre   -0.50
@@ -232,7 +239,6 @@ place $rb_cell xm1 $rb_origin_x $rb_origin_y
 place $cc_cell xc1 $cc_centre_x $cc_centre_y
 
 # gn and gp buses
-set last_x [expr {($unit_count - 1) * $unit_pitch}]
 rect m1 [expr {$gn_x - 0.40}] [expr {$gn_y - 0.08}] [expr {$stack_x + 0.10}] [expr {$gn_y + 0.08}]
 rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$strap_x + 0.20}] [expr {$gp_y + 0.08}]
 
@@ -264,7 +270,8 @@ via metal1 metal2 $rb_g_x $rb_g_y
 rect m1 0.20 [expr {$vdet_rail + 0.20}] 0.50 [expr {$vnw_rail + 0.10}]
 
 # ports
-pin vdet m2 1 $spine_x [expr {$vdet_y - 1.0}] $spine_x [expr {$vdet_y - 1.0}]
+set vdet_pin_y [expr {($rb_g_y + $vdet_y) / 2.0}]
+pin vdet m2 1 $spine_x $vdet_pin_y $spine_x $vdet_pin_y
 rect m1 0.20 0.05 0.60 0.25
 pin vss  m1 2 0.40 0.15 0.40 0.15
 rect m5 [expr {$cc_left + 0.10}] [expr {$cc_centre_y - 0.30}] [expr {$cc_left + 0.50}] [expr {$cc_centre_y + 0.30}]
@@ -280,6 +287,9 @@ select top cell
 puts "envdet_core bbox (um): [box values]"
 
 cd $out_dir
+foreach stale [glob -nocomplain *.mag] {
+    file delete $stale
+}
 writeall force
 gds write envdet_core.gds
 
