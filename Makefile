@@ -14,7 +14,7 @@ CELLS    := envdet_core
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layouts venv unit-tests signoff gate-offset test clean
+.PHONY: all netlists layouts venv unit-tests signoff gate-offset test characterisation clean
 
 PYTHON   := $(BUILD)/venv/bin/python
 SYSTEM_PYTHON := /usr/bin/python3
@@ -95,6 +95,12 @@ test: venv
 	$(MAKE) unit-tests
 	$(MAKE) signoff
 	$(MAKE) gate-offset
+
+# reads the results of the last make test
+characterisation: $(BUILD)/corners.json $(BUILD)/sizing.json
+	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/corners.json \
+	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice \
+	  doc/core_characterisation.md.in doc/core_characterisation.md
 
 clean:
 	rm -rf $(BUILD)

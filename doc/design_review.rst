@@ -31,7 +31,7 @@ The table below gives one line for each finding.
    * - R3
      - At ``sf_m20`` about 0.2 pA of gate current through a 124 GOhm pseudo-resistor with its gate on the vb side moves the input 28 mV above V_B. R_B spreads over four decades across the corners, so a fixed 1 GOhm to 100 GOhm window cannot hold.
      - high
-     - Two bounds replace the window: gate current times R_B below 1 mV at every corner, and the R_B and C_C corner at least 10 times below the carrier at ``ff_85``. In ``envdet_core`` the gate of R_B sits on ``vdet``, which keeps R_B between about 1 MOhm and 8 MOhm over the corners (Section 3 of the core characterisation). Pigtrim will add the offset to its DC input.
+     - Two bounds replace the window: gate current times R_B below 1 mV at every corner, and the R_B and C_C corner at least 10 times below the carrier at ``ff_85``. In ``envdet_core`` the gate of R_B sits on ``vdet``, which keeps R_B between about 0.9 MOhm and 5.1 MOhm over the corners and the offset below 25 uV (the envdet_core characterisation, Section 4). Pigtrim will add the offset to its DC input.
      - Project row ``core_gate_offset`` (``core`` bench, extracted netlist, all 11 corners), and ``make gate-offset``, which holds the ``sf_m20`` figure against the gate current times R_B from a separate run (``tests/gate_offset.test``).
    * - R4
      - A quarter-width replica sits 12.6 mV below the detector's V_S at ``fs_85``, so the chosen code lands where k is about 100 1/V.
