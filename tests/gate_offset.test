@@ -11,7 +11,7 @@ source [file join $root bench gate_offset.tcl]
 
 proc check {log {hand agree}} {
     global cases
-    gate_offset::main [list -bench [file join $cases $log.log] -hand [file join $cases $hand.hand]]
+    gate_offset::main [list -bench [file join $cases $log.out] -hand [file join $cases $hand.hand]]
 }
 
 # ----------------------------------------------------------------------------
