@@ -2,22 +2,21 @@
 # Makefile : Pigtrim build, tests and sign-off
 # ----------------------------------------------------------------------------
 
-SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
+SHELL         := /bin/bash
+PDK_ROOT      ?= /opt/pdk
 export PDK_ROOT
-export PDK := ihp-sg13g2
+export PDK    := ihp-sg13g2
 
-BUILD    := build
-MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS    := envdet_core
+BUILD         := build
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SYSTEM_PYTHON := /usr/bin/python3
+PYTHON        := $(BUILD)/venv/bin/python
+CELLS         := envdet_core
 
-NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-LAYOUTS  := $(CELLS:%=$(BUILD)/layout/%.gds)
+NETLISTS      := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlists layouts venv unit-tests signoff gate-offset test characterisation clean
-
-PYTHON   := $(BUILD)/venv/bin/python
-SYSTEM_PYTHON := /usr/bin/python3
 
 all: netlists layouts
 
