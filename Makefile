@@ -16,9 +16,10 @@ CELLS         := envdet_core
 NETLISTS      := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layouts venv unit-tests signoff gate-offset test characterisation clean
+.PHONY: all params netlists layouts venv unit-tests param-check signoff gate-offset test \
+              parameters-doc characterisation clean
 
-all: netlists layouts
+all: params netlists layouts
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -28,6 +29,20 @@ all: netlists layouts
 $(BUILD)/sizing.json: sizing/hand.json
 	mkdir -p $(@D)
 	cp $< $@
+
+# ----------------------------------------------------------------------------
+# Parameter extraction
+# ----------------------------------------------------------------------------
+
+PARAMS        := $(BUILD)/params/.done
+
+params: $(PARAMS)
+
+# one Table I per corner and channel length, printed and kept in build/params
+$(PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.json
+	rm -rf $(BUILD)/params
+	set -o pipefail; tclsh pigtrim/pigtrim.tcl extract | tee $(BUILD)/extract.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -55,14 +70,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/sizing.json
 	test -s $@
 
 # ----------------------------------------------------------------------------
-# Corner list
+# Specification as JSON
 # ----------------------------------------------------------------------------
 
 # read from the locked specification, never retyped
-$(BUILD)/corners.json: signoff/envdet.limits.toml
+$(BUILD)/spec.json: signoff/envdet.limits.toml
 	mkdir -p $(@D)
 	$(SYSTEM_PYTHON) -c 'import json, sys, tomllib; \
-	  json.dump(tomllib.load(open(sys.argv[1], "rb"))["corner"], open(sys.argv[2], "w"), indent=1)' $< $@
+	  json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"), indent=1)' $< $@
 
 # ----------------------------------------------------------------------------
 # Python environment of the cross-check
@@ -87,17 +102,27 @@ signoff: all
 	signoff run signoff/envdet.toml; status=$$?; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-gate-offset: $(BUILD)/corners.json $(BUILD)/sizing.json
+param-check: params
+	tclsh bench/param_check.tcl $(BUILD)/spec.json $(BUILD)/sizing.json $(BUILD)/params $(BUILD)/checks/params
+
+gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
 	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/run.log
 
 test: venv
 	$(MAKE) unit-tests
+	$(MAKE) param-check
 	$(MAKE) signoff
 	$(MAKE) gate-offset
 
-# reads the results of the last make test
-characterisation: $(BUILD)/corners.json $(BUILD)/sizing.json
-	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/corners.json \
+# ----------------------------------------------------------------------------
+# Documents from the last make test
+# ----------------------------------------------------------------------------
+
+parameters-doc: params
+	tclsh pigtrim/pigtrim.tcl tables
+
+characterisation: $(BUILD)/spec.json $(BUILD)/sizing.json
+	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/spec.json \
 	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice \
 	  doc/core_characterisation.md.in doc/core_characterisation.md
 

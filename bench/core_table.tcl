@@ -87,10 +87,10 @@ proc core_table::markdown {table} {
 
 # R_B and the gate current at each corner, from the hand deck of
 # gate_offset.tcl at the V_S that the bench found there.
-proc core_table::resistor_rows {values corners_path sizing_path netlist folder} {
-    set sizing [json::json2dict [gate_offset::read_file $sizing_path]]
+proc core_table::resistor_rows {values spec sizing_path netlist folder} {
+    set sizing [pigtrim::spec::read_json $sizing_path]
     set table {}
-    foreach corner [json::json2dict [gate_offset::read_file $corners_path]] {
+    foreach corner [dict get $spec corner] {
         set name [dict get $corner name]
         foreach row {core_vs core_gate_offset_signed} {
             if {![dict exists $values $row $name]} {
@@ -125,14 +125,11 @@ proc core_table::fill {template figures resistors} {
         @RB_TABLE@ [string trimright $resistors]] $template]
 }
 
-proc core_table::main {values_path corners_path sizing_path netlist template_path output_path} {
-    set corners {}
-    foreach corner [json::json2dict [gate_offset::read_file $corners_path]] {
-        lappend corners [dict get $corner name]
-    }
+proc core_table::main {values_path spec_path sizing_path netlist template_path output_path} {
+    set spec [pigtrim::spec::load $spec_path]
     set values [read_values $values_path]
-    set figures [markdown [rows $values $corners]]
-    set resistors [resistor_markdown [resistor_rows $values $corners_path $sizing_path $netlist \
+    set figures [markdown [rows $values [pigtrim::spec::corner_names $spec]]]
+    set resistors [resistor_markdown [resistor_rows $values $spec $sizing_path $netlist \
         [file join build checks core_table]]]
     set text [fill [gate_offset::read_file $template_path] $figures $resistors]
 
@@ -143,7 +140,7 @@ proc core_table::main {values_path corners_path sizing_path netlist template_pat
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 6} {
-        puts stderr "usage: core_table.tcl VALUES_CSV CORNERS_JSON SIZING_JSON NETLIST TEMPLATE OUTPUT"
+        puts stderr "usage: core_table.tcl VALUES_CSV SPEC_JSON SIZING_JSON NETLIST TEMPLATE OUTPUT"
         exit 2
     }
     if {[catch {core_table::main {*}$::argv} message]} {

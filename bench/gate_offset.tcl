@@ -5,6 +5,8 @@
 
 package require json
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim spec.tcl]
+
 namespace eval gate_offset {
     variable bound_mv  1.0
     variable tolerance 0.2
@@ -41,16 +43,6 @@ proc gate_offset::read_file {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc gate_offset::corner {corners_json name} {
-    set corners [json::json2dict [read_file $corners_json]]
-    foreach corner $corners {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "gate offset: corner $name is not in $corners_json"
 }
 
 # ----------------------------------------------------------------------------
@@ -147,7 +139,7 @@ proc gate_offset::hand_mv {leak_pa rb_mohm} {
 # ----------------------------------------------------------------------------
 
 proc gate_offset::main {arguments} {
-    set options [dict create -corner sf_m20 -corners build/corners.json \
+    set options [dict create -corner sf_m20 -spec build/spec.json \
         -sizing build/sizing.json -netlist build/xschem/envdet_core.spice \
         -folder build/checks/gate_offset -bench {} -hand {}]
     foreach {key value} $arguments {
@@ -169,8 +161,9 @@ proc gate_offset::main {arguments} {
         set text [read_file [dict get $options -hand]]
         set hand [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
     } else {
-        set corner [corner [dict get $options -corners] [dict get $options -corner]]
-        set sizing [json::json2dict [read_file [dict get $options -sizing]]]
+        set spec [pigtrim::spec::load [dict get $options -spec]]
+        set corner [pigtrim::spec::corner $spec [dict get $options -corner]]
+        set sizing [pigtrim::spec::read_json [dict get $options -sizing]]
         set hand [simulate $corner $sizing [dict get $options -netlist] \
             [expr {$vs_mv * 1e-3}] [dict get $options -folder]]
     }

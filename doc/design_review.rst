@@ -42,7 +42,7 @@ The table below gives one line for each finding.
      - At ``ff_85`` a fit window 50 mV to 150 mV below the inverter's V_GS finds the PMOS in moderate inversion, so min A_V is 30 percent and A'_V 57 percent off.
      - high
      - n and lambda_DS are fitted within 30 mV of each device's own operating point in the detector, and a table whose operating point lies outside its window is refused.
-     - Not built yet: tests of ``pigtrim extract`` (``pigtrim:tool:extract``).
+     - ``tests/extract.test``: synthetic sweeps of equation 6 recovered within 1 percent, a residual of 0.0501 and an operating point 0.1 mV outside the window refused. ``make param-check``: each fitted table against a fresh ngspice point at ``tt_27`` and ``ff_85``. At ``ff_85`` the fitted n is 1.99 (NMOS) and 2.32 (PMOS) at the detector's length, and the fit holds 1.5 percent of RMS error in ln I_D.
    * - R6
      - Equations 12 to 17 always give equal and opposite A'_V extremes, while ngspice gives unequal lobes, and the alpha and beta swap moves the extremes without changing their values.
      - medium

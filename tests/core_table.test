@@ -11,10 +11,7 @@ source [file join $root bench core_table.tcl]
 
 proc write_table {values} {
     global cases
-    set corners {}
-    foreach corner [json::json2dict [gate_offset::read_file [file join $cases corners.json]]] {
-        lappend corners [dict get $corner name]
-    }
+    set corners [pigtrim::spec::corner_names [pigtrim::spec::load [file join $cases spec.json]]]
     core_table::markdown [core_table::rows [core_table::read_values [file join $cases $values]] $corners]
 }
 

@@ -82,8 +82,9 @@ test missing-file {a missing bench log is an error} -body {
     check absent
 } -returnCodes error -match glob -result {*cannot read*}
 
-test missing-corner {a corner not in the list is an error} -body {
-    gate_offset::corner [file join $cases corners.json] nokit_m20
-} -returnCodes error -match glob -result {*corner nokit_m20 is not in*}
+test missing-corner {a corner not in the specification is an error} -body {
+    gate_offset::main [list -bench [file join $cases agree.out] -corner ff_27 \
+        -spec [file join $cases spec.json]]
+} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
 
 cleanupTests

@@ -1,0 +1,468 @@
+# ----------------------------------------------------------------------------
+# extract.tcl : subthreshold parameters from ngspice sweeps
+# ----------------------------------------------------------------------------
+
+namespace eval pigtrim::extract {
+    variable threshold_vds 0.05
+    variable dibl_low      0.1
+    variable dibl_high     0.4
+    variable half_window   0.030
+    variable first_gap     0.100
+    variable residual_max  0.05
+    variable threshold_top 1.2
+    variable threshold_step 0.001
+    variable slope_step    0.0005
+    variable devices       {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+# The PMOS is driven with negative gate and drain voltages against a grounded
+# source and well, so both devices give magnitudes with V_BS = 0.
+proc pigtrim::extract::deck {corner device width length} {
+    variable threshold_vds
+    variable dibl_low
+    variable dibl_high
+    variable threshold_top
+    variable threshold_step
+    variable slope_step
+    variable devices
+    set vdd [dict get $corner params vdet]
+    set sign [expr {$device eq "pmos" ? -1 : 1}]
+    set lines [list \
+        "* $device W=$width L=$length at [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "vg g 0 0" \
+        "vd d 0 [expr {$sign * $threshold_vds}]" \
+        "xm d g 0 0 [dict get $devices $device] w=${width}u l=${length}u ng=1 m=1" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "dc vg 0 [expr {$sign * $threshold_top}] [expr {$sign * $threshold_step}]" \
+        "wrdata threshold.dat i(vd)"]
+    foreach {name vds} [list slope [expr {$vdd / 2.0}] dibl_low $dibl_low dibl_high $dibl_high] {
+        lappend lines \
+            "alter vd dc=[expr {$sign * $vds}]" \
+            "dc vg 0 [expr {$sign * $vdd}] [expr {$sign * $slope_step}]" \
+            "wrdata $name.dat i(vd)"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+# A sweep is a list of {|V_GS| |I_D|} pairs from 0 V to stop. Anything that
+# is not two numbers per line, or does not cover the sweep, is an error.
+proc pigtrim::extract::read_sweep {path stop step} {
+    if {![file readable $path]} {
+        error "pigtrim: sweep file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set points {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {[llength $line] != 2
+            || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "pigtrim: $path line $number is not two numbers: [string trim $line]"
+        }
+        lassign $line voltage current
+        if {[string match -nocase *n* $voltage$current]} {
+            error "pigtrim: $path line $number is not finite: [string trim $line]"
+        }
+        lappend points [list [expr {abs($voltage)}] [expr {abs($current)}]]
+    }
+    set expected [expr {int(round($stop / $step)) + 1}]
+    if {[llength $points] != $expected
+        || abs([lindex $points 0 0]) > 1e-9
+        || abs([lindex $points end 0] - $stop) > 1e-6} {
+        error "pigtrim: $path holds [llength $points] points, not the $expected of a sweep to $stop V"
+    }
+    return $points
+}
+
+# ----------------------------------------------------------------------------
+# Fit steps
+# ----------------------------------------------------------------------------
+
+# Step 1: linear extrapolation at maximum transconductance, less V_DS/2
+proc pigtrim::extract::threshold {sweep vds} {
+    set best 0.0
+    set index 0
+    for {set i 1} {$i < [llength $sweep] - 1} {incr i} {
+        lassign [lindex $sweep [expr {$i - 1}]] v0 i0
+        lassign [lindex $sweep [expr {$i + 1}]] v1 i1
+        set gm [expr {($i1 - $i0) / ($v1 - $v0)}]
+        if {$gm > $best} {
+            set best $gm
+            set index $i
+        }
+    }
+    if {$best <= 0.0 || $index >= [llength $sweep] - 2} {
+        error "pigtrim: no transconductance peak inside the threshold sweep"
+    }
+    lassign [lindex $sweep $index] voltage current
+    return [expr {$voltage - $current / $best - $vds / 2.0}]
+}
+
+proc pigtrim::extract::in_window {sweep low high} {
+    set points {}
+    foreach point $sweep {
+        lassign $point voltage current
+        if {$voltage >= $low - 1e-9 && $voltage <= $high + 1e-9} {
+            if {$current <= 0.0} {
+                error "pigtrim: zero current at [format %.4f $voltage] V inside the fit window"
+            }
+            lappend points [list $voltage [expr {log($current)}]]
+        }
+    }
+    if {[llength $points] < 10} {
+        error "pigtrim: fit window [format %.3f $low] V to [format %.3f $high] V holds [llength $points] points"
+    }
+    return $points
+}
+
+# Step 2: least-squares slope of ln I_D against V_GS
+proc pigtrim::extract::log_slope {points} {
+    set count [llength $points]
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $points {
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# ln I_D at a voltage, by linear interpolation of ln I_D
+proc pigtrim::extract::log_current_at {sweep voltage} {
+    for {set i 0} {$i < [llength $sweep] - 1} {incr i} {
+        lassign [lindex $sweep $i] v0 i0
+        lassign [lindex $sweep [expr {$i + 1}]] v1 i1
+        if {$voltage >= $v0 && $voltage <= $v1} {
+            if {$i0 <= 0.0 || $i1 <= 0.0} {
+                error "pigtrim: zero current near [format %.4f $voltage] V"
+            }
+            set fraction [expr {($voltage - $v0) / ($v1 - $v0)}]
+            return [expr {log($i0) + $fraction * (log($i1) - log($i0))}]
+        }
+    }
+    error "pigtrim: [format %.4f $voltage] V lies outside the sweep"
+}
+
+# V_GS at which ln I_D first reaches a level, rising through the sweep
+proc pigtrim::extract::voltage_at {sweep level} {
+    for {set i 0} {$i < [llength $sweep] - 1} {incr i} {
+        lassign [lindex $sweep $i] v0 i0
+        lassign [lindex $sweep [expr {$i + 1}]] v1 i1
+        if {$i0 <= 0.0 || $i1 <= 0.0} {
+            continue
+        }
+        set y0 [expr {log($i0)}]
+        set y1 [expr {log($i1)}]
+        if {$y0 <= $level && $y1 >= $level && $y1 > $y0} {
+            return [expr {$v0 + ($level - $y0) / ($y1 - $y0) * ($v1 - $v0)}]
+        }
+    }
+    error "pigtrim: the sweep never reaches ln I_D = [format %.3f $level]"
+}
+
+# Steps 2 to 4 about one operating point. Step 3 takes out the
+# (1 - exp(-V_DS/V_T)) factor of equation 6, which differs between the two
+# drain voltages by about 1 mV of V_GS.
+proc pigtrim::extract::fit {sweeps vt0 center vdd vt} {
+    variable half_window
+    variable dibl_low
+    variable dibl_high
+    set low [expr {$center - $half_window}]
+    set high [expr {$center + $half_window}]
+    if {$low < 0.0 || $high > $vdd} {
+        error "pigtrim: fit window [format %.3f $low] V to [format %.3f $high] V leaves the sweep"
+    }
+    set slope [dict get $sweeps slope]
+    set points [in_window $slope $low $high]
+    set n [expr {1.0 / ([log_slope $points] * $vt)}]
+
+    set level [log_current_at $slope $center]
+    set shift [expr {[voltage_at [dict get $sweeps dibl_low] $level]
+                     - [voltage_at [dict get $sweeps dibl_high] $level]}]
+    set factor [expr {log(1.0 - exp(-$dibl_low / $vt)) - log(1.0 - exp(-$dibl_high / $vt))}]
+    set lambda [expr {($shift + $n * $vt * $factor) / ($dibl_high - $dibl_low)}]
+
+    set vds [expr {$vdd / 2.0}]
+    set io [expr {exp($level) / (exp(($center - $vt0 + $lambda * $vds) / ($n * $vt)) * (1.0 - exp(-$vds / $vt)))}]
+    set table [dict create n $n io $io vt0 $vt0 lambda $lambda \
+        center $center low $low high $high]
+    dict set table residual [residual $table $points $vds $vt]
+    return $table
+}
+
+proc pigtrim::extract::residual {table points vds vt} {
+    set sum 0.0
+    foreach point $points {
+        lassign $point voltage measured
+        set model [expr {log([pigtrim::model::current $table $voltage $vds $vt])}]
+        set sum [expr {$sum + ($model - $measured) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $points])}]
+}
+
+# A table is refused when its residual is too large or when the operating
+# point that it predicts lies outside the window it was fitted in.
+proc pigtrim::extract::refusals {table operating_point} {
+    variable residual_max
+    set faults {}
+    if {[dict get $table residual] > $residual_max} {
+        lappend faults [format "RMS error in ln I_D %.4f exceeds %.2f" [dict get $table residual] $residual_max]
+    }
+    if {$operating_point < [dict get $table low] || $operating_point > [dict get $table high]} {
+        lappend faults [format "operating point %.1f mV lies outside the fit window %.1f mV to %.1f mV" \
+            [expr {1e3 * $operating_point}] [expr {1e3 * [dict get $table low]}] [expr {1e3 * [dict get $table high]}]]
+    }
+    return $faults
+}
+
+# ----------------------------------------------------------------------------
+# One inverter at one corner
+# ----------------------------------------------------------------------------
+
+proc pigtrim::extract::load_sweeps {folder vdd} {
+    variable threshold_top
+    variable threshold_step
+    variable slope_step
+    dict set sweeps threshold [read_sweep [file join $folder threshold.dat] $threshold_top $threshold_step]
+    foreach name {slope dibl_low dibl_high} {
+        dict set sweeps $name [read_sweep [file join $folder $name.dat] $vdd $slope_step]
+    }
+    return $sweeps
+}
+
+# Pass 1 fits a window that starts first_gap below V_t0 to find V_S. Pass 2
+# fits about each device's own operating point at that V_S, and the V_S of
+# pass 2 must fall inside.
+proc pigtrim::extract::inverter {folders corner} {
+    variable threshold_vds
+    variable half_window
+    variable first_gap
+    set vdd [dict get $corner params vdet]
+    set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]
+    foreach device {nmos pmos} {
+        set sweeps($device) [load_sweeps [dict get $folders $device] $vdd]
+        set vt0($device) [threshold [dict get $sweeps($device) threshold] $threshold_vds]
+        set first($device) [fit $sweeps($device) $vt0($device) \
+            [expr {$vt0($device) - $first_gap + $half_window}] $vdd $vt]
+    }
+    set vs_first [pigtrim::model::switching_voltage $first(nmos) $first(pmos) $vdd $vt]
+
+    set center(nmos) $vs_first
+    set center(pmos) [expr {$vdd - $vs_first}]
+    foreach device {nmos pmos} {
+        set final($device) [fit $sweeps($device) $vt0($device) $center($device) $vdd $vt]
+    }
+    set vs [pigtrim::model::switching_voltage $final(nmos) $final(pmos) $vdd $vt]
+
+    set faults {}
+    foreach {device point} [list nmos $vs pmos [expr {$vdd - $vs}]] {
+        foreach fault [refusals $final($device) $point] {
+            lappend faults "$device: $fault"
+        }
+        dict set final($device) operating_point $point
+    }
+    if {[llength $faults]} {
+        error "pigtrim: table refused at [dict get $corner name]: [join $faults {; }]"
+    }
+    return [dict create nmos $final(nmos) pmos $final(pmos) vs $vs vs_first $vs_first]
+}
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+proc pigtrim::extract::csv_lines {results} {
+    set lines [list "device,w_um,l_um,n,io_ua,vt0_mv,lambda_ds,vs_mv,op_mv,window_low_mv,window_high_mv,rms_ln_id"]
+    foreach result $results {
+        dict with result {
+            foreach device {nmos pmos} {
+                set table [dict get $inverter $device]
+                lappend lines [join [list $device [dict get $widths $device] $length \
+                    [format %.5f [dict get $table n]] \
+                    [format %.6g [expr {1e6 * [dict get $table io]}]] \
+                    [format %.2f [expr {1e3 * [dict get $table vt0]}]] \
+                    [format %.5f [dict get $table lambda]] \
+                    [format %.2f [expr {1e3 * [dict get $inverter vs]}]] \
+                    [format %.2f [expr {1e3 * [dict get $table operating_point]}]] \
+                    [format %.2f [expr {1e3 * [dict get $table low]}]] \
+                    [format %.2f [expr {1e3 * [dict get $table high]}]] \
+                    [format %.5f [dict get $table residual]]] ,]
+            }
+        }
+    }
+    return $lines
+}
+
+# One table in the layout of Table I of the paper
+proc pigtrim::extract::table_one {corner results} {
+    set lines [list [format "Corner %s (mos_%s, %s C, V_DD %s V)" [dict get $corner name] \
+        [dict get $corner process] [dict get $corner temp] [dict get $corner params vdet]]]
+    lappend lines [format "%-7s %-7s %-10s %-9s %-10s %s" Device n {I_o [uA]} {V_t [mV]} lambda_DS {W/L [um/um]}]
+    foreach result $results {
+        dict with result {
+            foreach device {nmos pmos} {
+                set table [dict get $inverter $device]
+                lappend lines [format "%-7s %-7.3f %-10.4g %-9.1f %-10.4f %s/%s" [string toupper $device] \
+                    [dict get $table n] [expr {1e6 * [dict get $table io]}] \
+                    [expr {1e3 * [dict get $table vt0]}] [dict get $table lambda] \
+                    [dict get $widths $device] $length]
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# The rows of a CORNER.csv table as dicts keyed by its header
+proc pigtrim::extract::read_table {path} {
+    if {![file readable $path]} {
+        error "pigtrim: cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    foreach key {device w_um l_um n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id} {
+        if {$key ni $header} {
+            error "pigtrim: $path has no column $key"
+        }
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "pigtrim: unparsed line in $path: $line"
+        }
+        set row {}
+        foreach key $header value $fields {
+            if {$key ne "device" && ![string is double -strict $value]} {
+                error "pigtrim: $key in $path is '$value'"
+            }
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc pigtrim::extract::markdown {spec params_dir length} {
+    set text {}
+    foreach corner [dict get $spec corner] {
+        set name [dict get $corner name]
+        append text [format "### %s (mos_%s, %s C)\n\n" $name [dict get $corner process] [dict get $corner temp]]
+        append text "| Device | n | I_o (uA) | V_t (mV) | lambda_DS | W/L (um/um) | fit window (mV) | RMS ln I_D |\n"
+        append text "|---|---|---|---|---|---|---|---|\n"
+        set found 0
+        foreach row [read_table [file join $params_dir $name.csv]] {
+            dict with row {
+                if {$l_um != $length} {
+                    continue
+                }
+                incr found
+                set vs $vs_mv
+                append text [format "| %s | %.3f | %.4g | %.1f | %.4f | %s/%s | %.1f to %.1f | %.4f |\n" \
+                    [string toupper $device] $n $io_ua $vt0_mv $lambda_ds $w_um $l_um \
+                    $window_low_mv $window_high_mv $rms_ln_id]
+            }
+        }
+        if {$found != 2} {
+            error "pigtrim: $name.csv has $found rows at L = $length um, not 2"
+        }
+        append text [format "\nV_S predicted from the table: %.2f mV.\n\n" $vs]
+    }
+    return [string trimright $text]
+}
+
+proc pigtrim::extract::write_lines {path lines} {
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+# Every run is made before any table is written, and a corner whose fit is
+# refused leaves no table behind.
+proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {names {}} {workers 0}} {
+    set spec [pigtrim::spec::load $spec_path]
+    set sizing [pigtrim::spec::read_json $sizing_path]
+    set grid [pigtrim::spec::read_json $grid_path]
+    if {$names eq {}} {
+        set names [pigtrim::spec::corner_names $spec]
+    }
+    set widths [dict create nmos [dict get $sizing unit nmos_w] pmos [dict get $sizing unit pmos_w]]
+
+    set folders {}
+    foreach name $names {
+        set corner [pigtrim::spec::corner $spec $name]
+        foreach length [dict get $grid lengths] {
+            foreach device {nmos pmos} {
+                set folder [file join $work_dir $name ${device}_l$length]
+                file delete -force $folder
+                pigtrim::ngspice::prepare $folder [deck $corner $device [dict get $widths $device] $length]
+                lappend folders $folder
+            }
+        }
+    }
+    pigtrim::ngspice::run_all $folders $workers
+    write_tables [collect $spec $names [dict get $grid lengths] $widths $work_dir] $out_dir
+}
+
+proc pigtrim::extract::collect {spec names lengths widths work_dir} {
+    set tables {}
+    foreach name $names {
+        set corner [pigtrim::spec::corner $spec $name]
+        set results {}
+        foreach length $lengths {
+            set folders [dict create nmos [file join $work_dir $name nmos_l$length] \
+                pmos [file join $work_dir $name pmos_l$length]]
+            if {[catch {inverter $folders $corner} inverter]} {
+                error "$inverter (L = $length um)"
+            }
+            lappend results [dict create length $length widths $widths inverter $inverter]
+        }
+        lappend tables $corner $results
+    }
+    return $tables
+}
+
+proc pigtrim::extract::write_tables {tables out_dir} {
+    file mkdir $out_dir
+    foreach {corner results} $tables {
+        write_lines [file join $out_dir [dict get $corner name].csv] [csv_lines $results]
+        puts [table_one $corner $results]
+        puts ""
+    }
+}

@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# extract.test : parameter extraction
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases extract]
+foreach part {model spec ngspice extract} {
+    source [file join $root pigtrim $part.tcl]
+}
+
+# ----------------------------------------------------------------------------
+# Synthetic sweeps
+# ----------------------------------------------------------------------------
+
+# Subthreshold sweeps follow equation 6 exactly. The threshold sweep is an
+# exponential that joins a straight line of slope g, whose intercept is
+# V_t0 + V_DS/2, and then bends over, so its transconductance peaks on the line.
+proc synthetic_threshold {table vt} {
+    set vds $pigtrim::extract::threshold_vds
+    set s [expr {[dict get $table n] * $vt}]
+    set g 1e-5
+    set intercept [expr {[dict get $table vt0] + $vds / 2.0}]
+    set start [expr {$intercept + 0.5 * $s}]
+    set stop [expr {$intercept + 0.3}]
+    set points {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set v [expr {$i * 0.001}]
+        if {$v < $start} {
+            set current [expr {$g * 0.5 * $s * exp(($v - $start) / $s)}]
+        } elseif {$v <= $stop} {
+            set current [expr {$g * ($v - $intercept)}]
+        } else {
+            set current [expr {$g * ($stop - $intercept) + $g * 0.05 * log(1.0 + ($v - $stop) / 0.05)}]
+        }
+        lappend points [list $v $current]
+    }
+    return $points
+}
+
+proc synthetic_sweep {table vds vdd vt {ripple 0.0}} {
+    set points {}
+    set count [expr {int(round($vdd / 0.0005))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set v [expr {$i * 0.0005}]
+        set current [pigtrim::model::current $table $v $vds $vt]
+        set sign [expr {$i % 2 ? -1.0 : 1.0}]
+        lappend points [list $v [expr {$current * exp($sign * $ripple)}]]
+    }
+    return $points
+}
+
+# Writes the four files of one device as ngspice's wrdata would, with the
+# PMOS voltages and currents negative.
+proc write_device {folder table vdd vt sign {ripple 0.0}} {
+    file mkdir $folder
+    set sweeps [dict create \
+        threshold [synthetic_threshold $table $vt] \
+        slope     [synthetic_sweep $table [expr {$vdd / 2.0}] $vdd $vt $ripple] \
+        dibl_low  [synthetic_sweep $table 0.1 $vdd $vt] \
+        dibl_high [synthetic_sweep $table 0.4 $vdd $vt]]
+    dict for {name points} $sweeps {
+        set channel [open [file join $folder $name.dat] w]
+        foreach point $points {
+            puts $channel [format " %.8e  %.8e " [expr {$sign * [lindex $point 0]}] [expr {$sign * [lindex $point 1]}]]
+        }
+        close $channel
+    }
+}
+
+set corner [dict create name tt_27 process tt temp 27 params [dict create vdet 0.5]]
+set vt [pigtrim::model::thermal_voltage 27]
+set nmos [dict create n 1.33 io 1.2e-7 vt0 0.258 lambda 0.021]
+set pmos [dict create n 1.47 io 2.3e-8 vt0 0.357 lambda 0.006]
+
+proc synthetic_pair {name {ripple 0.0}} {
+    global nmos pmos vt
+    set folder [makeDirectory $name]
+    write_device [file join $folder nmos] $nmos 0.5 $vt 1 $ripple
+    write_device [file join $folder pmos] $pmos 0.5 $vt -1
+    return [dict create nmos [file join $folder nmos] pmos [file join $folder pmos]]
+}
+
+proc relative {found known} {
+    expr {abs($found - $known) / abs($known)}
+}
+
+# ----------------------------------------------------------------------------
+# Recovery
+# ----------------------------------------------------------------------------
+
+test recover {the four parameters of both devices come back within 1 percent} -body {
+    set result [pigtrim::extract::inverter [synthetic_pair recover] $corner]
+    set worst 0.0
+    foreach device {nmos pmos} {
+        foreach key {n io vt0 lambda} {
+            set error [relative [dict get $result $device $key] [dict get [set $device] $key]]
+            set worst [expr {max($worst, $error)}]
+        }
+    }
+    expr {$worst < 0.01}
+} -result 1
+
+test recover-vs {V_S of the tables is the balance of the known devices} -body {
+    set result [pigtrim::extract::inverter [synthetic_pair recover_vs] $corner]
+    set known [pigtrim::model::switching_voltage $nmos $pmos 0.5 $vt]
+    expr {abs([dict get $result vs] - $known) < 1e-4}
+} -result 1
+
+test ripple-refused {a sweep with 0.1 of ripple in ln I_D is refused} -body {
+    pigtrim::extract::inverter [synthetic_pair ripple 0.1] $corner
+} -returnCodes error -match glob -result {*table refused at tt_27: nmos: RMS error in ln I_D*exceeds 0.05*}
+
+# ----------------------------------------------------------------------------
+# Refusal limits
+# ----------------------------------------------------------------------------
+
+set fitted [dict create residual 0.0 low 0.150 high 0.210]
+
+test residual-inside {0.0499 of residual is accepted} -body {
+    pigtrim::extract::refusals [dict replace $fitted residual 0.0499] 0.180
+} -result {}
+
+test residual-past {0.0501 of residual is refused} -body {
+    pigtrim::extract::refusals [dict replace $fitted residual 0.0501] 0.180
+} -match glob -result {{RMS error in ln I_D 0.0501 exceeds 0.05}}
+
+test window-above {an operating point 0.1 mV above the window is refused} -body {
+    pigtrim::extract::refusals $fitted 0.2101
+} -match glob -result {{operating point 210.1 mV lies outside*}}
+
+test window-below {an operating point 0.1 mV below the window is refused} -body {
+    pigtrim::extract::refusals $fitted 0.1499
+} -match glob -result {{operating point 149.9 mV lies outside*}}
+
+test window-edges {operating points on either edge are accepted} -body {
+    list [pigtrim::extract::refusals $fitted 0.150] [pigtrim::extract::refusals $fitted 0.210]
+} -result {{} {}}
+
+# ----------------------------------------------------------------------------
+# Bad sweeps, corners and kits
+# ----------------------------------------------------------------------------
+
+proc damaged {name file text} {
+    set folders [synthetic_pair $name]
+    set channel [open [file join [dict get $folders nmos] $file] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folders
+}
+
+test garbled {a garbled sweep line is an error} -body {
+    pigtrim::extract::inverter [damaged garbled slope.dat " 0.0e+00 1.2e-1x\n"] $corner
+} -returnCodes error -match glob -result {*slope.dat line 1 is not two numbers*}
+
+test truncated {a truncated sweep is an error} -body {
+    pigtrim::extract::inverter [damaged truncated dibl_low.dat " 0.0 1e-12\n 5.0e-4 1.1e-12\n"] $corner
+} -returnCodes error -match glob -result {*dibl_low.dat holds 2 points, not the 1001*}
+
+test missing-sweep {a missing sweep file is an error} -body {
+    set folders [synthetic_pair missing]
+    file delete [file join [dict get $folders pmos] threshold.dat]
+    pigtrim::extract::inverter $folders $corner
+} -returnCodes error -match glob -result {*threshold.dat is missing}
+
+test no-table-on-error {a refused corner writes no table} -body {
+    set work [makeDirectory no_table_runs]
+    set out [file join [makeDirectory no_table] params]
+    set good [synthetic_pair no_table_good]
+    set bad [damaged no_table_bad slope.dat "garbage\n"]
+    file mkdir [file join $work tt_27]
+    file copy [dict get $bad nmos] [file join $work tt_27 nmos_l2]
+    file copy [dict get $good pmos] [file join $work tt_27 pmos_l2]
+    set spec [pigtrim::spec::load [file join $cases spec.json]]
+    set failed [catch {
+        pigtrim::extract::write_tables [pigtrim::extract::collect $spec tt_27 2 \
+            [dict create nmos 0.3 pmos 0.3] $work] $out
+    } message]
+    list $failed [file exists [file join $out tt_27.csv]]
+} -result {1 0}
+
+test missing-corner {a corner that the specification lacks is an error before any run} -body {
+    pigtrim::extract::run [file join $cases spec.json] [file join $cases sizing.json] \
+        [file join $cases grid.json] [makeDirectory missing_corner_out] \
+        [makeDirectory missing_corner_runs] {tt_27 ff_27}
+} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
+
+test nokit {a kit other than ihp-sg13g2 is refused} -body {
+    pigtrim::spec::load [file join $cases nokit.json]
+} -returnCodes error -match glob -result {*kit nokit is not supported*}
+
+test failed-run {a failed ngspice run is an error and writes no table} -body {
+    set out [file join [makeDirectory failed_run] params]
+    set failed [catch {
+        pigtrim::extract::run [file join $cases bad_process.json] [file join $cases sizing.json] \
+            [file join $cases grid.json] $out [makeDirectory failed_run_work] {} 2
+    } message]
+    list $failed [string match {*ngspice failed in 2 run(s)*} $message] [file exists $out]
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------------
+# Document tables
+# ----------------------------------------------------------------------------
+
+set tables [file join $root tests cases param_check]
+
+test markdown {the tables take V_S from the rows of their own length} -body {
+    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 2]
+    list [regexp {V_S predicted from the table: 171.78 mV} $text] [regexp -all {\| NMOS \|} $text]
+} -result {1 1}
+
+test markdown-length {a length without rows is an error} -body {
+    pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 3
+} -returnCodes error -match glob -result {*has 0 rows at L = 3 um, not 2}
+
+cleanupTests

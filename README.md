@@ -4,7 +4,7 @@ Pigtrim sizes the front end of a wake-up receiver on IHP SG13G2 and proves the r
 
 ## 1. Status
 
-The detector core `envdet_core` (four repeated unit inverters, the pseudo-resistor R_B and the coupling capacitor C_C) is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. Its sizes are hand-chosen starting values (sizing/hand.json). Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+Pigtrim fits the subthreshold parameters of the kit's devices at all 11 corners (`pigtrim extract`, tables in `build/params`). The detector core `envdet_core` (four repeated unit inverters, the pseudo-resistor R_B and the coupling capacitor C_C) is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. Its sizes are hand-chosen starting values (sizing/hand.json). Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
 ## 2. Tools
 
@@ -29,7 +29,7 @@ Two commands cover the project. Each installs what it needs.
 
 | Command | Does |
 |---|---|
-| `make` | copies the sizing, netlists the schematics with xschem and draws the layouts under `build/` |
+| `make` | copies the sizing, fits the subthreshold parameters at every corner (`pigtrim extract`), netlists the schematics with xschem and draws the layouts under `build/` |
 | `make test` | the unit tests, the build, `signoff run` on what was just built, and the own checks that read its results |
 
 ## 4. Sign-off
@@ -42,10 +42,11 @@ The project is organised as follows.
 
 | Path | Contents |
 |---|---|
+| `pigtrim/` | Tcl sources of Pigtrim |
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl generators |
 | `bench/` | ngspice benches and the own checks that read them |
-| `sizing/` | hand-chosen starting sizes |
+| `sizing/` | hand-chosen starting sizes and the sizing grid |
 | `signoff/` | sign-off configuration, the locked specification and `pending` |
 | `tests/` | tcltest files, own test inputs (`cases/`), files from elsewhere (`fixtures/`), fault patches (`faults/`) |
 | `doc/` | characterisation, design review table |
