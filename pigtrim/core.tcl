@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# core.tcl : equation core of the inverter detector
+# ----------------------------------------------------------------------------
+
+namespace eval pigtrim::core {
+    variable tolerance  1e-9
+    variable iterations 50
+    variable converged  1e-6
+}
+
+# ----------------------------------------------------------------------------
+# Voltage transfer characteristic, equation 12
+# ----------------------------------------------------------------------------
+
+# Constants of equations 11 and 13 for one pair of tables
+proc pigtrim::core::constants {nmos pmos vdd vt} {
+    set nn [dict get $nmos n]
+    set np [dict get $pmos n]
+    set log_iso [expr {log([dict get $nmos io] / [dict get $pmos io]) - $vdd / ($np * $vt)
+        - ([dict get $nmos vt0] / ($nn * $vt) - [dict get $pmos vt0] / ($np * $vt))
+        - [dict get $pmos lambda] * $vdd / ($np * $vt)}]
+    return [dict create vdd $vdd vt $vt log_iso $log_iso \
+        neff [expr {1.0 / (1.0 / $nn + 1.0 / $np)}] \
+        dibl [expr {[dict get $nmos lambda] / $nn + [dict get $pmos lambda] / $np}] \
+        n [expr {0.5 * ($nn + $np)}] \
+        lambda [expr {0.5 * ([dict get $nmos lambda] + [dict get $pmos lambda])}]]
+}
+
+# The logarithm of equation 12, right side less left side. It falls
+# monotonically in V_OUT over (0, V_DD).
+proc pigtrim::core::residual {constants vin vout} {
+    dict with constants {
+        return [expr {log(1.0 - exp(-($vdd - $vout) / $vt)) - log(1.0 - exp(-$vout / $vt))
+            - $dibl * $vout / $vt - $log_iso - $vin / ($neff * $vt)}]
+    }
+}
+
+proc pigtrim::core::slope {constants vout} {
+    dict with constants {
+        set a [expr {exp(-($vdd - $vout) / $vt) / (1.0 - exp(-($vdd - $vout) / $vt))}]
+        set b [expr {exp(-$vout / $vt) / (1.0 - exp(-$vout / $vt))}]
+        return [expr {-($a + $b + $dibl) / $vt}]
+    }
+}
+
+# Newton iteration from a starting guess, with bisection whenever a step
+# leaves the bracket. A point that does not settle is an error, never a value.
+proc pigtrim::core::output {constants vin guess} {
+    variable tolerance
+    variable iterations
+    variable converged
+    set vdd [dict get $constants vdd]
+    set low [expr {$vdd * 1e-12}]
+    set high [expr {$vdd * (1.0 - 1e-12)}]
+    set vout [expr {min(max($guess, $low), $high)}]
+    for {set step 1} {$step <= $iterations} {incr step} {
+        set value [residual $constants $vin $vout]
+        if {$value > 0.0} {
+            set low $vout
+        } else {
+            set high $vout
+        }
+        set next [expr {$vout - $value / [slope $constants $vout]}]
+        if {$next <= $low || $next >= $high} {
+            set next [expr {0.5 * ($low + $high)}]
+        }
+        set change [expr {abs($next - $vout)}]
+        set vout $next
+        if {$change < $tolerance} {
+            return $vout
+        }
+    }
+    if {$change < $converged} {
+        return $vout
+    }
+    error [format "pigtrim: V_OUT did not converge to 1 uV at V_IN = %.4f V after %d iterations" $vin $iterations]
+}
+
+# ----------------------------------------------------------------------------
+# Gain and curvature, equations 14 and 17 to 20
+# ----------------------------------------------------------------------------
+
+proc pigtrim::core::gain {constants vout} {
+    dict with constants {
+        set x [expr {exp(-($vdd - $vout) / $vt)}]
+        set y [expr {exp(-$vout / $vt)}]
+        return [expr {-1.0 / ($lambda + 0.5 * $n * $x / (1.0 - $x) + 0.5 * $n * $y / (1.0 - $y))}]
+    }
+}
+
+proc pigtrim::core::alpha {constants vout} {
+    dict with constants {
+        set x [expr {exp(-($vdd - $vout) / $vt)}]
+        set ratio [expr {$x / (1.0 - $x)}]
+        return [expr {$ratio * (1.0 + $ratio)}]
+    }
+}
+
+proc pigtrim::core::beta {constants vout} {
+    dict with constants {
+        set y [expr {exp(-$vout / $vt)}]
+        set ratio [expr {$y / (1.0 - $y)}]
+        return [expr {$ratio * (1.0 + $ratio)}]
+    }
+}
+
+proc pigtrim::core::curvature {constants vout} {
+    set av [gain $constants $vout]
+    set alpha [alpha $constants $vout]
+    set beta [beta $constants $vout]
+    dict with constants {
+        return [expr {$av ** 3 / $vt * 0.5 * $n * ($alpha - $beta)}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Sweep and figures
+# ----------------------------------------------------------------------------
+
+# Vertex of the parabola through three equally spaced points
+proc pigtrim::core::vertex {x step y0 y1 y2} {
+    set bend [expr {$y0 - 2.0 * $y1 + $y2}]
+    if {$bend == 0.0} {
+        return [list $x $y1]
+    }
+    set shift [expr {0.5 * ($y0 - $y2) / $bend}]
+    return [list [expr {$x + $shift * $step}] [expr {$y1 - 0.25 * ($y0 - $y2) * $shift}]]
+}
+
+proc pigtrim::core::extreme {curve column sense step} {
+    set best 0
+    for {set i 1} {$i < [llength $curve]} {incr i} {
+        set value [lindex $curve $i $column]
+        if {$sense * $value > $sense * [lindex $curve $best $column]} {
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == [llength $curve] - 1} {
+        return [list [lindex $curve $best 0] [lindex $curve $best $column]]
+    }
+    return [vertex [lindex $curve $best 0] $step [lindex $curve [expr {$best - 1}] $column] \
+        [lindex $curve $best $column] [lindex $curve [expr {$best + 1}] $column]]
+}
+
+# The curve runs over the bias V_B from 0 to V_DD. The inverter input is
+# V_B plus the offset that gate current leaves across R_B, and every figure
+# is given against V_B. Rows: V_B, V_IN, V_OUT, A_V, A'_V, k.
+proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
+    set constants [constants $nmos $pmos $vdd $vt]
+    set count [expr {int(round($vdd / $step))}]
+    set curve {}
+    set guess [expr {$vdd * (1.0 - 1e-6)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set vb [expr {$i * $step}]
+        set vin [expr {$vb + $offset}]
+        set vout [output $constants $vin $guess]
+        set guess $vout
+        set avp [curvature $constants $vout]
+        lappend curve [list $vb $vin $vout [gain $constants $vout] $avp [expr {0.5 * $avp}]]
+    }
+
+    set vs {}
+    for {set i 0} {$i < [llength $curve] - 1} {incr i} {
+        lassign [lindex $curve $i] vb0 vin0 vout0
+        lassign [lindex $curve [expr {$i + 1}]] vb1 vin1 vout1
+        set d0 [expr {$vout0 - $vin0}]
+        set d1 [expr {$vout1 - $vin1}]
+        if {$d0 >= 0.0 && $d1 < 0.0} {
+            set vs [expr {$vb0 + $d0 / ($d0 - $d1) * ($vb1 - $vb0)}]
+            break
+        }
+    }
+    if {$vs eq {}} {
+        error "pigtrim: the curve never crosses V_OUT = V_IN"
+    }
+    return [dict create curve $curve vs $vs offset $offset \
+        avmin [extreme $curve 3 -1 $step] \
+        avp_min [extreme $curve 4 -1 $step] \
+        avp_max [extreme $curve 4 1 $step]]
+}
