@@ -16,8 +16,8 @@ CELLS         := envdet_core
 NETLISTS      := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all params netlists layouts venv unit-tests param-check signoff gate-offset test \
-              parameters-doc characterisation clean
+.PHONY: all params solve crosscheck netlists layouts venv unit-tests param-check signoff gate-offset test \
+              parameters-doc prediction-doc characterisation clean
 
 all: params netlists layouts
 
@@ -43,6 +43,20 @@ $(PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.jso
 	rm -rf $(BUILD)/params
 	set -o pipefail; tclsh pigtrim/pigtrim.tcl extract | tee $(BUILD)/extract.txt
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Equation core
+# ----------------------------------------------------------------------------
+
+# rerun every time, so that a changed core is never compared from old curves
+solve: params
+	rm -rf $(BUILD)/solve
+	tclsh pigtrim/pigtrim.tcl solve
+	tclsh pigtrim/pigtrim.tcl paper
+
+crosscheck: solve venv
+	$(PYTHON) check/crosscheck.py --spec $(BUILD)/spec.json --sizing $(BUILD)/sizing.json \
+	  --params $(BUILD)/params --paper pigtrim/paper.csv --solve $(BUILD)/solve
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -111,6 +125,7 @@ gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
 test: venv
 	$(MAKE) unit-tests
 	$(MAKE) param-check
+	$(MAKE) crosscheck
 	$(MAKE) signoff
 	$(MAKE) gate-offset
 
@@ -120,6 +135,10 @@ test: venv
 
 parameters-doc: params
 	tclsh pigtrim/pigtrim.tcl tables
+
+prediction-doc: $(BUILD)/spec.json
+	tclsh bench/predict_table.tcl $(BUILD)/signoff/envdet/spec/predict $(BUILD)/spec.json \
+	  doc/prediction.md.in doc/prediction.md
 
 characterisation: $(BUILD)/spec.json $(BUILD)/sizing.json
 	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/spec.json \

@@ -178,3 +178,59 @@ proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
         avp_min [extreme $curve 4 -1 $step] \
         avp_max [extreme $curve 4 1 $step]]
 }
+
+# ----------------------------------------------------------------------------
+# Inputs and outputs
+# ----------------------------------------------------------------------------
+
+# The model of one device from the rows of a CORNER.csv table
+proc pigtrim::core::device {rows device length} {
+    foreach row $rows {
+        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+            return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
+                vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
+        }
+    }
+    error "pigtrim: no $device row at L = $length um"
+}
+
+proc pigtrim::core::write_curve {path result} {
+    set lines [list "vb_v,vin_v,vout_v,av,avp,k"]
+    foreach point [dict get $result curve] {
+        lappend lines [join [lmap value $point {format %.10g $value}] ,]
+    }
+    pigtrim::extract::write_lines $path $lines
+}
+
+proc pigtrim::core::json_device {table} {
+    return [format {{"n": %.10g, "io": %.10g, "vt0": %.10g, "lambda": %.10g}} \
+        [dict get $table n] [dict get $table io] [dict get $table vt0] [dict get $table lambda]]
+}
+
+proc pigtrim::core::write_summary {path name nmos pmos vdd temp result} {
+    set figures {}
+    foreach key {avmin avp_min avp_max} {
+        lassign [dict get $result $key] at value
+        lappend figures [format {"%s": {"at_v": %.10g, "value": %.10g}} $key $at $value]
+    }
+    set lines [list "\{" \
+        [format {  "name": "%s",} $name] \
+        [format {  "vdd": %.10g,} $vdd] \
+        [format {  "temp_c": %.10g,} $temp] \
+        [format {  "offset_v": %.10g,} [dict get $result offset]] \
+        "  \"nmos\": [json_device $nmos]," \
+        "  \"pmos\": [json_device $pmos]," \
+        [format {  "vs_v": %.10g,} [dict get $result vs]] \
+        "  [join $figures ",\n  "]" \
+        "\}"]
+    pigtrim::extract::write_lines $path $lines
+}
+
+proc pigtrim::core::summary_line {name result} {
+    lassign [dict get $result avmin] avmin_at avmin
+    lassign [dict get $result avp_min] avp_min_at avp_min
+    lassign [dict get $result avp_max] avp_max_at avp_max
+    return [format "%-8s V_S %7.2f mV  min A_V %8.2f at %7.2f mV  A'_V %9.0f at %7.2f mV, %9.0f at %7.2f mV" \
+        $name [expr {1e3 * [dict get $result vs]}] $avmin [expr {1e3 * $avmin_at}] \
+        $avp_min [expr {1e3 * $avp_min_at}] $avp_max [expr {1e3 * $avp_max_at}]]
+}

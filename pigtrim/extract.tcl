@@ -373,6 +373,33 @@ proc pigtrim::extract::read_table {path} {
     return $rows
 }
 
+# A small CSV of named numbers, such as the paper's Table I
+proc pigtrim::extract::read_paper {path} {
+    if {![file readable $path]} {
+        error "pigtrim: cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "pigtrim: unparsed line in $path: $line"
+        }
+        set row {}
+        foreach key $header value $fields {
+            if {$key in {n io_ua vt0_mv lambda_ds l_um w_um value} && ![string is double -strict $value]} {
+                error "pigtrim: $key in $path is '$value'"
+            }
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc pigtrim::extract::markdown {spec params_dir length} {
     set text {}
     foreach corner [dict get $spec corner] {

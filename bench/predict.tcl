@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# predict.tcl : Pigtrim's predictions against the extracted core
+# ----------------------------------------------------------------------------
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+foreach part {model spec extract core} {
+    source [file join $project pigtrim $part.tcl]
+}
+source [file join $project bench gate_offset.tcl]
+
+namespace eval predict {
+    variable figures {vs_mv avmin_vv avp_min avp_max}
+}
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+# The deck is the core bench itself, so both benches measure alike. Its own
+# vdet default is dropped, because it would override the corner's.
+proc predict::deck {bench header netlist} {
+    set channel [open $bench]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set kept [list "* predict: core bench on the extracted envdet_core" \
+        ".include \"$header\"" ".include \"$netlist\""]
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s+vdet\s*=} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+proc predict::simulated {log} {
+    variable figures
+    set text [gate_offset::read_file $log]
+    set values {}
+    foreach name $figures {
+        dict set values $name [gate_offset::figure $text $name]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+# The equal-lobe share is the least error that any prediction with equal and
+# opposite A'_V extremes can reach against the simulated pair.
+proc predict::errors {predicted simulated} {
+    foreach key {avmin_vv avp_min avp_max} {
+        if {[dict get $simulated $key] == 0.0} {
+            error "predict: simulated $key is zero"
+        }
+        dict set result ${key}_error_pct [expr {100.0 * abs([dict get $predicted $key] - [dict get $simulated $key])
+            / abs([dict get $simulated $key])}]
+    }
+    set low [expr {abs([dict get $simulated avp_min])}]
+    set high [expr {abs([dict get $simulated avp_max])}]
+    return [dict create \
+        vs_error_mv        [expr {abs([dict get $predicted vs_mv] - [dict get $simulated vs_mv])}] \
+        avmin_error_pct    [dict get $result avmin_vv_error_pct] \
+        avp_min_error_pct  [dict get $result avp_min_error_pct] \
+        avp_max_error_pct  [dict get $result avp_max_error_pct] \
+        lobe_asymmetry_pct [expr {100.0 * abs($high - $low) / ($high + $low)}]]
+}
+
+proc predict::predicted {result} {
+    return [dict create \
+        vs_mv    [expr {1e3 * [dict get $result vs]}] \
+        avmin_vv [lindex [dict get $result avmin] 1] \
+        avp_min  [lindex [dict get $result avp_min] 1] \
+        avp_max  [lindex [dict get $result avp_max] 1]]
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+proc predict::main {} {
+    global project
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "predict: $name is not set; the bench runs under signoff"
+        }
+    }
+    set corner_name $::env(SIGNOFF_CORNER)
+    set folder $::env(SIGNOFF_DIR)
+    set spec [pigtrim::spec::load [file join $project build spec.json]]
+    set corner [pigtrim::spec::corner $spec $corner_name]
+    set sizing [pigtrim::spec::read_json [file join $project build sizing.json]]
+
+    # simulated figures
+    set channel [open [file join $folder predict.sp] w]
+    puts $channel [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b predict.sp > predict.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "predict: ngspice failed in $folder: $message"
+    }
+    set simulated [simulated [file join $folder predict.log]]
+
+    # predicted figures with the gate offset of R_B
+    set hand [gate_offset::simulate $corner $sizing [file join $project build xschem envdet_core.spice] \
+        [expr {1e-3 * [dict get $simulated vs_mv]}] [file join $folder hand]]
+    set offset_mv [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
+    set rows [pigtrim::extract::read_table [file join $project build params $corner_name.csv]]
+    set nmos [pigtrim::core::device $rows nmos [dict get $sizing unit nmos_l]]
+    set pmos [pigtrim::core::device $rows pmos [dict get $sizing unit pmos_l]]
+    set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]
+    set result [pigtrim::core::solve $nmos $pmos [dict get $corner params vdet] $vt [expr {1e-3 * $offset_mv}]]
+    set predicted [predicted $result]
+
+    foreach key [dict keys $predicted] {
+        puts [format "predicted_%s = %.6g" $key [dict get $predicted $key]]
+        puts [format "simulated_%s = %.6g" $key [dict get $simulated $key]]
+    }
+    puts [format "offset_mv = %.6g" $offset_mv]
+    dict for {key value} [errors $predicted $simulated] {
+        puts [format "%s = %.6g" $key $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {predict::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
