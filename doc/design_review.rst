@@ -46,8 +46,8 @@ The table below gives one line for each finding.
    * - R6
      - Equations 12 to 17 always give equal and opposite A'_V extremes, while ngspice gives unequal lobes, and the alpha and beta swap moves the extremes without changing their values.
      - medium
-     - The symmetry is stated. The lobe is chosen by a fixed rule, the cross-check compares the signed curve and the locations of the extremes, and the predict sweep step is 0.1 mV. The ``core`` bench prints both extremes with their locations, which shows the asymmetry at every corner.
-     - ``core`` bench (both extremes and locations at 11 corners). Cross-check, ``eq17_alpha_beta_swapped`` and ``predict``: not built yet (``pigtrim:tool:crosscheck``, ``pigtrim:fault:eq17_alpha_beta_swapped``, ``envdet:spec:*_prediction``).
+     - The symmetry is stated, with its centre: the input at which V_OUT is V_DD/2, which is V_S only when V_S is V_DD/2. The lobe is chosen by a fixed rule, the cross-check compares the signed curve and the locations of the extremes, and the predict sweep step is 0.1 mV. The share of the 20 percent tolerance that the symmetry uses is printed at every corner (up to 14.2 percent, at ``ff_85``).
+     - ``tests/core.test`` (symmetry of values and places pinned), ``make crosscheck`` with the ``eq17_alpha_beta_swapped`` fault, the ``predict`` bench at 11 corners with its stretch row ``predict_lobe_asymmetry``, and ``tests/predict.test``.
    * - R7
      - Three sigma of the replica to detector mismatch of a small replica (21 mV) exceeds the 16 mV shift that ``pmos_width_x3`` must push out of the trim window.
      - medium
