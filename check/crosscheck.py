@@ -1,0 +1,508 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crosscheck.py : independent solve of the detector equations
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+BOLTZMANN     = 1.380649e-23
+CHARGE        = 1.602176634e-19
+ZERO_CELSIUS  = 273.15
+
+BOUND         = 0.01
+SELF_BOUND    = 0.05
+EXACT_BOUND   = 0.01
+PEAK_SHARE    = 0.10
+HALF_STEP     = 10e-6
+GRID_SLACK    = 1e-9
+RAIL_MARGIN   = 1e-14
+
+# The output reaches nanovolts near the rails, so below 1 mV a voltage is
+# held to 1 percent of 1 mV rather than 1 percent of itself.
+VOLT_FLOOR    = 1e-3
+
+# The Tcl writes its inputs back with ten digits, so an echo that is off by
+# more than rounding means it read the wrong row or column.
+INPUT_BOUND   = 1e-6
+
+PAPER_VDD     = 0.5
+PAPER_TEMP    = 25.0
+
+CURVE_HEADER  = ["vb_v", "vin_v", "vout_v", "av", "avp", "k"]
+TABLE_COLUMNS = ["device", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
+NUMBER        = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"{path} is not text") from None
+
+
+def read_json(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path} is not JSON: {error}") from None
+
+
+def lookup(data, keys, path):
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise CheckError(f"{path} has no {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def number(data, keys, path):
+    value = lookup(data, keys, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{'.'.join(keys)} in {path} is not a number: {value!r}")
+    return float(value)
+
+
+# Every column but the named text columns must hold a plain decimal number
+def read_csv(path, text_columns=()):
+    lines = read_text(path).splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if len(lines) < 2:
+        raise CheckError(f"{path} has no rows")
+    header = lines[0].split(",")
+    rows = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise CheckError(f"{path} line {line_number} has {len(fields)} fields, "
+                             f"the header {len(header)}: {line!r}")
+        row = {}
+        for key, text in zip(header, fields):
+            text = text.strip()
+            if key in text_columns:
+                row[key] = text
+            elif NUMBER.fullmatch(text):
+                row[key] = float(text)
+            else:
+                raise CheckError(f"{path} line {line_number}: {key} is {text!r}, not a number")
+        rows.append(row)
+    return header, rows
+
+
+def read_curve(path):
+    header, rows = read_csv(path)
+    if header != CURVE_HEADER:
+        raise CheckError(f"{path} header is {','.join(header)}, not {','.join(CURVE_HEADER)}")
+    return {key: np.array([row[key] for row in rows]) for key in CURVE_HEADER}
+
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    n: float
+    io: float
+    vt0: float
+    lambda_ds: float
+
+
+def read_table(path):
+    header, rows = read_csv(path, text_columns=("device",))
+    missing = [column for column in TABLE_COLUMNS if column not in header]
+    if missing:
+        raise CheckError(f"{path} has no column {', '.join(missing)}")
+    return rows
+
+
+def device(rows, path, name, length=None):
+    found = [row for row in rows if row["device"] == name
+             and (length is None or abs(row["l_um"] - length) < 1e-9)]
+    where = "" if length is None else f" at L = {length:g} um"
+    if len(found) != 1:
+        raise CheckError(f"{path} has {len(found)} {name} rows{where}, expected one")
+    row = found[0]
+    if row["n"] <= 0 or row["io_ua"] <= 0:
+        raise CheckError(f"{path}: {name} n and io_ua must be positive{where}")
+    return Device(n=row["n"], io=row["io_ua"] * 1e-6, vt0=row["vt0_mv"] * 1e-3,
+                  lambda_ds=row["lambda_ds"])
+
+
+# ----------------------------------------------------------------------------
+# Equations 12 to 19
+# ----------------------------------------------------------------------------
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
+# e^(-V/V_T) / (1 - e^(-V/V_T)) of equations 14, 18 and 19
+def rail_ratio(volts, vt):
+    return np.exp(-volts / vt) / -np.expm1(-volts / vt)
+
+
+class Detector:
+
+    def __init__(self, nmos, pmos, vdd, vt):
+        self.vdd = vdd
+        self.vt = vt
+
+        # equations 11 and 13, with the logarithm of I_So
+        self.n_eff = 1.0 / (1.0 / nmos.n + 1.0 / pmos.n)
+        self.log_iso = (math.log(nmos.io / pmos.io) - vdd / (pmos.n * vt)
+                        - (nmos.vt0 / (nmos.n * vt) - pmos.vt0 / (pmos.n * vt))
+                        - pmos.lambda_ds * vdd / (pmos.n * vt))
+        self.dibl = nmos.lambda_ds / nmos.n + pmos.lambda_ds / pmos.n
+
+        # one n and one lambda_DS in equations 14 and 17
+        self.n = 0.5 * (nmos.n + pmos.n)
+        self.lambda_ds = 0.5 * (nmos.lambda_ds + pmos.lambda_ds)
+
+    # Logarithm of equation 12, left side less right side
+    def balance(self, vout, vin):
+        vt = self.vt
+        right = (math.log(-math.expm1(-(self.vdd - vout) / vt)) - math.log(-math.expm1(-vout / vt))
+                 - self.dibl * vout / vt)
+        return self.log_iso + vin / (self.n_eff * vt) - right
+
+    def output(self, vin):
+        low = RAIL_MARGIN * self.vdd
+        high = self.vdd - low
+        try:
+            vout, result = brentq(self.balance, low, high, args=(vin,), xtol=1e-15,
+                                  maxiter=200, full_output=True, disp=False)
+        except ValueError as error:
+            raise CheckError(f"brentq cannot bracket V_OUT at V_IN = {1e3 * vin:.4f} mV: {error}") from None
+        if not result.converged:
+            raise CheckError(f"brentq did not converge at V_IN = {1e3 * vin:.4f} mV: {result.flag}")
+        return vout
+
+    # equation 14
+    def gain(self, vout):
+        upper = rail_ratio(self.vdd - vout, self.vt)
+        lower = rail_ratio(vout, self.vt)
+        return -1.0 / (self.lambda_ds + 0.5 * self.n * upper + 0.5 * self.n * lower)
+
+    # equations 17 to 19
+    def curvature(self, vout):
+        upper = rail_ratio(self.vdd - vout, self.vt)
+        lower = rail_ratio(vout, self.vt)
+        alpha = upper * (1.0 + upper)
+        beta = lower * (1.0 + lower)
+        return self.gain(vout) ** 3 / self.vt * 0.5 * self.n * (alpha - beta)
+
+    # Derivative of equation 12 itself, with the two n and the two lambda_DS
+    # kept apart, for the self-check of the second difference
+    def exact_curvature(self, vout):
+        upper = rail_ratio(self.vdd - vout, self.vt)
+        lower = rail_ratio(vout, self.vt)
+        gain = -1.0 / (self.n_eff * (upper + lower + self.dibl))
+        return gain ** 3 / self.vt * self.n_eff * (upper * (1.0 + upper) - lower * (1.0 + lower))
+
+    def second_difference(self, vin, vout):
+        above = np.array([self.output(value + HALF_STEP) for value in vin])
+        below = np.array([self.output(value - HALF_STEP) for value in vin])
+        return (above - 2.0 * vout + below) / HALF_STEP ** 2
+
+
+# ----------------------------------------------------------------------------
+# Figures of a curve
+# ----------------------------------------------------------------------------
+
+# Vertex of the parabola through the discrete extreme and its two neighbours
+def extreme(x, y, sense):
+    best = int(np.argmax(sense * y))
+    if best == 0 or best == len(y) - 1:
+        return float(x[best]), float(y[best])
+    before, middle, after = y[best - 1], y[best], y[best + 1]
+    bend = before - 2.0 * middle + after
+    if bend == 0.0:
+        return float(x[best]), float(middle)
+    shift = 0.5 * (before - after) / bend
+    step = 0.5 * (x[best + 1] - x[best - 1])
+    return float(x[best] + shift * step), float(middle - 0.25 * (before - after) * shift)
+
+
+def switching_point(vb, vin, vout):
+    difference = vout - vin
+    falls = np.nonzero((difference[:-1] >= 0.0) & (difference[1:] < 0.0))[0]
+    if len(falls) == 0:
+        raise CheckError("the Python curve never falls through V_OUT = V_IN")
+    i = falls[0]
+    return float(vb[i] + difference[i] / (difference[i] - difference[i + 1]) * (vb[i + 1] - vb[i]))
+
+
+@dataclass
+class Solution:
+    vb: np.ndarray
+    vin: np.ndarray
+    vout: np.ndarray
+    av: np.ndarray
+    avp: np.ndarray
+    vs: float
+    avmin: tuple
+    avp_min: tuple
+    avp_max: tuple
+
+
+def solve(detector, vb, offset):
+    vin = vb + offset
+    vout = np.array([detector.output(value) for value in vin])
+    av = detector.gain(vout)
+    avp = detector.curvature(vout)
+    return Solution(vb=vb, vin=vin, vout=vout, av=av, avp=avp,
+                    vs=switching_point(vb, vin, vout),
+                    avmin=extreme(vb, av, -1.0),
+                    avp_min=extreme(vb, avp, -1.0),
+                    avp_max=extreme(vb, avp, 1.0))
+
+
+def peak_mask(values):
+    return np.abs(values) > PEAK_SHARE * np.max(np.abs(values))
+
+
+# ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Comparison:
+    label: str
+    error: float
+    tcl: float = math.nan
+    python: float = math.nan
+    bound: float = BOUND
+    note: str = ""
+    internal: bool = False
+
+    @property
+    def failed(self):
+        return not self.error <= self.bound
+
+
+def relative(tcl, python):
+    if python == 0.0:
+        return 0.0 if tcl == 0.0 else math.inf
+    return abs(tcl - python) / abs(python)
+
+
+# Index of the greatest error, the first one on a tie
+def worst(errors):
+    return int(np.argmax(np.asarray(errors, dtype=float)))
+
+
+def figure(label, tcl, python, scale=1.0):
+    return Comparison(label, relative(tcl, python), scale * tcl, scale * python)
+
+
+# Greatest error over the masked points, with the V_B where it occurs
+def curve(label, vb, tcl, python, floor=0.0, mask=None, scale=1.0):
+    errors = np.abs(tcl - python) / np.maximum(np.abs(python), floor)
+    if mask is not None:
+        errors = np.where(mask, errors, -1.0)
+    index = worst(errors)
+    return Comparison(label, float(errors[index]), scale * tcl[index], scale * python[index],
+                      note=f"V_B {1e3 * vb[index]:.2f} mV")
+
+
+def inputs(pairs):
+    errors = [relative(tcl, python) for name, tcl, python in pairs]
+    index = worst(errors)
+    return Comparison("inputs", errors[index], bound=INPUT_BOUND, note=pairs[index][0])
+
+
+# Equation 14 takes the plain mean of lambda_DS where eq. 12 weights each by
+# its own 1/n, and near V_S the gain is set by lambda_DS. Where n_n and n_p
+# differ, eq. 17 can then sit up to about 10 percent of the peak off the true
+# second derivative, so the second difference is also held against the exact
+# derivative of eq. 12, which checks the solve itself.
+def self_check(detector, solution):
+    mask = peak_mask(solution.avp)
+    peak = np.max(np.abs(solution.avp))
+    vb = solution.vb[mask]
+    numeric = detector.second_difference(solution.vin[mask], solution.vout[mask])
+    results = []
+    for label, reference, bound in (
+            ("eq. 17 vs 2nd difference", solution.avp[mask], SELF_BOUND),
+            ("eq. 12 vs 2nd difference", detector.exact_curvature(solution.vout[mask]), EXACT_BOUND)):
+        errors = np.abs(numeric - reference) / peak
+        index = worst(errors)
+        results.append(Comparison(label, float(errors[index]), numeric[index], reference[index],
+                                  bound=bound, note=f"V_B {1e3 * vb[index]:.2f} mV, of peak", internal=True))
+    return results
+
+
+def compare(summary, table, solution, nmos, pmos, vdd, temp, path):
+    pairs = [("V_DD", number(summary, ("vdd",), path), vdd),
+             ("temperature", number(summary, ("temp_c",), path) + ZERO_CELSIUS, temp + ZERO_CELSIUS)]
+    for name, model in (("nmos", nmos), ("pmos", pmos)):
+        for key, attribute in (("n", "n"), ("io", "io"), ("vt0", "vt0"), ("lambda", "lambda_ds")):
+            pairs.append((f"{name} {key}", number(summary, (name, key), path), getattr(model, attribute)))
+
+    mask = peak_mask(solution.avp)
+    results = [inputs(pairs),
+               figure("V_S (mV)", number(summary, ("vs_v",), path), solution.vs, 1e3)]
+    for key, label in (("avmin", "min A_V"), ("avp_min", "min A'_V"), ("avp_max", "max A'_V")):
+        at, value = getattr(solution, key)
+        results.append(figure(label, number(summary, (key, "value"), path), value))
+        results.append(figure(f"{label} at (mV)", number(summary, (key, "at_v"), path), at, 1e3))
+    results += [
+        curve("V_IN curve (mV)", solution.vb, table["vin_v"], solution.vin, VOLT_FLOOR, scale=1e3),
+        curve("V_OUT curve (mV)", solution.vb, table["vout_v"], solution.vout, VOLT_FLOOR, scale=1e3),
+        curve("A_V curve", solution.vb, table["av"], solution.av, mask=peak_mask(solution.av)),
+        curve("A'_V curve", solution.vb, table["avp"], solution.avp, mask=mask),
+        curve("k curve", solution.vb, table["k"], 0.5 * solution.avp, mask=mask)]
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Case:
+    name: str
+    nmos: Device
+    pmos: Device
+    vdd: float
+    temp: float
+    results: list = field(default_factory=list)
+
+
+def corner_cases(spec_path, sizing_path, params_dir):
+    spec = read_json(spec_path)
+    sizing = read_json(sizing_path)
+    nmos_length = number(sizing, ("unit", "nmos_l"), sizing_path)
+    pmos_length = number(sizing, ("unit", "pmos_l"), sizing_path)
+    corners = lookup(spec, ("corner",), spec_path)
+    if not isinstance(corners, list) or not corners:
+        raise CheckError(f"{spec_path} lists no corners")
+    cases = []
+    for corner in corners:
+        name = lookup(corner, ("name",), spec_path)
+        temp = number(corner, ("temp",), spec_path)
+        vdd = number(corner, ("params", "vdet"), spec_path)
+        path = Path(params_dir) / f"{name}.csv"
+        rows = read_table(path)
+        cases.append(Case(name, device(rows, path, "nmos", nmos_length),
+                          device(rows, path, "pmos", pmos_length), vdd, temp))
+    return cases
+
+
+# Section IV-B of the paper takes the mean n for both devices
+def paper_case(path):
+    rows = read_table(path)
+    nmos = device(rows, path, "nmos")
+    pmos = device(rows, path, "pmos")
+    mean = 0.5 * (nmos.n + pmos.n)
+    return Case("paper", Device(mean, nmos.io, nmos.vt0, nmos.lambda_ds),
+                Device(mean, pmos.io, pmos.vt0, pmos.lambda_ds), PAPER_VDD, PAPER_TEMP)
+
+
+def grid(vdd, step):
+    count = int(round(vdd / step))
+    return np.arange(count + 1) * step
+
+
+def run_case(case, solve_dir, step):
+    curve_path = Path(solve_dir) / f"{case.name}.csv"
+    summary_path = Path(solve_dir) / f"{case.name}.json"
+    if not curve_path.exists() and not summary_path.exists():
+        raise CheckError(f"no Tcl results for {case.name} in {solve_dir}")
+    table = read_curve(curve_path)
+    summary = read_json(summary_path)
+    if lookup(summary, ("name",), summary_path) != case.name:
+        raise CheckError(f"{summary_path} names case {summary['name']!r}, not {case.name!r}")
+    offset = number(summary, ("offset_v",), summary_path)
+
+    vb = grid(case.vdd, step)
+    if len(table["vb_v"]) != len(vb) or np.max(np.abs(table["vb_v"] - vb)) > GRID_SLACK:
+        raise CheckError(f"{curve_path}: V_B is not 0 to {case.vdd:g} V in {1e3 * step:g} mV steps "
+                         f"({len(table['vb_v'])} rows, expected {len(vb)})")
+
+    detector = Detector(case.nmos, case.pmos, case.vdd, thermal_voltage(case.temp))
+    solution = solve(detector, vb, offset)
+    case.results = compare(summary, table, solution, case.nmos, case.pmos,
+                           case.vdd, case.temp, summary_path)
+    case.results += self_check(detector, solution)
+    return offset
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def report(case, offset, points):
+    print(f"{case.name}: V_DD {case.vdd:g} V, {case.temp:g} C, offset {1e3 * offset:g} mV, {points} points")
+    for internal, first, second in ((False, "Tcl", "Python"), (True, "2nd diff", "equation")):
+        print(f"  {'self-check' if internal else 'comparison':<26} {first:>13} {second:>13} "
+              f"{'error':>9} {'bound':>9}  worst at")
+        for result in case.results:
+            if result.internal != internal:
+                continue
+            tcl = "" if math.isnan(result.tcl) else f"{result.tcl:.6g}"
+            python = "" if math.isnan(result.python) else f"{result.python:.6g}"
+            flag = "  FAIL" if result.failed else ""
+            print(f"  {result.label:<26} {tcl:>13} {python:>13} {result.error:9.2e} {result.bound:9.1e}"
+                  f"  {result.note}{flag}")
+    for result in case.results:
+        if result.failed:
+            where = f" ({result.note})" if result.note else ""
+            print(f"crosscheck mismatch {case.name}: {result.label}, error {result.error:.3e} "
+                  f"past {result.bound:.1e}{where}")
+    print()
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Cross-check of the Pigtrim equation core")
+    parser.add_argument("--spec", required=True, help="specification as JSON")
+    parser.add_argument("--sizing", required=True, help="sizing JSON, for the channel lengths")
+    parser.add_argument("--params", required=True, help="folder of CORNER.csv tables")
+    parser.add_argument("--paper", required=True, help="Table I of the paper")
+    parser.add_argument("--solve", required=True, help="folder of the Tcl curves and summaries")
+    parser.add_argument("--step-mv", type=float, default=0.1, help="V_B step of the Tcl curves (mV)")
+    options = parser.parse_args(arguments)
+    if not options.step_mv > 0:
+        parser.error("--step-mv must be positive")
+
+    failures = 0
+    try:
+        cases = corner_cases(options.spec, options.sizing, options.params) + [paper_case(options.paper)]
+        for case in cases:
+            offset = run_case(case, options.solve, 1e-3 * options.step_mv)
+            report(case, offset, len(grid(case.vdd, 1e-3 * options.step_mv)))
+            failures += sum(result.failed for result in case.results)
+    except CheckError as error:
+        print(f"crosscheck error: {error}", file=sys.stderr)
+        return 2
+
+    if failures:
+        print(f"crosscheck: {failures} mismatches over {len(cases)} cases")
+        return 1
+    print(f"crosscheck pass: {len(cases)} cases agree")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

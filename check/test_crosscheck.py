@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------------
+# test_crosscheck.py : tests of the equation cross-check
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import crosscheck
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases" / "crosscheck"
+CORNER = "ss_m20"
+
+# Devices at L = 2 um, at ss_m20 with nearly equal n and at tt_27 with n
+# 11 percent apart
+SS_NMOS = crosscheck.Device(n=1.20167, io=0.216724e-6, vt0=0.35543, lambda_ds=0.01820)
+SS_PMOS = crosscheck.Device(n=1.20286, io=0.0328921e-6, vt0=0.43718, lambda_ds=0.00003)
+TT_NMOS = crosscheck.Device(n=1.32560, io=0.121016e-6, vt0=0.25802, lambda_ds=0.02097)
+TT_PMOS = crosscheck.Device(n=1.47341, io=0.0225645e-6, vt0=0.35667, lambda_ds=0.00172)
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def case(tmp_path):
+    folder = tmp_path / "case"
+    shutil.copytree(CASES, folder)
+    return folder
+
+
+def run(folder, capsys, step_mv="1"):
+    code = crosscheck.main([
+        "--spec", str(folder / "spec.json"),
+        "--sizing", str(folder / "sizing.json"),
+        "--params", str(folder / "params"),
+        "--paper", str(folder / "paper.csv"),
+        "--solve", str(folder / "solve"),
+        "--step-mv", step_mv])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def mismatches(output):
+    return [line for line in output.splitlines() if line.startswith("crosscheck mismatch")]
+
+
+def edit_json(path, keys, change):
+    data = json.loads(path.read_text())
+    place = data
+    for key in keys[:-1]:
+        place = place[key]
+    place[keys[-1]] = change(place[keys[-1]])
+    path.write_text(json.dumps(data))
+
+
+def read_curve(path):
+    lines = path.read_text().splitlines()
+    header = lines[0].split(",")
+    return header, [[float(field) for field in line.split(",")] for line in lines[1:]]
+
+
+def write_curve(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.10g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Apply change(vb, value) to one column of the Tcl curve at the given V_B (mV)
+def edit_curve(path, column, change, at_mv=None):
+    header, rows = read_curve(path)
+    index = header.index(column)
+    for row in rows:
+        if at_mv is None or abs(1e3 * row[0] - at_mv) < 1e-6:
+            row[index] = change(row[index])
+    write_curve(path, header, rows)
+
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+def test_agreement_passes(case, capsys):
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+    assert "crosscheck pass: 2 cases agree" in out
+    assert not mismatches(out)
+
+
+def test_command_line_passes():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "check" / "crosscheck.py"),
+         "--spec", str(CASES / "spec.json"), "--sizing", str(CASES / "sizing.json"),
+         "--params", str(CASES / "params"), "--paper", str(CASES / "paper.csv"),
+         "--solve", str(CASES / "solve"), "--step-mv", "1"],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ss_m20:" in result.stdout and "paper:" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# The 1 percent bound
+# ----------------------------------------------------------------------------
+
+FIGURES = [
+    (("vs_v",), "V_S (mV)"),
+    (("avmin", "value"), "min A_V"),
+    (("avp_min", "value"), "min A'_V"),
+    (("avp_max", "value"), "max A'_V"),
+    (("avmin", "at_v"), "min A_V at (mV)"),
+    (("avp_min", "at_v"), "min A'_V at (mV)"),
+    (("avp_max", "at_v"), "max A'_V at (mV)"),
+]
+
+
+@pytest.mark.parametrize("keys, label", FIGURES)
+@pytest.mark.parametrize("factor", [1.0105, 0.9895])
+def test_figure_past_bound_fails(case, capsys, keys, label, factor):
+    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+    code, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {label},")
+
+
+@pytest.mark.parametrize("keys, label", FIGURES)
+@pytest.mark.parametrize("factor", [1.0095, 0.9905])
+def test_figure_inside_bound_passes(case, capsys, keys, label, factor):
+    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+
+
+@pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
+def test_signed_curve_bound(case, capsys, factor, code):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "avp", lambda value: value * factor, at_mv=181.0)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: A'_V curve,")
+        assert "(V_B 181.00 mV)" in lines[0]
+
+
+@pytest.mark.parametrize("factor, code", [(1.0105, 1), (1.0095, 0)])
+def test_output_curve_bound(case, capsys, factor, code):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value * factor, at_mv=183.0)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: V_OUT curve (mV),")
+
+
+# Below 1 mV the output is held to 10 uV, because it reaches nanovolts there
+@pytest.mark.parametrize("shift, code", [(10.5e-6, 1), (9.5e-6, 0)])
+def test_output_floor(case, capsys, shift, code):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value + shift, at_mv=400.0)
+    result, out, err = run(case, capsys)
+    assert result == code
+
+
+# ----------------------------------------------------------------------------
+# Worst of several errors, in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last, where", [(1.02, 1.03, "V_B 185.00 mV"), (1.03, 1.02, "V_B 179.00 mV")])
+def test_worst_curve_point(case, capsys, first, last, where):
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "avp", lambda value: value * first, at_mv=179.0)
+    edit_curve(path, "avp", lambda value: value * last, at_mv=185.0)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    line, = [line for line in mismatches(out) if "A'_V curve" in line]
+    assert where in line
+    assert "error 3.0" in line
+
+
+@pytest.mark.parametrize("first, last, where", [(0.02, 0.03, "V_B 500.00 mV"), (0.03, 0.02, "V_B 0.00 mV")])
+def test_worst_output_point(case, capsys, first, last, where):
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "vout_v", lambda value: value * (1.0 - first), at_mv=0.0)
+    edit_curve(path, "vout_v", lambda value: value + last * 1e-3, at_mv=500.0)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    line, = mismatches(out)
+    assert "V_OUT curve" in line and where in line and "error 3.0" in line
+
+
+@pytest.mark.parametrize("first, last, where", [(1.02, 1.03, "pmos io"), (1.03, 1.02, "nmos n")])
+def test_worst_input(case, capsys, first, last, where):
+    path = case / "solve" / f"{CORNER}.json"
+    edit_json(path, ("nmos", "n"), lambda value: value * first)
+    edit_json(path, ("pmos", "io"), lambda value: value * last)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    line, = mismatches(out)
+    assert line.startswith(f"crosscheck mismatch {CORNER}: inputs,") and f"({where})" in line
+
+
+@pytest.mark.parametrize("errors, index", [([0.1, 0.3, 0.2], 1), ([0.2, 0.3, 0.1], 1),
+                                          ([0.3, 0.1, 0.2], 0), ([0.2, 0.1, 0.3], 2)])
+def test_worst_index(errors, index):
+    assert crosscheck.worst(errors) == index
+
+
+@pytest.mark.parametrize("values, index", [([0.0, 2.0, 0.0, 0.0, 3.0, 0.0], 4),
+                                          ([0.0, 3.0, 0.0, 0.0, 2.0, 0.0], 1)])
+def test_extreme_picks_greater_peak(values, index):
+    x = np.arange(len(values)) * 1e-3
+    y = np.array(values)
+    assert crosscheck.extreme(x, y, 1.0) == pytest.approx((x[index], y[index]))
+    assert crosscheck.extreme(x, -y, -1.0) == pytest.approx((x[index], -y[index]))
+
+
+def test_extreme_at_either_end():
+    x = np.arange(5) * 1e-3
+    assert crosscheck.extreme(x, np.array([5.0, 4.0, 3.0, 2.0, 1.0]), 1.0) == (0.0, 5.0)
+    assert crosscheck.extreme(x, np.array([1.0, 2.0, 3.0, 4.0, 5.0]), 1.0) == (x[4], 5.0)
+
+
+def test_extreme_refines_off_grid():
+    x = np.arange(7) * 1e-3
+    at, value = crosscheck.extreme(x, -(x - 2.3e-3) ** 2 + 4.0, 1.0)
+    assert at == pytest.approx(2.3e-3, abs=1e-12)
+    assert value == pytest.approx(4.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [[1.0, -10.0, 0.9, 5.0], [5.0, 0.9, -10.0, 1.0]])
+def test_peak_mask_either_sign(values):
+    mask = crosscheck.peak_mask(np.array(values))
+    assert list(mask) == [abs(value) > 1.0 for value in values]
+
+
+# ----------------------------------------------------------------------------
+# Sign of A'_V
+# ----------------------------------------------------------------------------
+
+def test_swapped_sign_fails(case, capsys):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "avp", lambda value: -value)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    assert [line.split(",")[0] for line in mismatches(out)] == [f"crosscheck mismatch {CORNER}: A'_V curve"]
+
+
+# The alpha and beta swap as the Tcl core shows it: A'_V and k change sign and
+# the two extremes trade places, with their values close to the true ones.
+def test_alpha_beta_swap_is_caught(case, capsys):
+    curve = case / "solve" / f"{CORNER}.csv"
+    edit_curve(curve, "avp", lambda value: -value)
+    edit_curve(curve, "k", lambda value: -value)
+    summary = case / "solve" / f"{CORNER}.json"
+    data = json.loads(summary.read_text())
+    data["avp_min"]["at_v"], data["avp_max"]["at_v"] = data["avp_max"]["at_v"], data["avp_min"]["at_v"]
+    summary.write_text(json.dumps(data))
+    code, out, err = run(case, capsys)
+    assert code == 1
+    assert [line.split(",")[0] for line in mismatches(out)] == [
+        f"crosscheck mismatch {CORNER}: {label}"
+        for label in ("min A'_V at (mV)", "max A'_V at (mV)", "A'_V curve", "k curve")]
+
+
+# ----------------------------------------------------------------------------
+# Symmetry and the self-check
+# ----------------------------------------------------------------------------
+
+def test_symmetric_extremes():
+    device = crosscheck.Device(n=1.35, io=0.1e-6, vt0=0.3, lambda_ds=0.02)
+    detector = crosscheck.Detector(device, device, 0.5, crosscheck.thermal_voltage(27.0))
+    solution = crosscheck.solve(detector, crosscheck.grid(0.5, 1e-3), 0.0)
+    (low_at, low), (high_at, high) = solution.avp_min, solution.avp_max
+    assert low < 0.0 < high
+    assert abs(low + high) <= 1e-6 * high
+    assert low_at + high_at == pytest.approx(0.5, abs=1e-9)
+    assert solution.vs == pytest.approx(0.25, abs=1e-9)
+
+
+def test_self_check_on_close_devices():
+    detector = crosscheck.Detector(SS_NMOS, SS_PMOS, 0.5, crosscheck.thermal_voltage(-20.0))
+    solution = crosscheck.solve(detector, crosscheck.grid(0.5, 1e-3), 0.0)
+    eq17, eq12 = crosscheck.self_check(detector, solution)
+    assert not eq17.failed and eq17.error < 0.01
+    assert not eq12.failed and eq12.error < 1e-3
+
+
+# eq. 14 takes the plain mean of lambda_DS, where eq. 12 weights each by its
+# own 1/n, and near V_S the gain is set by lambda_DS. At tt_27 eq. 17 is
+# about 8 percent of the peak off the second difference on this grid.
+def test_self_check_on_unequal_devices():
+    detector = crosscheck.Detector(TT_NMOS, TT_PMOS, 0.5, crosscheck.thermal_voltage(27.0))
+    solution = crosscheck.solve(detector, crosscheck.grid(0.5, 1e-3), 0.0)
+    eq17, eq12 = crosscheck.self_check(detector, solution)
+    assert eq17.failed and 0.05 < eq17.error < 0.10
+    assert not eq12.failed and eq12.error < 1e-3
+
+
+def test_paper_takes_mean_n(case):
+    paper = crosscheck.paper_case(case / "paper.csv")
+    assert paper.nmos.n == paper.pmos.n == pytest.approx(1.3955)
+    assert (paper.vdd, paper.temp) == (0.5, 25.0)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+def expect_error(case, capsys, message, step_mv="1"):
+    code, out, err = run(case, capsys, step_mv)
+    assert code == 2, out + err
+    assert err.startswith("crosscheck error: ")
+    assert message in err
+    assert "crosscheck pass" not in out
+
+
+def test_missing_curve(case, capsys):
+    (case / "solve" / f"{CORNER}.csv").unlink()
+    expect_error(case, capsys, f"cannot read {case / 'solve' / CORNER}.csv")
+
+
+def test_missing_table(case, capsys):
+    (case / "params" / f"{CORNER}.csv").unlink()
+    expect_error(case, capsys, f"cannot read {case / 'params' / CORNER}.csv")
+
+
+def test_missing_corner(case, capsys):
+    (case / "solve" / f"{CORNER}.csv").unlink()
+    (case / "solve" / f"{CORNER}.json").unlink()
+    expect_error(case, capsys, f"no Tcl results for {CORNER}")
+
+
+def test_missing_paper_results(case, capsys):
+    (case / "solve" / "paper.csv").unlink()
+    (case / "solve" / "paper.json").unlink()
+    expect_error(case, capsys, "no Tcl results for paper")
+
+
+def test_garbled_curve_line(case, capsys):
+    path = case / "solve" / f"{CORNER}.csv"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace(",", ",x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, "line 101: vin_v is 'x")
+
+
+def test_short_curve_line(case, capsys):
+    path = case / "solve" / f"{CORNER}.csv"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].rsplit(",", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, "line 51 has 5 fields")
+
+
+def test_binary_curve(case, capsys):
+    (case / "solve" / f"{CORNER}.csv").write_bytes(b"vb_v,vin_v\n\xff\xfe\x00\n")
+    expect_error(case, capsys, "is not text")
+
+
+def test_garbled_table_line(case, capsys):
+    path = case / "params" / f"{CORNER}.csv"
+    path.write_text(path.read_text().replace("355.43", "three"))
+    expect_error(case, capsys, "is 'three', not a number")
+
+
+@pytest.mark.parametrize("keys", [("avp_max", "at_v"), ("offset_v",), ("pmos", "lambda"), ("vs_v",)])
+def test_missing_json_key(case, capsys, keys):
+    path = case / "solve" / f"{CORNER}.json"
+    data = json.loads(path.read_text())
+    place = data
+    for key in keys[:-1]:
+        place = place[key]
+    del place[keys[-1]]
+    path.write_text(json.dumps(data))
+    expect_error(case, capsys, f"has no {'.'.join(keys)}")
+
+
+def test_json_not_a_number(case, capsys):
+    path = case / "solve" / f"{CORNER}.json"
+    path.write_text(path.read_text().replace('"vs_v": 0.1828194637', '"vs_v": NaN'))
+    expect_error(case, capsys, "vs_v in")
+
+
+def test_json_garbled(case, capsys):
+    path = case / "solve" / "paper.json"
+    path.write_text(path.read_text()[:-10])
+    expect_error(case, capsys, "is not JSON")
+
+
+def test_spec_without_supply(case, capsys):
+    edit_json(case / "spec.json", ("corner",), lambda corners: [
+        {key: value for key, value in corner.items() if key != "params"} for corner in corners])
+    expect_error(case, capsys, "has no params.vdet")
+
+
+def test_short_grid(case, capsys):
+    path = case / "solve" / f"{CORNER}.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 1 mV steps")
+
+
+def test_other_grid(case, capsys):
+    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 0.5 mV steps", step_mv="0.5")
+
+
+def test_shifted_grid(case, capsys):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "vb_v", lambda value: value + 1e-4, at_mv=250.0)
+    expect_error(case, capsys, "V_B is not")
+
+
+def test_two_paper_rows(case, capsys):
+    path = case / "paper.csv"
+    path.write_text(path.read_text() + "nmos,1.3,20,500,0.03,1.0,0.18\n")
+    expect_error(case, capsys, "2 nmos rows")
+
+
+def test_bracket_failure_is_an_error(case, capsys):
+    edit_json(case / "solve" / f"{CORNER}.json", ("offset_v",), lambda value: 5.0)
+    expect_error(case, capsys, "brentq cannot bracket V_OUT")
