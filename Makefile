@@ -108,8 +108,9 @@ $(PYTHON): check/requirements.txt
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit-tests:
+unit-tests: venv
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q check/test_crosscheck.py
 
 # SIGNOFF FAIL and ERROR exit non-zero, and the pending list is printed either way
 signoff: all

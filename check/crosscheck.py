@@ -19,7 +19,6 @@ CHARGE        = 1.602176634e-19
 ZERO_CELSIUS  = 273.15
 
 BOUND         = 0.01
-SELF_BOUND    = 0.05
 EXACT_BOUND   = 0.01
 PEAK_SHARE    = 0.10
 HALF_STEP     = 10e-6
@@ -335,8 +334,9 @@ def inputs(pairs):
 # Equation 14 takes the plain mean of lambda_DS where eq. 12 weights each by
 # its own 1/n, and near V_S the gain is set by lambda_DS. Where n_n and n_p
 # differ, eq. 17 can then sit up to about 10 percent of the peak off the true
-# second derivative, so the second difference is also held against the exact
-# derivative of eq. 12, which checks the solve itself.
+# second derivative. That gap belongs to the paper's equations, so it is
+# printed and bounds nothing. The second difference is held against the exact
+# derivative of eq. 12 instead, which checks the solve itself.
 def self_check(detector, solution):
     mask = peak_mask(solution.avp)
     peak = np.max(np.abs(solution.avp))
@@ -344,7 +344,7 @@ def self_check(detector, solution):
     numeric = detector.second_difference(solution.vin[mask], solution.vout[mask])
     results = []
     for label, reference, bound in (
-            ("eq. 17 vs 2nd difference", solution.avp[mask], SELF_BOUND),
+            ("eq. 17 vs 2nd difference", solution.avp[mask], math.inf),
             ("eq. 12 vs 2nd difference", detector.exact_curvature(solution.vout[mask]), EXACT_BOUND)):
         errors = np.abs(numeric - reference) / peak
         index = worst(errors)

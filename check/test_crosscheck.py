@@ -291,12 +291,13 @@ def test_self_check_on_close_devices():
 
 # eq. 14 takes the plain mean of lambda_DS, where eq. 12 weights each by its
 # own 1/n, and near V_S the gain is set by lambda_DS. At tt_27 eq. 17 is
-# about 8 percent of the peak off the second difference on this grid.
+# about 8 percent of the peak off the second difference on this grid, which
+# is printed and fails nothing.
 def test_self_check_on_unequal_devices():
     detector = crosscheck.Detector(TT_NMOS, TT_PMOS, 0.5, crosscheck.thermal_voltage(27.0))
     solution = crosscheck.solve(detector, crosscheck.grid(0.5, 1e-3), 0.0)
     eq17, eq12 = crosscheck.self_check(detector, solution)
-    assert eq17.failed and 0.05 < eq17.error < 0.10
+    assert not eq17.failed and 0.05 < eq17.error < 0.10
     assert not eq12.failed and eq12.error < 1e-3
 
 

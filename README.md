@@ -4,7 +4,7 @@ Pigtrim sizes the front end of a wake-up receiver on IHP SG13G2 and proves the r
 
 ## 1. Status
 
-Pigtrim fits the subthreshold parameters of the kit's devices at all 11 corners (`pigtrim extract`, tables in `build/params`). The detector core `envdet_core` (four repeated unit inverters, the pseudo-resistor R_B and the coupling capacitor C_C) is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. Its sizes are hand-chosen starting values (sizing/hand.json). Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+Pigtrim fits the subthreshold parameters of the kit's devices at all 11 corners (`pigtrim extract`, tables in `build/params`), and solves the paper's equations 12 to 20 on them (`pigtrim solve`, with `pigtrim paper` on the paper's own Table I). A Python program solves the same equations independently (`make crosscheck`), and the `predict` bench holds Pigtrim's V_S, gain and curvature against the extracted core at every corner. The detector core `envdet_core` (four repeated unit inverters, the pseudo-resistor R_B and the coupling capacitor C_C) is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. Its sizes are hand-chosen starting values (sizing/hand.json). Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
 ## 2. Tools
 
@@ -18,10 +18,10 @@ The tools below must be on the PATH. `.ci/run` installs the Debian and Python pa
 | Magic | 8.3 | layout generators, extraction |
 | KLayout | 0.30 | the kit's DRC and LVS decks |
 | OpenVAF | OpenVAF-reloaded | Verilog-A model of k(V_B) (not used yet) |
-| Python | 3.13, with numpy and scipy in `build/venv` | cross-check of the equation core |
+| Python | 3.13, with numpy, scipy and pytest in `build/venv` | cross-check of the equation core and its tests |
 | signoff | as installed on the machine | sign-off (Section 4) |
 
-The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for every run, because the machine's default names another kit. numpy and scipy are taken from PyPI into a virtual environment of `/usr/bin/python3`, since the system Python carries no scipy.
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for every run, because the machine's default names another kit. numpy, scipy and pytest are taken from PyPI into a virtual environment of `/usr/bin/python3`, since the system Python carries no scipy.
 
 ## 3. Commands
 
@@ -30,7 +30,7 @@ Two commands cover the project. Each installs what it needs.
 | Command | Does |
 |---|---|
 | `make` | copies the sizing, fits the subthreshold parameters at every corner (`pigtrim extract`), netlists the schematics with xschem and draws the layouts under `build/` |
-| `make test` | the unit tests, the build, `signoff run` on what was just built, and the own checks that read its results |
+| `make test` | the unit tests (tcltest and pytest), the parameter check against fresh ngspice points, the cross-check, the build, `signoff run` on what was just built, and the own checks that read its results |
 
 ## 4. Sign-off
 
@@ -46,6 +46,7 @@ The project is organised as follows.
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl generators |
 | `bench/` | ngspice benches and the own checks that read them |
+| `check/` | Python cross-check and its tests |
 | `sizing/` | hand-chosen starting sizes and the sizing grid |
 | `signoff/` | sign-off configuration, the locked specification and `pending` |
 | `tests/` | tcltest files, own test inputs (`cases/`), files from elsewhere (`fixtures/`), fault patches (`faults/`) |
