@@ -47,7 +47,7 @@ The table below gives one line for each finding.
      - Equations 12 to 17 always give equal and opposite A'_V extremes, while ngspice gives unequal lobes, and the alpha and beta swap moves the extremes without changing their values.
      - medium
      - The symmetry is stated, with its centre: the input at which V_OUT is V_DD/2, which is V_S only when V_S is V_DD/2. The lobe is chosen by a fixed rule, the cross-check compares the signed curve and the locations of the extremes, and the predict sweep step is 0.1 mV. The share of the 20 percent tolerance that the symmetry uses is printed at every corner (up to 14.2 percent, at ``ff_85``).
-     - ``tests/core.test`` (symmetry of values and places pinned), ``make crosscheck`` with the ``eq17_alpha_beta_swapped`` fault, the ``predict`` bench at 11 corners with its stretch row ``predict_lobe_asymmetry``, and ``tests/predict.test``.
+     - ``tests/core.test`` (symmetry of values and places pinned), ``make crosscheck`` with the ``eq17_alpha_beta_swapped`` fault (caught by the locations of both A'_V extremes and by the signed A'_V and k curves, while the four values move by less than 0.2 percent), the ``predict`` bench at 11 corners with its stretch row ``predict_lobe_asymmetry``, and ``tests/predict.test``.
    * - R7
      - Three sigma of the replica to detector mismatch of a small replica (21 mV) exceeds the 16 mV shift that ``pmos_width_x3`` must push out of the trim window.
      - medium
