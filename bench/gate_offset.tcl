@@ -5,7 +5,9 @@
 
 package require json
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim spec.tcl]
+foreach part {spec ngspice} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim $part.tcl]
+}
 
 namespace eval gate_offset {
     variable bound_mv  1.0
@@ -85,22 +87,10 @@ proc gate_offset::deck {corner sizing netlist vs_v} {
 }
 
 proc gate_offset::simulate {corner sizing netlist vs_v folder} {
-    file mkdir $folder
-    set pdk [file join $::env(PDK_ROOT) ihp-sg13g2]
-    file copy -force [file join $pdk libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder hand.sp] w]
-    puts $channel [deck $corner $sizing [file normalize $netlist] $vs_v]
-    close $channel
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b hand.sp > hand.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "gate offset: ngspice failed in $folder: $message"
-    }
-    set text [read_file [file join $folder hand.log]]
+    file delete -force $folder
+    pigtrim::ngspice::prepare $folder [deck $corner $sizing [file normalize $netlist] $vs_v]
+    pigtrim::ngspice::run_all [list $folder] 1
+    set text [read_file [file join $folder run.log]]
     return [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
 }
 

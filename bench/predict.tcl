@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {model spec extract core} {
+foreach part {model spec ngspice extract core} {
     source [file join $project pigtrim $part.tcl]
 }
 source [file join $project bench gate_offset.tcl]
@@ -93,18 +93,14 @@ proc predict::main {} {
     set corner [pigtrim::spec::corner $spec $corner_name]
     set sizing [pigtrim::spec::read_json [file join $project build sizing.json]]
 
-    # simulated figures
-    set channel [open [file join $folder predict.sp] w]
+    # simulated figures, with signoff's own start-up file
+    set run [file join $folder predict]
+    file mkdir $run
+    set channel [open [file join $run deck.sp] w]
     puts $channel [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b predict.sp > predict.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "predict: ngspice failed in $folder: $message"
-    }
-    set simulated [simulated [file join $folder predict.log]]
+    pigtrim::ngspice::run_all [list $run] 1
+    set simulated [simulated [file join $run run.log]]
 
     # predicted figures with the gate offset of R_B
     set hand [gate_offset::simulate $corner $sizing [file join $project build xschem envdet_core.spice] \

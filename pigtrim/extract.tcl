@@ -341,8 +341,9 @@ proc pigtrim::extract::table_one {corner results} {
     return [join $lines \n]
 }
 
-# The rows of a CORNER.csv table as dicts keyed by its header
-proc pigtrim::extract::read_table {path} {
+# The rows of a small CSV file as dicts keyed by its header. Every column
+# must be present, and the numeric ones must hold numbers.
+proc pigtrim::extract::read_csv {path required numeric} {
     if {![file readable $path]} {
         error "pigtrim: cannot read $path"
     }
@@ -350,7 +351,7 @@ proc pigtrim::extract::read_table {path} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set header [split [lindex $lines 0] ,]
-    foreach key {device w_um l_um n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id} {
+    foreach key $required {
         if {$key ni $header} {
             error "pigtrim: $path has no column $key"
         }
@@ -363,7 +364,7 @@ proc pigtrim::extract::read_table {path} {
         }
         set row {}
         foreach key $header value $fields {
-            if {$key ne "device" && ![string is double -strict $value]} {
+            if {$key in $numeric && ![string is double -strict $value]} {
                 error "pigtrim: $key in $path is '$value'"
             }
             dict set row $key $value
@@ -373,31 +374,15 @@ proc pigtrim::extract::read_table {path} {
     return $rows
 }
 
-# A small CSV of named numbers, such as the paper's Table I
+# The rows of a CORNER.csv table
+proc pigtrim::extract::read_table {path} {
+    set numeric {w_um l_um n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id}
+    return [read_csv $path [list device {*}$numeric] $numeric]
+}
+
+# The paper's Table I, or its calculated figures
 proc pigtrim::extract::read_paper {path} {
-    if {![file readable $path]} {
-        error "pigtrim: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [split [lindex $lines 0] ,]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} {
-            error "pigtrim: unparsed line in $path: $line"
-        }
-        set row {}
-        foreach key $header value $fields {
-            if {$key in {n io_ua vt0_mv lambda_ds l_um w_um value} && ![string is double -strict $value]} {
-                error "pigtrim: $key in $path is '$value'"
-            }
-            dict set row $key $value
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [read_csv $path {} {n io_ua vt0_mv lambda_ds l_um w_um value}]
 }
 
 proc pigtrim::extract::markdown {spec params_dir length} {
