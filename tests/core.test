@@ -133,4 +133,11 @@ test paper {Table I with the mean n gives the project's own figures} -body {
         [format %.0f [lindex [dict get $figures avp_min] 1]] [format %.0f [lindex [dict get $figures avp_max] 1]]
 } -result {227.0 -33.80 -6768 6768}
 
+test missing-corner {solving a corner that the specification lacks is an error} -body {
+    source [file join $root pigtrim pigtrim.tcl]
+    pigtrim::solve_command [list -spec [file join $root tests cases extract spec.json] \
+        -sizing [file join $root tests cases extract sizing.json] -params $cases \
+        -corners ff_27 -out [makeDirectory missing_corner_solve]]
+} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
+
 cleanupTests
