@@ -24,12 +24,7 @@ namespace eval core_table {
 }
 
 proc core_table::read_values {path} {
-    if {![file readable $path]} {
-        error "core table: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "core table: $path does not start with the signoff values header"
     }
@@ -131,7 +126,7 @@ proc core_table::main {values_path spec_path sizing_path netlist template_path o
     set figures [markdown [rows $values [pigtrim::spec::corner_names $spec]]]
     set resistors [resistor_markdown [resistor_rows $values $spec $sizing_path $netlist \
         [file join build checks core_table]]]
-    set text [fill [gate_offset::read_file $template_path] $figures $resistors]
+    set text [fill [pigtrim::spec::read_text $template_path] $figures $resistors]
 
     set channel [open $output_path w]
     puts -nonewline $channel $text

@@ -3,8 +3,6 @@
 # gate_offset.tcl : hand check of the R_B gate offset
 # ----------------------------------------------------------------------------
 
-package require json
-
 foreach part {spec ngspice} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim $part.tcl]
 }
@@ -35,16 +33,6 @@ proc gate_offset::figure {text name} {
         error "gate offset: '$name = $value' is not a number"
     }
     return [expr {double($value)}]
-}
-
-proc gate_offset::read_file {path} {
-    if {![file readable $path]} {
-        error "gate offset: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -90,7 +78,7 @@ proc gate_offset::simulate {corner sizing netlist vs_v folder} {
     file delete -force $folder
     pigtrim::ngspice::prepare $folder [deck $corner $sizing [file normalize $netlist] $vs_v]
     pigtrim::ngspice::run_all [list $folder] 1
-    set text [read_file [file join $folder run.log]]
+    set text [pigtrim::spec::read_text [file join $folder run.log]]
     return [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
 }
 
@@ -142,13 +130,13 @@ proc gate_offset::main {arguments} {
         error "gate offset: -bench names the core bench log of the corner"
     }
 
-    set log [read_file [dict get $options -bench]]
+    set log [pigtrim::spec::read_text [dict get $options -bench]]
     set bench_mv [figure $log gate_offset_mv]
     set vs_mv [figure $log vs_mv]
 
     # a hand file replaces the simulation in the tests
     if {[dict get $options -hand] ne {}} {
-        set text [read_file [dict get $options -hand]]
+        set text [pigtrim::spec::read_text [dict get $options -hand]]
         set hand [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
     } else {
         set spec [pigtrim::spec::load [dict get $options -spec]]

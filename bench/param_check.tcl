@@ -33,12 +33,7 @@ proc param_check::table {path device length} {
 }
 
 proc param_check::simulated_current {log} {
-    if {![file readable $log]} {
-        error "param check: cannot read $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [pigtrim::spec::read_text $log]
     set found [regexp -all -inline -line {^drain_current = (\S+)$} $text]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
         error "param check: $log has no single 'drain_current = number' line"

@@ -20,9 +20,7 @@ namespace eval predict {
 # The deck is the core bench itself, so both benches measure alike. Its own
 # vdet default is dropped, because it would override the corner's.
 proc predict::deck {bench header netlist} {
-    set channel [open $bench]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
+    set lines [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end]
     set kept [list "* predict: core bench on the extracted envdet_core" \
         ".include \"$header\"" ".include \"$netlist\""]
     foreach line $lines {
@@ -36,7 +34,7 @@ proc predict::deck {bench header netlist} {
 
 proc predict::simulated {log} {
     variable figures
-    set text [gate_offset::read_file $log]
+    set text [pigtrim::spec::read_text $log]
     set values {}
     foreach name $figures {
         dict set values $name [gate_offset::figure $text $name]

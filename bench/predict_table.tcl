@@ -31,7 +31,7 @@ proc predict_table::markdown {runs corners {log_name command.log}} {
     }
     set text "| [join $headings { | }] |\n|[string repeat ---| [llength $headings]]\n"
     foreach corner $corners {
-        set log [gate_offset::read_file [file join $runs $corner $log_name]]
+        set log [pigtrim::spec::read_text [file join $runs $corner $log_name]]
         set cells [list "`$corner`"]
         foreach {figure heading form} $columns {
             lappend cells [format $form [gate_offset::figure $log $figure]]
@@ -49,7 +49,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign $::argv runs spec_path template_path output_path
     if {[catch {
         set table [predict_table::markdown $runs [pigtrim::spec::corner_names [pigtrim::spec::load $spec_path]]]
-        set template [gate_offset::read_file $template_path]
+        set template [pigtrim::spec::read_text $template_path]
         if {[string first @TABLE@ $template] < 0} {
             error "predict table: $template_path has no @TABLE@ line"
         }

@@ -63,9 +63,7 @@ proc pigtrim::extract::read_sweep {path stop step} {
     if {![file readable $path]} {
         error "pigtrim: sweep file $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [pigtrim::spec::read_text $path]
     set points {}
     set number 0
     foreach line [split $text \n] {
@@ -344,12 +342,7 @@ proc pigtrim::extract::table_one {corner results} {
 # The rows of a small CSV file as dicts keyed by its header. Every column
 # must be present, and the numeric ones must hold numbers.
 proc pigtrim::extract::read_csv {path required numeric} {
-    if {![file readable $path]} {
-        error "pigtrim: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
     set header [split [lindex $lines 0] ,]
     foreach key $required {
         if {$key ni $header} {

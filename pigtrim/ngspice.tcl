@@ -82,9 +82,7 @@ proc pigtrim::ngspice::errors {log} {
     if {![file readable $log]} {
         return "no log"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [pigtrim::spec::read_text $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|could not find|no such file|simulation\(s\) aborted|doAnalyses: } $line]} {
             return [string trim $line]

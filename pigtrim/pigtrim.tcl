@@ -48,9 +48,7 @@ proc pigtrim::tables_command {arguments} {
         error "pigtrim tables: the NMOS and PMOS channel lengths differ"
     }
     set text [pigtrim::extract::markdown $spec $value(params) [dict get $sizing unit nmos_l]]
-    set channel [open $value(template)]
-    set template [read $channel]
-    close $channel
+    set template [pigtrim::spec::read_text $value(template)]
     if {[string first @TABLES@ $template] < 0} {
         error "pigtrim tables: $value(template) has no @TABLES@ line"
     }

@@ -8,13 +8,18 @@ namespace eval pigtrim::spec {
     variable kits {ihp-sg13g2}
 }
 
-proc pigtrim::spec::read_json {path} {
+proc pigtrim::spec::read_text {path} {
     if {![file readable $path]} {
         error "pigtrim: cannot read $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc pigtrim::spec::read_json {path} {
+    set text [read_text $path]
     if {[catch {json::json2dict $text} value]} {
         error "pigtrim: $path is not JSON: $value"
     }

@@ -46,11 +46,11 @@ test missing-file {a missing values file is an error} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test fill {both tables land in the template} -body {
-    core_table::fill [gate_offset::read_file [file join $cases template.md]] FIGURES RESISTORS
+    core_table::fill [pigtrim::spec::read_text [file join $cases template.md]] FIGURES RESISTORS
 } -result "# Core\n\nFIGURES\n\nRESISTORS\n"
 
 test no-table-line {a template without a table line is an error} -body {
-    core_table::fill [gate_offset::read_file [file join $cases no_table.md]] FIGURES RESISTORS
+    core_table::fill [pigtrim::spec::read_text [file join $cases no_table.md]] FIGURES RESISTORS
 } -returnCodes error -match glob -result {*no @TABLE@ line}
 
 cleanupTests
