@@ -18,12 +18,57 @@ proc pigtrim::spec::read_text {path} {
     return $text
 }
 
+# json2dict stops after the first value, so the whole text is validated too
 proc pigtrim::spec::read_json {path} {
     set text [read_text $path]
-    if {[catch {json::json2dict $text} value]} {
-        error "pigtrim: $path is not JSON: $value"
+    if {![json::validate $text] || [catch {json::json2dict $text} value]} {
+        error "pigtrim: $path is not one JSON value"
     }
     return $value
+}
+
+# ----------------------------------------------------------------------------
+# Numbers and options
+# ----------------------------------------------------------------------------
+
+# Only plain decimal numbers are taken. Tcl itself would also read hex,
+# octal (010 is 8), Inf and NaN, none of which a table or a log may hold.
+proc pigtrim::spec::number {text what} {
+    set text [string trim $text]
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+        || [scan $text %g value] != 1 || !(abs($value) <= 1.7976931348623157e308)} {
+        error "pigtrim: $what is '$text', not a finite decimal number"
+    }
+    return $value
+}
+
+proc pigtrim::spec::count {text what {least 1}} {
+    set text [string trim $text]
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < $least} {
+        error "pigtrim: $what is '$text', not a whole number of at least $least"
+    }
+    return $value
+}
+
+# Options come as -name value pairs and nothing else. An unknown name, a
+# missing value or a stray word is an error rather than a silent default.
+proc pigtrim::spec::options {command arguments defaults} {
+    set values $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments name]
+        if {![string match -* $name]} {
+            error "$command: unexpected argument '$name' (options are [join [dict keys $defaults] {, }])"
+        }
+        if {![dict exists $defaults $name]} {
+            error "$command: unknown option $name (options are [join [dict keys $defaults] {, }])"
+        }
+        if {![llength $arguments]} {
+            error "$command: option $name needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set values $name $value
+    }
+    return $values
 }
 
 # The specification as JSON, converted from the locked limits file in the build
