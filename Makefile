@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL         := /bin/bash
+MAKEFLAGS     += --no-print-directory
 PDK_ROOT      ?= /opt/pdk
 export PDK_ROOT
 export PDK    := ihp-sg13g2
@@ -16,8 +17,12 @@ CELLS         := envdet_core
 NETLISTS      := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 
+# JOBS limits the parallel ngspice runs of extract and param-check
+JOBS          ?=
+JOB_OPTION    := $(if $(JOBS),-jobs $(JOBS))
+
 .PHONY: all params solve crosscheck netlists layouts venv unit-tests param-check signoff gate-offset test \
-              parameters-doc prediction-doc characterisation clean
+              docs doc-check clean
 
 all: params netlists layouts
 
@@ -41,7 +46,7 @@ params: $(PARAMS)
 # one Table I per corner and channel length, printed and kept in build/params
 $(PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.json
 	rm -rf $(BUILD)/params
-	set -o pipefail; tclsh pigtrim/pigtrim.tcl extract | tee $(BUILD)/extract.txt
+	set -o pipefail; tclsh pigtrim/pigtrim.tcl extract $(JOB_OPTION) | tee $(BUILD)/extract.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -97,9 +102,13 @@ $(BUILD)/spec.json: signoff/envdet.limits.toml
 # Python environment of the cross-check
 # ----------------------------------------------------------------------------
 
-venv: $(PYTHON)
+VENV          := $(BUILD)/venv/.done
 
-$(PYTHON): check/requirements.txt
+venv: $(VENV)
+
+# the stamp is the project's own, because build/venv/bin/python is a link
+# to the system Python, whose time stamp a user cannot change
+$(VENV): check/requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(BUILD)/venv
 	$(BUILD)/venv/bin/pip install --quiet --no-cache-dir -r $<
 	touch $@
@@ -108,13 +117,16 @@ $(PYTHON): check/requirements.txt
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit-tests: venv
+# the predict test runs the bench on the schematic netlist and the tables
+unit-tests: venv params netlists
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q check/test_crosscheck.py
 
-# SIGNOFF FAIL and ERROR exit non-zero, and the pending list is printed either way
+# SIGNOFF FAIL and ERROR exit non-zero, and the pending list is printed either
+# way. The verdict is kept, so that make test can end on it.
 signoff: all
-	signoff run signoff/envdet.toml; status=$$?; \
+	mkdir -p $(BUILD)
+	set -o pipefail; signoff run signoff/envdet.toml | tee $(BUILD)/signoff.txt; status=$$?; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 param-check: params
@@ -129,22 +141,43 @@ test: venv
 	$(MAKE) crosscheck
 	$(MAKE) signoff
 	$(MAKE) gate-offset
+	$(MAKE) doc-check
+	@echo "---- sign-off verdict ----"
+	@tail -n 1 $(BUILD)/signoff.txt
 
 # ----------------------------------------------------------------------------
-# Documents from the last make test
+# Generated documents
 # ----------------------------------------------------------------------------
 
-parameters-doc: params
-	tclsh pigtrim/pigtrim.tcl tables
+# Each document is made from the last make test into build/docs. doc-check
+# fails when a committed one differs, and docs copies the new ones into doc/.
+DOCUMENTS     := parameters prediction core_characterisation
+BUILT_DOCS    := $(DOCUMENTS:%=$(BUILD)/docs/%.md)
 
-prediction-doc: $(BUILD)/spec.json
+$(BUILD)/docs/parameters.md: params doc/parameters.md.in
+	mkdir -p $(@D)
+	tclsh pigtrim/pigtrim.tcl tables -template doc/parameters.md.in -out $@
+
+$(BUILD)/docs/prediction.md: $(BUILD)/spec.json doc/prediction.md.in $(BUILD)/signoff.txt
+	mkdir -p $(@D)
 	tclsh bench/predict_table.tcl $(BUILD)/signoff/envdet/spec/predict $(BUILD)/spec.json \
-	  doc/prediction.md.in doc/prediction.md
+	  doc/prediction.md.in $@
 
-characterisation: $(BUILD)/spec.json $(BUILD)/sizing.json
+$(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json doc/core_characterisation.md.in \
+                                        $(BUILD)/signoff.txt
+	mkdir -p $(@D)
 	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/spec.json \
-	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice \
-	  doc/core_characterisation.md.in doc/core_characterisation.md
+	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice doc/core_characterisation.md.in $@
+
+doc-check: $(BUILT_DOCS)
+	status=0; for name in $(DOCUMENTS); do \
+	  tclsh bench/doc_check.tcl -remake "make docs" doc/$$name.md $(BUILD)/docs/$$name.md || status=1; \
+	done; exit $$status
+
+.PHONY: $(BUILT_DOCS)
+
+docs: $(BUILT_DOCS)
+	cp $^ doc/
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,7 @@
+* envdet_core DC characterisation
+* ----------------------------------------------------------------------------
 * core.sp : DC characterisation of the detector core
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -10,49 +13,92 @@ vdet vdet 0 {vdet}
 vrf  rfin 0 0
 vb   vb   0 0.2
 
-.param vdet=0.5
-
 * ----------------------------------------------------------------------------
-* Sweep and figures
+* Sweeps
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
-dc vb 0 0.5 1e-4
 
-let gain      = deriv(v(out))
-let curvature = deriv(gain)
-let supply    = -i(vdet)
-let offset    = v(xdut.gate) - v(vb)
+* coarse sweep over the supply
+op
+let top = v(vdet)
+dc vb 0 $&top 5e-4
+meas dc vs_coarse when v(out)=v(vb)
+let low  = vs_coarse - 0.02
+let high = vs_coarse + 0.02
+set low  = "$&low"
+set high = "$&high"
 
-meas dc vs        when v(out)=v(vb)
-meas dc ivs       find supply when v(out)=v(vb)
-meas dc voffset   find offset when v(out)=v(vb)
+* The second derivative needs a step of 0.02 mV to converge, because the
+* solver's stopping error leaves spikes in it at 0.1 mV. The window is swept
+* at twice the step first, and the change of each A'_V extreme between the
+* two sweeps is printed as a figure of its own. Every dc makes a new plot,
+* so the first sweep's figures are carried over in shell variables.
+foreach step 4e-5 2e-5
+  dc vb $low $high $step
+  let gain      = deriv(v(out))
+  let curvature = deriv(gain)
+  let last      = length(gain) - 1
 
-* extremes and where each occurs
-let points     = length(gain)
-let index      = 1
-let avmin      = gain[0]
-let avmin_at   = v(vb)[0]
-let avpmin     = curvature[0]
-let avp_min_at = v(vb)[0]
-let avpmax     = curvature[0]
-let avp_max_at = v(vb)[0]
-while index < points
-  if gain[index] < avmin
-    let avmin    = gain[index]
-    let avmin_at = v(vb)[index]
+  * extremes, away from the sweep ends where deriv is one-sided
+  let index   = 1
+  let min_gain = 1
+  let min_curv = 1
+  let max_curv = 1
+  while index < last
+    if gain[index] < gain[min_gain]
+      let min_gain = index
+    end
+    if curvature[index] < curvature[min_curv]
+      let min_curv = index
+    end
+    if curvature[index] > curvature[max_curv]
+      let max_curv = index
+    end
+    let index = index + 1
   end
-  if curvature[index] < avpmin
-    let avpmin     = curvature[index]
-    let avp_min_at = v(vb)[index]
+  let edge = (min_gain = 1) | (min_gain = last - 1) | (min_curv = 1) | (min_curv = last - 1)
+  let edge = edge | (max_curv = 1) | (max_curv = last - 1)
+
+  * parabola through each extreme and its neighbours
+  let before   = gain[min_gain - 1]
+  let middle   = gain[min_gain]
+  let after    = gain[min_gain + 1]
+  let shift    = 0.5 * (before - after) / (before - 2 * middle + after)
+  let avmin    = middle - 0.25 * (before - after) * shift
+  let avmin_at = v(vb)[min_gain] + shift * $step
+
+  let before     = curvature[min_curv - 1]
+  let middle     = curvature[min_curv]
+  let after      = curvature[min_curv + 1]
+  let shift      = 0.5 * (before - after) / (before - 2 * middle + after)
+  let avpmin     = middle - 0.25 * (before - after) * shift
+  let avp_min_at = v(vb)[min_curv] + shift * $step
+
+  let before     = curvature[max_curv - 1]
+  let middle     = curvature[max_curv]
+  let after      = curvature[max_curv + 1]
+  let shift      = 0.5 * (before - after) / (before - 2 * middle + after)
+  let avpmax     = middle - 0.25 * (before - after) * shift
+  let avp_max_at = v(vb)[max_curv] + shift * $step
+
+  if $step > 3e-5
+    set wide_edge = "$&edge"
+    set wide_min  = "$&avpmin"
+    set wide_max  = "$&avpmax"
   end
-  if curvature[index] > avpmax
-    let avpmax     = curvature[index]
-    let avp_max_at = v(vb)[index]
-  end
-  let index = index + 1
 end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let supply = -i(vdet)
+let offset = v(xdut.gate) - v(vb)
+meas dc vs      when v(out)=v(vb)
+meas dc ivs     find supply when v(out)=v(vb)
+meas dc voffset find offset when v(out)=v(vb)
 
 let vs_mv              = vs * 1000
 let avmin_vv           = avmin
@@ -61,10 +107,21 @@ let avp_min            = avpmin
 let avp_min_at_mv      = avp_min_at * 1000
 let avp_max            = avpmax
 let avp_max_at_mv      = avp_max_at * 1000
+let avp_min_change_pct = 100 * abs(avpmin - $wide_min) / abs(avpmin)
+let avp_max_change_pct = 100 * abs(avpmax - $wide_max) / abs(avpmax)
 let ivs_na             = ivs * 1e9
 let gate_offset_mv     = voffset * 1000
 let gate_offset_abs_mv = abs(voffset) * 1000
-print vs_mv avmin_vv avmin_at_mv avp_min avp_min_at_mv avp_max avp_max_at_mv ivs_na gate_offset_mv gate_offset_abs_mv
+
+* An extreme on the window edge is no extreme, so its figures are left
+* unprinted and the rows that need them fail as missing.
+print vs_mv ivs_na gate_offset_mv gate_offset_abs_mv
+if (edge = 0) & ($wide_edge = 0)
+  print avmin_vv avmin_at_mv avp_min avp_min_at_mv avp_max avp_max_at_mv
+  print avp_min_change_pct avp_max_change_pct
+else
+  echo core: an extreme lies on the edge of the fine sweep from $low V to $high V
+end
 .endc
 
 .end
