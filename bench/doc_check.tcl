@@ -135,7 +135,15 @@ proc doc_check::judge {committed built} {
 # Comparison
 # ----------------------------------------------------------------------------
 
+# Only table rows carry figures of a run. Prose must match exactly, because
+# a tolerance of one unit would let "20 percent" pass for "21 percent".
 proc doc_check::compare_line {committed_path built_path number committed built} {
+    if {![string match |* [string trimleft $committed]] || ![string match |* [string trimleft $built]]} {
+        if {$committed ne $built} {
+            return [list "text differs outside a table"]
+        }
+        return {}
+    }
     lassign [split_line $committed_path $number $committed] committed_pieces committed_numbers
     lassign [split_line $built_path $number $built] built_pieces built_numbers
     if {$committed_pieces ne $built_pieces} {
@@ -156,7 +164,7 @@ proc doc_check::compare_line {committed_path built_path number committed built} 
 proc doc_check::tolerance {} {
     variable percent
     variable last_place_units
-    return "every figure within $percent percent or $last_place_units unit in its last place"
+    return "every table figure within $percent percent or $last_place_units unit in its last place, other text exact"
 }
 
 proc doc_check::main {arguments} {

@@ -36,7 +36,7 @@ proc check {built {committed committed.md} args} {
 
 test equal {an equal document matches} -body {
     check same.md
-} -match glob -result {exit 0: *committed.md matches its run, every figure within 0.2 percent or 1 unit in its last place}
+} -match glob -result {exit 0: *committed.md matches its run, every table figure within 0.2 percent or 1 unit in its last place, other text exact}
 
 test one-line {a match prints exactly one line} -body {
     llength [split [check same.md] \n]
@@ -80,7 +80,7 @@ test place-past-below {two units in the last place, built below, is stale} -body
 
 test report {a stale report gives the line, both texts and the remake command} -body {
     split [check place_past_above.md committed.md -remake {make prediction-doc}] \n
-} -match glob -result [list "exit 1: *committed.md differs from its run, every figure within 0.2 percent or 1 unit in its last place" \
+} -match glob -result [list "exit 1: *committed.md differs from its run, every table figure within 0.2 percent or 1 unit in its last place, other text exact" \
     "line 11 committed: | `tt_27` | 171.78 | -51409 | 44847 | 4.69 | 43.3 |" \
     "line 11 built:     | `tt_27` | 171.78 | -51409 | 44847 | 4.71 | 43.3 |" \
     "line 11 figure 4, 4.69 against 4.71 differs by 0.02, more than the 0.01 allowed" \
@@ -96,7 +96,15 @@ test sign {a figure of the other sign is stale} -body {
 
 test word {a changed word is stale} -body {
     check word.md
-} -match glob -result {exit 1: *line 7 built: *both runs*line 7 text or placement of figures differs*stale*}
+} -match glob -result {exit 1: *line 7 built: *both runs*line 7 text differs outside a table*stale*}
+
+test prose-figure {a figure outside a table must match exactly} -body {
+    check prose_figure.md
+} -match glob -result {exit 1: *line 14 text differs outside a table*stale*}
+
+test table-row-lost {a table row that lost its bar is compared as prose} -body {
+    check table_row_lost.md
+} -match glob -result {exit 1: *line 11 text differs outside a table*stale*}
 
 test corner-name {a number inside a corner name compares as text} -body {
     check corner.md
@@ -190,7 +198,7 @@ test not-text {a document with control characters is an error} -body {
 
 test garbled-figure {a figure that is not finite is an error} -body {
     check garbled.md
-} -match glob -result {exit 2: pigtrim: figure '1e400' on line 14 of *garbled.md is '1e400', not a finite decimal number}
+} -match glob -result {exit 2: pigtrim: figure '1e400' on line 12 of *garbled.md is '1e400', not a finite decimal number}
 
 test unknown-option {an unknown option is an error} -body {
     check same.md committed.md -make prediction-doc

@@ -9,6 +9,6 @@ The table below gives the figures of both sides at the detector's channel length
 | Corner | V_S Pigtrim (mV) | min A'_V ngspice | A'_V peak Pigtrim | gate offset (uV) | I at V_S (nA) |
 |---|---|---|---|---|---|
 | `tt_27` | 171.78 | -51409 | 44847 | 4.69 | 43.3 |
-| `sf_m20` | 210.23 | -91714 | 53500 | 3.45 | 12.2 |
+| `sf_m20` | 210.23 | -91714 | 53500 | 3.45 | 1e400 |
 
-The devices are `sg13_lv_nmos` and `sg13_lv_pmos` from `cornerMOSlv.lib` at `mos_tt`, -20 C and 1e400 V and a relative tolerance of 1e-6.
+The devices are `sg13_lv_nmos` and `sg13_lv_pmos` from `cornerMOSlv.lib` at `mos_tt`, -20 C and a relative tolerance of 1e-6.
