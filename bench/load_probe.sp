@@ -1,11 +1,12 @@
-* load_probe.sp : schematic transient k of the core against out load
+* envdet_core transient k against out load
+* ----------------------------------------------------------------------------
+* load_probe.sp : schematic transient k against out load
+* ----------------------------------------------------------------------------
 
-* ----------------------------------------------------------------------------
-* Run from the project root after make netlists:
+* Run from build/ after make netlists, with the kit's .spiceinit copied there:
 *   cd build && PDK=ihp-sg13g2 ngspice -b ../bench/load_probe.sp
-* with .spiceinit of the kit in build/. k is the 1 MHz magnitude that
-* fourier prints for v(out), divided by vm squared (25e-12).
-* ----------------------------------------------------------------------------
+* k is the 1 MHz magnitude that fourier prints for out, over vm squared
+* (25e-6 V^2).
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

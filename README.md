@@ -17,6 +17,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian and Python pa
 | xschem | 3.4 (3.4.7 on the build machine) | schematics and their netlists |
 | Magic | 8.3 | layout generators, extraction |
 | KLayout | 0.30 | the kit's DRC and LVS decks |
+| Netgen | 1.5 | LVS matching inside `signoff` |
 | OpenVAF | OpenVAF-reloaded | Verilog-A model of k(V_B) (not used yet) |
 | Python | 3.13, with numpy, scipy and pytest in `build/venv` | cross-check of the equation core and its tests |
 | signoff | as installed on the machine | sign-off (Section 4) |
@@ -30,7 +31,11 @@ Two commands cover the project. Each installs what it needs.
 | Command | Does |
 |---|---|
 | `make` | copies the sizing, fits the subthreshold parameters at every corner (`pigtrim extract`), netlists the schematics with xschem and draws the layouts under `build/` |
-| `make test` | the unit tests (tcltest and pytest), the parameter check against fresh ngspice points, the cross-check, the build, `signoff run` on what was just built, and the own checks that read its results |
+| `make test` | the unit tests (tcltest and pytest), the parameter check against fresh ngspice points, the cross-check, the build, `signoff run` on what was just built, the own checks that read its results, and the comparison of each generated document with its run; it ends on the sign-off verdict |
+
+The generated documents (`doc/parameters.md`, `doc/prediction.md` and `doc/core_characterisation.md`) are rebuilt from the run into `build/docs` by `make doc-check`, which fails when a committed one differs. After a change that moves their figures, `make docs` copies the rebuilt ones into `doc/` to be committed. Edit the `.md.in` templates, never the generated files.
+
+`pigtrim extract` and `make param-check` start one single-threaded ngspice run for each core by default. `make JOBS=2 test` limits them to two. `signoff` chooses its own parallelism, so on a shared machine the whole run is limited with `taskset -c 0,1 make test`.
 
 ## 4. Sign-off
 
