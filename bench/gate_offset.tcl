@@ -16,23 +16,40 @@ namespace eval gate_offset {
 # Readers
 # ----------------------------------------------------------------------------
 
-# One figure printed as 'name = number' by ngspice. A name that is absent,
-# repeated or not followed by a number is an error, never a zero.
-proc gate_offset::figure {text name} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*${name}\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-            lappend found $value
+# Figures printed as 'name = number', one line each. ngspice prints every
+# figure as a mantissa and an exponent of at least two digits (4.6944e-03),
+# so anything shorter in its logs is refused. A figure on a last line
+# without a newline is refused too, because a log cut short ends that way.
+# Logs that Tcl writes take the decimal form, any finite decimal number.
+proc gate_offset::figures {path names {form ngspice}} {
+    if {$form ni {ngspice decimal}} {
+        error "pigtrim: figures are read in the ngspice or the decimal form, not '$form'"
+    }
+    set lines [split [pigtrim::spec::read_text $path] \n]
+    set last [expr {[llength $lines] - 1}]
+    set values {}
+    foreach name $names {
+        set found {}
+        set index 0
+        foreach line $lines {
+            if {[regexp "^\\s*${name}\\s*=(.*)\$" $line -> value]} {
+                lappend found $index [string trim $value]
+            }
+            incr index
         }
+        if {[llength $found] != 2} {
+            error "pigtrim: expected one line '$name = number' in $path, found [expr {[llength $found] / 2}]"
+        }
+        lassign $found index value
+        if {$index == $last} {
+            error "pigtrim: $name in $path is on a line without a newline, so the log was cut short"
+        }
+        if {$form eq "ngspice" && ![regexp {^-?[0-9]\.[0-9]+e[+-][0-9]{2,3}$} $value]} {
+            error "pigtrim: $name in $path is '$value', not a complete ngspice figure"
+        }
+        dict set values $name [pigtrim::spec::number $value "$name in $path"]
     }
-    if {[llength $found] != 1} {
-        error "gate offset: expected one line '$name = number', found [llength $found]"
-    }
-    set value [lindex $found 0]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-        error "gate offset: '$name = $value' is not a number"
-    }
-    return [expr {double($value)}]
+    return $values
 }
 
 # ----------------------------------------------------------------------------
@@ -78,16 +95,19 @@ proc gate_offset::simulate {corner sizing netlist vs_v folder} {
     file delete -force $folder
     pigtrim::ngspice::prepare $folder [deck $corner $sizing [file normalize $netlist] $vs_v]
     pigtrim::ngspice::run_all [list $folder] 1
-    set text [pigtrim::spec::read_text [file join $folder run.log]]
-    return [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
+    return [figures [file join $folder run.log] {leak_pa rb_mohm}]
+}
+
+proc gate_offset::hand_mv {leak_pa rb_mohm} {
+    return [expr {$leak_pa * 1e-12 * $rb_mohm * 1e6 * 1e3}]
 }
 
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-# Returns a list of faults, empty when the bench figure agrees with the hand
-# figure in sign and within the tolerance, and both lie inside the bound.
+# Returns the faults found, none when both figures lie inside the bound and
+# agree in sign and within the tolerance.
 proc gate_offset::judge {bench_mv hand_mv} {
     variable bound_mv
     variable tolerance
@@ -102,14 +122,10 @@ proc gate_offset::judge {bench_mv hand_mv} {
     } else {
         set ratio [expr {$bench_mv / $hand_mv}]
         if {$ratio < 1.0 - $tolerance || $ratio > 1.0 / (1.0 - $tolerance)} {
-            lappend faults [format "gate offset mismatch: bench %.4g mV is %.3g times the hand %.4g mV" $bench_mv $ratio $hand_mv]
+            lappend faults [format "gate offset mismatch: bench %.4g mV is %.4g times the hand %.4g mV" $bench_mv $ratio $hand_mv]
         }
     }
     return $faults
-}
-
-proc gate_offset::hand_mv {leak_pa rb_mohm} {
-    return [expr {$leak_pa * 1e-12 * $rb_mohm * 1e6 * 1e3}]
 }
 
 # ----------------------------------------------------------------------------
@@ -117,41 +133,47 @@ proc gate_offset::hand_mv {leak_pa rb_mohm} {
 # ----------------------------------------------------------------------------
 
 proc gate_offset::main {arguments} {
-    set options [dict create -corner sf_m20 -spec build/spec.json \
-        -sizing build/sizing.json -netlist build/xschem/envdet_core.spice \
-        -folder build/checks/gate_offset -bench {} -hand {}]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "gate offset: unknown option $key"
-        }
-        dict set options $key $value
-    }
+    set options [pigtrim::spec::options "gate offset" $arguments {
+        -corner  sf_m20
+        -spec    build/spec.json
+        -sizing  build/sizing.json
+        -netlist build/xschem/envdet_core.spice
+        -folder  build/checks/gate_offset
+        -bench   {}
+        -hand    {}
+    }]
     if {[dict get $options -bench] eq {}} {
         error "gate offset: -bench names the core bench log of the corner"
     }
 
-    set log [pigtrim::spec::read_text [dict get $options -bench]]
-    set bench_mv [figure $log gate_offset_mv]
-    set vs_mv [figure $log vs_mv]
+    # specification and corner, read even when a hand file stands in
+    set spec_path [dict get $options -spec]
+    set spec [pigtrim::spec::load $spec_path]
+    set name [dict get $options -corner]
+    if {$name ni [pigtrim::spec::corner_names $spec]} {
+        error "gate offset: corner $name is not in $spec_path"
+    }
+    set corner [pigtrim::spec::corner $spec $name]
+
+    set bench [figures [dict get $options -bench] {gate_offset_mv vs_mv}]
+    set bench_mv [dict get $bench gate_offset_mv]
+    set vs_mv [dict get $bench vs_mv]
 
     # a hand file replaces the simulation in the tests
     if {[dict get $options -hand] ne {}} {
-        set text [pigtrim::spec::read_text [dict get $options -hand]]
-        set hand [dict create leak_pa [figure $text leak_pa] rb_mohm [figure $text rb_mohm]]
+        set hand [figures [dict get $options -hand] {leak_pa rb_mohm}]
     } else {
-        set spec [pigtrim::spec::load [dict get $options -spec]]
-        set corner [pigtrim::spec::corner $spec [dict get $options -corner]]
         set sizing [pigtrim::spec::read_json [dict get $options -sizing]]
         set hand [simulate $corner $sizing [dict get $options -netlist] \
             [expr {$vs_mv * 1e-3}] [dict get $options -folder]]
     }
     set hand_mv [hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
 
-    puts [format "%-22s %s" corner [dict get $options -corner]]
-    puts [format "%-22s %.4g" "V_S (mV)" $vs_mv]
+    puts [format "%-22s %s"   corner              $name]
+    puts [format "%-22s %.4g" "V_S (mV)"          $vs_mv]
     puts [format "%-22s %.4g" "gate current (pA)" [dict get $hand leak_pa]]
-    puts [format "%-22s %.4g" "R_B (Mohm)" [dict get $hand rb_mohm]]
-    puts [format "%-22s %.4g" "hand offset (mV)" $hand_mv]
+    puts [format "%-22s %.4g" "R_B (Mohm)"        [dict get $hand rb_mohm]]
+    puts [format "%-22s %.4g" "hand offset (mV)"  $hand_mv]
     puts [format "%-22s %.4g" "bench offset (mV)" $bench_mv]
     set faults [judge $bench_mv $hand_mv]
     foreach fault $faults {

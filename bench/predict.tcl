@@ -34,12 +34,7 @@ proc predict::deck {bench header netlist} {
 
 proc predict::simulated {log} {
     variable figures
-    set text [pigtrim::spec::read_text $log]
-    set values {}
-    foreach name $figures {
-        dict set values $name [gate_offset::figure $text $name]
-    }
-    return $values
+    return [gate_offset::figures $log $figures]
 }
 
 # ----------------------------------------------------------------------------

@@ -25,16 +25,18 @@ namespace eval predict_table {
 
 proc predict_table::markdown {runs corners {log_name command.log}} {
     variable columns
+    set names {}
     set headings {Corner}
     foreach {figure heading form} $columns {
+        lappend names $figure
         lappend headings $heading
     }
     set text "| [join $headings { | }] |\n|[string repeat ---| [llength $headings]]\n"
     foreach corner $corners {
-        set log [pigtrim::spec::read_text [file join $runs $corner $log_name]]
+        set figures [gate_offset::figures [file join $runs $corner $log_name] $names decimal]
         set cells [list "`$corner`"]
         foreach {figure heading form} $columns {
-            lappend cells [format $form [gate_offset::figure $log $figure]]
+            lappend cells [format $form [dict get $figures $figure]]
         }
         append text "| [join $cells { | }] |\n"
     }

@@ -8,10 +8,12 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases gate_offset]
 source [file join $root bench gate_offset.tcl]
+source [file join $root tests misses.tcl]
 
-proc check {log {hand agree}} {
+proc check {log {hand agree} args} {
     global cases
-    gate_offset::main [list -bench [file join $cases $log.out] -hand [file join $cases $hand.hand]]
+    gate_offset::main [list -bench [file join $cases $log.out] -hand [file join $cases $hand.hand] \
+        -spec [file join $cases spec.json] {*}$args]
 }
 
 # ----------------------------------------------------------------------------
@@ -30,8 +32,24 @@ test past-bound {1.001 mV on both sides fails} -body {
     check past_bound past_bound
 } -output {*not below the 1 mV bound*} -match glob -result 1
 
+test at-bound-bench {a bench figure of exactly 1 mV fails} -body {
+    gate_offset::judge 1.0 0.9
+} -match glob -result {{bench gate offset 1 mV is not below the 1 mV bound}}
+
+test at-bound-hand {a hand figure of exactly 1 mV fails} -body {
+    gate_offset::judge 0.9 1.0
+} -match glob -result {{hand gate offset 1 mV is not below the 1 mV bound}}
+
+test at-bound-negative {-1 mV fails as 1 mV does} -body {
+    llength [gate_offset::judge -1.0 -0.9]
+} -result 1
+
+test judge-bound-either-side {the bound is held on either figure} -body {
+    list [llength [gate_offset::judge 1.2 0.5]] [llength [gate_offset::judge 0.5 1.2]]
+} -result {2 2}
+
 # ----------------------------------------------------------------------------
-# Factor of two and sign
+# Ratio limits of 0.8 and 1.25
 # ----------------------------------------------------------------------------
 
 test double {bench twice the hand figure fails} -body {
@@ -42,49 +60,140 @@ test half {bench half the hand figure fails} -body {
     check half
 } -output {*gate offset mismatch*} -match glob -result 1
 
-test sign {bench of the other sign fails} -body {
+test ratio-past-low {0.799 times the hand figure fails} -body {
+    gate_offset::judge [expr {0.799 * 0.004}] 0.004
+} -match glob -result {{*is 0.799 times the hand*}}
+
+test ratio-inside-low {0.801 times the hand figure passes} -body {
+    gate_offset::judge [expr {0.801 * 0.004}] 0.004
+} -result {}
+
+test ratio-inside-high {1.249 times the hand figure passes} -body {
+    gate_offset::judge [expr {1.249 * 0.004}] 0.004
+} -result {}
+
+test ratio-past-high {1.251 times the hand figure fails} -body {
+    gate_offset::judge [expr {1.251 * 0.004}] 0.004
+} -match glob -result {{*is 1.251 times the hand*}}
+
+test ratio-negative {the limits hold for two negative figures} -body {
+    list [llength [gate_offset::judge -0.003196 -0.004]] [llength [gate_offset::judge -0.003204 -0.004]] \
+        [llength [gate_offset::judge -0.004996 -0.004]] [llength [gate_offset::judge -0.005004 -0.004]]
+} -result {1 0 0 1}
+
+# ----------------------------------------------------------------------------
+# Sign
+# ----------------------------------------------------------------------------
+
+test sign-bench {a negative bench against a positive hand figure fails} -body {
     check sign
 } -output {*differ in sign*} -match glob -result 1
 
-test judge-both-orders {a mismatch is found with either figure the larger} -body {
-    list [llength [gate_offset::judge 0.002 0.001]] [llength [gate_offset::judge 0.001 0.002]]
-} -result {1 1}
+test sign-hand {a positive bench against a negative hand figure fails} -body {
+    check agree negative
+} -output {*differ in sign*} -match glob -result 1
 
-test judge-bound-either-side {the bound is held on either figure} -body {
-    list [llength [gate_offset::judge 1.2 0.5]] [llength [gate_offset::judge 0.5 1.2]]
-} -result {2 2}
+test sign-both-negative {two negative figures that agree pass} -body {
+    check sign negative
+} -output {*gate offset agrees*} -match glob -result 0
+
+test sign-zero {a zero figure on either side fails} -body {
+    list [gate_offset::judge 0.0 0.004] [gate_offset::judge 0.004 0.0]
+} -match glob -result {{{*differ in sign}} {{*differ in sign}}}
 
 # ----------------------------------------------------------------------------
-# Bad inputs
+# Bad logs
 # ----------------------------------------------------------------------------
 
 test garbled {a garbled figure is an error} -body {
     check garbled
-} -returnCodes error -match glob -result {*is not a number}
-
-test truncated {a missing figure is an error} -body {
-    check truncated
-} -returnCodes error -match glob -result {*found 0}
-
-test repeated {a repeated figure is an error} -body {
-    check repeated
-} -returnCodes error -match glob -result {*found 2}
+} -returnCodes error -match glob -result {*gate_offset_mv in *garbled.out is '3.55x2e-03', not a complete ngspice figure}
 
 test nan {nan is an error, never a value} -body {
     check nan
-} -returnCodes error -match glob -result {*is not a number}
+} -returnCodes error -match glob -result {*gate_offset_mv in *nan.out is 'nan', not a complete ngspice figure}
+
+test infinite {inf is an error, never a value} -body {
+    check infinite
+} -returnCodes error -match glob -result {*gate_offset_mv in *infinite.out is 'inf', not a complete ngspice figure}
+
+test negative-infinite {-inf is an error, never a value} -body {
+    check negative_infinite
+} -returnCodes error -match glob -result {*gate_offset_mv in *negative_infinite.out is '-inf', not a complete ngspice figure}
+
+test infinite-hand {inf in the hand file is an error} -body {
+    check agree infinite
+} -returnCodes error -match glob -result {*leak_pa in *infinite.hand is 'inf', not a complete ngspice figure}
+
+test cut-short {a log cut inside a figure is an error} -body {
+    check cut_short
+} -returnCodes error -match glob -result {*gate_offset_mv in *cut_short.out is on a line without a newline, so the log was cut short}
+
+test unterminated {a whole figure on the unterminated last line is an error} -body {
+    check unterminated
+} -returnCodes error -match glob -result {*gate_offset_mv in *unterminated.out is on a line without a newline*}
+
+test short-exponent {a figure with a one-digit exponent is an error} -body {
+    check short_exponent
+} -returnCodes error -match glob -result {*gate_offset_mv in *short_exponent.out is '3.24e-0', not a complete ngspice figure}
+
+test truncated {a missing figure is an error} -body {
+    check truncated
+} -returnCodes error -match glob -result {*'gate_offset_mv = number' in *truncated.out, found 0}
+
+test repeated {a repeated figure is an error} -body {
+    check repeated
+} -returnCodes error -match glob -result {*'gate_offset_mv = number' in *repeated.out, found 2}
 
 test truncated-hand {a hand file without R_B is an error} -body {
     check agree truncated
-} -returnCodes error -match glob -result {*rb_mohm*found 0}
+} -returnCodes error -match glob -result {*'rb_mohm = number' in *truncated.hand, found 0}
 
 test missing-file {a missing bench log is an error} -body {
     check absent
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*cannot read*absent.out}
+
+# ----------------------------------------------------------------------------
+# Specification and options
+# ----------------------------------------------------------------------------
 
 test missing-corner {a corner not in the specification is an error} -body {
     gate_offset::main [list -bench [file join $cases agree.out] -corner ff_27 \
         -spec [file join $cases spec.json]]
-} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
+} -returnCodes error -match glob -result {*corner ff_27 is not in *spec.json}
+
+test missing-corner-hand {the corner is checked when a hand file is given} -body {
+    check agree agree -corner ff_27
+} -returnCodes error -match glob -result {*corner ff_27 is not in *spec.json}
+
+test nokit-hand {a specification of another kit is refused when a hand file is given} -body {
+    check agree agree -spec [file join $cases nokit.json]
+} -returnCodes error -match glob -result {*kit nokit is not supported*}
+
+test missing-spec-hand {a missing specification is an error when a hand file is given} -body {
+    check agree agree -spec [file join $cases absent.json]
+} -returnCodes error -match glob -result {*cannot read*absent.json}
+
+test hand-without-value {-hand without a value is an error} -body {
+    gate_offset::main [list -spec [file join $cases spec.json] -bench [file join $cases agree.out] -hand]
+} -returnCodes error -result {gate offset: option -hand needs a value}
+
+test unknown-option {an unknown option is an error} -body {
+    check agree agree -tolerance 0.4
+} -returnCodes error -match glob -result {gate offset: unknown option -tolerance*}
+
+test stray-word {a stray word is an error} -body {
+    gate_offset::main [list stray -bench [file join $cases agree.out]]
+} -returnCodes error -match glob -result {gate offset: unexpected argument 'stray'*}
+
+test no-bench {a run without -bench is an error} -body {
+    gate_offset::main [list -spec [file join $cases spec.json]]
+} -returnCodes error -match glob -result {*-bench names the core bench log*}
+
+# The kit message of pigtrim::spec::load names the kit but not the file.
+listed_miss nokit-names-file {the kit error names the specification file} {
+    expr {[catch {check agree agree -spec [file join $cases nokit.json]} message] == 1
+        && [string match {*nokit.json*} $message]}
+} 1
 
 cleanupTests

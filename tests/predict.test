@@ -58,11 +58,19 @@ test good-output {the four simulated figures are read} -body {
 
 test truncated-output {a missing figure is an error} -body {
     predict::simulated [file join $cases truncated.out]
-} -returnCodes error -match glob -result {*'avp_max = number', found 0}
+} -returnCodes error -match glob -result {*'avp_max = number' in *truncated.out, found 0}
 
 test garbled-output {a garbled figure is an error} -body {
     predict::simulated [file join $cases garbled.out]
-} -returnCodes error -match glob -result {*is not a number}
+} -returnCodes error -match glob -result {*avp_min in *garbled.out is '-5.14O9e+04', not a complete ngspice figure}
+
+test infinite-output {inf is an error, never a value} -body {
+    predict::simulated [file join $cases infinite.out]
+} -returnCodes error -match glob -result {*avp_max in *infinite.out is 'inf', not a complete ngspice figure}
+
+test cut-short-output {a log cut inside a figure is an error} -body {
+    predict::simulated [file join $cases cut_short.out]
+} -returnCodes error -match glob -result {*avp_max in *cut_short.out is on a line without a newline*}
 
 test outside-signoff {the bench refuses to run without signoff's settings} -setup {
     set saved [array get ::env SIGNOFF_*]

@@ -9,18 +9,77 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root tests cases predict_table]
 source [file join $root bench predict_table.tcl]
 
+# The command reads command.log, which git ignores, so the stored run is
+# copied under that name first.
+proc write_document {runs template} {
+    global root
+    set folder [file join $root build tests predict_table]
+    file delete -force $folder
+    file mkdir [file join $folder tt_27]
+    file copy [file join $runs tt_27 command.out] [file join $folder tt_27 command.log]
+    set output [file join $folder prediction.md]
+    set status [catch {exec tclsh [file join $root bench predict_table.tcl] $folder \
+        [file join $root tests cases predict_table spec.json] [file join $root tests cases predict_table $template] \
+        $output} message]
+    list $status $message [file exists $output]
+}
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
 test row {one corner gives one row with its figures} -body {
     set text [predict_table::markdown $runs tt_27 command.out]
     list [regexp {\| `tt_27` \| 171.78 \| 171.87 \| 0.09 \| -87.46 \| -78.79 \| 11.0 \|} $text] \
         [llength [split $text \n]]
 } -result {1 3}
 
+test document {the table lands in the template} -body {
+    lassign [write_document $runs template.md] status message written
+    list $status $written [regexp {^# Predictions\n\n\| Corner \|.*\n\| `tt_27` \| 171.78 \|} \
+        [pigtrim::spec::read_text [file join $root build tests predict_table prediction.md]]]
+} -result {0 1 1}
+
+# ----------------------------------------------------------------------------
+# Bad runs
+# ----------------------------------------------------------------------------
+
 test missing-figure {a run without one of its figures is an error} -body {
     predict_table::markdown $runs {tt_27 ss_m20} command.out
-} -returnCodes error -match glob -result {*'avp_max_error_pct = number', found 0}
+} -returnCodes error -match glob -result {*'avp_max_error_pct = number' in *ss_m20/command.out, found 0}
 
 test missing-corner {a corner without a run is an error} -body {
     predict_table::markdown $runs ff_85 command.out
 } -returnCodes error -match glob -result {*cannot read*ff_85*}
+
+test infinite {inf is an error, never a figure} -body {
+    predict_table::markdown [file join $runs infinite] tt_27 command.out
+} -returnCodes error -match glob -result {*avp_min_error_pct in *infinite/tt_27/command.out is 'inf', not a finite decimal number}
+
+test negative-infinite {-inf is an error, never a figure} -body {
+    predict_table::markdown [file join $runs negative_infinite] tt_27 command.out
+} -returnCodes error -match glob -result {*simulated_vs_mv in *negative_infinite/tt_27/command.out is '-inf', not a finite decimal number}
+
+test cut-short {a run log cut inside its last figure is an error} -body {
+    predict_table::markdown [file join $runs cut_short] tt_27 command.out
+} -returnCodes error -match glob -result {*lobe_asymmetry_pct in *cut_short/tt_27/command.out is on a line without a newline*}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+test no-document {a refused figure leaves no document} -body {
+    lassign [write_document [file join $runs infinite] template.md] status message written
+    list $status [string match {*avp_min_error_pct in *tt_27/command.log is 'inf'*} $message] $written
+} -result {1 1 0}
+
+test no-table-line {a template without the table line is an error} -body {
+    lassign [write_document $runs no_table.md] status message written
+    list $status [string match {*no_table.md has no @TABLE@ line} $message] $written
+} -result {1 1 0}
+
+test usage {a wrong number of arguments is an error} -body {
+    exec tclsh [file join $root bench predict_table.tcl] $runs
+} -returnCodes error -match glob -result {usage: predict_table.tcl *}
 
 cleanupTests
