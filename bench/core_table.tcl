@@ -23,6 +23,8 @@ namespace eval core_table {
     }
 }
 
+# Values are checked as they are read, so that a repeated row or a value
+# that is no finite number never reaches a document.
 proc core_table::read_values {path} {
     set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -34,28 +36,28 @@ proc core_table::read_values {path} {
         if {[llength $fields] != 5} {
             error "core table: unparsed line in $path: $line"
         }
-        lassign $fields row where value unit netlist
-        dict set values $row $where [list $value $netlist]
+        lassign $fields row where text unit netlist
+        if {[dict exists $values $row $where]} {
+            error "core table: $path holds $row at $where twice"
+        }
+        dict set values $row $where [list [pigtrim::spec::number $text "$row at $where in $path"] $netlist]
     }
     return $values
 }
 
 # Every column must have a number at every corner, taken from the layout.
-proc core_table::rows {values corners} {
+proc core_table::rows {values corners path} {
     variable columns
     set table {}
     foreach corner $corners {
         set line [list $corner]
         foreach {row heading form} $columns {
             if {![dict exists $values $row $corner]} {
-                error "core table: no $row at $corner"
+                error "core table: no $row at $corner in $path"
             }
             lassign [dict get $values $row $corner] value netlist
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-                error "core table: $row at $corner is '$value', not a number"
-            }
             if {$netlist ne "layout"} {
-                error "core table: $row at $corner comes from the $netlist, not the extracted layout"
+                error "core table: $row at $corner in $path comes from the $netlist, not the extracted layout"
             }
             if {$row eq "core_gate_offset_signed"} {
                 set value [expr {$value * 1000.0}]
@@ -123,7 +125,7 @@ proc core_table::fill {template figures resistors} {
 proc core_table::main {values_path spec_path sizing_path netlist template_path output_path} {
     set spec [pigtrim::spec::load $spec_path]
     set values [read_values $values_path]
-    set figures [markdown [rows $values [pigtrim::spec::corner_names $spec]]]
+    set figures [markdown [rows $values [pigtrim::spec::corner_names $spec] $values_path]]
     set resistors [resistor_markdown [resistor_rows $values $spec $sizing_path $netlist \
         [file join build checks core_table]]]
     set text [fill [pigtrim::spec::read_text $template_path] $figures $resistors]

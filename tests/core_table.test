@@ -12,7 +12,8 @@ source [file join $root bench core_table.tcl]
 proc write_table {values} {
     global cases
     set corners [pigtrim::spec::corner_names [pigtrim::spec::load [file join $cases spec.json]]]
-    core_table::markdown [core_table::rows [core_table::read_values [file join $cases $values]] $corners]
+    set path [file join $cases $values]
+    core_table::markdown [core_table::rows [core_table::read_values $path] $corners $path]
 }
 
 test good {both corners land in corner order} -body {
@@ -23,15 +24,31 @@ test good {both corners land in corner order} -body {
 
 test missing-corner {a corner without figures is an error} -body {
     write_table missing_corner.csv
-} -returnCodes error -match glob -result {*no core_vs at ss_m20}
+} -returnCodes error -match glob -result {*no core_vs at ss_m20 in *missing_corner.csv}
 
 test nan {nan is an error} -body {
     write_table nan.csv
-} -returnCodes error -match glob -result {*core_vs at ss_m20 is 'nan'*}
+} -returnCodes error -match glob -result {*core_vs at ss_m20 in *nan.csv is 'nan', not a finite decimal number}
+
+test infinite {inf is an error} -body {
+    write_table infinite.csv
+} -returnCodes error -match glob -result {*core_avp_max at tt_27 in *infinite.csv is 'inf', not a finite decimal number}
+
+test negative-infinite {-inf is an error} -body {
+    write_table negative_infinite.csv
+} -returnCodes error -match glob -result {*core_avp_min at ss_m20 in *negative_infinite.csv is '-inf', not a finite decimal number}
+
+test repeated {a corner row given twice is an error} -body {
+    write_table repeated.csv
+} -returnCodes error -match glob -result {*repeated.csv holds core_vs at tt_27 twice}
+
+test repeated-same-value {a repeated row is an error even with the same value} -body {
+    write_table repeated_same.csv
+} -returnCodes error -match glob -result {*repeated_same.csv holds core_avmin at ss_m20 twice}
 
 test schematic {a figure from the schematic is refused} -body {
     write_table schematic.csv
-} -returnCodes error -match glob -result {*comes from the schematic*}
+} -returnCodes error -match glob -result {*core_avmin at tt_27 in *schematic.csv comes from the schematic*}
 
 test garbled {a short line is an error} -body {
     write_table garbled.csv
@@ -53,4 +70,19 @@ test no-table-line {a template without a table line is an error} -body {
     core_table::fill [pigtrim::spec::read_text [file join $cases no_table.md]] FIGURES RESISTORS
 } -returnCodes error -match glob -result {*no @TABLE@ line}
 
+test no-resistor-line {a template without the R_B table line is an error} -body {
+    core_table::fill [pigtrim::spec::read_text [file join $cases no_rb_table.md]] FIGURES RESISTORS
+} -returnCodes error -match glob -result {*no @RB_TABLE@ line}
+
+# No sizing file is given, so the command fails whether or not the values
+# are refused. The message tells which, and no document may be left.
+test no-document {a refused value leaves no document} -setup {
+    set output [file join $root build tests core_table.md]
+    file delete $output
+} -body {
+    list [catch {exec tclsh [file join $root bench core_table.tcl] [file join $cases infinite.csv] \
+        [file join $cases spec.json] [file join $cases absent.json] [file join $cases absent.spice] \
+        [file join $cases template.md] $output} message] \
+        [string match {*core_avp_max at tt_27 in *infinite.csv is 'inf'*} $message] [file exists $output]
+} -result {1 1 0}
 cleanupTests

@@ -1,1 +1,3 @@
 # Core
+
+@RB_TABLE@
