@@ -73,11 +73,14 @@ proc predict::predicted {result} {
 # Command
 # ----------------------------------------------------------------------------
 
-proc predict::main {} {
+proc predict::main {arguments} {
     global project
+    if {[llength $arguments]} {
+        error "predict: unexpected argument '[join $arguments]' (the bench takes its settings from signoff)"
+    }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq {}} {
-            error "predict: $name is not set; the bench runs under signoff"
+            error "predict: $name is not set (the bench runs under signoff)"
         }
     }
     set corner_name $::env(SIGNOFF_CORNER)
@@ -86,12 +89,12 @@ proc predict::main {} {
     set corner [pigtrim::spec::corner $spec $corner_name]
     set sizing [pigtrim::spec::read_json [file join $project build sizing.json]]
 
-    # simulated figures, with signoff's own start-up file
+    # Simulated figures on signoff's header and netlist. The kit's .spiceinit
+    # in the run folder lets the bench run outside signoff, and under signoff
+    # it is read in place of signoff's own, so ngspice prints six digits.
     set run [file join $folder predict]
-    file mkdir $run
-    set channel [open [file join $run deck.sp] w]
-    puts $channel [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
-    close $channel
+    file delete -force $run
+    pigtrim::ngspice::prepare $run [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     pigtrim::ngspice::run_all [list $run] 1
     set simulated [simulated [file join $run run.log]]
 
@@ -117,7 +120,7 @@ proc predict::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {predict::main} message]} {
+    if {[catch {predict::main $::argv} message]} {
         puts stderr $message
         exit 1
     }

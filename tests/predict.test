@@ -42,6 +42,19 @@ test zero-simulated {a zero simulated figure is an error} -body {
     predict::errors $simulated [dict replace $simulated avmin_vv 0.0]
 } -returnCodes error -match glob -result {*simulated avmin_vv is zero}
 
+test zero-min-lobe {a zero simulated min lobe is an error} -body {
+    predict::errors $simulated [dict replace $simulated avp_min 0.0]
+} -returnCodes error -match glob -result {*simulated avp_min is zero}
+
+test zero-max-lobe {a zero simulated max lobe is an error} -body {
+    predict::errors $simulated [dict replace $simulated avp_max 0.0]
+} -returnCodes error -match glob -result {*simulated avp_max is zero}
+
+test zero-predicted-lobes {zero predicted lobes are 100 percent off} -body {
+    set errors [rounded [predict::errors [dict replace $simulated avp_min 0.0 avp_max 0.0] $simulated]]
+    list [dict get $errors avp_min_error_pct] [dict get $errors avp_max_error_pct]
+} -result {100.0000 100.0000}
+
 # ----------------------------------------------------------------------------
 # Deck and bench output
 # ----------------------------------------------------------------------------
@@ -72,15 +85,89 @@ test cut-short-output {a log cut inside a figure is an error} -body {
     predict::simulated [file join $cases cut_short.out]
 } -returnCodes error -match glob -result {*avp_max in *cut_short.out is on a line without a newline*}
 
-test outside-signoff {the bench refuses to run without signoff's settings} -setup {
-    set saved [array get ::env SIGNOFF_*]
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+# Replaces every SIGNOFF_ variable with the name and value pairs given
+proc signoff_settings {settings} {
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
+    array set ::env $settings
+}
+
+proc printed {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+test outside-signoff {the bench refuses to run without signoff's settings} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    signoff_settings {}
 } -body {
-    predict::main
+    predict::main {}
 } -cleanup {
-    array set ::env $saved
+    signoff_settings $saved
 } -returnCodes error -match glob -result {*SIGNOFF_CORNER is not set*}
+
+test stray-argument {an argument is refused} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR [file join $root build tests predict_stray] \
+        SIGNOFF_HEADER HEADER SIGNOFF_NETLIST NETLIST]
+} -body {
+    predict::main {-corner tt_27}
+} -cleanup {
+    signoff_settings $saved
+} -returnCodes error -match glob -result {predict: unexpected argument '-corner tt_27' (*}
+
+test stray-argument-script {the script refuses an argument} -body {
+    exec tclsh [file join $root bench predict.tcl] stray 2>@1
+} -returnCodes error -match glob -result {predict: unexpected argument 'stray' (*}
+
+# The whole bench at tt_27 on the schematic netlist, outside signoff, with a
+# header of its own. It reads build/spec.json, build/sizing.json,
+# build/params/tt_27.csv and build/xschem/envdet_core.spice, which
+# 'make params netlists' writes, and fails when any of them is missing.
+test main-tt27 {predicted and simulated V_S agree at tt_27 and every error is printed} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set folder [file join $root build tests predict_tt_27]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [join {
+        {* tt_27}
+        {.lib cornerMOSlv.lib mos_tt}
+        {.lib cornerCAP.lib cap_typ}
+        {.temp 27}
+        {.param vdd=1.2}
+        {.param vdet=0.5}
+    } \n]
+    close $channel
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $root build xschem envdet_core.spice]]
+} -body {
+    set values [printed [exec tclsh [file join $root bench predict.tcl] 2>@1]]
+    set missing {}
+    foreach name {vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct lobe_asymmetry_pct offset_mv} {
+        if {![dict exists $values $name] || [catch {pigtrim::spec::number [dict get $values $name] $name}]} {
+            lappend missing $name
+        }
+    }
+    set vs_predicted [dict get $values predicted_vs_mv]
+    set vs_simulated [dict get $values simulated_vs_mv]
+    list missing $missing \
+        vs [expr {abs($vs_predicted - $vs_simulated) < 3.0 ? "agrees" : "$vs_predicted mV against $vs_simulated mV"}] \
+        simulated_vs_in_range [expr {$vs_simulated > 150.0 && $vs_simulated < 200.0}] \
+        spiceinit [file exists [file join $folder predict .spiceinit]]
+} -cleanup {
+    signoff_settings $saved
+} -result {missing {} vs agrees simulated_vs_in_range 1 spiceinit 1}
 
 cleanupTests
