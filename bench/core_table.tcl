@@ -85,7 +85,7 @@ proc core_table::markdown {table} {
 # R_B and the gate current at each corner, from the hand deck of
 # gate_offset.tcl at the V_S that the bench found there.
 proc core_table::resistor_rows {values spec sizing_path netlist folder} {
-    set sizing [pigtrim::spec::read_json $sizing_path]
+    set sizing [gate_offset::read_sizing $sizing_path]
     set table {}
     foreach corner [dict get $spec corner] {
         set name [dict get $corner name]

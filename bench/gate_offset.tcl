@@ -52,6 +52,24 @@ proc gate_offset::figures {path names {form ngspice}} {
     return $values
 }
 
+# Text in a unit count would make the unit loop of the deck endless, and
+# text in a size would reach ngspice, so both are checked here.
+proc gate_offset::read_sizing {path} {
+    set sizing [pigtrim::spec::read_json $path]
+    foreach field {{rb w} {rb l} {unit nmos_l} {unit pmos_l} detector_units} {
+        set what "[join $field .] in $path"
+        if {[catch {dict get $sizing {*}$field} text]} {
+            error "pigtrim: $path has no [join $field .]"
+        }
+        if {$field eq "detector_units"} {
+            pigtrim::spec::count $text $what
+        } elseif {[pigtrim::spec::number $text $what] <= 0.0} {
+            error "pigtrim: $what is $text, not a positive size"
+        }
+    }
+    return $sizing
+}
+
 # ----------------------------------------------------------------------------
 # Hand calculation
 # ----------------------------------------------------------------------------
@@ -163,7 +181,7 @@ proc gate_offset::main {arguments} {
     if {[dict get $options -hand] ne {}} {
         set hand [figures [dict get $options -hand] {leak_pa rb_mohm}]
     } else {
-        set sizing [pigtrim::spec::read_json [dict get $options -sizing]]
+        set sizing [read_sizing [dict get $options -sizing]]
         set hand [simulate $corner $sizing [dict get $options -netlist] \
             [expr {$vs_mv * 1e-3}] [dict get $options -folder]]
     }

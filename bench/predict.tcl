@@ -87,7 +87,7 @@ proc predict::main {arguments} {
     set folder $::env(SIGNOFF_DIR)
     set spec [pigtrim::spec::load [file join $project build spec.json]]
     set corner [pigtrim::spec::corner $spec $corner_name]
-    set sizing [pigtrim::spec::read_json [file join $project build sizing.json]]
+    set sizing [gate_offset::read_sizing [file join $project build sizing.json]]
 
     # Simulated figures on signoff's header and netlist. The kit's .spiceinit
     # in the run folder lets the bench run outside signoff, and under signoff

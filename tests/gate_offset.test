@@ -190,6 +190,40 @@ test no-bench {a run without -bench is an error} -body {
     gate_offset::main [list -spec [file join $cases spec.json]]
 } -returnCodes error -match glob -result {*-bench names the core bench log*}
 
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+test sizing {the hand sizing of the project is taken} -body {
+    dict get [gate_offset::read_sizing [file join $root sizing hand.json]] detector_units
+} -result 4
+
+test sizing-units-text {text as the unit count is an error, never an endless deck} -body {
+    gate_offset::read_sizing [file join $cases units_text.json]
+} -returnCodes error -match glob -result {*detector_units in *units_text.json is 'four', not a whole number*}
+
+# Text in a size would otherwise reach ngspice and come back as its failure
+test sizing-checked-by-main {the command checks the sizing before the hand deck} -body {
+    gate_offset::main [list -bench [file join $cases agree.out] -spec [file join $cases spec.json] \
+        -sizing [file join $cases rb_text.json] -folder [file join $root build tests gate_offset_sizing]]
+} -returnCodes error -match glob -result {*rb.w in *rb_text.json is '0.15u', not a finite decimal number}
+
+test sizing-units-zero {no detector unit is an error} -body {
+    gate_offset::read_sizing [file join $cases units_zero.json]
+} -returnCodes error -match glob -result {*detector_units in *units_zero.json is '0', not a whole number of at least 1}
+
+test sizing-rb-text {text as the R_B width is an error} -body {
+    gate_offset::read_sizing [file join $cases rb_text.json]
+} -returnCodes error -match glob -result {*rb.w in *rb_text.json is '0.15u', not a finite decimal number}
+
+test sizing-rb-negative {a negative R_B length is an error} -body {
+    gate_offset::read_sizing [file join $cases rb_negative.json]
+} -returnCodes error -match glob -result {*rb.l in *rb_negative.json is -10.0, not a positive size}
+
+test sizing-rb-missing {a sizing without the R_B length is an error} -body {
+    gate_offset::read_sizing [file join $cases rb_missing.json]
+} -returnCodes error -match glob -result {*rb_missing.json has no rb.l}
+
 # The kit message of pigtrim::spec::load names the kit but not the file.
 listed_miss nokit-names-file {the kit error names the specification file} {
     expr {[catch {check agree agree -spec [file join $cases nokit.json]} message] == 1
