@@ -145,6 +145,7 @@ test main-tt27 {predicted and simulated V_S agree at tt_27 and every error is pr
         {* tt_27}
         {.lib cornerMOSlv.lib mos_tt}
         {.lib cornerCAP.lib cap_typ}
+        {.option seed=1}
         {.temp 27}
         {.param vdd=1.2}
         {.param vdet=0.5}
