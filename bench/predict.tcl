@@ -34,12 +34,7 @@ proc predict::deck {bench header netlist} {
 
 proc predict::simulated {log} {
     variable figures
-    set text [pigtrim::spec::read_text $log]
-    set values {}
-    foreach name $figures {
-        dict set values $name [gate_offset::figure $text $name]
-    }
-    return $values
+    return [gate_offset::figures $log $figures]
 }
 
 # ----------------------------------------------------------------------------
@@ -78,25 +73,28 @@ proc predict::predicted {result} {
 # Command
 # ----------------------------------------------------------------------------
 
-proc predict::main {} {
+proc predict::main {arguments} {
     global project
+    if {[llength $arguments]} {
+        error "predict: unexpected argument '[join $arguments]' (the bench takes its settings from signoff)"
+    }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq {}} {
-            error "predict: $name is not set; the bench runs under signoff"
+            error "predict: $name is not set (the bench runs under signoff)"
         }
     }
     set corner_name $::env(SIGNOFF_CORNER)
     set folder $::env(SIGNOFF_DIR)
     set spec [pigtrim::spec::load [file join $project build spec.json]]
     set corner [pigtrim::spec::corner $spec $corner_name]
-    set sizing [pigtrim::spec::read_json [file join $project build sizing.json]]
+    set sizing [gate_offset::read_sizing [file join $project build sizing.json]]
 
-    # simulated figures, with signoff's own start-up file
+    # Simulated figures on signoff's header and netlist. The kit's .spiceinit
+    # in the run folder lets the bench run outside signoff, and under signoff
+    # it is read in place of signoff's own, so ngspice prints six digits.
     set run [file join $folder predict]
-    file mkdir $run
-    set channel [open [file join $run deck.sp] w]
-    puts $channel [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
-    close $channel
+    file delete -force $run
+    pigtrim::ngspice::prepare $run [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     pigtrim::ngspice::run_all [list $run] 1
     set simulated [simulated [file join $run run.log]]
 
@@ -122,7 +120,7 @@ proc predict::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {predict::main} message]} {
+    if {[catch {predict::main $::argv} message]} {
         puts stderr $message
         exit 1
     }
