@@ -16,8 +16,10 @@ namespace eval core_table {
         core_avmin_at           {at (mV)}             %.1f
         core_avp_min            {min A'_V (1/V)}      %.0f
         core_avp_min_at         {at (mV)}             %.1f
+        core_avp_min_convergence {change (%)}         %.2f
         core_avp_max            {max A'_V (1/V)}      %.0f
         core_avp_max_at         {at (mV)}             %.1f
+        core_avp_max_convergence {change (%)}         %.2f
         core_current            {I at V_S (nA)}       %.3g
         core_gate_offset_signed {gate offset (uV)}    %.2f
     }

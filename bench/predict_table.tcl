@@ -23,6 +23,73 @@ namespace eval predict_table {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Summary of the rows
+# ----------------------------------------------------------------------------
+
+namespace eval predict_table {
+    # specification row, figure, heading
+    variable rows {
+        vs_prediction       vs_error_mv        {V_S error (mV)}
+        av_prediction       avmin_error_pct    {min A_V error (%)}
+        avp_min_prediction  avp_min_error_pct  {min A'_V error (%)}
+        avp_max_prediction  avp_max_error_pct  {max A'_V error (%)}
+    }
+}
+
+# The bound of a row whose figure must stay at or below it
+proc predict_table::bound {spec row} {
+    foreach entry [dict get $spec spec] {
+        if {[dict get $entry name] eq $row} {
+            if {![dict exists $entry max] || [dict exists $entry min]} {
+                error "predict table: row $row of the specification has no lone max"
+            }
+            return [pigtrim::spec::number [dict get $entry max] "max of row $row in the specification"]
+        }
+    }
+    error "predict table: the specification has no row $row"
+}
+
+# The corners that meet the bound and the worst figure, the first corner of
+# the list winning a tie
+proc predict_table::worst {figures bound} {
+    set met 0
+    set worst {}
+    foreach {corner value} $figures {
+        if {$value <= $bound} {
+            incr met
+        }
+        if {$worst eq {} || $value > [lindex $worst 1]} {
+            set worst [list $corner $value]
+        }
+    }
+    if {$worst eq {}} {
+        error "predict table: no figures to summarise"
+    }
+    return [list $met {*}$worst]
+}
+
+proc predict_table::summary {runs corners spec {log_name command.log}} {
+    variable rows
+    set text "| Row | Bound | Corners met | Worst | at |\n|---|---|---|---|---|\n"
+    foreach {row figure heading} $rows {
+        set bound [bound $spec $row]
+        set figures {}
+        foreach corner $corners {
+            lappend figures $corner [dict get [gate_offset::figures [file join $runs $corner $log_name] \
+                [list $figure] decimal] $figure]
+        }
+        lassign [worst $figures $bound] met corner value
+        append text [format "| %s | %g | %d of %d | %.2f | `%s` |\n" $heading $bound $met [llength $corners] \
+            $value $corner]
+    }
+    return [string trimright $text]
+}
+
+# ----------------------------------------------------------------------------
+# Table of every corner
+# ----------------------------------------------------------------------------
+
 proc predict_table::markdown {runs corners {log_name command.log}} {
     variable columns
     set names {}
@@ -50,13 +117,18 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     lassign $::argv runs spec_path template_path output_path
     if {[catch {
-        set table [predict_table::markdown $runs [pigtrim::spec::corner_names [pigtrim::spec::load $spec_path]]]
+        set spec [pigtrim::spec::load $spec_path]
+        set corners [pigtrim::spec::corner_names $spec]
+        set table [predict_table::markdown $runs $corners]
+        set summary [predict_table::summary $runs $corners $spec]
         set template [pigtrim::spec::read_text $template_path]
-        if {[string first @TABLE@ $template] < 0} {
-            error "predict table: $template_path has no @TABLE@ line"
+        foreach mark {@TABLE@ @SUMMARY@} {
+            if {[string first $mark $template] < 0} {
+                error "predict table: $template_path has no $mark line"
+            }
         }
         set channel [open $output_path w]
-        puts -nonewline $channel [string map [list @TABLE@ $table] $template]
+        puts -nonewline $channel [string map [list @TABLE@ $table @SUMMARY@ $summary] $template]
         close $channel
     } message]} {
         puts stderr $message

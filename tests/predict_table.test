@@ -34,11 +34,50 @@ test row {one corner gives one row with its figures} -body {
         [llength [split $text \n]]
 } -result {1 3}
 
-test document {the table lands in the template} -body {
+test document {the summary and the table land in the template} -body {
     lassign [write_document $runs template.md] status message written
-    list $status $written [regexp {^# Predictions\n\n\| Corner \|.*\n\| `tt_27` \| 171.78 \|} \
+    list $status $written [regexp {^# Predictions\n\n\| Row \|.*\n\n\| Corner \|.*\n\| `tt_27` \| 171.78 \|} \
         [pigtrim::spec::read_text [file join $root build tests predict_table prediction.md]]]
 } -result {0 1 1}
+
+# ----------------------------------------------------------------------------
+# Summary of the rows
+# ----------------------------------------------------------------------------
+
+test worst-later {the greater figure is the worst when it comes second} -body {
+    predict_table::worst {tt_27 12.0 ss_m20 31.0} 20
+} -result {1 ss_m20 31.0}
+
+test worst-earlier {the greater figure is the worst when it comes first} -body {
+    predict_table::worst {tt_27 31.0 ss_m20 12.0} 20
+} -result {1 tt_27 31.0}
+
+test worst-tie {a tie goes to the first corner} -body {
+    predict_table::worst {tt_27 31.0 ss_m20 31.0} 20
+} -result {0 tt_27 31.0}
+
+test bound-edge {a figure at the bound meets it and one just past does not} -body {
+    list [lindex [predict_table::worst {tt_27 20.0} 20] 0] [lindex [predict_table::worst {tt_27 20.001} 20] 0]
+} -result {1 0}
+
+test worst-none {no figures is an error} -body {
+    predict_table::worst {} 20
+} -returnCodes error -result {predict table: no figures to summarise}
+
+test summary {each prediction row gets its bound, count and worst corner} -body {
+    set spec [pigtrim::spec::load [file join $runs spec.json]]
+    set text [predict_table::summary [file join $runs summary] {tt_27 ss_m20} $spec command.out]
+    list [regexp {\| min A'_V error \(%\) \| 20 \| 1 of 2 \| 31.05 \| `ss_m20` \|} $text] \
+        [regexp {\| V_S error \(mV\) \| 10 \| 2 of 2 \| 0.09 \| `tt_27` \|} $text] [llength [split $text \n]]
+} -result {1 1 6}
+
+test summary-no-row {a specification without a prediction row is an error} -body {
+    predict_table::summary $runs {tt_27} [dict create kit ihp-sg13g2 spec {}] command.out
+} -returnCodes error -result {predict table: the specification has no row vs_prediction}
+
+test summary-no-max {a prediction row without a lone max is an error} -body {
+    predict_table::bound [dict create spec [list [dict create name vs_prediction min 1 max 10]]] vs_prediction
+} -returnCodes error -result {predict table: row vs_prediction of the specification has no lone max}
 
 # ----------------------------------------------------------------------------
 # Bad runs
@@ -76,6 +115,11 @@ test no-document {a refused figure leaves no document} -body {
 test no-table-line {a template without the table line is an error} -body {
     lassign [write_document $runs no_table.md] status message written
     list $status [string match {*no_table.md has no @TABLE@ line} $message] $written
+} -result {1 1 0}
+
+test no-summary-line {a template without the summary line is an error} -body {
+    lassign [write_document $runs no_summary.md] status message written
+    list $status [string match {*no_summary.md has no @SUMMARY@ line} $message] $written
 } -result {1 1 0}
 
 test usage {a wrong number of arguments is an error} -body {

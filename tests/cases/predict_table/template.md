@@ -1,3 +1,5 @@
 # Predictions
 
+@SUMMARY@
+
 @TABLE@
