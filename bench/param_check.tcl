@@ -29,16 +29,16 @@ proc param_check::table {path device length} {
                 op [expr {[dict get $row op_mv] * 1e-3}]]
         }
     }
-    error "param check: $path has no $device row at L = $length um"
+    error "param check: $path has no $device row at L = [format %g $length] um"
 }
 
 proc param_check::simulated_current {log} {
     set text [pigtrim::spec::read_text $log]
     set found [regexp -all -inline -line {^drain_current = (\S+)$} $text]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+    if {[llength $found] != 2} {
         error "param check: $log has no single 'drain_current = number' line"
     }
-    return [lindex $found 1]
+    return [pigtrim::spec::number [lindex $found 1] "drain_current in $log"]
 }
 
 # ----------------------------------------------------------------------------
@@ -80,11 +80,12 @@ proc param_check::deck {corner device table vds} {
         ".end"] \n]
 }
 
+# Every input is read before the first run folder is made
 proc param_check::main {spec_path sizing_path params work} {
     variable corners
     variable vds
     set spec [pigtrim::spec::load $spec_path]
-    set sizing [pigtrim::spec::read_json $sizing_path]
+    set sizing [pigtrim::spec::sizing $sizing_path]
     set points {}
     foreach name $corners {
         set corner [pigtrim::spec::corner $spec $name]
@@ -93,10 +94,13 @@ proc param_check::main {spec_path sizing_path params work} {
             set table [table [file join $params $name.csv] $device $length]
             dict set table width [dict get $sizing unit ${device}_w]
             dict set table length $length
-            set folder [file join $work $name $device]
-            pigtrim::ngspice::prepare $folder [deck $corner $device $table $vds]
-            lappend points [list $corner $device $table $folder]
+            lappend points [list $corner $device $table [file join $work $name $device]]
         }
+    }
+    pigtrim::ngspice::kit_setup
+    foreach point $points {
+        lassign $point corner device table folder
+        pigtrim::ngspice::prepare $folder [deck $corner $device $table $vds]
     }
     pigtrim::ngspice::run_all [lmap point $points {lindex $point 3}]
 

@@ -183,15 +183,24 @@ proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
 # Inputs and outputs
 # ----------------------------------------------------------------------------
 
-# The model of one device from the rows of a CORNER.csv table
+# The model of one device from the rows of a CORNER.csv table, which must
+# hold exactly one row of that device and length
 proc pigtrim::core::device {rows device length} {
+    set found {}
     foreach row $rows {
         if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
-            return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
-                vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
+            lappend found $row
         }
     }
-    error "pigtrim: no $device row at L = $length um"
+    if {![llength $found]} {
+        error "pigtrim: no $device row at L = [format %g $length] um"
+    }
+    if {[llength $found] > 1} {
+        error "pigtrim: more than one $device row at L = [format %g $length] um"
+    }
+    set row [lindex $found 0]
+    return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
+        vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
 }
 
 proc pigtrim::core::write_curve {path result} {

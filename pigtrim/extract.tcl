@@ -68,18 +68,16 @@ proc pigtrim::extract::read_sweep {path stop step} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq {}} {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
             continue
         }
-        if {[llength $line] != 2
-            || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $words] != 2} {
             error "pigtrim: $path line $number is not two numbers: [string trim $line]"
         }
-        lassign $line voltage current
-        if {[string match -nocase *n* $voltage$current]} {
-            error "pigtrim: $path line $number is not finite: [string trim $line]"
-        }
+        lassign $words voltage current
+        set voltage [pigtrim::spec::number $voltage "V_GS on line $number of $path"]
+        set current [pigtrim::spec::number $current "I_D on line $number of $path"]
         lappend points [list [expr {abs($voltage)}] [expr {abs($current)}]]
     }
     set expected [expr {int(round($stop / $step)) + 1}]
@@ -304,7 +302,7 @@ proc pigtrim::extract::csv_lines {results} {
         dict with result {
             foreach device {nmos pmos} {
                 set table [dict get $inverter $device]
-                lappend lines [join [list $device [dict get $widths $device] $length \
+                lappend lines [join [list $device [format %g [dict get $widths $device]] [format %g $length] \
                     [format %.5f [dict get $table n]] \
                     [format %.6g [expr {1e6 * [dict get $table io]}]] \
                     [format %.2f [expr {1e3 * [dict get $table vt0]}]] \
@@ -322,14 +320,14 @@ proc pigtrim::extract::csv_lines {results} {
 
 # One table in the layout of Table I of the paper
 proc pigtrim::extract::table_one {corner results} {
-    set lines [list [format "Corner %s (mos_%s, %s C, V_DD %s V)" [dict get $corner name] \
+    set lines [list [format "Corner %s (mos_%s, %g C, V_DD %g V)" [dict get $corner name] \
         [dict get $corner process] [dict get $corner temp] [dict get $corner params vdet]]]
     lappend lines [format "%-7s %-7s %-10s %-9s %-10s %s" Device n {I_o [uA]} {V_t [mV]} lambda_DS {W/L [um/um]}]
     foreach result $results {
         dict with result {
             foreach device {nmos pmos} {
                 set table [dict get $inverter $device]
-                lappend lines [format "%-7s %-7.3f %-10.4g %-9.1f %-10.4f %s/%s" [string toupper $device] \
+                lappend lines [format "%-7s %-7.3f %-10.4g %-9.1f %-10.4f %g/%g" [string toupper $device] \
                     [dict get $table n] [expr {1e6 * [dict get $table io]}] \
                     [expr {1e3 * [dict get $table vt0]}] [dict get $table lambda] \
                     [dict get $widths $device] $length]
@@ -340,7 +338,7 @@ proc pigtrim::extract::table_one {corner results} {
 }
 
 # The rows of a small CSV file as dicts keyed by its header. Every column
-# must be present, and the numeric ones must hold numbers.
+# must be present, and the numeric ones hold the numbers read.
 proc pigtrim::extract::read_csv {path required numeric} {
     set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
     set header [split [lindex $lines 0] ,]
@@ -350,15 +348,17 @@ proc pigtrim::extract::read_csv {path required numeric} {
         }
     }
     set rows {}
+    set number 1
     foreach line [lrange $lines 1 end] {
+        incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
-            error "pigtrim: unparsed line in $path: $line"
+            error "pigtrim: unparsed line $number in $path: $line"
         }
         set row {}
         foreach key $header value $fields {
-            if {$key in $numeric && ![string is double -strict $value]} {
-                error "pigtrim: $key in $path is '$value'"
+            if {$key in $numeric} {
+                set value [pigtrim::spec::number $value "$key on line $number of $path"]
             }
             dict set row $key $value
         }
@@ -367,10 +367,19 @@ proc pigtrim::extract::read_csv {path required numeric} {
     return $rows
 }
 
-# The rows of a CORNER.csv table
+# The rows of a CORNER.csv table, one per device and channel length
 proc pigtrim::extract::read_table {path} {
     set numeric {w_um l_um n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id}
-    return [read_csv $path [list device {*}$numeric] $numeric]
+    set rows [read_csv $path [list device {*}$numeric] $numeric]
+    set seen {}
+    foreach row $rows {
+        set key [list [dict get $row device] [dict get $row l_um]]
+        if {$key in $seen} {
+            error "pigtrim: $path has more than one [lindex $key 0] row at L = [format %g [lindex $key 1]] um"
+        }
+        lappend seen $key
+    }
+    return $rows
 }
 
 # The paper's Table I, or its calculated figures
@@ -382,7 +391,7 @@ proc pigtrim::extract::markdown {spec params_dir length} {
     set text {}
     foreach corner [dict get $spec corner] {
         set name [dict get $corner name]
-        append text [format "### %s (mos_%s, %s C)\n\n" $name [dict get $corner process] [dict get $corner temp]]
+        append text [format "### %s (mos_%s, %g C)\n\n" $name [dict get $corner process] [dict get $corner temp]]
         append text "| Device | n | I_o (uA) | V_t (mV) | lambda_DS | W/L (um/um) | fit window (mV) | RMS ln I_D |\n"
         append text "|---|---|---|---|---|---|---|---|\n"
         set found 0
@@ -393,7 +402,7 @@ proc pigtrim::extract::markdown {spec params_dir length} {
                 }
                 incr found
                 set vs $vs_mv
-                append text [format "| %s | %.3f | %.4g | %.1f | %.4f | %s/%s | %.1f to %.1f | %.4f |\n" \
+                append text [format "| %s | %.3f | %.4g | %.1f | %.4f | %g/%g | %.1f to %.1f | %.4f |\n" \
                     [string toupper $device] $n $io_ua $vt0_mv $lambda_ds $w_um $l_um \
                     $window_low_mv $window_high_mv $rms_ln_id]
             }
@@ -418,23 +427,24 @@ proc pigtrim::extract::write_lines {path lines} {
 # Command
 # ----------------------------------------------------------------------------
 
-# Every run is made before any table is written, and a corner whose fit is
-# refused leaves no table behind.
+# Every input is read and every run is made before any table is written, and
+# a corner whose fit is refused leaves no table behind.
 proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {names {}} {workers 0}} {
     set spec [pigtrim::spec::load $spec_path]
-    set sizing [pigtrim::spec::read_json $sizing_path]
-    set grid [pigtrim::spec::read_json $grid_path]
+    set sizing [pigtrim::spec::sizing $sizing_path]
+    set grid [pigtrim::spec::grid $grid_path]
     if {$names eq {}} {
         set names [pigtrim::spec::corner_names $spec]
     }
+    set corners [lmap name $names {pigtrim::spec::corner $spec $name}]
     set widths [dict create nmos [dict get $sizing unit nmos_w] pmos [dict get $sizing unit pmos_w]]
+    pigtrim::ngspice::kit_setup
 
     set folders {}
-    foreach name $names {
-        set corner [pigtrim::spec::corner $spec $name]
+    foreach name $names corner $corners {
         foreach length [dict get $grid lengths] {
             foreach device {nmos pmos} {
-                set folder [file join $work_dir $name ${device}_l$length]
+                set folder [file join $work_dir $name ${device}_l[format %g $length]]
                 file delete -force $folder
                 pigtrim::ngspice::prepare $folder [deck $corner $device [dict get $widths $device] $length]
                 lappend folders $folder
@@ -451,10 +461,10 @@ proc pigtrim::extract::collect {spec names lengths widths work_dir} {
         set corner [pigtrim::spec::corner $spec $name]
         set results {}
         foreach length $lengths {
-            set folders [dict create nmos [file join $work_dir $name nmos_l$length] \
-                pmos [file join $work_dir $name pmos_l$length]]
+            set folders [dict create nmos [file join $work_dir $name nmos_l[format %g $length]] \
+                pmos [file join $work_dir $name pmos_l[format %g $length]]]
             if {[catch {inverter $folders $corner} inverter]} {
-                error "$inverter (L = $length um)"
+                error "$inverter (L = [format %g $length] um)"
             }
             lappend results [dict create length $length widths $widths inverter $inverter]
         }
@@ -464,10 +474,15 @@ proc pigtrim::extract::collect {spec names lengths widths work_dir} {
 }
 
 proc pigtrim::extract::write_tables {tables out_dir} {
-    file mkdir $out_dir
+    set files {}
+    set report {}
     foreach {corner results} $tables {
-        write_lines [file join $out_dir [dict get $corner name].csv] [csv_lines $results]
-        puts [table_one $corner $results]
-        puts ""
+        lappend files [file join $out_dir [dict get $corner name].csv] [csv_lines $results]
+        lappend report [table_one $corner $results] ""
     }
+    file mkdir $out_dir
+    foreach {path lines} $files {
+        write_lines $path $lines
+    }
+    puts [join $report \n]
 }

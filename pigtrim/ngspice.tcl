@@ -14,14 +14,23 @@ proc pigtrim::ngspice::cores {} {
     return $count
 }
 
-# Each folder holds deck.sp. ngspice reads .spiceinit from its working
-# folder, so every run starts in its own folder with a copy of the kit's.
-proc pigtrim::ngspice::prepare {folder deck} {
-    file mkdir $folder
+# The kit's .spiceinit, which every run needs
+proc pigtrim::ngspice::kit_setup {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk)."
+    }
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $kit]} {
         error "pigtrim: no ngspice set-up of the kit at $kit"
     }
+    return $kit
+}
+
+# Each folder holds deck.sp. ngspice reads .spiceinit from its working
+# folder, so every run starts in its own folder with a copy of the kit's.
+proc pigtrim::ngspice::prepare {folder deck} {
+    set kit [kit_setup]
+    file mkdir $folder
     file copy -force $kit [file join $folder .spiceinit]
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
@@ -31,7 +40,8 @@ proc pigtrim::ngspice::prepare {folder deck} {
 proc pigtrim::ngspice::run_all {folders {workers 0}} {
     variable running
     variable failures
-    if {$workers < 1} {
+    set workers [pigtrim::spec::count $workers "the number of parallel ngspice runs" 0]
+    if {$workers == 0} {
         set workers [cores]
     }
     set ::env(PDK) ihp-sg13g2

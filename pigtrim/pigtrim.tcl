@@ -3,91 +3,124 @@
 # pigtrim.tcl : command line of Pigtrim
 # ----------------------------------------------------------------------------
 
-package require cmdline
-
 set pigtrim_home [file dirname [file normalize [info script]]]
 foreach part {model spec ngspice extract core} {
     source [file join $pigtrim_home $part.tcl]
 }
 
-proc pigtrim::usage {} {
-    return "usage: pigtrim extract|tables|solve|paper ?options?"
+namespace eval pigtrim {
+    variable defaults {
+        extract {-spec build/spec.json -sizing build/sizing.json -grid sizing/grid.json
+                 -out build/params -work build/extract -corners all -jobs cores}
+        tables  {-spec build/spec.json -sizing build/sizing.json -params build/params
+                 -template doc/parameters.md.in -out doc/parameters.md}
+        solve   {-spec build/spec.json -sizing build/sizing.json -params build/params
+                 -corners all -offset_mv 0 -out build/solve}
+        paper   {-out build/solve}
+    }
 }
 
+proc pigtrim::usage {} {
+    variable defaults
+    set lines [list "usage: pigtrim extract|tables|solve|paper ?-option value ...?" ""]
+    dict for {command options} $defaults {
+        set pairs [lmap {name value} $options {list $name $value}]
+        lappend lines [format "  %-8s %s" $command [join [lrange $pairs 0 2] {  }]]
+        for {set i 3} {$i < [llength $pairs]} {incr i 3} {
+            lappend lines [format "  %-8s %s" {} [join [lrange $pairs $i [expr {$i + 2}]] {  }]]
+        }
+    }
+    lappend lines "" \
+        "-corners takes names separated by commas. -jobs N limits extract to N ngspice" \
+        "runs at once, and the default of cores runs one on every core."
+    return [join $lines \n]
+}
+
+proc pigtrim::options {command arguments} {
+    variable defaults
+    return [pigtrim::spec::options "pigtrim $command" $arguments [dict get $defaults $command]]
+}
+
+# The corners named by -corners, or none for all of them
+proc pigtrim::chosen_corners {value} {
+    if {$value eq "all"} {
+        return {}
+    }
+    set names [split $value ,]
+    if {![llength $names] || {} in $names} {
+        error "pigtrim: -corners is '$value', not a list of corner names separated by commas"
+    }
+    return $names
+}
+
+# ----------------------------------------------------------------------------
+# Subcommands
+# ----------------------------------------------------------------------------
+
 proc pigtrim::extract_command {arguments} {
-    set options {
-        {spec.arg    build/spec.json   "specification as JSON"}
-        {sizing.arg  build/sizing.json "sizing"}
-        {grid.arg    sizing/grid.json  "sizing grid"}
-        {out.arg     build/params      "table folder"}
-        {work.arg    build/extract     "run folders"}
-        {corners.arg {}                "corners, comma-separated (default: all)"}
-        {jobs.arg    0                 "parallel ngspice runs (default: cores)"}
+    set value [options extract $arguments]
+    set jobs [dict get $value -jobs]
+    if {$jobs eq "cores"} {
+        set jobs [pigtrim::ngspice::cores]
+    } else {
+        set jobs [pigtrim::spec::count $jobs "-jobs of pigtrim extract"]
     }
-    array set value [cmdline::getoptions arguments $options [usage]]
-    if {[llength $arguments]} {
-        error "pigtrim extract: unexpected arguments: $arguments"
-    }
-    pigtrim::extract::run $value(spec) $value(sizing) $value(grid) $value(out) $value(work) \
-        [split $value(corners) ,] $value(jobs)
+    set corners [chosen_corners [dict get $value -corners]]
+    pigtrim::extract::run [dict get $value -spec] [dict get $value -sizing] [dict get $value -grid] \
+        [dict get $value -out] [dict get $value -work] $corners $jobs
 }
 
 # The tables of all corners at one channel length, put into a template
 proc pigtrim::tables_command {arguments} {
-    set options {
-        {spec.arg     build/spec.json        "specification as JSON"}
-        {sizing.arg   build/sizing.json      "sizing, for the detector's channel length"}
-        {params.arg   build/params           "table folder"}
-        {template.arg doc/parameters.md.in   "template with a @TABLES@ line"}
-        {out.arg      doc/parameters.md      "document"}
-    }
-    array set value [cmdline::getoptions arguments $options [usage]]
-    set spec [pigtrim::spec::load $value(spec)]
-    set sizing [pigtrim::spec::read_json $value(sizing)]
+    set value [options tables $arguments]
+    set spec [pigtrim::spec::load [dict get $value -spec]]
+    set sizing [pigtrim::spec::sizing [dict get $value -sizing]]
     if {[dict get $sizing unit nmos_l] != [dict get $sizing unit pmos_l]} {
-        error "pigtrim tables: the NMOS and PMOS channel lengths differ"
+        error "pigtrim tables: the NMOS and PMOS channel lengths differ in [dict get $value -sizing]"
     }
-    set text [pigtrim::extract::markdown $spec $value(params) [dict get $sizing unit nmos_l]]
-    set template [pigtrim::spec::read_text $value(template)]
+    set text [pigtrim::extract::markdown $spec [dict get $value -params] [dict get $sizing unit nmos_l]]
+    set template [pigtrim::spec::read_text [dict get $value -template]]
     if {[string first @TABLES@ $template] < 0} {
-        error "pigtrim tables: $value(template) has no @TABLES@ line"
+        error "pigtrim tables: [dict get $value -template] has no @TABLES@ line"
     }
-    pigtrim::extract::write_lines $value(out) [list [string trimright [string map [list @TABLES@ $text] $template]]]
+    pigtrim::extract::write_lines [dict get $value -out] \
+        [list [string trimright [string map [list @TABLES@ $text] $template]]]
 }
 
-# The equation core on each corner's table at the detector's channel lengths
+# The equation core on each corner's table at the detector's channel lengths.
+# Every corner is solved before the first file is written, so that a bad
+# input leaves no curve behind.
 proc pigtrim::solve_command {arguments} {
-    set options {
-        {spec.arg      build/spec.json   "specification as JSON"}
-        {sizing.arg    build/sizing.json "sizing, for the detector's channel lengths"}
-        {params.arg    build/params      "table folder"}
-        {corners.arg   {}                "corners, comma-separated (default: all)"}
-        {offset_mv.arg 0                 "gate offset added to V_B (mV)"}
-        {out.arg       build/solve       "curve and summary folder"}
-    }
-    array set value [cmdline::getoptions arguments $options [usage]]
-    if {![string is double -strict $value(offset_mv)]} {
-        error "pigtrim solve: offset '$value(offset_mv)' is not a number"
-    }
-    set spec [pigtrim::spec::load $value(spec)]
-    set sizing [pigtrim::spec::read_json $value(sizing)]
-    set names [split $value(corners) ,]
-    if {$names eq {}} {
+    set value [options solve $arguments]
+    set offset [pigtrim::spec::number [dict get $value -offset_mv] "-offset_mv of pigtrim solve"]
+    set spec [pigtrim::spec::load [dict get $value -spec]]
+    set sizing [pigtrim::spec::sizing [dict get $value -sizing]]
+    set names [chosen_corners [dict get $value -corners]]
+    if {![llength $names]} {
         set names [pigtrim::spec::corner_names $spec]
     }
-    file mkdir $value(out)
+    set solved {}
     foreach name $names {
         set corner [pigtrim::spec::corner $spec $name]
-        set rows [pigtrim::extract::read_table [file join $value(params) $name.csv]]
+        set rows [pigtrim::extract::read_table [file join [dict get $value -params] $name.csv]]
         set nmos [pigtrim::core::device $rows nmos [dict get $sizing unit nmos_l]]
         set pmos [pigtrim::core::device $rows pmos [dict get $sizing unit pmos_l]]
         set vdd [dict get $corner params vdet]
         set temp [dict get $corner temp]
         set result [pigtrim::core::solve $nmos $pmos $vdd [pigtrim::model::thermal_voltage $temp] \
-            [expr {1e-3 * $value(offset_mv)}]]
-        pigtrim::core::write_curve [file join $value(out) $name.csv] $result
-        pigtrim::core::write_summary [file join $value(out) $name.json] $name $nmos $pmos $vdd $temp $result
-        puts [pigtrim::core::summary_line $name $result]
+            [expr {1e-3 * $offset}]]
+        lappend solved [list $name $nmos $pmos $vdd $temp $result]
+    }
+
+    set out [dict get $value -out]
+    file mkdir $out
+    foreach entry $solved {
+        lassign $entry name nmos pmos vdd temp result
+        pigtrim::core::write_curve [file join $out $name.csv] $result
+        pigtrim::core::write_summary [file join $out $name.json] $name $nmos $pmos $vdd $temp $result
+    }
+    foreach entry $solved {
+        puts [pigtrim::core::summary_line [lindex $entry 0] [lindex $entry end]]
     }
 }
 
@@ -95,10 +128,7 @@ proc pigtrim::solve_command {arguments} {
 # two devices, at 0.5 V. The paper gives no temperature, so 25 C is taken.
 proc pigtrim::paper_command {arguments} {
     global pigtrim_home
-    set options {
-        {out.arg build/solve "curve and summary folder"}
-    }
-    array set value [cmdline::getoptions arguments $options [usage]]
+    set value [options paper $arguments]
     set rows [pigtrim::extract::read_paper [file join $pigtrim_home paper.csv]]
     set nmos [pigtrim::core::device $rows nmos 0.18]
     set pmos [pigtrim::core::device $rows pmos 0.18]
@@ -108,28 +138,35 @@ proc pigtrim::paper_command {arguments} {
     set vdd 0.5
     set temp 25.0
     set result [pigtrim::core::solve $nmos $pmos $vdd [pigtrim::model::thermal_voltage $temp]]
-    file mkdir $value(out)
-    pigtrim::core::write_curve [file join $value(out) paper.csv] $result
-    pigtrim::core::write_summary [file join $value(out) paper.json] paper $nmos $pmos $vdd $temp $result
 
-    set published [pigtrim::extract::read_paper [file join $pigtrim_home paper_figures.csv]]
-    foreach row $published {
+    set figures [file join $pigtrim_home paper_figures.csv]
+    foreach row [pigtrim::extract::read_paper $figures] {
         set quoted([dict get $row figure]) [dict get $row value]
     }
     set own(vs) [expr {1e3 * [dict get $result vs]}]
     set own(avmin) [lindex [dict get $result avmin] 1]
     set own(avp_min) [lindex [dict get $result avp_min] 1]
     set own(avp_max) [lindex [dict get $result avp_max] 1]
-    puts [format "Table I of the paper, n = %.4f for both devices, V_DD 0.5 V, 25 C" $mean]
-    puts [format "%-22s %12s %12s %10s" figure Pigtrim published difference]
+    set lines [list [format "Table I of the paper, n = %.4f for both devices, V_DD 0.5 V, 25 C" $mean]]
+    lappend lines [format "%-22s %12s %12s %10s" figure Pigtrim published difference]
     foreach {key label} {vs {V_S (mV)} avmin {min A_V (V/V)} avp_min {min A'_V (1/V)} avp_max {max A'_V (1/V)}} {
         if {![info exists quoted($key)]} {
-            error "pigtrim paper: paper_figures.csv has no $key"
+            error "pigtrim paper: $figures has no $key"
         }
-        puts [format "%-22s %12.2f %12.2f %9.1f%%" $label $own($key) $quoted($key) \
+        lappend lines [format "%-22s %12.2f %12.2f %9.1f%%" $label $own($key) $quoted($key) \
             [expr {100.0 * ($own($key) - $quoted($key)) / abs($quoted($key))}]]
     }
+
+    set out [dict get $value -out]
+    file mkdir $out
+    pigtrim::core::write_curve [file join $out paper.csv] $result
+    pigtrim::core::write_summary [file join $out paper.json] paper $nmos $pmos $vdd $temp $result
+    puts [join $lines \n]
 }
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
 
 proc pigtrim::main {arguments} {
     set arguments [lassign $arguments command]

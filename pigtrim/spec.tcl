@@ -18,13 +18,15 @@ proc pigtrim::spec::read_text {path} {
     return $text
 }
 
-# json2dict stops after the first value, so the whole text is validated too
+# json2dict stops after the first value, and json::validate passes a second
+# value or a stray bracket after it. The text is therefore also parsed as a
+# sequence of values, of which there must be exactly one.
 proc pigtrim::spec::read_json {path} {
     set text [read_text $path]
-    if {![json::validate $text] || [catch {json::json2dict $text} value]} {
+    if {![json::validate $text] || [catch {json::many-json2dict $text} values] || [llength $values] != 1} {
         error "pigtrim: $path is not one JSON value"
     }
-    return $value
+    return [lindex $values 0]
 }
 
 # ----------------------------------------------------------------------------
@@ -71,16 +73,35 @@ proc pigtrim::spec::options {command arguments defaults} {
     return $values
 }
 
-# The specification as JSON, converted from the locked limits file in the build
+# The specification as JSON, converted from the locked limits file in the
+# build. Every corner is checked here, so that a fault names this file, and
+# its temperature and detector supply are replaced by the numbers read.
 proc pigtrim::spec::load {path} {
     variable kits
     set spec [read_json $path]
-    if {![dict exists $spec kit] || ![dict exists $spec corner]} {
+    if {![dict exists $spec kit] || ![dict exists $spec corner] || ![llength [dict get $spec corner]]} {
         error "pigtrim: $path has no kit or no corners"
     }
     if {[dict get $spec kit] ni $kits} {
         error "pigtrim: kit [dict get $spec kit] is not supported (only [join $kits {, }])"
     }
+    set corners {}
+    foreach corner [dict get $spec corner] {
+        if {![dict exists $corner name]} {
+            error "pigtrim: a corner in $path has no name"
+        }
+        set name [dict get $corner name]
+        foreach key {process temp {params vdet}} {
+            if {![dict exists $corner {*}$key]} {
+                error "pigtrim: corner $name in $path has no [join $key .]"
+            }
+        }
+        foreach key {temp {params vdet}} {
+            dict set corner {*}$key [number [dict get $corner {*}$key] "[join $key .] of corner $name in $path"]
+        }
+        lappend corners $corner
+    }
+    dict set spec corner $corners
     return $spec
 }
 
@@ -107,4 +128,37 @@ proc pigtrim::spec::corner_names {spec} {
         lappend names [dict get $corner name]
     }
     return $names
+}
+
+# ----------------------------------------------------------------------------
+# Sizing and grid
+# ----------------------------------------------------------------------------
+
+proc pigtrim::spec::sizing {path} {
+    set sizing [read_json $path]
+    foreach key {nmos_w nmos_l pmos_w pmos_l} {
+        if {![dict exists $sizing unit $key]} {
+            error "pigtrim: $path has no unit.$key"
+        }
+        dict set sizing unit $key [number [dict get $sizing unit $key] "unit.$key in $path"]
+    }
+    return $sizing
+}
+
+# Channel lengths of the extraction, each once
+proc pigtrim::spec::grid {path} {
+    set grid [read_json $path]
+    if {![dict exists $grid lengths] || ![llength [dict get $grid lengths]]} {
+        error "pigtrim: $path has no lengths"
+    }
+    set lengths {}
+    foreach text [dict get $grid lengths] {
+        set length [number $text "a length in $path"]
+        if {$length in $lengths} {
+            error "pigtrim: length $text is repeated in $path"
+        }
+        lappend lengths $length
+    }
+    dict set grid lengths $lengths
+    return $grid
 }

@@ -82,6 +82,32 @@ test negative-lobe-below {the negative lobe lies below V_S} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# V_S at the ends of the sweep
+# ----------------------------------------------------------------------------
+
+# An offset moves V_S against V_B, so it can place the crossing in the first
+# or the last step of the 0.1 mV sweep.
+set vs [dict get $result vs]
+
+test vs-first-step {a crossing in the first step of the sweep is found} -body {
+    set moved [pigtrim::core::solve $nmos $pmos 0.5 $vt [expr {$vs - 0.5e-4}]]
+    expr {abs([dict get $moved vs] - 0.5e-4) < 5e-6}
+} -result 1
+
+test vs-last-step {a crossing in the last step of the sweep is found} -body {
+    set moved [pigtrim::core::solve $nmos $pmos 0.5 $vt [expr {$vs - 0.5 + 0.5e-4}]]
+    expr {abs([dict get $moved vs] - (0.5 - 0.5e-4)) < 5e-6}
+} -result 1
+
+test vs-never-below {a curve that stays above V_OUT = V_IN is an error} -body {
+    pigtrim::core::solve $nmos $pmos 0.5 $vt [expr {$vs - 0.6}]
+} -returnCodes error -result {pigtrim: the curve never crosses V_OUT = V_IN}
+
+test vs-never-above {a curve that stays below V_OUT = V_IN is an error} -body {
+    pigtrim::core::solve $nmos $pmos 0.5 $vt [expr {$vs + 0.1}]
+} -returnCodes error -result {pigtrim: the curve never crosses V_OUT = V_IN}
+
+# ----------------------------------------------------------------------------
 # Extremes
 # ----------------------------------------------------------------------------
 
@@ -117,17 +143,35 @@ test offset {a gate offset moves V_S against V_B by the same amount} -body {
 
 test garbled-table {a garbled table is an error} -body {
     pigtrim::extract::read_table [file join $cases garbled.csv]
-} -returnCodes error -match glob -result {*io_ua in * is '0.12x016'}
+} -returnCodes error -match glob -result {*io_ua on line 2 of *garbled.csv is '0.12x016', not a finite decimal number}
 
 test missing-device {a table without the device is an error} -body {
     pigtrim::core::device $rows nmos 4
 } -returnCodes error -match glob -result {*no nmos row at L = 4 um}
 
+# predict passes rows of its own, so the device reader refuses a repeat too
+test repeated-device {two rows of one device and length are refused} -body {
+    set twice [list [lindex $rows 0] [lindex $rows 1] [dict replace [lindex $rows 1] n 1.0]]
+    pigtrim::core::device $twice pmos 2
+} -returnCodes error -result {pigtrim: more than one pmos row at L = 2 um}
+
+test repeated-device-first {a repeat ahead of the true row is refused as well} -body {
+    set twice [list [dict replace [lindex $rows 0] n 1.0] [lindex $rows 0] [lindex $rows 1]]
+    pigtrim::core::device $twice nmos 2
+} -returnCodes error -result {pigtrim: more than one nmos row at L = 2 um}
+
+test other-length {a row of another length is not a repeat} -body {
+    set two [list [lindex $rows 0] [dict replace [lindex $rows 0] l_um 4.0 n 1.0] [lindex $rows 1]]
+    dict get [pigtrim::core::device $two nmos 2] n
+} -result 1.3256
+
 test paper {Table I with the mean n gives the project's own figures} -body {
     set paper [pigtrim::extract::read_paper [file join $root pigtrim paper.csv]]
-    set n [expr {0.5 * (1.364 + 1.427)}]
-    set one [dict replace [pigtrim::core::device $paper nmos 0.18] n $n]
-    set two [dict replace [pigtrim::core::device $paper pmos 0.18] n $n]
+    set one [pigtrim::core::device $paper nmos 0.18]
+    set two [pigtrim::core::device $paper pmos 0.18]
+    set n [expr {0.5 * ([dict get $one n] + [dict get $two n])}]
+    dict set one n $n
+    dict set two n $n
     set figures [pigtrim::core::solve $one $two 0.5 [pigtrim::model::thermal_voltage 25]]
     list [format %.1f [expr {1e3 * [dict get $figures vs]}]] [format %.2f [lindex [dict get $figures avmin] 1]] \
         [format %.0f [lindex [dict get $figures avp_min] 1]] [format %.0f [lindex [dict get $figures avp_max] 1]]

@@ -153,7 +153,21 @@ proc damaged {name file text} {
 
 test garbled {a garbled sweep line is an error} -body {
     pigtrim::extract::inverter [damaged garbled slope.dat " 0.0e+00 1.2e-1x\n"] $corner
+} -returnCodes error -match glob -result {*I_D on line 1 of *slope.dat is '1.2e-1x', not a finite decimal number}
+
+test three-words {a sweep line of three numbers is an error} -body {
+    pigtrim::extract::inverter [damaged three_words slope.dat " 0.0e+00 1.2e-12 3\n"] $corner
 } -returnCodes error -match glob -result {*slope.dat line 1 is not two numbers*}
+
+test brace {a sweep line with a brace is an error, not a Tcl fault} -body {
+    pigtrim::extract::inverter [damaged brace slope.dat " 0.0e+00 \{1.2e-12\n"] $corner
+} -returnCodes error -match glob -result {*I_D on line 1 of *slope.dat is '\{1.2e-12'*}
+
+foreach {name text} {nan nan inf inf hex 0x10} {
+    test sweep-$name "a sweep current of $text is an error" -body {
+        pigtrim::extract::inverter [damaged sweep_$name dibl_high.dat " 0.0e+00 $text\n"] $corner
+    } -returnCodes error -match glob -result "*I_D on line 1 of *dibl_high.dat is '$text'*"
+}
 
 test truncated {a truncated sweep is an error} -body {
     pigtrim::extract::inverter [damaged truncated dibl_low.dat " 0.0 1e-12\n 5.0e-4 1.1e-12\n"] $corner
@@ -201,6 +215,53 @@ test failed-run {a failed ngspice run is an error and writes no table} -body {
 } -result {1 1 0}
 
 # ----------------------------------------------------------------------------
+# Interpolation at the ends of a sweep
+# ----------------------------------------------------------------------------
+
+set short {{0.0 1e-9} {0.1 1e-8} {0.2 1e-7}}
+
+test log-current-first {ln I_D at the first point of the sweep is its own} -body {
+    expr {abs([pigtrim::extract::log_current_at $short 0.0] - log(1e-9)) < 1e-12}
+} -result 1
+
+test log-current-last {ln I_D at the last point of the sweep is its own} -body {
+    expr {abs([pigtrim::extract::log_current_at $short 0.2] - log(1e-7)) < 1e-12}
+} -result 1
+
+test log-current-inside {ln I_D between two points is interpolated} -body {
+    expr {abs([pigtrim::extract::log_current_at $short 0.15] - log(sqrt(1e-8 * 1e-7))) < 1e-12}
+} -result 1
+
+test log-current-below {a voltage 1 mV below the sweep is an error} -body {
+    pigtrim::extract::log_current_at $short -0.001
+} -returnCodes error -result {pigtrim: -0.0010 V lies outside the sweep}
+
+test log-current-above {a voltage 1 mV above the sweep is an error} -body {
+    pigtrim::extract::log_current_at $short 0.201
+} -returnCodes error -result {pigtrim: 0.2010 V lies outside the sweep}
+
+test voltage-first-interval {a level between the first two points is found} -body {
+    format %.6f [pigtrim::extract::voltage_at $short [expr {log(1e-9) + 0.25 * log(10.0)}]]
+} -result 0.025000
+
+test voltage-last-interval {a level between the last two points is found} -body {
+    format %.6f [pigtrim::extract::voltage_at $short [expr {log(1e-8) + 0.75 * log(10.0)}]]
+} -result 0.175000
+
+test voltage-first-crossing {the first crossing is taken when the sweep rises twice} -body {
+    set twice {{0.0 1e-9} {0.1 1e-7} {0.2 1e-9} {0.3 1e-7}}
+    format %.6f [pigtrim::extract::voltage_at $twice [expr {log(1e-8)}]]
+} -result 0.050000
+
+test voltage-above {a level above the sweep is an error} -body {
+    pigtrim::extract::voltage_at $short [expr {log(1.01e-7)}]
+} -returnCodes error -match glob -result {pigtrim: the sweep never reaches ln I_D = *}
+
+test voltage-below {a level below the sweep is an error} -body {
+    pigtrim::extract::voltage_at $short [expr {log(0.99e-9)}]
+} -returnCodes error -match glob -result {pigtrim: the sweep never reaches ln I_D = *}
+
+# ----------------------------------------------------------------------------
 # Document tables
 # ----------------------------------------------------------------------------
 
@@ -214,5 +275,56 @@ test markdown {the tables take V_S from the rows of their own length} -body {
 test markdown-length {a length without rows is an error} -body {
     pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 3
 } -returnCodes error -match glob -result {*has 0 rows at L = 3 um, not 2}
+
+test repeated-row {a table that gives a device twice at one length is refused} -body {
+    pigtrim::extract::read_table [file join $cases repeated_row.csv]
+} -returnCodes error -match glob -result {*repeated_row.csv has more than one pmos row at L = 2 um}
+
+test repeated-spelling {2 and 2.0 are the same length} -body {
+    pigtrim::extract::read_table [file join $cases repeated_spelling.csv]
+} -returnCodes error -match glob -result {*repeated_spelling.csv has more than one nmos row at L = 2 um}
+
+test same-device-two-lengths {one device at two lengths is two rows} -body {
+    llength [pigtrim::extract::read_table [file join $tables tt_27.csv]]
+} -result 8
+
+# ----------------------------------------------------------------------------
+# Whole extraction against the kit
+# ----------------------------------------------------------------------------
+
+# One corner and one length with ngspice, through the command. The stored
+# table and printout were written by the extraction of commit 4ecded4.
+source [file join $root pigtrim pigtrim.tcl]
+set stored [file join $cases run]
+
+test whole-run {pigtrim extract at tt_27 and 2 um writes its table and prints Table I} -body {
+    set out [file join [makeDirectory whole_run] params]
+    pigtrim::main [list extract -spec [file join $cases spec.json] -sizing [file join $cases sizing.json] \
+        -grid [file join $cases grid.json] -out $out -work [makeDirectory whole_run_work] -jobs 2]
+    glob -tails -directory $out *
+} -output [pigtrim::spec::read_text [file join $stored stdout.txt]] -result tt_27.csv
+
+test whole-run-table {the table of the whole run meets the stored one within 0.1 percent} -body {
+    set found [split [string trim [pigtrim::spec::read_text [file join [temporaryDirectory] whole_run params tt_27.csv]]] \n]
+    set known [split [string trim [pigtrim::spec::read_text [file join $stored tt_27.csv]]] \n]
+    set misses {}
+    if {[llength $found] != [llength $known] || [lindex $found 0] ne [lindex $known 0]} {
+        lappend misses "shape"
+    }
+    foreach line [lrange $found 1 end] reference [lrange $known 1 end] {
+        set values [split $line ,]
+        set references [split $reference ,]
+        if {[lrange $values 0 2] ne [lrange $references 0 2]} {
+            lappend misses "row [lrange $values 0 2]"
+            continue
+        }
+        foreach value [lrange $values 3 end] expected [lrange $references 3 end] column {n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id} {
+            if {abs($value - $expected) > 1e-3 * abs($expected) + 1e-5} {
+                lappend misses "[lindex $values 0] $column $value"
+            }
+        }
+    }
+    set misses
+} -result {}
 
 cleanupTests

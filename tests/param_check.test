@@ -72,7 +72,7 @@ listed_miss swapped-pmos-tt27 {a swapped lambda_DS sense on the tt_27 PMOS} {
 
 test garbled-log {a garbled current is an error} -body {
     param_check::simulated_current [file join $cases garbled.out]
-} -returnCodes error -match glob -result {*no single 'drain_current = number' line}
+} -returnCodes error -match glob -result {*drain_current in *garbled.out is '1.2x2e-08', not a finite decimal number}
 
 test repeated-log {a repeated current is an error} -body {
     param_check::simulated_current [file join $cases repeated.out]
@@ -97,5 +97,91 @@ test short-line {a short table line is an error} -body {
 test nonpositive {a zero simulated current fails} -body {
     param_check::judge 1e-8 0.0
 } -match glob -result {*not positive*}
+
+test negative {a negative simulated current fails} -body {
+    param_check::judge 1e-8 -1e-30
+} -match glob -result {*not positive*}
+
+test tiny-positive {a tiny positive current is judged by its ratio, not refused as zero} -body {
+    param_check::judge 1e-8 1e-30
+} -match glob -result {{parameter check mismatch:*}}
+
+foreach {name text} {inf inf nan nan hex 0x10} {
+    test log-$name "a current of $text in the log is an error" -body {
+        param_check::simulated_current [file join $cases $name.out]
+    } -returnCodes error -match glob -result "*drain_current in *$name.out is '$text', not a finite decimal number"
+}
+
+test log-negative {a negative current in the log is read, and judge refuses it} -body {
+    param_check::judge 1e-8 [param_check::simulated_current [file join $cases negative.out]]
+} -match glob -result {*not positive*}
+
+test repeated-row {a table that gives a device twice is refused} -body {
+    param_check::table [file join $root tests cases input params_repeated ff_85.csv] nmos 2
+} -returnCodes error -match glob -result {*ff_85.csv has more than one nmos row at L = 2 um}
+
+# ----------------------------------------------------------------------------
+# Bad inputs to the whole check
+# ----------------------------------------------------------------------------
+
+set input [file join $root tests cases input]
+
+proc check_inputs {spec sizing params} {
+    global input
+    set work [file join [makeDirectory param_check_runs] work]
+    file delete -force $work
+    set failed [catch {param_check::main [file join $input $spec] [file join $input $sizing] \
+        [file join $input $params] $work} message]
+    list $failed $message [file exists $work]
+}
+
+foreach {name spec sizing params pattern} {
+    spec-trailing   spec_trailing.json spec.json            params          {*spec_trailing.json is not one JSON value}
+    sizing-trailing spec.json          sizing_trailing.json params          {*sizing_trailing.json is not one JSON value}
+    sizing-text     spec.json          sizing_text.json     params          {*unit.pmos_l in *sizing_text.json is 'two'*}
+    spec-text-temp  spec_text_temp.json sizing.json         params          {*temp of corner ff_85 in *spec_text_temp.json is 'warm'*}
+    table-inf       spec.json          sizing.json          params_inf      {*n on line 6 of *params_inf/ff_85.csv is 'inf'*}
+    table-hex       spec.json          sizing.json          params_hex      {*vt0_mv on line 7 of *params_hex/ff_85.csv is '0x100'*}
+    table-nan       spec.json          sizing.json          params_nan      {*lambda_ds on line 6 of *params_nan/ff_85.csv is 'NaN'*}
+    table-repeated  spec.json          sizing.json          params_repeated {*params_repeated/ff_85.csv has more than one nmos row*}
+    table-missing   spec.json          sizing.json          params_missing  {*cannot read *params_missing/ff_85.csv}
+} {
+    test main-$name "$name fails before any run folder is made" -body {
+        lassign [check_inputs [set spec] [set sizing] [set params]] failed message made
+        list $failed [string match [set pattern] $message] $made
+    } -result {1 1 0}
+}
+unset spec
+
+test main-no-pdk-root {the check without PDK_ROOT says so before any run folder is made} -setup {
+    set saved [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    check_inputs spec.json sizing.json params
+} -cleanup {
+    array set env $saved
+} -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0}
+
+test main-program {a bad table fails param_check.tcl with status 2 and no run folder} -body {
+    set work [file join [makeDirectory param_check_program] work]
+    set status [catch {exec tclsh [file join $root bench param_check.tcl] [file join $input spec.json] \
+        [file join $input sizing.json] [file join $input params_inf] $work 2>@1} message options]
+    list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
+        [string match {*n on line 6 of *ff_85.csv is 'inf'*} $message] [file exists $work]
+} -result {CHILDSTATUS 2 1 0}
+
+# ----------------------------------------------------------------------------
+# Whole check against the kit
+# ----------------------------------------------------------------------------
+
+test main-agree {the recorded tables agree with fresh ngspice points} -body {
+    param_check::main [file join $input spec.json] [file join $input sizing.json] [file join $input params] \
+        [makeDirectory param_check_agree]
+} -match glob -output "corner *\ntt_27 *nmos *\ntt_27 *pmos *\nff_85 *nmos *\nff_85 *pmos *\nparameter tables agree with ngspice\n" -result 0
+
+test main-disagree {an ff_85 NMOS table with I_o 20 percent high fails the check} -body {
+    param_check::main [file join $input spec.json] [file join $input sizing.json] [file join $cases off] \
+        [makeDirectory param_check_disagree]
+} -match glob -output "*ff_85 nmos: parameter check mismatch: model * is 1.2* times ngspice *\n" -result 1
 
 cleanupTests

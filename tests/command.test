@@ -1,0 +1,279 @@
+# ----------------------------------------------------------------------------
+# command.test : bad input to the pigtrim subcommands
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases input]
+source [file join $root pigtrim pigtrim.tcl]
+
+proc input {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+set scratch [makeDirectory command]
+
+# A fresh path in the scratch folder that does not exist yet
+proc fresh {name} {
+    global scratch
+    set path [file join $scratch $name]
+    file delete -force $path
+    return $path
+}
+
+# Exit status and output of pigtrim run as a program, with an optional
+# command in front (env -u PDK_ROOT)
+proc program {prefix args} {
+    global root
+    set status [catch {exec {*}$prefix tclsh [file join $root pigtrim pigtrim.tcl] {*}$args 2>@1} output options]
+    if {!$status} {
+        return [list 0 $output]
+    }
+    lassign [dict get $options -errorcode] kind pid code
+    if {$kind ne "CHILDSTATUS"} {
+        return [list $kind $output]
+    }
+    return [list $code [regsub {\nchild process exited abnormally$} $output {}]]
+}
+
+proc solve {params args} {
+    pigtrim::main [list solve -spec [input spec.json] -sizing [input sizing.json] -params [input $params] {*}$args]
+}
+
+# ----------------------------------------------------------------------------
+# solve
+# ----------------------------------------------------------------------------
+
+test solve-good {both corners of the good inputs are solved and written} -body {
+    set out [fresh solve_good]
+    solve params -out $out
+    lsort [glob -tails -directory $out *]
+} -output "tt_27 *\nff_85 *\n" -match glob -result {ff_85.csv ff_85.json tt_27.csv tt_27.json}
+
+foreach {name folder field text} {
+    inf params_inf n inf
+    hex params_hex vt0_mv 0x100
+    nan params_nan lambda_ds NaN
+} {
+    test solve-$name "$text in the second corner's table fails and writes nothing" -body {
+        set out [fresh solve_$name]
+        list [catch {solve $folder -out $out} message] $message [file exists $out]
+    } -result [list 1 "pigtrim: $field on line [expr {$name eq "hex" ? 7 : 6}] of [input $folder/ff_85.csv] is '$text', not a finite decimal number" 0]
+}
+
+test solve-repeated {a repeated device row is refused, not the first one used} -body {
+    set out [fresh solve_repeated]
+    list [catch {solve params_repeated -out $out} message] $message [file exists $out]
+} -result [list 1 "pigtrim: [input params_repeated/ff_85.csv] has more than one nmos row at L = 2 um" 0]
+
+test solve-missing-table {a missing table of the second corner writes nothing} -body {
+    set out [fresh solve_missing]
+    list [catch {solve params_missing -out $out} message] $message [file exists $out]
+} -result [list 1 "pigtrim: cannot read [input params_missing/ff_85.csv]" 0]
+
+test solve-existing-folder {a failed solve adds nothing to an existing folder} -body {
+    set out [fresh solve_existing]
+    file mkdir $out
+    catch {solve params_inf -out $out}
+    glob -nocomplain -directory $out *
+} -result {}
+
+foreach {name file pattern} {
+    text-vdet spec_text_vdet.json {params.vdet of corner ff_85 in * is 'half', not a finite decimal number}
+    text-temp spec_text_temp.json {temp of corner ff_85 in * is 'warm', not a finite decimal number}
+    nan-temp  spec_nan_temp.json  {temp of corner ff_85 in * is 'NaN', not a finite decimal number}
+    trailing  spec_trailing.json  {*spec_trailing.json is not one JSON value}
+} {
+    test solve-spec-$name "a specification $file fails before any file is written" -body {
+        set out [fresh solve_spec_$name]
+        set failed [catch {pigtrim::main [list solve -spec [input $file] -sizing [input sizing.json] \
+            -params [input params] -out $out]} message]
+        list $failed [string match "pigtrim: $pattern" $message] [string match {*(L = *} $message] [file exists $out]
+    } -result {1 1 0 0}
+}
+
+test solve-sizing-text {text in the sizing is an input error, not an ngspice one} -body {
+    set out [fresh solve_sizing_text]
+    list [catch {pigtrim::main [list solve -spec [input spec.json] -sizing [input sizing_text.json] \
+        -params [input params] -out $out]} message] $message [file exists $out]
+} -result [list 1 "pigtrim: unit.pmos_l in [input sizing_text.json] is 'two', not a finite decimal number" 0]
+
+test solve-sizing-trailing {a sizing with trailing text is refused} -body {
+    pigtrim::main [list solve -spec [input spec.json] -sizing [input sizing_trailing.json] \
+        -params [input params] -out [fresh solve_sizing_trailing]]
+} -returnCodes error -match glob -result {*sizing_trailing.json is not one JSON value}
+
+test solve-stray-word {a stray word before the options is an error, not a reason to drop them} -body {
+    set out [fresh solve_stray]
+    list [catch {pigtrim::main [list solve stray -params [input params] -out $out]} message] $message [file exists $out]
+} -result [list 1 "pigtrim solve: unexpected argument 'stray' (options are -spec, -sizing, -params, -corners, -offset_mv, -out)" 0]
+
+foreach {name text} {nan NaN inf inf hex 0x10 empty {} unit 1mV} {
+    test solve-offset-$name "an offset of '$text' fails with a clear message" -body {
+        solve params -offset_mv $text -out [fresh solve_offset]
+    } -returnCodes error -result "pigtrim: -offset_mv of pigtrim solve is '$text', not a finite decimal number"
+}
+
+test solve-offset-number {an offset of -0.5 mV is taken} -body {
+    set out [fresh solve_offset_number]
+    solve params -corners tt_27 -offset_mv -0.5 -out $out
+    dict get [pigtrim::spec::read_json [file join $out tt_27.json]] offset_v
+} -output "tt_27 *\n" -match glob -result -0.0005
+
+foreach {name corners} {empty {} double-comma tt_27,,ff_85 last-comma tt_27,} {
+    test solve-corners-$name "-corners '$corners' is refused" -body {
+        solve params -corners $corners -out [fresh solve_corners]
+    } -returnCodes error -match glob -result "pigtrim: -corners is '$corners', not a list of corner names*"
+}
+
+test solve-program {a bad table fails pigtrim solve with status 1 and no output} -body {
+    set out [fresh solve_program]
+    lassign [program {} solve -spec [input spec.json] -sizing [input sizing.json] -params [input params_inf] \
+        -out $out] status message
+    list $status [string match {*n on line 6 of *ff_85.csv is 'inf'*} $message] [file exists $out]
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------------
+# tables
+# ----------------------------------------------------------------------------
+
+proc tables {params args} {
+    pigtrim::main [list tables -spec [input spec.json] -sizing [input sizing.json] -params [input $params] \
+        -template [input template.md] {*}$args]
+}
+
+test tables-good {the good tables fill the template} -body {
+    set out [fresh tables_good.md]
+    tables params -out $out
+    regexp -all {### (tt_27|ff_85) \(mos_(tt|ff), (27|85) C\)} [pigtrim::spec::read_text $out]
+} -result 2
+
+foreach {name folder text} {inf params_inf inf hex params_hex 0x100 nan params_nan NaN repeated params_repeated 1.5} {
+    test tables-$name "a table with $text writes no document" -body {
+        set out [fresh tables_$name.md]
+        list [catch {tables $folder -out $out} message] [string match "*[input $folder/ff_85.csv]*" $message] \
+            [file exists $out]
+    } -result {1 1 0}
+}
+
+test tables-stray-word {a stray word before the options writes no document} -body {
+    set out [fresh tables_stray.md]
+    list [catch {pigtrim::main [list tables stray -out $out]} message] $message [file exists $out]
+} -result [list 1 "pigtrim tables: unexpected argument 'stray' (options are -spec, -sizing, -params, -template, -out)" 0]
+
+test tables-sizing-text {text in the sizing is refused} -body {
+    tables params -sizing [input sizing_text.json] -out [fresh tables_sizing.md]
+} -returnCodes error -match glob -result {*unit.pmos_l in *sizing_text.json is 'two'*}
+
+test tables-unequal-lengths {unequal NMOS and PMOS lengths are refused} -body {
+    tables params -sizing [input sizing_unequal.json] -out [fresh tables_unequal.md]
+} -returnCodes error -match glob -result {pigtrim tables: the NMOS and PMOS channel lengths differ in *sizing_unequal.json}
+
+test tables-program {a stray word fails pigtrim tables with status 1 and no document} -body {
+    set out [fresh tables_program.md]
+    lassign [program {} tables stray -spec [input spec.json] -out $out] status message
+    list $status $message [file exists $out]
+} -result [list 1 "pigtrim tables: unexpected argument 'stray' (options are -spec, -sizing, -params, -template, -out)" 0]
+
+# ----------------------------------------------------------------------------
+# paper
+# ----------------------------------------------------------------------------
+
+test paper-stray-word {a stray word before -out writes nothing} -body {
+    set out [fresh paper_stray]
+    list [catch {pigtrim::main [list paper stray -out $out]} message] $message [file exists $out]
+} -result [list 1 "pigtrim paper: unexpected argument 'stray' (options are -out)" 0]
+
+test paper-missing-figure {a published figure that is missing writes no curve} -setup {
+    set saved $pigtrim_home
+    set pigtrim_home [file join $root tests cases paper no_figure]
+} -body {
+    set out [fresh paper_missing]
+    list [catch {pigtrim::main [list paper -out $out]} message] $message [file exists $out]
+} -cleanup {
+    set pigtrim_home $saved
+} -result [list 1 "pigtrim paper: [file join $root tests cases paper no_figure paper_figures.csv] has no avp_max" 0]
+
+test paper-program {a stray word fails pigtrim paper with status 1 and no output} -body {
+    set out [fresh paper_program]
+    lassign [program {} paper stray -out $out] status message
+    list $status $message [file exists $out]
+} -result [list 1 "pigtrim paper: unexpected argument 'stray' (options are -out)" 0]
+
+# ----------------------------------------------------------------------------
+# extract
+# ----------------------------------------------------------------------------
+
+proc extract {args} {
+    pigtrim::main [list extract -spec [input spec.json] -sizing [input sizing.json] -grid [input grid.json] {*}$args]
+}
+
+foreach {name jobs} {word abc zero 0 negative -1 fraction 1.5 empty {}} {
+    test extract-jobs-$name "-jobs '$jobs' fails before any run" -body {
+        set out [fresh extract_jobs_out]
+        set work [fresh extract_jobs_work]
+        list [catch {extract -jobs $jobs -out $out -work $work} message] $message [file exists $out] [file exists $work]
+    } -result [list 1 "pigtrim: -jobs of pigtrim extract is '$jobs', not a whole number of at least 1" 0 0]
+}
+
+foreach {name option file pattern} {
+    spec-trailing   -spec   spec_trailing.json   {*spec_trailing.json is not one JSON value}
+    spec-text-vdet  -spec   spec_text_vdet.json  {pigtrim: params.vdet of corner ff_85 in *spec_text_vdet.json is 'half'*}
+    sizing-text     -sizing sizing_text.json     {pigtrim: unit.pmos_l in *sizing_text.json is 'two'*}
+    sizing-trailing -sizing sizing_trailing.json {*sizing_trailing.json is not one JSON value}
+    grid-trailing   -grid   grid_trailing.json   {*grid_trailing.json is not one JSON value}
+    grid-repeated   -grid   grid_repeated.json   {*length 2.0 is repeated in *grid_repeated.json}
+} {
+    test extract-$name "$file fails before any run" -body {
+        set out [fresh extract_input_out]
+        set work [fresh extract_input_work]
+        set failed [catch {extract $option [input $file] -out $out -work $work -jobs 1} result]
+        list $failed [string match $pattern $result] [string match {*(L = *} $result] \
+            [file exists $out] [file exists $work]
+    } -result {1 1 0 0 0}
+}
+
+test extract-stray-word {a stray word before the options fails before any run} -body {
+    set work [fresh extract_stray_work]
+    list [catch {pigtrim::main [list extract stray -work $work -jobs 1]} message] [file exists $work]
+} -result {1 0}
+
+test extract-no-pdk-root {extract without PDK_ROOT says so before any run} -setup {
+    set saved [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    set work [fresh extract_no_pdk_work]
+    list [catch {extract -out [fresh extract_no_pdk_out] -work $work -jobs 1} message] $message [file exists $work]
+} -cleanup {
+    array set env $saved
+} -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0}
+
+test extract-program-jobs {-jobs abc fails pigtrim extract with status 1 and no folders} -body {
+    set out [fresh extract_program_out]
+    set work [fresh extract_program_work]
+    lassign [program {} extract -spec [input spec.json] -sizing [input sizing.json] -grid [input grid.json] \
+        -out $out -work $work -jobs abc] status message
+    list $status $message [file exists $out] [file exists $work]
+} -result {1 {pigtrim: -jobs of pigtrim extract is 'abc', not a whole number of at least 1} 0 0}
+
+test extract-program-no-pdk-root {pigtrim extract without PDK_ROOT stops with status 1 and a plain message} -body {
+    set out [fresh extract_program_out]
+    set work [fresh extract_program_work]
+    lassign [program {env -u PDK_ROOT} extract -spec [input spec.json] -sizing [input sizing.json] \
+        -grid [input grid.json] -out $out -work $work -jobs 1] status message
+    list $status $message [file exists $out] [file exists $work]
+} -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0 0}
+
+# ----------------------------------------------------------------------------
+# Usage
+# ----------------------------------------------------------------------------
+
+test usage-jobs {the usage says how to limit the ngspice runs} -body {
+    lassign [program {} help] status message
+    list $status [string match {*-jobs N limits extract to N ngspice*} $message]
+} -result {1 1}
+
+cleanupTests

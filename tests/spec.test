@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# spec.test : strict readers of numbers, options and JSON inputs
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases input]
+source [file join $root pigtrim spec.tcl]
+
+proc refusal {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+test number-plain {plain decimals are read, including signs and exponents} -body {
+    lmap text {0.5 -20 +27 .5 5. 1.282e-08 " 2.0 "} {pigtrim::spec::number $text x}
+} -result {0.5 -20.0 27.0 0.5 5.0 1.282e-8 2.0}
+
+test number-leading-zero {a leading zero is read as decimal, never as octal} -body {
+    pigtrim::spec::number 010 x
+} -result 10.0
+
+foreach {name text} {hex 0x100 inf inf minus-inf -inf nan NaN word half empty {} comma 1,5 two-numbers {1 2}
+                     tcl-binary 0b11 tcl-octal 0o10 underscore 1_000} {
+    test number-$name "'$text' is refused" -body {
+        pigtrim::spec::number $text {vdet of corner tt_27 in spec.json}
+    } -returnCodes error -result "pigtrim: vdet of corner tt_27 in spec.json is '$text', not a finite decimal number"
+}
+
+test number-largest {the largest finite double is read} -body {
+    expr {[pigtrim::spec::number 1.7976931348623157e308 x] > 1e308}
+} -result 1
+
+test number-past-largest {a number just past the largest double is refused in both signs} -body {
+    list [lindex [refusal {pigtrim::spec::number 1.8e308 x}] 0] [lindex [refusal {pigtrim::spec::number -1.8e308 x}] 0]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Counts
+# ----------------------------------------------------------------------------
+
+test count-least {a count equal to its least value is read} -body {
+    list [pigtrim::spec::count 1 jobs] [pigtrim::spec::count 0 jobs 0]
+} -result {1 0}
+
+test count-below-least {a count one below its least value is refused} -body {
+    list [refusal {pigtrim::spec::count 0 jobs}] [lindex [refusal {pigtrim::spec::count 4 jobs 5}] 0]
+} -result {{1 {pigtrim: jobs is '0', not a whole number of at least 1}} 1}
+
+foreach {name text} {word abc negative -1 fraction 1.5 hex 0x2 exponent 1e1 empty {}} {
+    test count-$name "'$text' is not a count" -body {
+        lindex [refusal [list pigtrim::spec::count $text jobs]] 0
+    } -result 1
+}
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+set defaults {-spec a.json -out b}
+
+test options-defaults {unset options keep their defaults} -body {
+    pigtrim::spec::options cmd {-out c} $defaults
+} -result {-spec a.json -out c}
+
+test options-stray-first {a stray word before an option is an error} -body {
+    pigtrim::spec::options cmd {stray -out c} $defaults
+} -returnCodes error -result {cmd: unexpected argument 'stray' (options are -spec, -out)}
+
+test options-stray-last {a stray word after the options is an error} -body {
+    pigtrim::spec::options cmd {-out c stray} $defaults
+} -returnCodes error -result {cmd: unexpected argument 'stray' (options are -spec, -out)}
+
+test options-unknown {an unknown option is an error} -body {
+    pigtrim::spec::options cmd {-outt c} $defaults
+} -returnCodes error -match glob -result {cmd: unknown option -outt*}
+
+test options-no-value {an option without its value is an error} -body {
+    pigtrim::spec::options cmd {-spec x.json -out} $defaults
+} -returnCodes error -result {cmd: option -out needs a value}
+
+# ----------------------------------------------------------------------------
+# JSON inputs
+# ----------------------------------------------------------------------------
+
+test spec-good {the corners of a good specification are read with numbers} -body {
+    set spec [pigtrim::spec::load [file join $cases spec.json]]
+    lmap corner [dict get $spec corner] {list [dict get $corner temp] [dict get $corner params vdet]}
+} -result {{27.0 0.5} {85.0 0.5}}
+
+foreach {name file field text} {
+    text-vdet spec_text_vdet.json params.vdet half
+    text-temp spec_text_temp.json temp warm
+    nan-temp  spec_nan_temp.json  temp NaN
+    hex-temp  spec_hex_temp.json  temp 0x55
+} {
+    test spec-$name "$field '$text' in the specification is refused with its file" -body {
+        pigtrim::spec::load [file join $cases $file]
+    } -returnCodes error -result "pigtrim: $field of corner ff_85 in [file join $cases $file] is '$text', not a finite decimal number"
+}
+
+test spec-no-temp {a corner without a temperature is refused with its file} -body {
+    pigtrim::spec::load [file join $cases spec_no_temp.json]
+} -returnCodes error -result "pigtrim: corner ff_85 in [file join $cases spec_no_temp.json] has no temp"
+
+test spec-no-corners {a specification with an empty list of corners is refused} -body {
+    pigtrim::spec::load [file join $cases spec_no_corners.json]
+} -returnCodes error -match glob -result {*spec_no_corners.json has no kit or no corners}
+
+test spec-trailing {a specification with trailing text is refused} -body {
+    pigtrim::spec::load [file join $cases spec_trailing.json]
+} -returnCodes error -result "pigtrim: [file join $cases spec_trailing.json] is not one JSON value"
+
+test sizing-good {the sizes are read as numbers} -body {
+    dict get [pigtrim::spec::sizing [file join $cases sizing.json]] unit
+} -result {nmos_w 0.3 nmos_l 2.0 pmos_w 0.3 pmos_l 2.0}
+
+test sizing-text {a length given as text is refused with its file and field} -body {
+    pigtrim::spec::sizing [file join $cases sizing_text.json]
+} -returnCodes error -result "pigtrim: unit.pmos_l in [file join $cases sizing_text.json] is 'two', not a finite decimal number"
+
+test sizing-hex {a width given in hex is refused} -body {
+    pigtrim::spec::sizing [file join $cases sizing_hex.json]
+} -returnCodes error -match glob -result {*unit.nmos_w in * is '0x1'*}
+
+test sizing-missing {a sizing without a length is refused} -body {
+    pigtrim::spec::sizing [file join $cases sizing_no_length.json]
+} -returnCodes error -match glob -result {*sizing_no_length.json has no unit.pmos_l}
+
+test sizing-trailing {a sizing with trailing text is refused} -body {
+    pigtrim::spec::sizing [file join $cases sizing_trailing.json]
+} -returnCodes error -match glob -result {*sizing_trailing.json is not one JSON value}
+
+test grid-good {the lengths of the grid are read as numbers} -body {
+    dict get [pigtrim::spec::grid [file join $cases grid.json]] lengths
+} -result 2.0
+
+test grid-repeated {a length given twice, in any spelling, is refused} -body {
+    pigtrim::spec::grid [file join $cases grid_repeated.json]
+} -returnCodes error -match glob -result {*length 2.0 is repeated in *grid_repeated.json}
+
+test grid-text {a length given as text is refused} -body {
+    pigtrim::spec::grid [file join $cases grid_text.json]
+} -returnCodes error -match glob -result {*a length in *grid_text.json is 'long'*}
+
+test grid-empty {a grid without lengths is refused} -body {
+    pigtrim::spec::grid [file join $cases grid_empty.json]
+} -returnCodes error -match glob -result {*grid_empty.json has no lengths}
+
+test grid-trailing {a grid followed by a second value is refused} -body {
+    pigtrim::spec::grid [file join $cases grid_trailing.json]
+} -returnCodes error -match glob -result {*grid_trailing.json is not one JSON value}
+
+# json::validate passes all but json_word.json, and json2dict returns the
+# first value of every one but the empty file
+foreach name {second_object number bracket brace word empty} {
+    test json-$name "the JSON file json_$name.json is refused" -body {
+        pigtrim::spec::read_json [file join $cases json_$name.json]
+    } -returnCodes error -match glob -result "*json_$name.json is not one JSON value"
+}
+
+test json-one {one value with surrounding space is read} -body {
+    pigtrim::spec::read_json [file join $cases json_one.json]
+} -result {lengths {2 4}}
+
+cleanupTests
