@@ -36,10 +36,9 @@ proc pigtrim::core::residual {constants vin vout} {
 }
 
 proc pigtrim::core::slope {constants vout} {
+    lassign [rail_ratios $constants $vout] upper lower
     dict with constants {
-        set a [expr {exp(-($vdd - $vout) / $vt) / (1.0 - exp(-($vdd - $vout) / $vt))}]
-        set b [expr {exp(-$vout / $vt) / (1.0 - exp(-$vout / $vt))}]
-        return [expr {-($a + $b + $dibl) / $vt}]
+        return [expr {-($upper + $lower + $dibl) / $vt}]
     }
 }
 
@@ -80,28 +79,31 @@ proc pigtrim::core::output {constants vin guess} {
 # Gain and curvature, equations 14 and 17 to 20
 # ----------------------------------------------------------------------------
 
-proc pigtrim::core::gain {constants vout} {
+# x/(1 - x) and y/(1 - y) of equations 14 and 17, with x = exp(-(V_DD -
+# V_OUT)/V_T) at the upper rail and y = exp(-V_OUT/V_T) at the lower
+proc pigtrim::core::rail_ratios {constants vout} {
     dict with constants {
         set x [expr {exp(-($vdd - $vout) / $vt)}]
         set y [expr {exp(-$vout / $vt)}]
-        return [expr {-1.0 / ($lambda + 0.5 * $n * $x / (1.0 - $x) + 0.5 * $n * $y / (1.0 - $y))}]
+    }
+    return [list [expr {$x / (1.0 - $x)}] [expr {$y / (1.0 - $y)}]]
+}
+
+proc pigtrim::core::gain {constants vout} {
+    lassign [rail_ratios $constants $vout] upper lower
+    dict with constants {
+        return [expr {-1.0 / ($lambda + 0.5 * $n * $upper + 0.5 * $n * $lower)}]
     }
 }
 
 proc pigtrim::core::alpha {constants vout} {
-    dict with constants {
-        set x [expr {exp(-($vdd - $vout) / $vt)}]
-        set ratio [expr {$x / (1.0 - $x)}]
-        return [expr {$ratio * (1.0 + $ratio)}]
-    }
+    lassign [rail_ratios $constants $vout] upper lower
+    return [expr {$upper * (1.0 + $upper)}]
 }
 
 proc pigtrim::core::beta {constants vout} {
-    dict with constants {
-        set y [expr {exp(-$vout / $vt)}]
-        set ratio [expr {$y / (1.0 - $y)}]
-        return [expr {$ratio * (1.0 + $ratio)}]
-    }
+    lassign [rail_ratios $constants $vout] upper lower
+    return [expr {$lower * (1.0 + $lower)}]
 }
 
 proc pigtrim::core::curvature {constants vout} {
@@ -217,11 +219,10 @@ proc pigtrim::core::json_device {table} {
 }
 
 proc pigtrim::core::write_summary {path name nmos pmos vdd temp result} {
-    set figures {}
-    foreach key {avmin avp_min avp_max} {
+    set figures [lmap key {avmin avp_min avp_max} {
         lassign [dict get $result $key] at value
-        lappend figures [format {"%s": {"at_v": %.10g, "value": %.10g}} $key $at $value]
-    }
+        format {"%s": {"at_v": %.10g, "value": %.10g}} $key $at $value
+    }]
     set lines [list "\{" \
         [format {  "name": "%s",} $name] \
         [format {  "vdd": %.10g,} $vdd] \
