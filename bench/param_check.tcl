@@ -97,7 +97,6 @@ proc param_check::main {spec_path sizing_path params work} {
             lappend points [list $corner $device $table [file join $work $name $device]]
         }
     }
-    pigtrim::ngspice::kit_setup
     foreach point $points {
         lassign $point corner device table folder
         pigtrim::ngspice::prepare $folder [deck $corner $device $table $vds]

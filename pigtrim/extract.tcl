@@ -158,7 +158,7 @@ proc pigtrim::extract::log_current_at {sweep voltage} {
         lassign [lindex $sweep $i] v0 i0
         lassign [lindex $sweep [expr {$i + 1}]] v1 i1
         if {$voltage >= $v0 && $voltage <= $v1} {
-            if {$i0 <= 0.0 || $i1 <= 0.0} {
+            if {min($i0, $i1) <= 0.0} {
                 error "pigtrim: zero current near [format %.4f $voltage] V"
             }
             set fraction [expr {($voltage - $v0) / ($v1 - $v0)}]
@@ -173,7 +173,7 @@ proc pigtrim::extract::voltage_at {sweep level} {
     for {set i 0} {$i < [llength $sweep] - 1} {incr i} {
         lassign [lindex $sweep $i] v0 i0
         lassign [lindex $sweep [expr {$i + 1}]] v1 i1
-        if {$i0 <= 0.0 || $i1 <= 0.0} {
+        if {min($i0, $i1) <= 0.0} {
             continue
         }
         set y0 [expr {log($i0)}]

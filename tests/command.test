@@ -251,6 +251,19 @@ test extract-no-pdk-root {extract without PDK_ROOT says so before any run} -setu
     array set env $saved
 } -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0}
 
+test extract-no-pdk-root-old-runs {extract without PDK_ROOT leaves the runs of an earlier extraction alone} -setup {
+    set saved [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    set work [fresh extract_no_pdk_old]
+    file mkdir [file join $work tt_27 nmos_l2]
+    close [open [file join $work tt_27 nmos_l2 run.log] w]
+    catch {extract -out [fresh extract_no_pdk_out] -work $work -jobs 1}
+    file exists [file join $work tt_27 nmos_l2 run.log]
+} -cleanup {
+    array set env $saved
+} -result 1
+
 test extract-program-jobs {-jobs abc fails pigtrim extract with status 1 and no folders} -body {
     set out [fresh extract_program_out]
     set work [fresh extract_program_work]

@@ -253,6 +253,16 @@ test voltage-first-crossing {the first crossing is taken when the sweep rises tw
     format %.6f [pigtrim::extract::voltage_at $twice [expr {log(1e-8)}]]
 } -result 0.050000
 
+test voltage-zero-current {a zero current ahead of the crossing is passed over} -body {
+    set leading_zero {{0.0 0.0} {0.1 1e-8} {0.2 1e-7}}
+    format %.6f [pigtrim::extract::voltage_at $leading_zero [expr {log(1e-8) + 0.5 * log(10.0)}]]
+} -result 0.150000
+
+test voltage-from-zero {a level reached only from a zero current is never reached} -body {
+    set leading_zero {{0.0 0.0} {0.1 1e-8} {0.2 1e-7}}
+    pigtrim::extract::voltage_at $leading_zero [expr {log(1e-9)}]
+} -returnCodes error -match glob -result {pigtrim: the sweep never reaches ln I_D = *}
+
 test voltage-above {a level above the sweep is an error} -body {
     pigtrim::extract::voltage_at $short [expr {log(1.01e-7)}]
 } -returnCodes error -match glob -result {pigtrim: the sweep never reaches ln I_D = *}
