@@ -36,10 +36,9 @@ proc pigtrim::core::residual {constants vin vout} {
 }
 
 proc pigtrim::core::slope {constants vout} {
+    lassign [rail_ratios $constants $vout] upper lower
     dict with constants {
-        set a [expr {exp(-($vdd - $vout) / $vt) / (1.0 - exp(-($vdd - $vout) / $vt))}]
-        set b [expr {exp(-$vout / $vt) / (1.0 - exp(-$vout / $vt))}]
-        return [expr {-($a + $b + $dibl) / $vt}]
+        return [expr {-($upper + $lower + $dibl) / $vt}]
     }
 }
 
@@ -80,28 +79,31 @@ proc pigtrim::core::output {constants vin guess} {
 # Gain and curvature, equations 14 and 17 to 20
 # ----------------------------------------------------------------------------
 
-proc pigtrim::core::gain {constants vout} {
+# x/(1 - x) and y/(1 - y) of equations 14 and 17, with x = exp(-(V_DD -
+# V_OUT)/V_T) at the upper rail and y = exp(-V_OUT/V_T) at the lower
+proc pigtrim::core::rail_ratios {constants vout} {
     dict with constants {
         set x [expr {exp(-($vdd - $vout) / $vt)}]
         set y [expr {exp(-$vout / $vt)}]
-        return [expr {-1.0 / ($lambda + 0.5 * $n * $x / (1.0 - $x) + 0.5 * $n * $y / (1.0 - $y))}]
+    }
+    return [list [expr {$x / (1.0 - $x)}] [expr {$y / (1.0 - $y)}]]
+}
+
+proc pigtrim::core::gain {constants vout} {
+    lassign [rail_ratios $constants $vout] upper lower
+    dict with constants {
+        return [expr {-1.0 / ($lambda + 0.5 * $n * $upper + 0.5 * $n * $lower)}]
     }
 }
 
 proc pigtrim::core::alpha {constants vout} {
-    dict with constants {
-        set x [expr {exp(-($vdd - $vout) / $vt)}]
-        set ratio [expr {$x / (1.0 - $x)}]
-        return [expr {$ratio * (1.0 + $ratio)}]
-    }
+    lassign [rail_ratios $constants $vout] upper lower
+    return [expr {$upper * (1.0 + $upper)}]
 }
 
 proc pigtrim::core::beta {constants vout} {
-    dict with constants {
-        set y [expr {exp(-$vout / $vt)}]
-        set ratio [expr {$y / (1.0 - $y)}]
-        return [expr {$ratio * (1.0 + $ratio)}]
-    }
+    lassign [rail_ratios $constants $vout] upper lower
+    return [expr {$lower * (1.0 + $lower)}]
 }
 
 proc pigtrim::core::curvature {constants vout} {
@@ -183,15 +185,24 @@ proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
 # Inputs and outputs
 # ----------------------------------------------------------------------------
 
-# The model of one device from the rows of a CORNER.csv table
+# The model of one device from the rows of a CORNER.csv table, which must
+# hold exactly one row of that device and length
 proc pigtrim::core::device {rows device length} {
+    set found {}
     foreach row $rows {
         if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
-            return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
-                vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
+            lappend found $row
         }
     }
-    error "pigtrim: no $device row at L = $length um"
+    if {![llength $found]} {
+        error "pigtrim: no $device row at L = [format %g $length] um"
+    }
+    if {[llength $found] > 1} {
+        error "pigtrim: more than one $device row at L = [format %g $length] um"
+    }
+    set row [lindex $found 0]
+    return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
+        vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
 }
 
 proc pigtrim::core::write_curve {path result} {
@@ -208,11 +219,10 @@ proc pigtrim::core::json_device {table} {
 }
 
 proc pigtrim::core::write_summary {path name nmos pmos vdd temp result} {
-    set figures {}
-    foreach key {avmin avp_min avp_max} {
+    set figures [lmap key {avmin avp_min avp_max} {
         lassign [dict get $result $key] at value
-        lappend figures [format {"%s": {"at_v": %.10g, "value": %.10g}} $key $at $value]
-    }
+        format {"%s": {"at_v": %.10g, "value": %.10g}} $key $at $value
+    }]
     set lines [list "\{" \
         [format {  "name": "%s",} $name] \
         [format {  "vdd": %.10g,} $vdd] \
