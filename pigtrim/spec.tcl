@@ -83,14 +83,19 @@ proc pigtrim::spec::load {path} {
         error "pigtrim: $path has no kit or no corners"
     }
     if {[dict get $spec kit] ni $kits} {
-        error "pigtrim: kit [dict get $spec kit] is not supported (only [join $kits {, }])"
+        error "pigtrim: kit [dict get $spec kit] in $path is not supported (only [join $kits {, }])"
     }
     set corners {}
+    set names {}
     foreach corner [dict get $spec corner] {
         if {![dict exists $corner name]} {
             error "pigtrim: a corner in $path has no name"
         }
         set name [dict get $corner name]
+        if {$name in $names} {
+            error "pigtrim: corner $name is repeated in $path"
+        }
+        lappend names $name
         foreach key {process temp {params vdet}} {
             if {![dict exists $corner {*}$key]} {
                 error "pigtrim: corner $name in $path has no [join $key .]"
@@ -102,6 +107,7 @@ proc pigtrim::spec::load {path} {
         lappend corners $corner
     }
     dict set spec corner $corners
+    dict set spec path $path
     return $spec
 }
 
@@ -119,7 +125,8 @@ proc pigtrim::spec::corner {spec name} {
             return $corner
         }
     }
-    error "pigtrim: corner $name is not in the specification"
+    set where [expr {[dict exists $spec path] ? " [dict get $spec path]" : ""}]
+    error "pigtrim: corner $name is not in the specification$where"
 }
 
 proc pigtrim::spec::corner_names {spec} {

@@ -182,6 +182,6 @@ test missing-corner {solving a corner that the specification lacks is an error} 
     pigtrim::solve_command [list -spec [file join $root tests cases extract spec.json] \
         -sizing [file join $root tests cases extract sizing.json] -params $cases \
         -corners ff_27 -out [makeDirectory missing_corner_solve]]
-} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
+} -returnCodes error -match glob -result {*corner ff_27 is not in the specification *spec.json}
 
 cleanupTests

@@ -199,11 +199,11 @@ test missing-corner {a corner that the specification lacks is an error before an
     pigtrim::extract::run [file join $cases spec.json] [file join $cases sizing.json] \
         [file join $cases grid.json] [makeDirectory missing_corner_out] \
         [makeDirectory missing_corner_runs] {tt_27 ff_27}
-} -returnCodes error -match glob -result {*corner ff_27 is not in the specification}
+} -returnCodes error -match glob -result {*corner ff_27 is not in the specification *spec.json}
 
 test nokit {a kit other than ihp-sg13g2 is refused} -body {
     pigtrim::spec::load [file join $cases nokit.json]
-} -returnCodes error -match glob -result {*kit nokit is not supported*}
+} -returnCodes error -match glob -result {*kit nokit in *nokit.json is not supported*}
 
 test failed-run {a failed ngspice run is an error and writes no table} -body {
     set out [file join [makeDirectory failed_run] params]

@@ -168,7 +168,7 @@ test missing-corner-hand {the corner is checked when a hand file is given} -body
 
 test nokit-hand {a specification of another kit is refused when a hand file is given} -body {
     check agree agree -spec [file join $cases nokit.json]
-} -returnCodes error -match glob -result {*kit nokit is not supported*}
+} -returnCodes error -match glob -result {*kit nokit in *nokit.json is not supported*}
 
 test missing-spec-hand {a missing specification is an error when a hand file is given} -body {
     check agree agree -spec [file join $cases absent.json]
@@ -228,10 +228,8 @@ test sizing-rb-missing {a sizing without the R_B length is an error} -body {
     gate_offset::read_sizing [file join $cases rb_missing.json]
 } -returnCodes error -match glob -result {*rb_missing.json has no rb.l}
 
-# The kit message of pigtrim::spec::load names the kit but not the file.
-listed_miss nokit-names-file {the kit error names the specification file} {
-    expr {[catch {check agree agree -spec [file join $cases nokit.json]} message] == 1
-        && [string match {*nokit.json*} $message]}
-} 1
+test nokit-names-file {the kit error names the specification file} -body {
+    check agree agree -spec [file join $cases nokit.json]
+} -returnCodes error -match glob -result {*kit nokit in *nokit.json is not supported*}
 
 cleanupTests

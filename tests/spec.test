@@ -108,6 +108,14 @@ test spec-no-temp {a corner without a temperature is refused with its file} -bod
     pigtrim::spec::load [file join $cases spec_no_temp.json]
 } -returnCodes error -result "pigtrim: corner ff_85 in [file join $cases spec_no_temp.json] has no temp"
 
+test spec-repeated-corner {a corner given twice is refused with its file} -body {
+    pigtrim::spec::load [file join $cases spec_repeated_corner.json]
+} -returnCodes error -result "pigtrim: corner tt_27 is repeated in [file join $cases spec_repeated_corner.json]"
+
+test spec-unknown-corner {a corner that the specification lacks is refused with its file} -body {
+    pigtrim::spec::corner [pigtrim::spec::load [file join $cases spec.json]] ff_27
+} -returnCodes error -result "pigtrim: corner ff_27 is not in the specification [file join $cases spec.json]"
+
 test spec-no-corners {a specification with an empty list of corners is refused} -body {
     pigtrim::spec::load [file join $cases spec_no_corners.json]
 } -returnCodes error -match glob -result {*spec_no_corners.json has no kit or no corners}
