@@ -130,7 +130,7 @@ signoff: all
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 param-check: params
-	tclsh bench/param_check.tcl $(BUILD)/spec.json $(BUILD)/sizing.json $(BUILD)/params $(BUILD)/checks/params
+	tclsh bench/param_check.tcl $(JOB_OPTION) $(BUILD)/spec.json $(BUILD)/sizing.json $(BUILD)/params $(BUILD)/checks/params
 
 gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
 	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/run.log

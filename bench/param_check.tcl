@@ -81,7 +81,7 @@ proc param_check::deck {corner device table vds} {
 }
 
 # Every input is read before the first run folder is made
-proc param_check::main {spec_path sizing_path params work} {
+proc param_check::main {spec_path sizing_path params work {workers 0}} {
     variable corners
     variable vds
     set spec [pigtrim::spec::load $spec_path]
@@ -101,7 +101,7 @@ proc param_check::main {spec_path sizing_path params work} {
         lassign $point corner device table folder
         pigtrim::ngspice::prepare $folder [deck $corner $device $table $vds]
     }
-    pigtrim::ngspice::run_all [lmap point $points {lindex $point 3}]
+    pigtrim::ngspice::run_all [lmap point $points {lindex $point 3}] $workers
 
     set faults {}
     puts [format "%-8s %-6s %-9s %-9s %-12s %-12s %s" corner device {V_GS mV} {V_DS mV} {model A} {ngspice A} ratio]
@@ -127,11 +127,19 @@ proc param_check::main {spec_path sizing_path params work} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 4} {
-        puts stderr "usage: param_check.tcl SPEC_JSON SIZING_JSON PARAMS_DIR WORK_DIR"
+    set usage "usage: param_check.tcl ?-jobs N? SPEC_JSON SIZING_JSON PARAMS_DIR WORK_DIR"
+    if {[llength $::argv] < 4} {
+        puts stderr $usage
         exit 2
     }
-    if {[catch {param_check::main {*}$::argv} status]} {
+    if {[catch {
+        set options [pigtrim::spec::options param_check.tcl [lrange $::argv 0 end-4] {-jobs 0}]
+        set jobs [dict get $options -jobs]
+        if {$jobs ne "0"} {
+            set jobs [pigtrim::spec::count $jobs "-jobs"]
+        }
+        param_check::main {*}[lrange $::argv end-3 end] $jobs
+    } status]} {
         puts stderr $status
         exit 2
     }

@@ -170,6 +170,22 @@ test main-program {a bad table fails param_check.tcl with status 2 and no run fo
         [string match {*n on line 6 of *ff_85.csv is 'inf'*} $message] [file exists $work]
 } -result {CHILDSTATUS 2 1 0}
 
+foreach {name jobs} {jobs-word abc jobs-zero 0x1 jobs-negative -2} {
+    test main-$name "-jobs $jobs is refused before any run" -body {
+        set work [file join [makeDirectory param_check_$name] work]
+        set status [catch {exec tclsh [file join $root bench param_check.tcl] -jobs $jobs [file join $input spec.json] \
+            [file join $input sizing.json] [file join $input params] $work 2>@1} message options]
+        list [lindex [dict get $options -errorcode] 2] [string match "*-jobs is '$jobs', not a whole number*" $message] \
+            [file exists $work]
+    } -result {2 1 0}
+}
+
+test main-stray-word {a stray word before the paths is refused} -body {
+    set status [catch {exec tclsh [file join $root bench param_check.tcl] fast [file join $input spec.json] \
+        [file join $input sizing.json] [file join $input params] work 2>@1} message options]
+    list [lindex [dict get $options -errorcode] 2] [string match "*unexpected argument 'fast'*" $message]
+} -result {2 1}
+
 # ----------------------------------------------------------------------------
 # Whole check against the kit
 # ----------------------------------------------------------------------------
