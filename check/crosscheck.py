@@ -36,9 +36,14 @@ INPUT_BOUND   = 1e-6
 PAPER_VDD     = 0.5
 PAPER_TEMP    = 25.0
 
+KITS          = ("ihp-sg13g2",)
 CURVE_HEADER  = ["vb_v", "vin_v", "vout_v", "av", "avp", "k"]
 TABLE_COLUMNS = ["device", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
-NUMBER        = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# A plain decimal in ASCII digits. Python's float() also takes 1_0, inf, nan
+# and the digits of other scripts, none of which the Tcl writes.
+DECIMAL       = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+CORNER_NAME   = re.compile(r"[A-Za-z0-9_]+")
 
 
 class CheckError(Exception):
@@ -49,6 +54,16 @@ class CheckError(Exception):
 # Readers
 # ----------------------------------------------------------------------------
 
+# The one reader of numbers, for every table, curve, JSON file and option:
+# the value of a plain decimal, or None when the text is anything else or the
+# value is not finite (1e999 is decimal but overflows to inf)
+def decimal(text):
+    if not DECIMAL.fullmatch(text):
+        return None
+    value = float(text)
+    return value if math.isfinite(value) else None
+
+
 def read_text(path):
     try:
         return Path(path).read_text()
@@ -58,11 +73,54 @@ def read_text(path):
         raise CheckError(f"{path} is not text") from None
 
 
+# A JSON number that is not a finite decimal, such as NaN or 1e999, kept as
+# its text so that the reader can name the field it stands in
+@dataclass(frozen=True)
+class BadNumber:
+    text: str
+
+
+def json_number(text):
+    value = decimal(text)
+    return BadNumber(text) if value is None else value
+
+
+# A JSON object that remembers the keys it was given more than once
+class JsonObject(dict):
+
+    def __init__(self, pairs):
+        super().__init__(pairs)
+        keys = [key for key, _ in pairs]
+        self.repeated = sorted({key for key in keys if keys.count(key) > 1})
+
+
+# Refuse a repeated key or a number that is not a finite decimal anywhere in
+# the file, read or not, naming the field by its path from the top
+def check_json(value, path, place=""):
+    if isinstance(value, BadNumber):
+        raise CheckError(f"{place or 'the value'} in {path} is not a finite decimal number: {value.text}")
+    if isinstance(value, dict):
+        if value.repeated:
+            raise CheckError(f"{path} gives {place + '.' if place else ''}{value.repeated[0]} twice")
+        for key, item in value.items():
+            check_json(item, path, f"{place}.{key}" if place else key)
+    elif isinstance(value, list):
+        for index, item in enumerate(value):
+            check_json(item, path, f"{place}[{index}]")
+
+
+# Every number comes back as a float, read by decimal()
 def read_json(path):
+    text = read_text(path)
     try:
-        return json.loads(read_text(path))
+        data = json.loads(text, parse_float=json_number, parse_int=json_number,
+                          parse_constant=BadNumber, object_pairs_hook=JsonObject)
+        check_json(data, path)
     except json.JSONDecodeError as error:
         raise CheckError(f"{path} is not JSON: {error}") from None
+    except RecursionError:
+        raise CheckError(f"{path} is nested too deep to be a Pigtrim file") from None
+    return data
 
 
 def lookup(data, keys, path):
@@ -76,19 +134,27 @@ def lookup(data, keys, path):
 
 def number(data, keys, path):
     value = lookup(data, keys, path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not isinstance(value, float):
         raise CheckError(f"{'.'.join(keys)} in {path} is not a number: {value!r}")
-    return float(value)
+    return value
 
 
-# Every column but the named text columns must hold a plain decimal number
+# Every column but the named text columns must hold a finite decimal number.
+# The Tcl writer ends every file in a newline, so a file without one has lost
+# the end of its last line.
 def read_csv(path, text_columns=()):
-    lines = read_text(path).splitlines()
+    content = read_text(path)
+    lines = content.splitlines()
+    if content and not content.endswith("\n"):
+        raise CheckError(f"{path} line {len(lines)} is cut short: the file does not end in a newline")
     while lines and not lines[-1].strip():
         lines.pop()
     if len(lines) < 2:
         raise CheckError(f"{path} has no rows")
-    header = lines[0].split(",")
+    header = [key.strip() for key in lines[0].split(",")]
+    for key in header:
+        if header.count(key) > 1:
+            raise CheckError(f"{path} line 1 names the column {key} twice")
     rows = []
     for line_number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
@@ -98,12 +164,10 @@ def read_csv(path, text_columns=()):
         row = {}
         for key, text in zip(header, fields):
             text = text.strip()
-            if key in text_columns:
-                row[key] = text
-            elif NUMBER.fullmatch(text):
-                row[key] = float(text)
-            else:
-                raise CheckError(f"{path} line {line_number}: {key} is {text!r}, not a number")
+            row[key] = text if key in text_columns else decimal(text)
+            if row[key] is None:
+                raise CheckError(f"{path} line {line_number}: {key} is {text!r}, "
+                                 f"not a finite decimal number")
         rows.append(row)
     return header, rows
 
@@ -132,6 +196,13 @@ def read_table(path):
     missing = [column for column in TABLE_COLUMNS if column not in header]
     if missing:
         raise CheckError(f"{path} has no column {', '.join(missing)}")
+    first = {}
+    for line_number, row in enumerate(rows, start=2):
+        key = (row["device"], row["l_um"])
+        if key in first:
+            raise CheckError(f"{path} line {line_number} repeats the {row['device']} row "
+                             f"at L = {row['l_um']:g} um of line {first[key]}")
+        first[key] = line_number
     return rows
 
 
@@ -392,6 +463,9 @@ class Case:
 
 def corner_cases(spec_path, sizing_path, params_dir):
     spec = read_json(spec_path)
+    kit = lookup(spec, ("kit",), spec_path)
+    if kit not in KITS:
+        raise CheckError(f"{spec_path}: kit {kit} is not supported (only {', '.join(KITS)})")
     sizing = read_json(sizing_path)
     nmos_length = number(sizing, ("unit", "nmos_l"), sizing_path)
     pmos_length = number(sizing, ("unit", "pmos_l"), sizing_path)
@@ -399,8 +473,12 @@ def corner_cases(spec_path, sizing_path, params_dir):
     if not isinstance(corners, list) or not corners:
         raise CheckError(f"{spec_path} lists no corners")
     cases = []
-    for corner in corners:
+    for index, corner in enumerate(corners):
         name = lookup(corner, ("name",), spec_path)
+        if not isinstance(name, str) or not CORNER_NAME.fullmatch(name):
+            raise CheckError(f"corner[{index}].name in {spec_path} is not a plain name: {name!r}")
+        if name in (case.name for case in cases):
+            raise CheckError(f"{spec_path} lists the corner {name} twice (corner[{index}])")
         temp = number(corner, ("temp",), spec_path)
         vdd = number(corner, ("params", "vdet"), spec_path)
         path = Path(params_dir) / f"{name}.csv"
@@ -474,6 +552,13 @@ def report(case, offset, points):
     print()
 
 
+def step_option(text):
+    value = decimal(text)
+    if value is None or value <= 0.0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive decimal number")
+    return value
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Cross-check of the Pigtrim equation core")
     parser.add_argument("--spec", required=True, help="specification as JSON")
@@ -481,10 +566,8 @@ def main(arguments=None):
     parser.add_argument("--params", required=True, help="folder of CORNER.csv tables")
     parser.add_argument("--paper", required=True, help="Table I of the paper")
     parser.add_argument("--solve", required=True, help="folder of the Tcl curves and summaries")
-    parser.add_argument("--step-mv", type=float, default=0.1, help="V_B step of the Tcl curves (mV)")
+    parser.add_argument("--step-mv", type=step_option, default=0.1, help="V_B step of the Tcl curves (mV)")
     options = parser.parse_args(arguments)
-    if not options.step_mv > 0:
-        parser.error("--step-mv must be positive")
 
     failures = 0
     try:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -72,7 +73,7 @@ def write_curve(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-# Apply change(vb, value) to one column of the Tcl curve at the given V_B (mV)
+# Apply change(value) to one column of the Tcl curve at the given V_B (mV)
 def edit_curve(path, column, change, at_mv=None):
     header, rows = read_curve(path)
     index = header.index(column)
@@ -80,6 +81,22 @@ def edit_curve(path, column, change, at_mv=None):
         if at_mv is None or abs(1e3 * row[0] - at_mv) < 1e-6:
             row[index] = change(row[index])
     write_curve(path, header, rows)
+
+
+# Put text in place of one field of a CSV file, lines counted from 1
+def set_field(path, line_number, column, text):
+    lines = path.read_text().splitlines()
+    index = lines[0].split(",").index(column)
+    fields = lines[line_number - 1].split(",")
+    fields[index] = text
+    lines[line_number - 1] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Put raw text, which need not be JSON, in place of one value of a JSON file
+def set_json_text(path, keys, text):
+    edit_json(path, keys, lambda value: "@PLACE@")
+    path.write_text(path.read_text().replace('"@PLACE@"', text))
 
 
 # ----------------------------------------------------------------------------
@@ -317,6 +334,7 @@ def expect_error(case, capsys, message, step_mv="1"):
     assert err.startswith("crosscheck error: ")
     assert message in err
     assert "crosscheck pass" not in out
+    return err
 
 
 def test_missing_curve(case, capsys):
@@ -365,7 +383,7 @@ def test_binary_curve(case, capsys):
 def test_garbled_table_line(case, capsys):
     path = case / "params" / f"{CORNER}.csv"
     path.write_text(path.read_text().replace("355.43", "three"))
-    expect_error(case, capsys, "is 'three', not a number")
+    expect_error(case, capsys, f"{path} line 6: vt0_mv is 'three', not a finite decimal number")
 
 
 @pytest.mark.parametrize("keys", [("avp_max", "at_v"), ("offset_v",), ("pmos", "lambda"), ("vs_v",)])
@@ -383,7 +401,13 @@ def test_missing_json_key(case, capsys, keys):
 def test_json_not_a_number(case, capsys):
     path = case / "solve" / f"{CORNER}.json"
     path.write_text(path.read_text().replace('"vs_v": 0.1828194637', '"vs_v": NaN'))
-    expect_error(case, capsys, "vs_v in")
+    expect_error(case, capsys, f"vs_v in {path} is not a finite decimal number: NaN")
+
+
+def test_json_nested_too_deep(case, capsys):
+    path = case / "sizing.json"
+    path.write_text("[" * 100000 + "]" * 100000 + "\n")
+    expect_error(case, capsys, f"{path} is nested too deep")
 
 
 def test_json_garbled(case, capsys):
@@ -413,12 +437,177 @@ def test_shifted_grid(case, capsys):
     expect_error(case, capsys, "V_B is not")
 
 
+# The paper's table is read without a length, so two lengths are two rows
 def test_two_paper_rows(case, capsys):
     path = case / "paper.csv"
-    path.write_text(path.read_text() + "nmos,1.3,20,500,0.03,1.0,0.18\n")
-    expect_error(case, capsys, "2 nmos rows")
+    path.write_text(path.read_text() + "nmos,1.3,20,500,0.03,1.0,0.35\n")
+    expect_error(case, capsys, f"{path} has 2 nmos rows, expected one")
 
 
 def test_bracket_failure_is_an_error(case, capsys):
     edit_json(case / "solve" / f"{CORNER}.json", ("offset_v",), lambda value: 5.0)
     expect_error(case, capsys, "brentq cannot bracket V_OUT")
+
+
+# ----------------------------------------------------------------------------
+# Bad input: kit, cut short, repeated, not a finite decimal
+# ----------------------------------------------------------------------------
+
+def test_other_kit(case, capsys):
+    edit_json(case / "spec.json", ("kit",), lambda kit: "nokit")
+    expect_error(case, capsys, f"{case / 'spec.json'}: kit nokit is not supported (only ihp-sg13g2)")
+
+
+def test_command_line_refuses_other_kit(case):
+    edit_json(case / "spec.json", ("kit",), lambda kit: "nokit")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "check" / "crosscheck.py"),
+         "--spec", str(case / "spec.json"), "--sizing", str(case / "sizing.json"),
+         "--params", str(case / "params"), "--paper", str(case / "paper.csv"),
+         "--solve", str(case / "solve"), "--step-mv", "1"],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stderr == f"crosscheck error: {case / 'spec.json'}: kit nokit is not supported " \
+                            f"(only ihp-sg13g2)\n"
+    assert result.stdout == ""
+
+
+def test_no_kit(case, capsys):
+    path = case / "spec.json"
+    data = json.loads(path.read_text())
+    del data["kit"]
+    path.write_text(json.dumps(data))
+    expect_error(case, capsys, f"{path} has no kit")
+
+
+CSV_FILES = [f"solve/{CORNER}.csv", "solve/paper.csv", f"params/{CORNER}.csv", "paper.csv"]
+
+
+# Cut 1 loses only the newline, cut 3 the end of the last number as well, and
+# cut 20 a whole field
+@pytest.mark.parametrize("name", CSV_FILES)
+@pytest.mark.parametrize("cut", [1, 3, 20])
+def test_cut_short(case, capsys, name, cut):
+    path = case / name
+    text = path.read_text()
+    path.write_text(text[:-cut])
+    expect_error(case, capsys, f"{path} line {text.count(chr(10))} is cut short: "
+                               f"the file does not end in a newline")
+
+
+# The last number cut short where a newline still follows
+def test_last_number_cut(case, capsys):
+    path = case / "solve" / f"{CORNER}.csv"
+    text = path.read_text()
+    assert text.endswith("e-09\n")
+    path.write_text(text[:-3] + "\n")
+    expect_error(case, capsys, f"{path} line 502: k is '2.247481327e-', not a finite decimal number")
+
+
+# A second row for one device and length, at the length the check reads and
+# at one it does not
+@pytest.mark.parametrize("row, line", [(5, 6), (8, 9), (1, 2)])
+def test_repeated_table_row(case, capsys, row, line):
+    path = case / "params" / f"{CORNER}.csv"
+    lines = path.read_text().splitlines()
+    device, length = lines[line - 1].split(",")[0], float(lines[line - 1].split(",")[2])
+    path.write_text("\n".join(lines + [lines[line - 1]]) + "\n")
+    expect_error(case, capsys, f"{path} line {len(lines) + 1} repeats the {device} row "
+                               f"at L = {length:g} um of line {line}")
+
+
+def test_repeated_paper_row(case, capsys):
+    path = case / "paper.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [lines[1].replace("1.364", "1.3")] + lines[2:]) + "\n")
+    expect_error(case, capsys, f"{path} line 3 repeats the nmos row at L = 0.18 um of line 2")
+
+
+def test_repeated_corner(case, capsys):
+    edit_json(case / "spec.json", ("corner",), lambda corners: corners + corners)
+    expect_error(case, capsys, f"{case / 'spec.json'} lists the corner {CORNER} twice (corner[1])")
+
+
+@pytest.mark.parametrize("name", [None, 7, "", "../ss_m20", "ss m20"])
+def test_corner_not_a_plain_name(case, capsys, name):
+    edit_json(case / "spec.json", ("corner",), lambda corners: [dict(corners[0], name=name)])
+    expect_error(case, capsys, f"corner[0].name in {case / 'spec.json'} is not a plain name: {name!r}")
+
+
+def test_repeated_json_key(case, capsys):
+    path = case / "solve" / f"{CORNER}.json"
+    path.write_text(path.read_text().replace('"vs_v": 0.1828194637,', '"vs_v": 0.1828194637, "vs_v": 0.2,'))
+    expect_error(case, capsys, f"{path} gives vs_v twice")
+
+
+def test_repeated_nested_json_key(case, capsys):
+    path = case / "solve" / f"{CORNER}.json"
+    path.write_text(path.read_text().replace('"n": 1.20167,', '"n": 1.20167, "n": 1.3,'))
+    expect_error(case, capsys, f"{path} gives nmos.n twice")
+
+
+@pytest.mark.parametrize("name", ["params/ss_m20.csv", "solve/ss_m20.csv"])
+def test_repeated_column(case, capsys, name):
+    path = case / name
+    text = path.read_text()
+    path.write_text(text.replace("vt0_mv", "n", 1).replace("vin_v", "vb_v", 1))
+    column = "n" if name.startswith("params") else "vb_v"
+    expect_error(case, capsys, f"{path} line 1 names the column {column} twice")
+
+
+NOT_DECIMAL = ["inf", "-inf", "nan", "NaN", "Infinity", "0x100", "1_0", "1e999", "\u0661\u0660", "1e", ""]
+
+
+# A field the check reads and one it only holds to the header, and the
+# fields of both curves
+@pytest.mark.parametrize("text", NOT_DECIMAL)
+@pytest.mark.parametrize("name, line, column", [
+    (f"params/{CORNER}.csv", 6, "vt0_mv"), (f"params/{CORNER}.csv", 3, "rms_ln_id"),
+    ("paper.csv", 3, "io_ua"), (f"solve/{CORNER}.csv", 200, "vout_v"), ("solve/paper.csv", 2, "k")])
+def test_csv_not_decimal(case, capsys, text, name, line, column):
+    path = case / name
+    set_field(path, line, column, text)
+    expect_error(case, capsys, f"{path} line {line}: {column} is {text!r}, not a finite decimal number")
+
+
+# JSON itself spells no inf, nan, hex or underscore, so those fail as JSON
+# at their line; NaN, Infinity and 1e999 read as JSON and fail by field
+JSON_FIELDS = [
+    ("spec.json", ("corner", 0, "temp"), "corner[0].temp"),
+    ("spec.json", ("corner", 0, "vdd"), "corner[0].vdd"),
+    ("spec.json", ("corner", 0, "params", "vdet"), "corner[0].params.vdet"),
+    ("sizing.json", ("unit", "nmos_l"), "unit.nmos_l"),
+    (f"solve/{CORNER}.json", ("vs_v",), "vs_v"),
+    (f"solve/{CORNER}.json", ("pmos", "lambda"), "pmos.lambda"),
+    ("solve/paper.json", ("offset_v",), "offset_v"),
+]
+
+
+@pytest.mark.parametrize("name, keys, field", JSON_FIELDS)
+@pytest.mark.parametrize("text", ["NaN", "Infinity", "-Infinity", "1e999", "-1e999", "1" * 400])
+def test_json_not_finite(case, capsys, name, keys, field, text):
+    path = case / name
+    set_json_text(path, keys, text)
+    expect_error(case, capsys, f"{field} in {path} is not a finite decimal number: {text}")
+
+
+@pytest.mark.parametrize("name, keys, field", JSON_FIELDS)
+@pytest.mark.parametrize("text", ["inf", "-inf", "nan", "0x100", "1_0", "1e", "+1"])
+def test_json_not_decimal(case, capsys, name, keys, field, text):
+    path = case / name
+    set_json_text(path, keys, text)
+    err = expect_error(case, capsys, f"{path} is not JSON: ")
+    assert re.search(r": line 1 column \d+ \(char \d+\)$", err.strip())
+
+
+# argparse takes -inf for an option and refuses it as a missing value
+@pytest.mark.parametrize("text", ["inf", "-inf", "nan", "0x100", "1_0", "1e999", "0", "-1", ""])
+def test_step_not_decimal(case, capsys, text):
+    with pytest.raises(SystemExit) as exit:
+        run(case, capsys, step_mv=text)
+    captured = capsys.readouterr()
+    assert exit.value.code == 2
+    assert "argument --step-mv: " in captured.err
+    if not text.startswith("-inf"):
+        assert f"{text!r} is not a positive decimal number" in captured.err
+    assert "crosscheck pass" not in captured.out
