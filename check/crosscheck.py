@@ -515,9 +515,14 @@ def run_case(case, solve_dir, step):
     offset = number(summary, ("offset_v",), summary_path)
 
     vb = grid(case.vdd, step)
-    if len(table["vb_v"]) != len(vb) or np.max(np.abs(table["vb_v"] - vb)) > GRID_SLACK:
-        raise CheckError(f"{curve_path}: V_B is not 0 to {case.vdd:g} V in {1e3 * step:g} mV steps "
-                         f"({len(table['vb_v'])} rows, expected {len(vb)})")
+    steps = f"V_B is not 0 to {case.vdd:g} V in {1e3 * step:g} mV steps"
+    if len(table["vb_v"]) != len(vb):
+        raise CheckError(f"{curve_path}: {steps}: {len(table['vb_v'])} rows, expected {len(vb)}")
+    off = np.abs(table["vb_v"] - vb)
+    index = worst(off)
+    if off[index] > GRID_SLACK:
+        raise CheckError(f"{curve_path}: {steps}: line {index + 2} has vb_v {float(table['vb_v'][index])!r}, "
+                         f"{float(off[index]):.3g} V off {float(vb[index]):.10g}")
 
     detector = Detector(case.nmos, case.pmos, case.vdd, thermal_voltage(case.temp))
     solution = solve(detector, vb, offset)

@@ -68,8 +68,9 @@ def read_curve(path):
     return header, [[float(field) for field in line.split(",")] for line in lines[1:]]
 
 
+# repr() gives back every digit read, so a shift of a nanovolt survives
 def write_curve(path, header, rows):
-    lines = [",".join(header)] + [",".join(f"{value:.10g}" for value in row) for row in rows]
+    lines = [",".join(header)] + [",".join(repr(value) for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -154,33 +155,53 @@ def test_figure_inside_bound_passes(case, capsys, keys, label, factor):
     assert code == 0, out + err
 
 
+CURVES = [
+    ("vin_v", "V_IN curve (mV)", 183.0),
+    ("vout_v", "V_OUT curve (mV)", 183.0),
+    ("av", "A_V curve", 183.0),
+    ("avp", "A'_V curve", 181.0),
+    ("k", "k curve", 181.0),
+]
+
+
+@pytest.mark.parametrize("column, label, at_mv", CURVES)
 @pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
-def test_signed_curve_bound(case, capsys, factor, code):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "avp", lambda value: value * factor, at_mv=181.0)
+def test_curve_bound(case, capsys, column, label, at_mv, factor, code):
+    edit_curve(case / "solve" / f"{CORNER}.csv", column, lambda value: value * factor, at_mv=at_mv)
     result, out, err = run(case, capsys)
     lines = mismatches(out)
-    assert result == code
+    assert result == code, out + err
     if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: A'_V curve,")
-        assert "(V_B 181.00 mV)" in lines[0]
-
-
-@pytest.mark.parametrize("factor, code", [(1.0105, 1), (1.0095, 0)])
-def test_output_curve_bound(case, capsys, factor, code):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value * factor, at_mv=183.0)
-    result, out, err = run(case, capsys)
-    lines = mismatches(out)
-    assert result == code
-    if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: V_OUT curve (mV),")
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {label},")
+        assert f"(V_B {at_mv:.2f} mV)" in lines[0]
+    else:
+        assert not lines
 
 
 # Below 1 mV the output is held to 10 uV, because it reaches nanovolts there
-@pytest.mark.parametrize("shift, code", [(10.5e-6, 1), (9.5e-6, 0)])
+@pytest.mark.parametrize("shift, code", [(10.5e-6, 1), (-10.5e-6, 1), (9.5e-6, 0), (-9.5e-6, 0)])
 def test_output_floor(case, capsys, shift, code):
     edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value + shift, at_mv=400.0)
     result, out, err = run(case, capsys)
     assert result == code
+
+
+# The Tcl writes its inputs back with ten digits, so an echo off by more than
+# one part in a million is a misread
+@pytest.mark.parametrize("keys, name", [(("nmos", "n"), "nmos n"), (("pmos", "io"), "pmos io"),
+                                        (("vdd",), "V_DD")])
+@pytest.mark.parametrize("factor, code", [(1 + 1.05e-6, 1), (1 - 1.05e-6, 1),
+                                          (1 + 0.95e-6, 0), (1 - 0.95e-6, 0)])
+def test_input_bound(case, capsys, keys, name, factor, code):
+    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: inputs,")
+        assert f"({name})" in lines[0]
+    else:
+        assert not lines
 
 
 # ----------------------------------------------------------------------------
@@ -256,6 +277,40 @@ def test_peak_mask_either_sign(values):
 
 
 # ----------------------------------------------------------------------------
+# The switching point
+# ----------------------------------------------------------------------------
+
+# V_OUT - V_IN falls through zero twice, the steeper fall first or last, and
+# the first fall is V_S
+@pytest.mark.parametrize("difference, vs_mv", [([1.0, -1.0, 3.0, -1.0], 0.5),
+                                               ([1.0, -3.0, 1.0, -1.0], 0.25)])
+def test_first_crossing(difference, vs_mv):
+    vb = np.arange(4) * 1e-3
+    vin = np.full(4, 0.2)
+    assert crosscheck.switching_point(vb, vin, vin + np.array(difference)) == pytest.approx(1e-3 * vs_mv)
+
+
+# A rise through zero before the fall is not a crossing
+def test_rise_is_no_crossing():
+    vb = np.arange(4) * 1e-3
+    assert crosscheck.switching_point(vb, np.zeros(4), np.array([-1.0, 1.0, 3.0, -1.0])) == \
+        pytest.approx(2.75e-3)
+
+
+# A curve that touches V_OUT = V_IN on a grid point crosses there
+def test_crossing_on_a_point():
+    vb = np.arange(4) * 1e-3
+    assert crosscheck.switching_point(vb, np.zeros(4), np.array([1.0, 0.0, -1.0, -2.0])) == \
+        pytest.approx(1e-3)
+
+
+def test_no_crossing_is_an_error():
+    vb = np.arange(3) * 1e-3
+    with pytest.raises(crosscheck.CheckError, match="never falls through"):
+        crosscheck.switching_point(vb, np.zeros(3), np.array([-1.0, 1.0, 2.0]))
+
+
+# ----------------------------------------------------------------------------
 # Sign of A'_V
 # ----------------------------------------------------------------------------
 
@@ -316,6 +371,30 @@ def test_self_check_on_unequal_devices():
     eq17, eq12 = crosscheck.self_check(detector, solution)
     assert not eq17.failed and 0.05 < eq17.error < 0.10
     assert not eq12.failed and eq12.error < 1e-3
+
+
+# A test double of the exact derivative, moved by a share of the peak of
+# eq. 17 at every point. self_check passes it the V_OUT of the masked points,
+# which hold the peak.
+def shifted_exact(monkeypatch, share):
+    exact = crosscheck.Detector.exact_curvature
+
+    def shifted(detector, vout):
+        return exact(detector, vout) + share * np.max(np.abs(detector.curvature(vout)))
+    monkeypatch.setattr(crosscheck.Detector, "exact_curvature", shifted)
+
+
+@pytest.mark.parametrize("share, code", [(0.0105, 1), (-0.0105, 1), (0.0095, 0), (-0.0095, 0)])
+def test_exact_bound(case, capsys, monkeypatch, share, code):
+    shifted_exact(monkeypatch, share)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert [line.split(",")[0] for line in lines] == [
+            f"crosscheck mismatch {name}: eq. 12 vs 2nd difference" for name in (CORNER, "paper")]
+    else:
+        assert not lines
 
 
 def test_paper_takes_mean_n(case):
@@ -425,16 +504,35 @@ def test_spec_without_supply(case, capsys):
 def test_short_grid(case, capsys):
     path = case / "solve" / f"{CORNER}.csv"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 1 mV steps")
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: 500 rows, expected 501")
 
 
 def test_other_grid(case, capsys):
-    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 0.5 mV steps", step_mv="0.5")
+    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 0.5 mV steps: 501 rows, expected 1001", step_mv="0.5")
 
 
 def test_shifted_grid(case, capsys):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "vb_v", lambda value: value + 1e-4, at_mv=250.0)
-    expect_error(case, capsys, "V_B is not")
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "vb_v", lambda value: value + 1e-4, at_mv=250.0)
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: line 252 has vb_v 0.2501, "
+                               f"0.0001 V off 0.25")
+
+
+# A V_B off its grid point by more than 1 nV is another grid, and within it is
+# rounding
+@pytest.mark.parametrize("shift", [1.05e-9, -1.05e-9])
+def test_grid_slack_past(case, capsys, shift):
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "vb_v", lambda value: value + shift, at_mv=250.0)
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: line 252 has vb_v "
+                               f"{0.25 + shift!r}, {abs(shift):.3g} V off 0.25")
+
+
+@pytest.mark.parametrize("shift", [0.95e-9, -0.95e-9])
+def test_grid_slack_inside(case, capsys, shift):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "vb_v", lambda value: value + shift, at_mv=250.0)
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
 
 
 # The paper's table is read without a length, so two lengths are two rows
