@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -67,12 +68,13 @@ def read_curve(path):
     return header, [[float(field) for field in line.split(",")] for line in lines[1:]]
 
 
+# repr() gives back every digit read, so a shift of a nanovolt survives
 def write_curve(path, header, rows):
-    lines = [",".join(header)] + [",".join(f"{value:.10g}" for value in row) for row in rows]
+    lines = [",".join(header)] + [",".join(repr(value) for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
-# Apply change(vb, value) to one column of the Tcl curve at the given V_B (mV)
+# Apply change(value) to one column of the Tcl curve at the given V_B (mV)
 def edit_curve(path, column, change, at_mv=None):
     header, rows = read_curve(path)
     index = header.index(column)
@@ -80,6 +82,22 @@ def edit_curve(path, column, change, at_mv=None):
         if at_mv is None or abs(1e3 * row[0] - at_mv) < 1e-6:
             row[index] = change(row[index])
     write_curve(path, header, rows)
+
+
+# Put text in place of one field of a CSV file, lines counted from 1
+def set_field(path, line_number, column, text):
+    lines = path.read_text().splitlines()
+    index = lines[0].split(",").index(column)
+    fields = lines[line_number - 1].split(",")
+    fields[index] = text
+    lines[line_number - 1] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Put raw text, which need not be JSON, in place of one value of a JSON file
+def set_json_text(path, keys, text):
+    edit_json(path, keys, lambda value: "@PLACE@")
+    path.write_text(path.read_text().replace('"@PLACE@"', text))
 
 
 # ----------------------------------------------------------------------------
@@ -137,33 +155,53 @@ def test_figure_inside_bound_passes(case, capsys, keys, label, factor):
     assert code == 0, out + err
 
 
+CURVES = [
+    ("vin_v", "V_IN curve (mV)", 183.0),
+    ("vout_v", "V_OUT curve (mV)", 183.0),
+    ("av", "A_V curve", 183.0),
+    ("avp", "A'_V curve", 181.0),
+    ("k", "k curve", 181.0),
+]
+
+
+@pytest.mark.parametrize("column, label, at_mv", CURVES)
 @pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
-def test_signed_curve_bound(case, capsys, factor, code):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "avp", lambda value: value * factor, at_mv=181.0)
+def test_curve_bound(case, capsys, column, label, at_mv, factor, code):
+    edit_curve(case / "solve" / f"{CORNER}.csv", column, lambda value: value * factor, at_mv=at_mv)
     result, out, err = run(case, capsys)
     lines = mismatches(out)
-    assert result == code
+    assert result == code, out + err
     if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: A'_V curve,")
-        assert "(V_B 181.00 mV)" in lines[0]
-
-
-@pytest.mark.parametrize("factor, code", [(1.0105, 1), (1.0095, 0)])
-def test_output_curve_bound(case, capsys, factor, code):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value * factor, at_mv=183.0)
-    result, out, err = run(case, capsys)
-    lines = mismatches(out)
-    assert result == code
-    if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: V_OUT curve (mV),")
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {label},")
+        assert f"(V_B {at_mv:.2f} mV)" in lines[0]
+    else:
+        assert not lines
 
 
 # Below 1 mV the output is held to 10 uV, because it reaches nanovolts there
-@pytest.mark.parametrize("shift, code", [(10.5e-6, 1), (9.5e-6, 0)])
+@pytest.mark.parametrize("shift, code", [(10.5e-6, 1), (-10.5e-6, 1), (9.5e-6, 0), (-9.5e-6, 0)])
 def test_output_floor(case, capsys, shift, code):
     edit_curve(case / "solve" / f"{CORNER}.csv", "vout_v", lambda value: value + shift, at_mv=400.0)
     result, out, err = run(case, capsys)
     assert result == code
+
+
+# The Tcl writes its inputs back with ten digits, so an echo off by more than
+# one part in a million is a misread
+@pytest.mark.parametrize("keys, name", [(("nmos", "n"), "nmos n"), (("pmos", "io"), "pmos io"),
+                                        (("vdd",), "V_DD")])
+@pytest.mark.parametrize("factor, code", [(1 + 1.05e-6, 1), (1 - 1.05e-6, 1),
+                                          (1 + 0.95e-6, 0), (1 - 0.95e-6, 0)])
+def test_input_bound(case, capsys, keys, name, factor, code):
+    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: inputs,")
+        assert f"({name})" in lines[0]
+    else:
+        assert not lines
 
 
 # ----------------------------------------------------------------------------
@@ -239,6 +277,40 @@ def test_peak_mask_either_sign(values):
 
 
 # ----------------------------------------------------------------------------
+# The switching point
+# ----------------------------------------------------------------------------
+
+# V_OUT - V_IN falls through zero twice, the steeper fall first or last, and
+# the first fall is V_S
+@pytest.mark.parametrize("difference, vs_mv", [([1.0, -1.0, 3.0, -1.0], 0.5),
+                                               ([1.0, -3.0, 1.0, -1.0], 0.25)])
+def test_first_crossing(difference, vs_mv):
+    vb = np.arange(4) * 1e-3
+    vin = np.full(4, 0.2)
+    assert crosscheck.switching_point(vb, vin, vin + np.array(difference)) == pytest.approx(1e-3 * vs_mv)
+
+
+# A rise through zero before the fall is not a crossing
+def test_rise_is_no_crossing():
+    vb = np.arange(4) * 1e-3
+    assert crosscheck.switching_point(vb, np.zeros(4), np.array([-1.0, 1.0, 3.0, -1.0])) == \
+        pytest.approx(2.75e-3)
+
+
+# A curve that touches V_OUT = V_IN on a grid point crosses there
+def test_crossing_on_a_point():
+    vb = np.arange(4) * 1e-3
+    assert crosscheck.switching_point(vb, np.zeros(4), np.array([1.0, 0.0, -1.0, -2.0])) == \
+        pytest.approx(1e-3)
+
+
+def test_no_crossing_is_an_error():
+    vb = np.arange(3) * 1e-3
+    with pytest.raises(crosscheck.CheckError, match="never falls through"):
+        crosscheck.switching_point(vb, np.zeros(3), np.array([-1.0, 1.0, 2.0]))
+
+
+# ----------------------------------------------------------------------------
 # Sign of A'_V
 # ----------------------------------------------------------------------------
 
@@ -301,6 +373,30 @@ def test_self_check_on_unequal_devices():
     assert not eq12.failed and eq12.error < 1e-3
 
 
+# A test double of the exact derivative, moved by a share of the peak of
+# eq. 17 at every point. self_check passes it the V_OUT of the masked points,
+# which hold the peak.
+def shifted_exact(monkeypatch, share):
+    exact = crosscheck.Detector.exact_curvature
+
+    def shifted(detector, vout):
+        return exact(detector, vout) + share * np.max(np.abs(detector.curvature(vout)))
+    monkeypatch.setattr(crosscheck.Detector, "exact_curvature", shifted)
+
+
+@pytest.mark.parametrize("share, code", [(0.0105, 1), (-0.0105, 1), (0.0095, 0), (-0.0095, 0)])
+def test_exact_bound(case, capsys, monkeypatch, share, code):
+    shifted_exact(monkeypatch, share)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert [line.split(",")[0] for line in lines] == [
+            f"crosscheck mismatch {name}: eq. 12 vs 2nd difference" for name in (CORNER, "paper")]
+    else:
+        assert not lines
+
+
 def test_paper_takes_mean_n(case):
     paper = crosscheck.paper_case(case / "paper.csv")
     assert paper.nmos.n == paper.pmos.n == pytest.approx(1.3955)
@@ -317,6 +413,7 @@ def expect_error(case, capsys, message, step_mv="1"):
     assert err.startswith("crosscheck error: ")
     assert message in err
     assert "crosscheck pass" not in out
+    return err
 
 
 def test_missing_curve(case, capsys):
@@ -365,7 +462,7 @@ def test_binary_curve(case, capsys):
 def test_garbled_table_line(case, capsys):
     path = case / "params" / f"{CORNER}.csv"
     path.write_text(path.read_text().replace("355.43", "three"))
-    expect_error(case, capsys, "is 'three', not a number")
+    expect_error(case, capsys, f"{path} line 6: vt0_mv is 'three', not a finite decimal number")
 
 
 @pytest.mark.parametrize("keys", [("avp_max", "at_v"), ("offset_v",), ("pmos", "lambda"), ("vs_v",)])
@@ -383,7 +480,13 @@ def test_missing_json_key(case, capsys, keys):
 def test_json_not_a_number(case, capsys):
     path = case / "solve" / f"{CORNER}.json"
     path.write_text(path.read_text().replace('"vs_v": 0.1828194637', '"vs_v": NaN'))
-    expect_error(case, capsys, "vs_v in")
+    expect_error(case, capsys, f"vs_v in {path} is not a finite decimal number: NaN")
+
+
+def test_json_nested_too_deep(case, capsys):
+    path = case / "sizing.json"
+    path.write_text("[" * 100000 + "]" * 100000 + "\n")
+    expect_error(case, capsys, f"{path} is nested too deep")
 
 
 def test_json_garbled(case, capsys):
@@ -401,24 +504,208 @@ def test_spec_without_supply(case, capsys):
 def test_short_grid(case, capsys):
     path = case / "solve" / f"{CORNER}.csv"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 1 mV steps")
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: 500 rows, expected 501")
 
 
 def test_other_grid(case, capsys):
-    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 0.5 mV steps", step_mv="0.5")
+    expect_error(case, capsys, "V_B is not 0 to 0.5 V in 0.5 mV steps: 501 rows, expected 1001", step_mv="0.5")
 
 
 def test_shifted_grid(case, capsys):
-    edit_curve(case / "solve" / f"{CORNER}.csv", "vb_v", lambda value: value + 1e-4, at_mv=250.0)
-    expect_error(case, capsys, "V_B is not")
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "vb_v", lambda value: value + 1e-4, at_mv=250.0)
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: line 252 has vb_v 0.2501, "
+                               f"0.0001 V off 0.25")
 
 
+# A V_B off its grid point by more than 1 nV is another grid, and within it is
+# rounding
+@pytest.mark.parametrize("shift", [1.05e-9, -1.05e-9])
+def test_grid_slack_past(case, capsys, shift):
+    path = case / "solve" / f"{CORNER}.csv"
+    edit_curve(path, "vb_v", lambda value: value + shift, at_mv=250.0)
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: line 252 has vb_v "
+                               f"{0.25 + shift!r}, {abs(shift):.3g} V off 0.25")
+
+
+@pytest.mark.parametrize("shift", [0.95e-9, -0.95e-9])
+def test_grid_slack_inside(case, capsys, shift):
+    edit_curve(case / "solve" / f"{CORNER}.csv", "vb_v", lambda value: value + shift, at_mv=250.0)
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+
+
+# The paper's table is read without a length, so two lengths are two rows
 def test_two_paper_rows(case, capsys):
     path = case / "paper.csv"
-    path.write_text(path.read_text() + "nmos,1.3,20,500,0.03,1.0,0.18\n")
-    expect_error(case, capsys, "2 nmos rows")
+    path.write_text(path.read_text() + "nmos,1.3,20,500,0.03,1.0,0.35\n")
+    expect_error(case, capsys, f"{path} has 2 nmos rows, expected one")
 
 
 def test_bracket_failure_is_an_error(case, capsys):
     edit_json(case / "solve" / f"{CORNER}.json", ("offset_v",), lambda value: 5.0)
     expect_error(case, capsys, "brentq cannot bracket V_OUT")
+
+
+# ----------------------------------------------------------------------------
+# Bad input: kit, cut short, repeated, not a finite decimal
+# ----------------------------------------------------------------------------
+
+def test_other_kit(case, capsys):
+    edit_json(case / "spec.json", ("kit",), lambda kit: "nokit")
+    expect_error(case, capsys, f"{case / 'spec.json'}: kit nokit is not supported (only ihp-sg13g2)")
+
+
+def test_command_line_refuses_other_kit(case):
+    edit_json(case / "spec.json", ("kit",), lambda kit: "nokit")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "check" / "crosscheck.py"),
+         "--spec", str(case / "spec.json"), "--sizing", str(case / "sizing.json"),
+         "--params", str(case / "params"), "--paper", str(case / "paper.csv"),
+         "--solve", str(case / "solve"), "--step-mv", "1"],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stderr == f"crosscheck error: {case / 'spec.json'}: kit nokit is not supported " \
+                            f"(only ihp-sg13g2)\n"
+    assert result.stdout == ""
+
+
+def test_no_kit(case, capsys):
+    path = case / "spec.json"
+    data = json.loads(path.read_text())
+    del data["kit"]
+    path.write_text(json.dumps(data))
+    expect_error(case, capsys, f"{path} has no kit")
+
+
+CSV_FILES = [f"solve/{CORNER}.csv", "solve/paper.csv", f"params/{CORNER}.csv", "paper.csv"]
+
+
+# Cut 1 loses only the newline, cut 3 the end of the last number as well, and
+# cut 20 a whole field
+@pytest.mark.parametrize("name", CSV_FILES)
+@pytest.mark.parametrize("cut", [1, 3, 20])
+def test_cut_short(case, capsys, name, cut):
+    path = case / name
+    text = path.read_text()
+    path.write_text(text[:-cut])
+    expect_error(case, capsys, f"{path} line {text.count(chr(10))} is cut short: "
+                               f"the file does not end in a newline")
+
+
+# The last number cut short where a newline still follows
+def test_last_number_cut(case, capsys):
+    path = case / "solve" / f"{CORNER}.csv"
+    text = path.read_text()
+    assert text.endswith("e-09\n")
+    path.write_text(text[:-3] + "\n")
+    expect_error(case, capsys, f"{path} line 502: k is '2.247481327e-', not a finite decimal number")
+
+
+# A second row for one device and length, at the length the check reads and
+# at one it does not
+@pytest.mark.parametrize("row, line", [(5, 6), (8, 9), (1, 2)])
+def test_repeated_table_row(case, capsys, row, line):
+    path = case / "params" / f"{CORNER}.csv"
+    lines = path.read_text().splitlines()
+    device, length = lines[line - 1].split(",")[0], float(lines[line - 1].split(",")[2])
+    path.write_text("\n".join(lines + [lines[line - 1]]) + "\n")
+    expect_error(case, capsys, f"{path} line {len(lines) + 1} repeats the {device} row "
+                               f"at L = {length:g} um of line {line}")
+
+
+def test_repeated_paper_row(case, capsys):
+    path = case / "paper.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [lines[1].replace("1.364", "1.3")] + lines[2:]) + "\n")
+    expect_error(case, capsys, f"{path} line 3 repeats the nmos row at L = 0.18 um of line 2")
+
+
+def test_repeated_corner(case, capsys):
+    edit_json(case / "spec.json", ("corner",), lambda corners: corners + corners)
+    expect_error(case, capsys, f"{case / 'spec.json'} lists the corner {CORNER} twice (corner[1])")
+
+
+@pytest.mark.parametrize("name", [None, 7, "", "../ss_m20", "ss m20"])
+def test_corner_not_a_plain_name(case, capsys, name):
+    edit_json(case / "spec.json", ("corner",), lambda corners: [dict(corners[0], name=name)])
+    expect_error(case, capsys, f"corner[0].name in {case / 'spec.json'} is not a plain name: {name!r}")
+
+
+def test_repeated_json_key(case, capsys):
+    path = case / "solve" / f"{CORNER}.json"
+    path.write_text(path.read_text().replace('"vs_v": 0.1828194637,', '"vs_v": 0.1828194637, "vs_v": 0.2,'))
+    expect_error(case, capsys, f"{path} gives vs_v twice")
+
+
+def test_repeated_nested_json_key(case, capsys):
+    path = case / "solve" / f"{CORNER}.json"
+    path.write_text(path.read_text().replace('"n": 1.20167,', '"n": 1.20167, "n": 1.3,'))
+    expect_error(case, capsys, f"{path} gives nmos.n twice")
+
+
+@pytest.mark.parametrize("name", ["params/ss_m20.csv", "solve/ss_m20.csv"])
+def test_repeated_column(case, capsys, name):
+    path = case / name
+    text = path.read_text()
+    path.write_text(text.replace("vt0_mv", "n", 1).replace("vin_v", "vb_v", 1))
+    column = "n" if name.startswith("params") else "vb_v"
+    expect_error(case, capsys, f"{path} line 1 names the column {column} twice")
+
+
+NOT_DECIMAL = ["inf", "-inf", "nan", "NaN", "Infinity", "0x100", "1_0", "1e999", "\u0661\u0660", "1e", ""]
+
+
+# A field the check reads and one it only holds to the header, and the
+# fields of both curves
+@pytest.mark.parametrize("text", NOT_DECIMAL)
+@pytest.mark.parametrize("name, line, column", [
+    (f"params/{CORNER}.csv", 6, "vt0_mv"), (f"params/{CORNER}.csv", 3, "rms_ln_id"),
+    ("paper.csv", 3, "io_ua"), (f"solve/{CORNER}.csv", 200, "vout_v"), ("solve/paper.csv", 2, "k")])
+def test_csv_not_decimal(case, capsys, text, name, line, column):
+    path = case / name
+    set_field(path, line, column, text)
+    expect_error(case, capsys, f"{path} line {line}: {column} is {text!r}, not a finite decimal number")
+
+
+# JSON itself spells no inf, nan, hex or underscore, so those fail as JSON
+# at their line; NaN, Infinity and 1e999 read as JSON and fail by field
+JSON_FIELDS = [
+    ("spec.json", ("corner", 0, "temp"), "corner[0].temp"),
+    ("spec.json", ("corner", 0, "vdd"), "corner[0].vdd"),
+    ("spec.json", ("corner", 0, "params", "vdet"), "corner[0].params.vdet"),
+    ("sizing.json", ("unit", "nmos_l"), "unit.nmos_l"),
+    (f"solve/{CORNER}.json", ("vs_v",), "vs_v"),
+    (f"solve/{CORNER}.json", ("pmos", "lambda"), "pmos.lambda"),
+    ("solve/paper.json", ("offset_v",), "offset_v"),
+]
+
+
+@pytest.mark.parametrize("name, keys, field", JSON_FIELDS)
+@pytest.mark.parametrize("text", ["NaN", "Infinity", "-Infinity", "1e999", "-1e999", "1" * 400])
+def test_json_not_finite(case, capsys, name, keys, field, text):
+    path = case / name
+    set_json_text(path, keys, text)
+    expect_error(case, capsys, f"{field} in {path} is not a finite decimal number: {text}")
+
+
+@pytest.mark.parametrize("name, keys, field", JSON_FIELDS)
+@pytest.mark.parametrize("text", ["inf", "-inf", "nan", "0x100", "1_0", "1e", "+1"])
+def test_json_not_decimal(case, capsys, name, keys, field, text):
+    path = case / name
+    set_json_text(path, keys, text)
+    err = expect_error(case, capsys, f"{path} is not JSON: ")
+    assert re.search(r": line 1 column \d+ \(char \d+\)$", err.strip())
+
+
+# argparse takes -inf for an option and refuses it as a missing value
+@pytest.mark.parametrize("text", ["inf", "-inf", "nan", "0x100", "1_0", "1e999", "0", "-1", ""])
+def test_step_not_decimal(case, capsys, text):
+    with pytest.raises(SystemExit) as exit:
+        run(case, capsys, step_mv=text)
+    captured = capsys.readouterr()
+    assert exit.value.code == 2
+    assert "argument --step-mv: " in captured.err
+    if not text.startswith("-inf"):
+        assert f"{text!r} is not a positive decimal number" in captured.err
+    assert "crosscheck pass" not in captured.out
