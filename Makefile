@@ -21,7 +21,7 @@ LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 JOBS          ?=
 JOB_OPTION    := $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: all params solve crosscheck netlists layouts venv unit-tests param-check signoff gate-offset test \
+.PHONY: all params solve crosscheck grid-study netlists layouts venv unit-tests param-check signoff gate-offset test \
               docs doc-check clean
 
 all: params netlists layouts
@@ -58,6 +58,13 @@ solve: params
 	rm -rf $(BUILD)/solve
 	tclsh pigtrim/pigtrim.tcl solve
 	tclsh pigtrim/pigtrim.tcl paper
+
+# the predictions against single inverters at every length of the grid
+grid-study: $(BUILD)/study/grid.csv
+
+$(BUILD)/study/grid.csv: $(PARAMS) bench/grid_study.tcl bench/core.sp bench/predict.tcl
+	mkdir -p $(@D)
+	tclsh bench/grid_study.tcl $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
 
 crosscheck: solve venv
 	$(PYTHON) check/crosscheck.py --spec $(BUILD)/spec.json --sizing $(BUILD)/sizing.json \
@@ -139,6 +146,7 @@ test: venv
 	$(MAKE) unit-tests
 	$(MAKE) param-check
 	$(MAKE) crosscheck
+	$(MAKE) grid-study
 	$(MAKE) signoff
 	$(MAKE) gate-offset
 	$(MAKE) doc-check
@@ -158,9 +166,9 @@ $(BUILD)/docs/parameters.md: params doc/parameters.md.in
 	mkdir -p $(@D)
 	tclsh pigtrim/pigtrim.tcl tables -template doc/parameters.md.in -out $@
 
-$(BUILD)/docs/prediction.md: $(BUILD)/spec.json doc/prediction.md.in $(BUILD)/signoff.txt
+$(BUILD)/docs/prediction.md: $(BUILD)/spec.json doc/prediction.md.in $(BUILD)/signoff.txt $(BUILD)/study/grid.csv
 	mkdir -p $(@D)
-	tclsh bench/predict_table.tcl $(BUILD)/signoff/envdet/spec/predict $(BUILD)/spec.json \
+	tclsh bench/predict_table.tcl $(BUILD)/signoff/envdet/spec/predict $(BUILD)/study/grid.csv $(BUILD)/spec.json \
 	  doc/prediction.md.in $@
 
 $(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json doc/core_characterisation.md.in \

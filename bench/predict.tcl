@@ -102,20 +102,27 @@ proc predict::main {arguments} {
     set hand [gate_offset::simulate $corner $sizing [file join $project build xschem envdet_core.spice] \
         [expr {1e-3 * [dict get $simulated vs_mv]}] [file join $folder hand]]
     set offset_mv [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
-    set rows [pigtrim::extract::read_table [file join $project build params $corner_name.csv]]
-    set nmos [pigtrim::core::device $rows nmos [dict get $sizing unit nmos_l]]
-    set pmos [pigtrim::core::device $rows pmos [dict get $sizing unit pmos_l]]
+    lassign [pigtrim::core::devices [file join $project build params] $corner_name $sizing] nmos pmos
+    set vdd [dict get $corner params vdet]
     set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]
-    set result [pigtrim::core::solve $nmos $pmos [dict get $corner params vdet] $vt [expr {1e-3 * $offset_mv}]]
-    set predicted [predicted $result]
+    set offset [expr {1e-3 * $offset_mv}]
+    set predicted [predicted [pigtrim::core::solve $nmos $pmos $vdd $vt $offset 1e-4 shift]]
+    set paper [predicted [pigtrim::core::solve $nmos $pmos $vdd $vt $offset]]
 
+    # The rows judge the shift form. The paper's form is printed beside it.
     foreach key [dict keys $predicted] {
         puts [format "predicted_%s = %.6g" $key [dict get $predicted $key]]
+        puts [format "paper_%s = %.6g" $key [dict get $paper $key]]
         puts [format "simulated_%s = %.6g" $key [dict get $simulated $key]]
     }
     puts [format "offset_mv = %.6g" $offset_mv]
     dict for {key value} [errors $predicted $simulated] {
         puts [format "%s = %.6g" $key $value]
+    }
+    dict for {key value} [errors $paper $simulated] {
+        if {$key ne "lobe_asymmetry_pct"} {
+            puts [format "paper_%s = %.6g" $key $value]
+        }
     }
 }
 

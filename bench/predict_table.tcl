@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] gate_offset.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim extract.tcl]
 
 namespace eval predict_table {
     # figure, heading, format
@@ -14,12 +15,25 @@ namespace eval predict_table {
         predicted_avmin_vv   {min A_V Pigtrim}       %.2f
         simulated_avmin_vv   {min A_V ngspice}       %.2f
         avmin_error_pct      {error (%)}             %.1f
-        predicted_avp_max    {A'_V peak Pigtrim}     %.0f
+        predicted_avp_min    {min A'_V Pigtrim}      %.0f
         simulated_avp_min    {min A'_V ngspice}      %.0f
         avp_min_error_pct    {error (%)}             %.1f
+        predicted_avp_max    {max A'_V Pigtrim}      %.0f
         simulated_avp_max    {max A'_V ngspice}      %.0f
         avp_max_error_pct    {error (%)}             %.1f
-        lobe_asymmetry_pct   {equal-lobe share (%)}  %.1f
+    }
+
+    # the errors of both forms side by side
+    variable forms {
+        vs_error_mv              {V_S shift (mV)}        %.2f
+        paper_vs_error_mv        {V_S paper (mV)}        %.2f
+        avmin_error_pct          {min A_V shift (%)}     %.1f
+        paper_avmin_error_pct    {min A_V paper (%)}     %.1f
+        avp_min_error_pct        {min A'_V shift (%)}    %.1f
+        paper_avp_min_error_pct  {min A'_V paper (%)}    %.1f
+        avp_max_error_pct        {max A'_V shift (%)}    %.1f
+        paper_avp_max_error_pct  {max A'_V paper (%)}    %.1f
+        lobe_asymmetry_pct       {equal-lobe share (%)}  %.1f
     }
 }
 
@@ -87,11 +101,49 @@ proc predict_table::summary {runs corners spec {log_name command.log}} {
 }
 
 # ----------------------------------------------------------------------------
+# Grid study
+# ----------------------------------------------------------------------------
+
+# The rows of bench/grid_study.tcl, each form's four errors with a verdict
+# against the bounds of the prediction rows. The study is no row of the
+# specification, so a miss is shown here and listed in signoff/pending.
+proc predict_table::grid_markdown {path spec} {
+    variable rows
+    set numeric {l_um vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct}
+    set lines [pigtrim::extract::read_csv $path [list corner form {*}$numeric] $numeric]
+    if {![llength $lines]} {
+        error "predict table: $path holds no rows"
+    }
+    set bounds [lmap {row figure heading} $rows {bound $spec $row}]
+    set text "| Corner | L (um) | Form | V_S error (mV) | min A_V error (%) | min A'_V error (%) | max A'_V error (%) | Within the rows |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    set seen {}
+    foreach line $lines {
+        set key [list [dict get $line corner] [dict get $line l_um] [dict get $line form]]
+        if {$key in $seen} {
+            error "predict table: $path repeats [join $key {, }]"
+        }
+        lappend seen $key
+        set errors [lmap {row figure heading} $rows {dict get $line $figure}]
+        set met yes
+        foreach error $errors bound $bounds {
+            if {$error > $bound} {
+                set met no
+            }
+        }
+        append text [format "| `%s` | %g | %s | %.2f | %.1f | %.1f | %.1f | %s |\n" [dict get $line corner] \
+            [dict get $line l_um] [dict get $line form] {*}$errors $met]
+    }
+    return [string trimright $text]
+}
+
+# ----------------------------------------------------------------------------
 # Table of every corner
 # ----------------------------------------------------------------------------
 
-proc predict_table::markdown {runs corners {log_name command.log}} {
-    variable columns
+proc predict_table::markdown {runs corners {log_name command.log} {table columns}} {
+    variable $table
+    set columns [set $table]
     set names {}
     set headings {Corner}
     foreach {figure heading form} $columns {
@@ -111,24 +163,26 @@ proc predict_table::markdown {runs corners {log_name command.log}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 4} {
-        puts stderr "usage: predict_table.tcl RUNS_DIR SPEC_JSON TEMPLATE OUTPUT"
+    if {[llength $::argv] != 5} {
+        puts stderr "usage: predict_table.tcl RUNS_DIR GRID_CSV SPEC_JSON TEMPLATE OUTPUT"
         exit 2
     }
-    lassign $::argv runs spec_path template_path output_path
+    lassign $::argv runs grid_path spec_path template_path output_path
     if {[catch {
         set spec [pigtrim::spec::load $spec_path]
         set corners [pigtrim::spec::corner_names $spec]
         set table [predict_table::markdown $runs $corners]
+        set forms [predict_table::markdown $runs $corners command.log forms]
         set summary [predict_table::summary $runs $corners $spec]
+        set grid [predict_table::grid_markdown $grid_path $spec]
         set template [pigtrim::spec::read_text $template_path]
-        foreach mark {@TABLE@ @SUMMARY@} {
+        foreach mark {@TABLE@ @FORMS@ @SUMMARY@ @GRID@} {
             if {[string first $mark $template] < 0} {
                 error "predict table: $template_path has no $mark line"
             }
         }
         set channel [open $output_path w]
-        puts -nonewline $channel [string map [list @TABLE@ $table @SUMMARY@ $summary] $template]
+        puts -nonewline $channel [string map [list @TABLE@ $table @FORMS@ $forms @SUMMARY@ $summary @GRID@ $grid] $template]
         close $channel
     } message]} {
         puts stderr $message

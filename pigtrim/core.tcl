@@ -19,7 +19,7 @@ proc pigtrim::core::constants {nmos pmos vdd vt} {
     set log_iso [expr {log([dict get $nmos io] / [dict get $pmos io]) - $vdd / ($np * $vt)
         - ([dict get $nmos vt0] / ($nn * $vt) - [dict get $pmos vt0] / ($np * $vt))
         - [dict get $pmos lambda] * $vdd / ($np * $vt)}]
-    return [dict create vdd $vdd vt $vt log_iso $log_iso \
+    return [dict create form paper vdd $vdd vt $vt log_iso $log_iso \
         neff [expr {1.0 / (1.0 / $nn + 1.0 / $np)}] \
         dibl [expr {[dict get $nmos lambda] / $nn + [dict get $pmos lambda] / $np}] \
         n [expr {0.5 * ($nn + $np)}] \
@@ -29,6 +29,9 @@ proc pigtrim::core::constants {nmos pmos vdd vt} {
 # The logarithm of equation 12, right side less left side. It falls
 # monotonically in V_OUT over (0, V_DD).
 proc pigtrim::core::residual {constants vin vout} {
+    if {[dict get $constants form] eq "shift"} {
+        return [shift_residual $constants $vin $vout]
+    }
     dict with constants {
         return [expr {log(1.0 - exp(-($vdd - $vout) / $vt)) - log(1.0 - exp(-$vout / $vt))
             - $dibl * $vout / $vt - $log_iso - $vin / ($neff * $vt)}]
@@ -36,6 +39,9 @@ proc pigtrim::core::residual {constants vin vout} {
 }
 
 proc pigtrim::core::slope {constants vout} {
+    if {[dict get $constants form] eq "shift"} {
+        return [lindex [shift_terms $constants $vout] 1]
+    }
     lassign [rail_ratios $constants $vout] upper lower
     dict with constants {
         return [expr {-($upper + $lower + $dibl) / $vt}]
@@ -116,6 +122,203 @@ proc pigtrim::core::curvature {constants vout} {
 }
 
 # ----------------------------------------------------------------------------
+# Tabulated V_DS shift
+# ----------------------------------------------------------------------------
+
+# Natural cubic spline through the knots of a shift table, continued beyond
+# the end knots by straight lines, so that the shift is smooth to its second
+# derivative everywhere. Returns knots, values and second derivatives. The
+# monotone kind is the piecewise cubic Hermite form with Fritsch and Butland
+# slopes, kept for the interpolation study because its second derivative
+# jumps at every knot.
+proc pigtrim::core::spline {knots values {kind natural}} {
+    set count [llength $knots]
+    if {$count < 4 || $count != [llength $values]} {
+        error "pigtrim: a shift table needs at least 4 knots with one value each, not $count knots and [llength $values] values"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $knots $i] <= [lindex $knots [expr {$i - 1}]]} {
+            error "pigtrim: the knots of a shift table must rise, but [lindex $knots $i] V follows [lindex $knots [expr {$i - 1}]] V"
+        }
+    }
+
+    switch -- $kind {
+        natural {}
+        monotone {
+            return [dict create kind monotone knots $knots values $values slopes [hermite_slopes $knots $values]]
+        }
+        default {
+            error "pigtrim: no spline kind '$kind' (natural or monotone)"
+        }
+    }
+
+    # tridiagonal system of the inner second derivatives, Thomas algorithm
+    set upper {0.0}
+    set right {0.0}
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set h0 [expr {[lindex $knots $i] - [lindex $knots [expr {$i - 1}]]}]
+        set h1 [expr {[lindex $knots [expr {$i + 1}]] - [lindex $knots $i]}]
+        set slope0 [expr {([lindex $values $i] - [lindex $values [expr {$i - 1}]]) / $h0}]
+        set slope1 [expr {([lindex $values [expr {$i + 1}]] - [lindex $values $i]) / $h1}]
+        set pivot [expr {2.0 * ($h0 + $h1) - $h0 * [lindex $upper end]}]
+        lappend upper [expr {$h1 / $pivot}]
+        lappend right [expr {(6.0 * ($slope1 - $slope0) - $h0 * [lindex $right end]) / $pivot}]
+    }
+    set curvatures [list 0.0]
+    for {set i [expr {$count - 2}]} {$i >= 1} {incr i -1} {
+        set curvatures [linsert $curvatures 0 [expr {[lindex $right $i] - [lindex $upper $i] * [lindex $curvatures 0]}]]
+    }
+    set curvatures [linsert $curvatures 0 0.0]
+    return [dict create kind natural knots $knots values $values curvatures $curvatures]
+}
+
+# Knot slopes of the monotone cubic: the weighted harmonic mean of the two
+# neighbouring chords inside, zero at a turning point, and a shape-keeping
+# three-point estimate at each end
+proc pigtrim::core::hermite_slopes {knots values} {
+    set count [llength $knots]
+    set widths {}
+    set chords {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set width [expr {[lindex $knots [expr {$i + 1}]] - [lindex $knots $i]}]
+        lappend widths $width
+        lappend chords [expr {([lindex $values [expr {$i + 1}]] - [lindex $values $i]) / $width}]
+    }
+    set slopes [list [end_slope [lindex $widths 0] [lindex $widths 1] [lindex $chords 0] [lindex $chords 1]]]
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set before [lindex $chords [expr {$i - 1}]]
+        set after [lindex $chords $i]
+        if {$before * $after <= 0.0} {
+            lappend slopes 0.0
+            continue
+        }
+        set weight_before [expr {2.0 * [lindex $widths $i] + [lindex $widths [expr {$i - 1}]]}]
+        set weight_after [expr {[lindex $widths $i] + 2.0 * [lindex $widths [expr {$i - 1}]]}]
+        lappend slopes [expr {($weight_before + $weight_after) / ($weight_before / $before + $weight_after / $after)}]
+    }
+    lappend slopes [end_slope [lindex $widths end] [lindex $widths end-1] [lindex $chords end] [lindex $chords end-1]]
+    return $slopes
+}
+
+proc pigtrim::core::end_slope {width next_width chord next_chord} {
+    set slope [expr {((2.0 * $width + $next_width) * $chord - $width * $next_chord) / ($width + $next_width)}]
+    if {$slope * $chord <= 0.0} {
+        return 0.0
+    }
+    if {$chord * $next_chord < 0.0 && abs($slope) > abs(3.0 * $chord)} {
+        return [expr {3.0 * $chord}]
+    }
+    return $slope
+}
+
+# Value, slope and second derivative of the shift at one V_DS
+proc pigtrim::core::shift_at {spline vds} {
+    set knots [dict get $spline knots]
+    set last [expr {[llength $knots] - 1}]
+    if {$vds < [lindex $knots 0]} {
+        lassign [shift_at $spline [lindex $knots 0]] value slope
+        return [list [expr {$value + $slope * ($vds - [lindex $knots 0])}] $slope 0.0]
+    }
+    if {$vds > [lindex $knots $last]} {
+        lassign [shift_at $spline [lindex $knots $last]] value slope
+        return [list [expr {$value + $slope * ($vds - [lindex $knots $last])}] $slope 0.0]
+    }
+
+    # interval by bisection
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {$vds < [lindex $knots $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set x0 [lindex $knots $low]
+    set x1 [lindex $knots $high]
+    set y0 [lindex [dict get $spline values] $low]
+    set y1 [lindex [dict get $spline values] $high]
+    if {[dict get $spline kind] eq "monotone"} {
+        return [hermite_at $x0 $x1 $y0 $y1 [lindex [dict get $spline slopes] $low] \
+            [lindex [dict get $spline slopes] $high] $vds]
+    }
+    set m0 [lindex [dict get $spline curvatures] $low]
+    set m1 [lindex [dict get $spline curvatures] $high]
+    set h [expr {$x1 - $x0}]
+    set a [expr {($x1 - $vds) / $h}]
+    set b [expr {($vds - $x0) / $h}]
+    return [list \
+        [expr {$a * $y0 + $b * $y1 + (($a ** 3 - $a) * $m0 + ($b ** 3 - $b) * $m1) * $h * $h / 6.0}] \
+        [expr {($y1 - $y0) / $h - (3.0 * $a * $a - 1.0) / 6.0 * $h * $m0 + (3.0 * $b * $b - 1.0) / 6.0 * $h * $m1}] \
+        [expr {$a * $m0 + $b * $m1}]]
+}
+
+proc pigtrim::core::hermite_at {x0 x1 y0 y1 d0 d1 x} {
+    set h [expr {$x1 - $x0}]
+    set t [expr {($x - $x0) / $h}]
+    return [list \
+        [expr {(2.0 * $t ** 3 - 3.0 * $t ** 2 + 1.0) * $y0 + ($t ** 3 - 2.0 * $t ** 2 + $t) * $h * $d0
+            + (-2.0 * $t ** 3 + 3.0 * $t ** 2) * $y1 + ($t ** 3 - $t ** 2) * $h * $d1}] \
+        [expr {((6.0 * $t ** 2 - 6.0 * $t) * $y0 + (-6.0 * $t ** 2 + 6.0 * $t) * $y1) / $h
+            + (3.0 * $t ** 2 - 4.0 * $t + 1.0) * $d0 + (3.0 * $t ** 2 - 2.0 * $t) * $d1}] \
+        [expr {((12.0 * $t - 6.0) * $y0 + (-12.0 * $t + 6.0) * $y1) / ($h * $h)
+            + ((6.0 * $t - 4.0) * $d0 + (6.0 * $t - 2.0) * $d1) / $h}]]
+}
+
+# Constants of equation 12 with each device's tabulated shift in place of
+# lambda_DS times V_DS. Each device dict carries a spline under "shift".
+proc pigtrim::core::shift_constants {nmos pmos vdd vt} {
+    set nn [dict get $nmos n]
+    set np [dict get $pmos n]
+    set constant [expr {log([dict get $pmos io] / [dict get $nmos io]) + ($vdd - [dict get $pmos vt0]) / ($np * $vt)
+        + [dict get $nmos vt0] / ($nn * $vt)}]
+    set constants [dict create form shift vdd $vdd vt $vt nn $nn np $np constant $constant \
+        neff [expr {1.0 / (1.0 / $nn + 1.0 / $np)}] \
+        nmos_shift [dict get $nmos shift] pmos_shift [dict get $pmos shift]]
+
+    # A table whose slope makes equation 12 rise anywhere would fold the
+    # transfer curve, and Newton could step past the fold unseen, so the
+    # whole output range is scanned once.
+    for {set vout 1e-4} {$vout < $vdd} {set vout [expr {$vout + 5e-4}]} {
+        if {!([lindex [shift_terms $constants $vout] 1] < 0.0)} {
+            error [format "pigtrim: the shift tables make equation 12 rise with V_OUT at %.4f V, so V_OUT is not unique" $vout]
+        }
+    }
+    return $constants
+}
+
+# g(V_OUT) of V_IN = n_eff V_T (constant + g), with its first and second
+# derivatives. g carries the shifts and the two rail terms of equation 6.
+proc pigtrim::core::shift_terms {constants vout} {
+    lassign [shift_at [dict get $constants nmos_shift] $vout] sn sn1 sn2
+    lassign [shift_at [dict get $constants pmos_shift] [expr {[dict get $constants vdd] - $vout}]] sp sp1 sp2
+    lassign [rail_ratios $constants $vout] upper lower
+    dict with constants {
+        return [list \
+            [expr {$sp / ($np * $vt) - $sn / ($nn * $vt)
+                + log(1.0 - exp(-($vdd - $vout) / $vt)) - log(1.0 - exp(-$vout / $vt))}] \
+            [expr {-$sp1 / ($np * $vt) - $sn1 / ($nn * $vt) - ($upper + $lower) / $vt}] \
+            [expr {$sp2 / ($np * $vt) - $sn2 / ($nn * $vt)
+                + ($lower * (1.0 + $lower) - $upper * (1.0 + $upper)) / ($vt * $vt)}]]
+    }
+}
+
+proc pigtrim::core::shift_residual {constants vin vout} {
+    set g [lindex [shift_terms $constants $vout] 0]
+    dict with constants {
+        return [expr {$g + $constant - $vin / ($neff * $vt)}]
+    }
+}
+
+# Exact A_V and A'_V of the shift form
+proc pigtrim::core::shift_gain {constants vout} {
+    lassign [shift_terms $constants $vout] g g1 g2
+    set scale [expr {[dict get $constants neff] * [dict get $constants vt]}]
+    return [list [expr {1.0 / ($scale * $g1)}] [expr {-$g2 / ($scale * $scale * $g1 ** 3)}]]
+}
+
+# ----------------------------------------------------------------------------
 # Sweep and figures
 # ----------------------------------------------------------------------------
 
@@ -146,9 +349,20 @@ proc pigtrim::core::extreme {curve column sense step} {
 
 # The curve runs over the bias V_B from 0 to V_DD. The inverter input is
 # V_B plus the offset that gate current leaves across R_B, and every figure
-# is given against V_B. Rows: V_B, V_IN, V_OUT, A_V, A'_V, k.
-proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
-    set constants [constants $nmos $pmos $vdd $vt]
+# is given against V_B. Rows: V_B, V_IN, V_OUT, A_V, A'_V, k. The paper's
+# form takes equations 14 and 17, the shift form its own exact derivatives.
+proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4} {form paper}} {
+    switch -- $form {
+        paper {
+            set constants [constants $nmos $pmos $vdd $vt]
+        }
+        shift {
+            set constants [shift_constants $nmos $pmos $vdd $vt]
+        }
+        default {
+            error "pigtrim: no form '$form' of the equation core (paper or shift)"
+        }
+    }
     set count [expr {int(round($vdd / $step))}]
     set curve {}
     set guess [expr {$vdd * (1.0 - 1e-6)}]
@@ -157,8 +371,13 @@ proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4}} {
         set vin [expr {$vb + $offset}]
         set vout [output $constants $vin $guess]
         set guess $vout
-        set avp [curvature $constants $vout]
-        lappend curve [list $vb $vin $vout [gain $constants $vout] $avp [expr {0.5 * $avp}]]
+        if {$form eq "shift"} {
+            lassign [shift_gain $constants $vout] av avp
+        } else {
+            set av [gain $constants $vout]
+            set avp [curvature $constants $vout]
+        }
+        lappend curve [list $vb $vin $vout $av $avp [expr {0.5 * $avp}]]
     }
 
     set vs {}
@@ -205,6 +424,26 @@ proc pigtrim::core::device {rows device length} {
         vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
 }
 
+# Both devices of a corner at the detector's channel lengths, from Table I
+# and the shift table in the parameter folder
+proc pigtrim::core::devices {params name sizing {kind natural}} {
+    set rows [pigtrim::extract::read_table [file join $params $name.csv]]
+    set shift_rows [pigtrim::extract::read_shift [file join $params $name.shift.csv]]
+    set devices {}
+    foreach device {nmos pmos} {
+        set length [dict get $sizing unit ${device}_l]
+        lappend devices [with_shift [device $rows $device $length] $shift_rows $device $length $kind]
+    }
+    return $devices
+}
+
+# The device with its shift spline from the rows of a CORNER.shift.csv table
+proc pigtrim::core::with_shift {device rows name length {kind natural}} {
+    lassign [pigtrim::extract::shift_knots $rows $name $length] knots values
+    dict set device shift [spline $knots $values $kind]
+    return $device
+}
+
 proc pigtrim::core::write_curve {path result} {
     set lines [list "vb_v,vin_v,vout_v,av,avp,k"]
     foreach point [dict get $result curve] {
@@ -214,8 +453,15 @@ proc pigtrim::core::write_curve {path result} {
 }
 
 proc pigtrim::core::json_device {table} {
-    return [format {{"n": %.10g, "io": %.10g, "vt0": %.10g, "lambda": %.10g}} \
+    set text [format {"n": %.10g, "io": %.10g, "vt0": %.10g, "lambda": %.10g} \
         [dict get $table n] [dict get $table io] [dict get $table vt0] [dict get $table lambda]]
+    if {[dict exists $table shift]} {
+        foreach {key field} {vds_v knots shift_v values} {
+            append text [format {, "%s": [%s]} $key \
+                [join [lmap value [dict get $table shift $field] {format %.10g $value}] {, }]]
+        }
+    }
+    return "\{$text\}"
 }
 
 proc pigtrim::core::write_summary {path name nmos pmos vdd temp result} {
@@ -240,7 +486,7 @@ proc pigtrim::core::summary_line {name result} {
     lassign [dict get $result avmin] avmin_at avmin
     lassign [dict get $result avp_min] avp_min_at avp_min
     lassign [dict get $result avp_max] avp_max_at avp_max
-    return [format "%-8s V_S %7.2f mV  min A_V %8.2f at %7.2f mV  A'_V %9.0f at %7.2f mV, %9.0f at %7.2f mV" \
+    return [format "%-14s V_S %7.2f mV  min A_V %8.2f at %7.2f mV  A'_V %9.0f at %7.2f mV, %9.0f at %7.2f mV" \
         $name [expr {1e3 * [dict get $result vs]}] $avmin [expr {1e3 * $avmin_at}] \
         $avp_min [expr {1e3 * $avp_min_at}] $avp_max [expr {1e3 * $avp_max_at}]]
 }

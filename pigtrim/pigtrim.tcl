@@ -102,25 +102,29 @@ proc pigtrim::solve_command {arguments} {
     set solved {}
     foreach name $names {
         set corner [pigtrim::spec::corner $spec $name]
-        set rows [pigtrim::extract::read_table [file join [dict get $value -params] $name.csv]]
-        set nmos [pigtrim::core::device $rows nmos [dict get $sizing unit nmos_l]]
-        set pmos [pigtrim::core::device $rows pmos [dict get $sizing unit pmos_l]]
+        lassign [pigtrim::core::devices [dict get $value -params] $name $sizing] nmos pmos
         set vdd [dict get $corner params vdet]
         set temp [dict get $corner temp]
-        set result [pigtrim::core::solve $nmos $pmos $vdd [pigtrim::model::thermal_voltage $temp] \
-            [expr {1e-3 * $offset}]]
-        lappend solved [list $name $nmos $pmos $vdd $temp $result]
+        set vt [pigtrim::model::thermal_voltage $temp]
+        set paper [pigtrim::core::solve $nmos $pmos $vdd $vt [expr {1e-3 * $offset}]]
+        set shift [pigtrim::core::solve $nmos $pmos $vdd $vt [expr {1e-3 * $offset}] 1e-4 shift]
+        lappend solved [list $name $nmos $pmos $vdd $temp $paper $shift]
     }
 
     set out [dict get $value -out]
     file mkdir $out
     foreach entry $solved {
-        lassign $entry name nmos pmos vdd temp result
-        pigtrim::core::write_curve [file join $out $name.csv] $result
-        pigtrim::core::write_summary [file join $out $name.json] $name $nmos $pmos $vdd $temp $result
+        lassign $entry name nmos pmos vdd temp paper shift
+        pigtrim::core::write_curve [file join $out $name.csv] $paper
+        pigtrim::core::write_summary [file join $out $name.json] $name \
+            [dict remove $nmos shift] [dict remove $pmos shift] $vdd $temp $paper
+        pigtrim::core::write_curve [file join $out $name.shift.csv] $shift
+        pigtrim::core::write_summary [file join $out $name.shift.json] $name $nmos $pmos $vdd $temp $shift
     }
     foreach entry $solved {
-        puts [pigtrim::core::summary_line [lindex $entry 0] [lindex $entry end]]
+        lassign $entry name nmos pmos vdd temp paper shift
+        puts [pigtrim::core::summary_line "$name paper" $paper]
+        puts [pigtrim::core::summary_line "$name shift" $shift]
     }
 }
 
