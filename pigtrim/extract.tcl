@@ -13,6 +13,13 @@ namespace eval pigtrim::extract {
     variable threshold_step 0.001
     variable slope_step    0.0005
     variable devices       {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable knot_first    20
+    variable knot_step     10
+    variable shift_below   0.050
+    variable shift_above   0.300
+    variable shift_step    0.0005
+    variable shift_header  device,w_um,l_um,vds_mv,vgs_mv,shift_mv
+    variable shift_display {20 50 100 150 250 350 500}
 }
 
 # ----------------------------------------------------------------------------
@@ -293,6 +300,275 @@ proc pigtrim::extract::inverter {folders corner} {
 }
 
 # ----------------------------------------------------------------------------
+# Shift of V_GS against V_DS
+# ----------------------------------------------------------------------------
+
+# Knots in mV from 20 mV to V_DD in steps of 10 mV. V_DD/2 must be a knot,
+# because the shift is tied to lambda_DS there.
+proc pigtrim::extract::knots {corner} {
+    variable knot_first
+    variable knot_step
+    set half [expr {0.5e3 * [dict get $corner params vdet]}]
+    set steps [expr {round(($half - $knot_first) / $knot_step)}]
+    if {$steps < 0 || abs($knot_first + $steps * $knot_step - $half) > 1e-6} {
+        error [format "pigtrim: V_DD/2 of corner %s (%g mV) is not a knot of the shift table (%d mV upwards in steps of %d mV)" \
+            [dict get $corner name] $half $knot_first $knot_step]
+    }
+    set last [expr {2 * ($knot_first + $steps * $knot_step)}]
+    set knots {}
+    for {set knot $knot_first} {$knot <= $last} {incr knot $knot_step} {
+        lappend knots $knot
+    }
+    return $knots
+}
+
+# One V_GS sweep per knot about the operating point. ngspice finds the
+# crossing itself, and on ln I_D rather than I_D, so that its linear
+# interpolation stays within about a microvolt.
+proc pigtrim::extract::shift_deck {corner device width length op level knots} {
+    variable shift_below
+    variable shift_above
+    variable shift_step
+    variable devices
+    set sign [expr {$device eq "pmos" ? -1 : 1}]
+    set lines [list \
+        "* $device shift W=$width L=$length at [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "vg g 0 0" \
+        "vd d 0 0" \
+        "xm d g 0 0 [dict get $devices $device] w=${width}u l=${length}u ng=1 m=1" \
+        ".control" \
+        "set num_threads=1" \
+        "set numdgt=10"]
+    foreach knot $knots {
+        lappend lines \
+            [format "alter vd dc=%.4f" [expr {$sign * 1e-3 * $knot}]] \
+            [format "dc vg %.6f %.6f %.6f" [expr {$sign * ($op - $shift_below)}] \
+                [expr {$sign * ($op + $shift_above)}] [expr {$sign * $shift_step}]] \
+            "let lcur = ln(abs(i(vd)))" \
+            [format "meas dc vgs_%d when lcur=%.12g" $knot $level] \
+            "print vgs_$knot" \
+            "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The first knot whose crossing ngspice could not find, or nothing
+proc pigtrim::extract::unreached {log} {
+    if {[catch {pigtrim::spec::read_text $log} text]} {
+        return {}
+    }
+    if {[regexp -line {^\s*meas dc vgs_(\d+) .*failed} $text -> knot]} {
+        return $knot
+    }
+    return {}
+}
+
+# |V_GS| at every knot, from the printout of a shift deck
+proc pigtrim::extract::read_crossings {log knots where} {
+    set knot [unreached $log]
+    if {$knot ne {}} {
+        error "pigtrim: $where never reaches its operating current at V_DS = $knot mV ($log)"
+    }
+    set text [pigtrim::spec::read_text $log]
+    set found {}
+    foreach {line knot value} [regexp -all -inline -line {^vgs_(\d+) = (\S+)$} $text] {
+        if {[dict exists $found $knot]} {
+            error "pigtrim: $log gives V_GS at V_DS = $knot mV twice"
+        }
+        dict set found $knot [expr {abs([pigtrim::spec::number $value "vgs_$knot in $log"])}]
+    }
+    set crossings {}
+    foreach knot $knots {
+        if {![dict exists $found $knot]} {
+            error "pigtrim: $log has no V_GS at V_DS = $knot mV for $where"
+        }
+        lappend crossings [dict get $found $knot]
+        dict unset found $knot
+    }
+    if {[dict size $found]} {
+        error "pigtrim: $log gives V_GS at V_DS = [join [dict keys $found] {, }] mV, which are not knots"
+    }
+    return $crossings
+}
+
+# Shift in volts at each knot, with V_GS in volts and knots in mV. It is
+# lambda_DS V_ref at the reference knot, and elsewhere it carries the model
+# of Table I through the measured V_GS at the operating current.
+proc pigtrim::extract::shift_values {knots crossings reference n lambda vt} {
+    set index [lsearch -exact $knots $reference]
+    if {$index < 0 || [llength $crossings] != [llength $knots]} {
+        error "pigtrim: the shift needs V_GS at every knot, including $reference mV"
+    }
+    set vref [expr {1e-3 * $reference}]
+    set vgs_ref [lindex $crossings $index]
+    set shifts {}
+    foreach knot $knots vgs $crossings {
+        set vds [expr {1e-3 * $knot}]
+        lappend shifts [expr {$lambda * $vref + ($vgs_ref - $vgs)
+            + $n * $vt * (log(1.0 - exp(-$vref / $vt)) - log(1.0 - exp(-$vds / $vt)))}]
+    }
+    return $shifts
+}
+
+# The second batch starts from the operating point and the current of Table
+# I as printed, so that the two files agree at V_DD/2. It returns the lines
+# of each corner's shift table.
+proc pigtrim::extract::shift_tables {tables work_dir workers} {
+    variable slope_step
+    set runs {}
+    foreach {corner results} $tables {
+        set name [dict get $corner name]
+        set vdd [dict get $corner params vdet]
+        set knots [knots $corner]
+        set numeric {w_um l_um n op_mv lambda_ds}
+        foreach row [rows_from_lines [csv_lines $results] "Table I of $name" $numeric $numeric] {
+            set device [dict get $row device]
+            set length [format %g [dict get $row l_um]]
+            set op [expr {1e-3 * [dict get $row op_mv]}]
+            set slope [read_sweep [file join $work_dir $name ${device}_l$length slope.dat] $vdd $slope_step]
+            set folder [file join $work_dir $name ${device}_l${length}_shift]
+            file delete -force $folder
+            pigtrim::ngspice::prepare $folder [shift_deck $corner $device [dict get $row w_um] $length \
+                $op [log_current_at $slope $op] $knots]
+            lappend runs [dict create corner $corner row $row folder $folder knots $knots \
+                where "the $device at L = $length um at $name"]
+        }
+    }
+
+    # A failed meas also fails the run, so its knot is named first
+    if {[catch {pigtrim::ngspice::run_all [lmap run $runs {dict get $run folder}] $workers} message]} {
+        foreach run $runs {
+            set knot [unreached [file join [dict get $run folder] run.log]]
+            if {$knot ne {}} {
+                error "pigtrim: [dict get $run where] never reaches its operating current at V_DS = $knot mV"
+            }
+        }
+        error $message
+    }
+
+    set shifts {}
+    foreach run $runs {
+        dict with run {
+            set crossings [read_crossings [file join $folder run.log] $knots $where]
+            set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]
+            set values [shift_values $knots $crossings [expr {[lindex $knots end] / 2}] \
+                [dict get $row n] [dict get $row lambda_ds] $vt]
+            dict lappend shifts [dict get $corner name] [dict create device [dict get $row device] \
+                w_um [dict get $row w_um] l_um [dict get $row l_um] knots $knots vgs $crossings shift $values]
+        }
+    }
+    return [dict map {name entries} $shifts {shift_lines $entries}]
+}
+
+# NMOS before PMOS, each in the order of the grid
+proc pigtrim::extract::shift_lines {entries} {
+    variable shift_header
+    set lines [list $shift_header]
+    foreach device {nmos pmos} {
+        foreach entry $entries {
+            if {[dict get $entry device] ne $device} {
+                continue
+            }
+            foreach knot [dict get $entry knots] vgs [dict get $entry vgs] shift [dict get $entry shift] {
+                lappend lines [join [list $device [format %g [dict get $entry w_um]] [format %g [dict get $entry l_um]] \
+                    $knot [format %.5f [expr {1e3 * $vgs}]] [format %.5f [expr {1e3 * $shift}]]] ,]
+            }
+        }
+    }
+    return $lines
+}
+
+# The rows of a CORNER.shift.csv table. Table I beside it, CORNER.csv, must
+# hold exactly the same devices and lengths.
+proc pigtrim::extract::read_shift {path {table_path {}}} {
+    variable shift_header
+    if {$table_path eq {} && ![regsub {\.shift\.csv$} $path .csv table_path]} {
+        error "pigtrim: $path is not named CORNER.shift.csv, so its Table I is unknown"
+    }
+    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    if {[string trim [lindex $lines 0]] ne $shift_header} {
+        error "pigtrim: $path does not begin with the header $shift_header"
+    }
+    set numeric {w_um l_um vds_mv vgs_mv shift_mv}
+    set rows [rows_from_lines $lines $path [list device {*}$numeric] $numeric]
+    if {![llength $rows]} {
+        error "pigtrim: $path holds no rows"
+    }
+
+    # Blocks of one device and length, knots ascending
+    set blocks {}
+    set number 1
+    foreach row $rows {
+        incr number
+        dict with row {}
+        if {$device ni {nmos pmos}} {
+            error "pigtrim: line $number of $path names the device '$device', not nmos or pmos"
+        }
+        set key [list $device $l_um]
+        if {[dict exists $blocks $key]} {
+            set knots [dict get $blocks $key knots]
+            if {$vds_mv in $knots} {
+                error "pigtrim: $path has more than one $device row at L = [format %g $l_um] um and V_DS = [format %g $vds_mv] mV"
+            }
+            if {$vds_mv < [lindex $knots end]} {
+                error "pigtrim: the knots of $device at L = [format %g $l_um] um in $path do not ascend at line $number"
+            }
+            if {$w_um != [dict get $blocks $key w_um]} {
+                error "pigtrim: $path gives $device at L = [format %g $l_um] um two widths"
+            }
+            dict set blocks $key knots [list {*}$knots $vds_mv]
+        } else {
+            dict set blocks $key [dict create w_um $w_um knots [list $vds_mv]]
+        }
+    }
+    set first [lindex [dict values $blocks] 0]
+    if {[llength [dict get $first knots]] < 3} {
+        error "pigtrim: $path holds fewer than three knots for each device and length"
+    }
+    dict for {key block} $blocks {
+        if {[dict get $block knots] ne [dict get $first knots]} {
+            error "pigtrim: $path has other knots for [lindex $key 0] at L = [format %g [lindex $key 1]] um than for [lindex [dict keys $blocks] 0 0] at L = [format %g [lindex [dict keys $blocks] 0 1]] um"
+        }
+    }
+
+    # Same devices, lengths and widths as Table I
+    foreach row [read_table $table_path] {
+        set key [list [dict get $row device] [dict get $row l_um]]
+        if {![dict exists $blocks $key]} {
+            error "pigtrim: $path has no shift of [lindex $key 0] at L = [format %g [lindex $key 1]] um, which $table_path has"
+        }
+        if {[dict get $blocks $key w_um] != [dict get $row w_um]} {
+            error "pigtrim: $path and $table_path give [lindex $key 0] at L = [format %g [lindex $key 1]] um other widths"
+        }
+        dict unset blocks $key
+    }
+    if {[dict size $blocks]} {
+        set key [lindex [dict keys $blocks] 0]
+        error "pigtrim: $path has a shift of [lindex $key 0] at L = [format %g [lindex $key 1]] um, which $table_path lacks"
+    }
+    return $rows
+}
+
+# Knots and shifts of one device and length, in volts
+proc pigtrim::extract::shift_knots {rows device length} {
+    set voltages {}
+    set shifts {}
+    foreach row $rows {
+        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+            lappend voltages [expr {1e-3 * [dict get $row vds_mv]}]
+            lappend shifts [expr {1e-3 * [dict get $row shift_mv]}]
+        }
+    }
+    if {![llength $voltages]} {
+        error "pigtrim: the shift table has no $device rows at L = [format %g $length] um"
+    }
+    return [list $voltages $shifts]
+}
+
+# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
@@ -341,10 +617,14 @@ proc pigtrim::extract::table_one {corner results} {
 # must be present, and the numeric ones hold the numbers read.
 proc pigtrim::extract::read_csv {path required numeric} {
     set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    return [rows_from_lines $lines $path $required $numeric]
+}
+
+proc pigtrim::extract::rows_from_lines {lines where required numeric} {
     set header [split [lindex $lines 0] ,]
     foreach key $required {
         if {$key ni $header} {
-            error "pigtrim: $path has no column $key"
+            error "pigtrim: $where has no column $key"
         }
     }
     set rows {}
@@ -353,12 +633,12 @@ proc pigtrim::extract::read_csv {path required numeric} {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
-            error "pigtrim: unparsed line $number in $path: $line"
+            error "pigtrim: unparsed line $number in $where: $line"
         }
         set row {}
         foreach key $header value $fields {
             if {$key in $numeric} {
-                set value [pigtrim::spec::number $value "$key on line $number of $path"]
+                set value [pigtrim::spec::number $value "$key on line $number of $where"]
             }
             dict set row $key $value
         }
@@ -411,8 +691,53 @@ proc pigtrim::extract::markdown {spec params_dir length} {
             error "pigtrim: $name.csv has $found rows at L = $length um, not 2"
         }
         append text [format "\nV_S predicted from the table: %.2f mV.\n\n" $vs]
+        append text [shift_markdown [read_shift [file join $params_dir $name.shift.csv]] $length]
     }
     return [string trimright $text]
+}
+
+# A few knots of the shift table at one channel length, with the local
+# lambda_DS taken over the neighbouring knots (one-sided at the ends)
+proc pigtrim::extract::shift_markdown {rows length} {
+    variable shift_display
+    set text "Shift of V_GS against V_DS at the operating current:\n\n"
+    append text "| V_DS (mV) | NMOS V_GS (mV) | NMOS shift (mV) | NMOS local lambda_DS "
+    append text "| PMOS V_GS (mV) | PMOS shift (mV) | PMOS local lambda_DS |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    foreach device {nmos pmos} {
+        set knots($device) {}
+        foreach row $rows {
+            if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+                lappend knots($device) [dict get $row vds_mv]
+                lappend vgs($device) [dict get $row vgs_mv]
+                lappend shift($device) [dict get $row shift_mv]
+            }
+        }
+        if {![llength $knots($device)]} {
+            error "pigtrim: the shift table has no $device rows at L = [format %g $length] um"
+        }
+    }
+    set last [expr {[llength $knots(nmos)] - 1}]
+    foreach voltage $shift_display {
+        if {$voltage > [lindex $knots(nmos) end]} {
+            continue
+        }
+        set index [lsearch -exact -real $knots(nmos) $voltage]
+        if {$index < 0} {
+            error "pigtrim: $voltage mV is not a knot of the shift table"
+        }
+        set below [expr {max($index - 1, 0)}]
+        set above [expr {min($index + 1, $last)}]
+        set cells [list $voltage]
+        foreach device {nmos pmos} {
+            set local [expr {([lindex $shift($device) $above] - [lindex $shift($device) $below])
+                / ([lindex $knots($device) $above] - [lindex $knots($device) $below])}]
+            lappend cells [format %.2f [lindex $vgs($device) $index]] [format %.3f [lindex $shift($device) $index]] \
+                [format %.4f $local]
+        }
+        append text "| [join $cells { | }] |\n"
+    }
+    return "$text\n"
 }
 
 proc pigtrim::extract::write_lines {path lines} {
@@ -438,6 +763,9 @@ proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {na
     }
     set corners [lmap name $names {pigtrim::spec::corner $spec $name}]
     set widths [dict create nmos [dict get $sizing unit nmos_w] pmos [dict get $sizing unit pmos_w]]
+    foreach corner $corners {
+        knots $corner
+    }
     pigtrim::ngspice::kit_setup
 
     set folders {}
@@ -452,7 +780,8 @@ proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {na
         }
     }
     pigtrim::ngspice::run_all $folders $workers
-    write_tables [collect $spec $names [dict get $grid lengths] $widths $work_dir] $out_dir
+    set tables [collect $spec $names [dict get $grid lengths] $widths $work_dir]
+    write_tables $tables [shift_tables $tables $work_dir $workers] $out_dir
 }
 
 proc pigtrim::extract::collect {spec names lengths widths work_dir} {
@@ -473,11 +802,16 @@ proc pigtrim::extract::collect {spec names lengths widths work_dir} {
     return $tables
 }
 
-proc pigtrim::extract::write_tables {tables out_dir} {
+proc pigtrim::extract::write_tables {tables shifts out_dir} {
     set files {}
     set report {}
     foreach {corner results} $tables {
-        lappend files [file join $out_dir [dict get $corner name].csv] [csv_lines $results]
+        set name [dict get $corner name]
+        if {![dict exists $shifts $name]} {
+            error "pigtrim: no shift table for corner $name"
+        }
+        lappend files [file join $out_dir $name.csv] [csv_lines $results] \
+            [file join $out_dir $name.shift.csv] [dict get $shifts $name]
         lappend report [table_one $corner $results] ""
     }
     file mkdir $out_dir

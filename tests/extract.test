@@ -190,10 +190,33 @@ test no-table-on-error {a refused corner writes no table} -body {
     set spec [pigtrim::spec::load [file join $cases spec.json]]
     set failed [catch {
         pigtrim::extract::write_tables [pigtrim::extract::collect $spec tt_27 2 \
-            [dict create nmos 0.3 pmos 0.3] $work] $out
+            [dict create nmos 0.3 pmos 0.3] $work] {} $out
     } message]
     list $failed [file exists [file join $out tt_27.csv]]
 } -result {1 0}
+
+# The synthetic pair, fitted from its own sweeps, before the NMOS slope sweep
+# is raised a millionfold to a current that the kit's device never carries
+# inside the window of the shift sweep
+test unreached-knot {a knot never reached stops the run, naming corner, device, length and V_DS} -body {
+    set work [makeDirectory unreached_runs]
+    set pair [synthetic_pair unreached_pair]
+    file mkdir [file join $work tt_27]
+    file copy [dict get $pair nmos] [file join $work tt_27 nmos_l2]
+    file copy [dict get $pair pmos] [file join $work tt_27 pmos_l2]
+    set spec [pigtrim::spec::load [file join $cases spec.json]]
+    set tables [pigtrim::extract::collect $spec tt_27 2 [dict create nmos 0.3 pmos 0.3] $work]
+    set path [file join $work tt_27 nmos_l2 slope.dat]
+    set raised {}
+    foreach line [split [string trim [pigtrim::spec::read_text $path]] \n] {
+        lassign $line vgs current
+        lappend raised [format "%.8e %.8e" $vgs [expr {1e6 * $current}]]
+    }
+    set channel [open $path w]
+    puts $channel [join $raised \n]
+    close $channel
+    pigtrim::extract::shift_tables $tables $work 2
+} -returnCodes error -result {pigtrim: the nmos at L = 2 um at tt_27 never reaches its operating current at V_DS = 20 mV}
 
 test missing-corner {a corner that the specification lacks is an error before any run} -body {
     pigtrim::extract::run [file join $cases spec.json] [file join $cases sizing.json] \
@@ -282,6 +305,18 @@ test markdown {the tables take V_S from the rows of their own length} -body {
     list [regexp {V_S predicted from the table: 171.78 mV} $text] [regexp -all {\| NMOS \|} $text]
 } -result {1 1}
 
+test markdown-shift {each corner has its shift at seven knots, with the local lambda_DS over the neighbours} -body {
+    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 2]
+    set rows [regexp -all -inline -line {^\| (20|250|500) \| .*$} $text]
+    list [regexp -all -line {^\| [0-9]+ \| [0-9.]+ \| -?[0-9.]+ \| -?[0-9.]+ \| } $text] \
+        [lindex $rows 0] [lindex $rows 2] [lindex $rows 4]
+} -result {7 {| 20 | 202.00 | -3.752 | 0.2306 | 363.63 | -11.394 | 0.5818 |} {| 250 | 171.78 | 5.242 | 0.0225 | 328.22 | 0.430 | 0.0021 |} {| 500 | 166.93 | 10.092 | 0.0167 | 327.86 | 0.787 | 0.0010 |}}
+
+test markdown-no-shift {a corner without its shift table is an error naming the file} -body {
+    set input [file join $root tests cases input]
+    pigtrim::extract::markdown [pigtrim::spec::load [file join $input spec.json]] [file join $input params_shift_missing] 2
+} -returnCodes error -match glob -result {pigtrim: cannot read *params_shift_missing/ff_85.shift.csv}
+
 test markdown-length {a length without rows is an error} -body {
     pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 3
 } -returnCodes error -match glob -result {*has 0 rows at L = 3 um, not 2}
@@ -303,7 +338,8 @@ test same-device-two-lengths {one device at two lengths is two rows} -body {
 # ----------------------------------------------------------------------------
 
 # One corner and one length with ngspice, through the command. The stored
-# table and printout were written by the extraction of commit 4ecded4.
+# table and printout were written by the extraction of commit 4ecded4, and
+# the shift table by the first extraction that wrote one.
 source [file join $root pigtrim pigtrim.tcl]
 set stored [file join $cases run]
 
@@ -311,8 +347,8 @@ test whole-run {pigtrim extract at tt_27 and 2 um writes its table and prints Ta
     set out [file join [makeDirectory whole_run] params]
     pigtrim::main [list extract -spec [file join $cases spec.json] -sizing [file join $cases sizing.json] \
         -grid [file join $cases grid.json] -out $out -work [makeDirectory whole_run_work] -jobs 2]
-    glob -tails -directory $out *
-} -output [pigtrim::spec::read_text [file join $stored stdout.txt]] -result tt_27.csv
+    lsort [glob -tails -directory $out *]
+} -output [pigtrim::spec::read_text [file join $stored stdout.txt]] -result {tt_27.csv tt_27.shift.csv}
 
 test whole-run-table {the table of the whole run meets the stored one within 0.1 percent} -body {
     set found [split [string trim [pigtrim::spec::read_text [file join [temporaryDirectory] whole_run params tt_27.csv]]] \n]
@@ -331,6 +367,48 @@ test whole-run-table {the table of the whole run meets the stored one within 0.1
         foreach value [lrange $values 3 end] expected [lrange $references 3 end] column {n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id} {
             if {abs($value - $expected) > 1e-3 * abs($expected) + 1e-5} {
                 lappend misses "[lindex $values 0] $column $value"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# 1 uV is about ten times the rounding of meas, and a run on the same kit
+# and ngspice gives the same figures
+test whole-run-shift {the shift table of the whole run meets the stored one within 1 uV} -body {
+    set path [file join [temporaryDirectory] whole_run params tt_27.shift.csv]
+    set found [pigtrim::extract::read_shift $path]
+    set known [pigtrim::extract::read_shift [file join $stored tt_27.shift.csv]]
+    set misses {}
+    if {[llength $found] != [llength $known] || [llength $found] != 98} {
+        lappend misses "[llength $found] rows"
+    }
+    foreach row $found reference $known {
+        foreach key {device w_um l_um vds_mv} {
+            if {[dict get $row $key] ne [dict get $reference $key]} {
+                lappend misses "$key [dict get $row $key]"
+            }
+        }
+        foreach key {vgs_mv shift_mv} {
+            if {abs([dict get $row $key] - [dict get $reference $key]) > 1e-3} {
+                lappend misses "[dict get $row device] [dict get $row vds_mv] $key [dict get $row $key]"
+            }
+        }
+    }
+    list [lindex [split [pigtrim::spec::read_text $path] \n] 0] $misses
+} -result {device,w_um,l_um,vds_mv,vgs_mv,shift_mv {}}
+
+test whole-run-shift-reference {the shift of the whole run is lambda_DS V_DS at V_DD/2 and V_GS there is op_mv} -body {
+    set params [file join [temporaryDirectory] whole_run params]
+    set misses {}
+    foreach row [pigtrim::extract::read_table [file join $params tt_27.csv]] {
+        foreach shift [pigtrim::extract::read_shift [file join $params tt_27.shift.csv]] {
+            if {[dict get $shift device] ne [dict get $row device] || [dict get $shift vds_mv] != 250} {
+                continue
+            }
+            if {abs([dict get $shift shift_mv] - 250 * [dict get $row lambda_ds]) > 1e-5
+                || abs([dict get $shift vgs_mv] - [dict get $row op_mv]) > 1e-3} {
+                lappend misses $shift
             }
         }
     }
