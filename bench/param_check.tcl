@@ -9,11 +9,16 @@ foreach part {model spec ngspice extract} {
 }
 
 namespace eval param_check {
-    variable corners   {tt_27 ff_85}
-    variable tolerance 0.10
+    variable corners         {tt_27 ff_85}
+    variable tolerance       0.10
     # V_DS of the point, away from the V_DD/2 of the fit so that the sense
     # of lambda_DS matters
-    variable vds       0.45
+    variable vds             0.45
+    variable shift_corner    ff_85
+    variable shift_tolerance 0.03
+    # Off-knot points of the shift table, one where it is steep and one near
+    # V_DD, so that a table read backwards moves both
+    variable shift_vds       {0.045 0.455}
 }
 
 # ----------------------------------------------------------------------------
@@ -32,6 +37,20 @@ proc param_check::table {path device length} {
     error "param check: $path has no $device row at L = [format %g $length] um"
 }
 
+# Splines of the shift and of V_GS at the operating current, for one device
+# and channel length of a CORNER.shift.csv table
+proc param_check::shift_table {path device length} {
+    set rows [pigtrim::extract::read_shift $path]
+    lassign [pigtrim::extract::shift_knots $rows $device $length] knots shifts
+    set voltages {}
+    foreach row $rows {
+        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+            lappend voltages [expr {1e-3 * [dict get $row vgs_mv]}]
+        }
+    }
+    return [dict create shift [spline $knots $shifts] vgs [spline $knots $voltages]]
+}
+
 proc param_check::simulated_current {log} {
     set text [pigtrim::spec::read_text $log]
     set found [regexp -all -inline -line {^drain_current = (\S+)$} $text]
@@ -42,16 +61,104 @@ proc param_check::simulated_current {log} {
 }
 
 # ----------------------------------------------------------------------------
+# Shift table
+# ----------------------------------------------------------------------------
+
+# Natural cubic spline through the knots, by the tridiagonal system of its
+# second derivatives, which are zero at both ends
+proc param_check::spline {knots values} {
+    set count [llength $knots]
+    if {$count < 3 || [llength $values] != $count} {
+        error "param check: a spline needs at least three knots with a value each"
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set step [expr {[lindex $knots [expr {$i + 1}]] - [lindex $knots $i]}]
+        if {$step <= 0.0} {
+            error "param check: the knots of the shift table do not ascend"
+        }
+        lappend steps $step
+    }
+
+    # Forward sweep of the Thomas algorithm over the inner knots
+    set diagonal {}
+    set right {}
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set below [lindex $steps [expr {$i - 1}]]
+        set above [lindex $steps $i]
+        set d [expr {2.0 * ($below + $above)}]
+        set r [expr {6.0 * (([lindex $values [expr {$i + 1}]] - [lindex $values $i]) / $above
+            - ([lindex $values $i] - [lindex $values [expr {$i - 1}]]) / $below)}]
+        if {$i > 1} {
+            set factor [expr {$below / [lindex $diagonal end]}]
+            set d [expr {$d - $factor * $below}]
+            set r [expr {$r - $factor * [lindex $right end]}]
+        }
+        lappend diagonal $d
+        lappend right $r
+    }
+
+    # Back substitution
+    set inner [lrepeat [llength $diagonal] 0.0]
+    for {set i [expr {[llength $diagonal] - 1}]} {$i >= 0} {incr i -1} {
+        set next [expr {$i + 1 < [llength $diagonal] ? [lindex $inner [expr {$i + 1}]] : 0.0}]
+        lset inner $i [expr {([lindex $right $i] - [lindex $steps [expr {$i + 1}]] * $next) / [lindex $diagonal $i]}]
+    }
+    return [dict create knots $knots values $values second [list 0.0 {*}$inner 0.0]]
+}
+
+# The spline inside the knots and a straight line of its end slope beyond
+proc param_check::spline_at {spline x} {
+    set knots [dict get $spline knots]
+    set values [dict get $spline values]
+    set second [dict get $spline second]
+    set last [expr {[llength $knots] - 1}]
+    if {$x < [lindex $knots 0]} {
+        set h [expr {[lindex $knots 1] - [lindex $knots 0]}]
+        set slope [expr {([lindex $values 1] - [lindex $values 0]) / $h - $h * [lindex $second 1] / 6.0}]
+        return [expr {[lindex $values 0] + $slope * ($x - [lindex $knots 0])}]
+    }
+    if {$x > [lindex $knots $last]} {
+        set h [expr {[lindex $knots $last] - [lindex $knots $last-1]}]
+        set slope [expr {([lindex $values $last] - [lindex $values $last-1]) / $h + $h * [lindex $second $last-1] / 6.0}]
+        return [expr {[lindex $values $last] + $slope * ($x - [lindex $knots $last])}]
+    }
+    set i 0
+    while {$i < $last - 1 && $x > [lindex $knots $i+1]} {
+        incr i
+    }
+    set x0 [lindex $knots $i]
+    set x1 [lindex $knots $i+1]
+    set h [expr {$x1 - $x0}]
+    set m0 [lindex $second $i]
+    set m1 [lindex $second $i+1]
+    set y0 [lindex $values $i]
+    set y1 [lindex $values $i+1]
+    return [expr {$m0 * ($x1 - $x)**3 / (6.0 * $h) + $m1 * ($x - $x0)**3 / (6.0 * $h)
+        + ($y0 / $h - $m0 * $h / 6.0) * ($x1 - $x) + ($y1 / $h - $m1 * $h / 6.0) * ($x - $x0)}]
+}
+
+# Drain current of equation 6 with the tabulated shift in place of lambda_DS V_DS
+proc param_check::shift_current {table spline vgs vds vt} {
+    dict with table {
+        set shift [spline_at $spline $vds]
+        return [expr {$io * exp(($vgs - $vt0 + $shift) / ($n * $vt)) * (1.0 - exp(-$vds / $vt))}]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-proc param_check::judge {model simulated} {
+proc param_check::judge {model simulated {limit {}}} {
     variable tolerance
+    if {$limit eq {}} {
+        set limit $tolerance
+    }
     if {$simulated <= 0.0} {
         return [list "simulated current $simulated A is not positive"]
     }
     set ratio [expr {$model / $simulated}]
-    if {abs($ratio - 1.0) > $tolerance} {
+    if {abs($ratio - 1.0) > $limit} {
         return [list [format "parameter check mismatch: model %.4g A is %.3f times ngspice %.4g A" \
             $model $ratio $simulated]]
     }
@@ -62,13 +169,13 @@ proc param_check::judge {model simulated} {
 # Command
 # ----------------------------------------------------------------------------
 
-proc param_check::deck {corner device table vds} {
+proc param_check::deck {corner device table vgs vds} {
     set sign [expr {$device eq "pmos" ? -1 : 1}]
     return [join [list \
         "* $device point at [dict get $corner name]" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        "vg g 0 [expr {$sign * [dict get $table op]}]" \
+        "vg g 0 [expr {$sign * $vgs}]" \
         "vd d 0 [expr {$sign * $vds}]" \
         "xm d g 0 0 sg13_lv_$device w=[dict get $table width]u l=[dict get $table length]u ng=1 m=1" \
         ".control" \
@@ -80,40 +187,82 @@ proc param_check::deck {corner device table vds} {
         ".end"] \n]
 }
 
-# Every input is read before the first run folder is made
+# Model current of a point, from Table I alone or with the shift table
+proc param_check::model_current {point} {
+    set vt [pigtrim::model::thermal_voltage [dict get $point corner temp]]
+    set table [dict get $point table]
+    set vgs [dict get $point vgs]
+    set vds [dict get $point vds]
+    if {[dict get $point kind] eq "shift"} {
+        return [shift_current $table [dict get $point shift shift] $vgs $vds $vt]
+    }
+    return [pigtrim::model::current $table $vgs $vds $vt]
+}
+
+# Table I at the operating point of each device, and the shift table at
+# V_GS of its own operating current. Every input is read before the first
+# run folder is made.
 proc param_check::main {spec_path sizing_path params work {workers 0}} {
     variable corners
     variable vds
+    variable tolerance
+    variable shift_corner
+    variable shift_tolerance
+    variable shift_vds
     set spec [pigtrim::spec::load $spec_path]
     set sizing [pigtrim::spec::sizing $sizing_path]
     set points {}
-    foreach name $corners {
+    set names $corners
+    if {$shift_corner ni $names} {
+        lappend names $shift_corner
+    }
+    foreach name $names {
         set corner [pigtrim::spec::corner $spec $name]
         foreach device {nmos pmos} {
             set length [dict get $sizing unit ${device}_l]
             set table [table [file join $params $name.csv] $device $length]
             dict set table width [dict get $sizing unit ${device}_w]
             dict set table length $length
-            lappend points [list $corner $device $table [file join $work $name $device]]
+            set point [dict create corner $corner device $device table $table]
+            if {$name in $corners} {
+                lappend points [dict merge $point [dict create kind table vgs [dict get $table op] vds $vds \
+                    limit $tolerance folder [file join $work $name $device]]]
+            }
+            if {$name eq $shift_corner} {
+                set shift [shift_table [file join $params $name.shift.csv] $device $length]
+                foreach voltage $shift_vds {
+                    set knot [format %g [expr {1e3 * $voltage}]]
+                    lappend points [dict merge $point [dict create kind shift shift $shift \
+                        vgs [spline_at [dict get $shift vgs] $voltage] vds $voltage limit $shift_tolerance \
+                        folder [file join $work $name ${device}_shift_$knot]]]
+                }
+            }
         }
     }
     foreach point $points {
-        lassign $point corner device table folder
-        pigtrim::ngspice::prepare $folder [deck $corner $device $table $vds]
+        pigtrim::ngspice::prepare [dict get $point folder] [deck [dict get $point corner] [dict get $point device] \
+            [dict get $point table] [dict get $point vgs] [dict get $point vds]]
     }
-    pigtrim::ngspice::run_all [lmap point $points {lindex $point 3}] $workers
+    pigtrim::ngspice::run_all [lmap point $points {dict get $point folder}] $workers
 
     set faults {}
-    puts [format "%-8s %-6s %-9s %-9s %-12s %-12s %s" corner device {V_GS mV} {V_DS mV} {model A} {ngspice A} ratio]
+    puts [format "%-8s %-6s %-6s %-9s %-9s %-12s %-12s %s" corner device table {V_GS mV} {V_DS mV} {model A} {ngspice A} ratio]
     foreach point $points {
-        lassign $point corner device table folder
-        set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]
-        set model [pigtrim::model::current $table [dict get $table op] $vds $vt]
-        set simulated [simulated_current [file join $folder run.log]]
-        puts [format "%-8s %-6s %-9.1f %-9.1f %-12.4g %-12.4g %.3f" [dict get $corner name] $device \
-            [expr {1e3 * [dict get $table op]}] [expr {1e3 * $vds}] $model $simulated [expr {$model / $simulated}]]
-        foreach fault [judge $model $simulated] {
-            lappend faults "[dict get $corner name] $device: $fault"
+        set model [model_current $point]
+        set simulated [simulated_current [file join [dict get $point folder] run.log]]
+        set name [dict get $point corner name]
+        set device [dict get $point device]
+        set voltage [expr {1e3 * [dict get $point vds]}]
+        set shifted [expr {[dict get $point kind] eq "shift"}]
+        puts [format "%-8s %-6s %-6s %-9.1f %-9.1f %-12.4g %-12.4g %.3f" $name $device \
+            [expr {$shifted ? "shift" : "I"}] [expr {1e3 * [dict get $point vgs]}] $voltage \
+            $model $simulated [expr {$model / $simulated}]]
+        foreach fault [judge $model $simulated [dict get $point limit]] {
+            if {$shifted} {
+                lappend faults [format "%s %s shift table at %g mV: %s" $name $device $voltage $fault]
+            } else {
+                lappend faults "$name $device: $fault"
+            }
         }
     }
     foreach fault $faults {
@@ -122,7 +271,7 @@ proc param_check::main {spec_path sizing_path params work {workers 0}} {
     if {[llength $faults]} {
         return 1
     }
-    puts "parameter tables agree with ngspice"
+    puts "parameter and shift tables agree with ngspice"
     return 0
 }
 

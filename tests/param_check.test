@@ -35,6 +35,144 @@ test factor-two {a factor of two either way fails} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
+# Shift tolerance, in both orders
+# ----------------------------------------------------------------------------
+
+foreach {name ratio verdict} {
+    inside-above 1.0299 0
+    past-above   1.0301 1
+    inside-below 0.9701 0
+    past-below   0.9699 1
+} {
+    test shift-$name "a shift point with model $ratio times ngspice gives $verdict faults" -body {
+        llength [param_check::judge [expr {[set ratio] * 1e-8}] 1e-8 $param_check::shift_tolerance]
+    } -result $verdict
+}
+
+test shift-default-tolerance {without a limit the Table I tolerance applies} -body {
+    list [llength [param_check::judge 1.05e-8 1e-8]] [llength [param_check::judge 1.05e-8 1e-8 0.03]]
+} -result {0 1}
+
+# ----------------------------------------------------------------------------
+# Spline
+# ----------------------------------------------------------------------------
+
+# Knots 0, 1, 2 with values 0, 1, 0 give a second derivative of -3 at the
+# middle knot, 0.6875 at 0.5 and an end slope of 1.5 on either side
+test spline-hand {the natural spline meets the worked example inside and beyond the knots} -body {
+    set spline [param_check::spline {0.0 1.0 2.0} {0.0 1.0 0.0}]
+    lmap x {0.0 0.5 1.0 1.5 2.0 -1.0 3.0} {format %.6f [param_check::spline_at $spline $x]}
+} -result {0.000000 0.687500 1.000000 0.687500 0.000000 -1.500000 -1.500000}
+
+test spline-line {a straight line is kept exactly, inside and beyond the knots} -body {
+    set knots {0.02 0.03 0.05 0.08 0.13}
+    set spline [param_check::spline $knots [lmap x $knots {expr {0.02 * $x - 0.001}}]]
+    set worst 0.0
+    foreach x {0.0 0.02 0.025 0.07 0.13 0.2} {
+        set worst [expr {max($worst, abs([param_check::spline_at $spline $x] - (0.02 * $x - 0.001)))}]
+    }
+    expr {$worst < 1e-15}
+} -result 1
+
+test spline-knots {the spline passes through every knot of a curved table} -body {
+    set knots {0.02 0.03 0.04 0.05 0.06 0.07}
+    set values [lmap x $knots {expr {-0.05 * exp(-$x / 0.015)}}]
+    set spline [param_check::spline $knots $values]
+    set worst 0.0
+    foreach x $knots y $values {
+        set worst [expr {max($worst, abs([param_check::spline_at $spline $x] - $y))}]
+    }
+    expr {$worst < 1e-15}
+} -result 1
+
+# Figures of scipy's natural CubicSpline on the same uneven knots, continued
+# by its end slopes
+test spline-uneven {the spline on uneven knots meets scipy's natural spline} -body {
+    set spline [param_check::spline {0.0 1.0 3.0 4.0 7.0} {0.0 2.0 1.0 3.0 -1.0}]
+    lmap x {0.5 2.0 3.5 5.5 -1.0 8.0} {format %.6f [param_check::spline_at $spline $x]}
+} -result {1.246250 1.405000 1.920000 2.710000 -2.656667 -3.853333}
+
+test spline-two-knots {a spline of two knots is refused} -body {
+    param_check::spline {0.0 1.0} {0.0 1.0}
+} -returnCodes error -result {param check: a spline needs at least three knots with a value each}
+
+test spline-unequal {a spline with fewer values than knots is refused} -body {
+    param_check::spline {0.0 1.0 2.0} {0.0 1.0}
+} -returnCodes error -result {param check: a spline needs at least three knots with a value each}
+
+test spline-descending {a spline whose knots do not ascend is refused} -body {
+    param_check::spline {0.0 2.0 1.0} {0.0 1.0 0.0}
+} -returnCodes error -result {param check: the knots of the shift table do not ascend}
+
+# ----------------------------------------------------------------------------
+# Shift table on recorded points, and planted faults
+# ----------------------------------------------------------------------------
+
+set input [file join $root tests cases input]
+
+# A copy of the tables whose ff_85 shift column is replaced, as by a fault
+# upstream: the table read backwards, s(V_DD - V_DS), or twice the shift
+proc planted {name change} {
+    global input
+    set folder [makeDirectory planted_$name]
+    foreach file {tt_27.csv ff_85.csv} {
+        file copy -force [file join $input params $file] $folder
+    }
+    set rows [pigtrim::extract::read_shift [file join $input params ff_85.shift.csv]]
+    set lines [list $pigtrim::extract::shift_header]
+    foreach row $rows {
+        dict with row {
+            lassign [pigtrim::extract::shift_knots $rows $device $l_um] knots shifts
+            set spline [param_check::spline $knots $shifts]
+            set top [lindex $knots end]
+            set value [apply [list {spline top vds shift} $change] $spline $top [expr {1e-3 * $vds_mv}] \
+                [expr {1e-3 * $shift_mv}]]
+            lappend lines [join [list $device [format %g $w_um] [format %g $l_um] [format %.0f $vds_mv] \
+                [format %.5f $vgs_mv] [format %.5f [expr {1e3 * $value}]]] ,]
+        }
+    }
+    set channel [open [file join $folder ff_85.shift.csv] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+set reversed {param_check::spline_at $spline [expr {$top - $vds}]}
+set twice {expr {2.0 * $shift}}
+set unchanged {set shift}
+
+proc recorded_shift {params device vds} {
+    global cases
+    set table [param_check::table [file join $params ff_85.csv] $device 2]
+    set shift [param_check::shift_table [file join $params ff_85.shift.csv] $device 2]
+    set vgs [param_check::spline_at [dict get $shift vgs] $vds]
+    set model [param_check::shift_current $table [dict get $shift shift] $vgs $vds \
+        [pigtrim::model::thermal_voltage 85]]
+    set log [file join $cases ff_85_${device}_shift_[format %.0f [expr {1e3 * $vds}]].out]
+    llength [param_check::judge $model [param_check::simulated_current $log] $param_check::shift_tolerance]
+}
+
+foreach {name change verdict} [list unchanged $unchanged {0 0 0 0} reversed $reversed {1 1 1 1} twice $twice {1 1 1 1}] {
+    test recorded-shift-$name "the $name ff_85 shift table on its recorded points gives the faults $verdict" -body {
+        set params [planted recorded_$name [set change]]
+        set faults {}
+        foreach device {nmos pmos} {
+            foreach vds $param_check::shift_vds {
+                lappend faults [recorded_shift $params $device $vds]
+            }
+        }
+        set faults
+    } -result $verdict
+}
+
+test planted-copy {the unchanged copy holds the same figures as the table} -body {
+    set params [planted copy $unchanged]
+    set found [pigtrim::extract::read_shift [file join $params ff_85.shift.csv]]
+    set known [pigtrim::extract::read_shift [file join $input params ff_85.shift.csv]]
+    expr {$found eq $known}
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Swapped lambda_DS sense on recorded points
 # ----------------------------------------------------------------------------
 
@@ -124,8 +262,6 @@ test repeated-row {a table that gives a device twice is refused} -body {
 # Bad inputs to the whole check
 # ----------------------------------------------------------------------------
 
-set input [file join $root tests cases input]
-
 proc check_inputs {spec sizing params} {
     global input
     set work [file join [makeDirectory param_check_runs] work]
@@ -145,6 +281,8 @@ foreach {name spec sizing params pattern} {
     table-nan       spec.json          sizing.json          params_nan      {*lambda_ds on line 6 of *params_nan/ff_85.csv is 'NaN'*}
     table-repeated  spec.json          sizing.json          params_repeated {*params_repeated/ff_85.csv has more than one nmos row*}
     table-missing   spec.json          sizing.json          params_missing  {*cannot read *params_missing/ff_85.csv}
+    shift-missing   spec.json          sizing.json          params_shift_missing {*cannot read *params_shift_missing/ff_85.shift.csv}
+    shift-garbled   spec.json          sizing.json          params_shift_garbled {*shift_mv on line 102 of *params_shift_garbled/ff_85.shift.csv is '-16.14657x'*}
 } {
     test main-$name "$name fails before any run folder is made" -body {
         lassign [check_inputs [set spec] [set sizing] [set params]] failed message made
@@ -190,14 +328,35 @@ test main-stray-word {a stray word before the paths is refused} -body {
 # Whole check against the kit
 # ----------------------------------------------------------------------------
 
+set agreeing [join {
+    "corner *"
+    "tt_27    nmos   I      171.8     450.0 *"
+    "tt_27    pmos   I      328.2     450.0 *"
+    "ff_85    nmos   I      158.1     450.0 *"
+    "ff_85    nmos   shift  195.0     45.0 *"
+    "ff_85    nmos   shift  153.1     455.0 *"
+    "ff_85    pmos   I      341.9     450.0 *"
+    "ff_85    pmos   shift  411.3     45.0 *"
+    "ff_85    pmos   shift  341.0     455.0 *"
+    "parameter and shift tables agree with ngspice"
+    ""} \n]
+
 test main-agree {the recorded tables agree with fresh ngspice points} -body {
     param_check::main [file join $input spec.json] [file join $input sizing.json] [file join $input params] \
         [makeDirectory param_check_agree]
-} -match glob -output "corner *\ntt_27 *nmos *\ntt_27 *pmos *\nff_85 *nmos *\nff_85 *pmos *\nparameter tables agree with ngspice\n" -result 0
+} -match glob -output $agreeing -result 0
 
 test main-disagree {an ff_85 NMOS table with I_o 20 percent high fails the check} -body {
     param_check::main [file join $input spec.json] [file join $input sizing.json] [file join $cases off] \
         [makeDirectory param_check_disagree]
-} -match glob -output "*ff_85 nmos: parameter check mismatch: model * is 1.2* times ngspice *\n" -result 1
+} -match glob -output "*\nff_85 nmos: parameter check mismatch: model * is 1.2* times ngspice *\nff_85 nmos shift table at 45 mV: parameter check mismatch: * is 1.2* times *\nff_85 nmos shift table at 455 mV: parameter check mismatch: * is 1.2* times *\n" -result 1
+
+foreach {name change} [list reversed $reversed twice $twice] {
+    test main-$name "an ff_85 shift table planted $name fails the whole check at both points of both devices" -body {
+        set out [param_check::main [file join $input spec.json] [file join $input sizing.json] \
+            [planted main_$name [set change]] [makeDirectory param_check_$name]]
+        list $out
+    } -match regexp -output "(.*\n)?ff_85 nmos shift table at 45 mV: parameter check mismatch: \[^\n\]*\nff_85 nmos shift table at 455 mV: \[^\n\]*\nff_85 pmos shift table at 45 mV: \[^\n\]*\nff_85 pmos shift table at 455 mV: \[^\n\]*\n" -result 1
+}
 
 cleanupTests
