@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# shift.test : equation core with the tabulated V_DS shift
+# shift_form.test : equation core with the tabulated V_DS shift
 # ----------------------------------------------------------------------------
 
 package require tcltest
