@@ -35,7 +35,9 @@ set high = "$&high"
 * at twice the step first, and the change of each A'_V extreme between the
 * two sweeps is printed as a figure of its own. Every dc makes a new plot,
 * so the first sweep's figures are carried over in shell variables.
-foreach step 4e-5 2e-5
+set wide_step = 4e-5
+set fine_step = 2e-5
+foreach step $wide_step $fine_step
   dc vb $low $high $step
   let gain      = deriv(v(out))
   let curvature = deriv(gain)
@@ -83,7 +85,7 @@ foreach step 4e-5 2e-5
   let avpmax     = middle - 0.25 * (before - after) * shift
   let avp_max_at = v(vb)[max_curv] + shift * $step
 
-  if $step > 3e-5
+  if $step = $wide_step
     set wide_edge = "$&edge"
     set wide_min  = "$&avpmin"
     set wide_max  = "$&avpmax"

@@ -20,13 +20,16 @@ namespace eval gate_offset {
 # figure as a mantissa and an exponent of at least two digits (4.6944e-03),
 # so anything shorter in its logs is refused. A figure on a last line
 # without a newline is refused too, because a log cut short ends that way.
+# The whole log must end in a newline, whichever figure is read from it.
 # Logs that Tcl writes take the decimal form, any finite decimal number.
 proc gate_offset::figures {path names {form ngspice}} {
     if {$form ni {ngspice decimal}} {
         error "pigtrim: figures are read in the ngspice or the decimal form, not '$form'"
     }
-    set lines [split [pigtrim::spec::read_text $path] \n]
+    set text [pigtrim::spec::read_text $path]
+    set lines [split $text \n]
     set last [expr {[llength $lines] - 1}]
+    set whole [expr {[string index $text end] eq "\n"}]
     set values {}
     foreach name $names {
         set found {}
@@ -41,8 +44,8 @@ proc gate_offset::figures {path names {form ngspice}} {
             error "pigtrim: expected one line '$name = number' in $path, found [expr {[llength $found] / 2}]"
         }
         lassign $found index value
-        if {$index == $last} {
-            error "pigtrim: $name in $path is on a line without a newline, so the log was cut short"
+        if {$index == $last || !$whole} {
+            error "pigtrim: $name in $path is read from a log without a final newline, so the log was cut short"
         }
         if {$form eq "ngspice" && ![regexp {^-?[0-9]\.[0-9]+e[+-][0-9]{2,3}$} $value]} {
             error "pigtrim: $name in $path is '$value', not a complete ngspice figure"

@@ -8,6 +8,7 @@ source [file join $project bench predict.tcl]
 
 namespace eval grid_study {
     variable corners {tt_27 ss_m20 ff_85}
+    variable steps   {wide_step 2e-5 fine_step 1e-5}
 
     # form, core form, spline kind
     variable forms {
@@ -26,9 +27,15 @@ namespace eval grid_study {
 # ----------------------------------------------------------------------------
 
 # One unit inverter stands in for envdet_core, with its gate on vb, so that
-# the core bench runs on it unchanged and measures it alike.
-proc grid_study::deck {corner width length} {
+# the core bench runs on it alike. Its steps are halved, because the longest
+# channels give lobes too narrow for the core's 0.02 mV.
+proc grid_study::deck {corner width length {bench {}}} {
     global project
+    variable steps
+    if {$bench eq {}} {
+        set bench [file join $project bench core.sp]
+    }
+    set found {}
     set lines [list \
         "* unit inverter W=$width L=$length at [dict get $corner name]" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
@@ -39,7 +46,21 @@ proc grid_study::deck {corner width length} {
         "xn out gate vss vss sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1" \
         "xp out gate vdet vdet sg13_lv_pmos w=${width}u l=${length}u ng=1 m=1" \
         ".ends"]
-    return [join [concat $lines [lrange [split [pigtrim::spec::read_text [file join $project bench core.sp]] \n] 1 end]] \n]
+    foreach line [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end] {
+        foreach {name value} $steps {
+            if {[regexp "^set ${name} = " $line]} {
+                set line "set $name = $value"
+                dict incr found $name
+            }
+        }
+        lappend lines $line
+    }
+    foreach {name value} $steps {
+        if {![dict exists $found $name] || [dict get $found $name] != 1} {
+            error "grid study: $bench has no single line 'set $name = ...'"
+        }
+    }
+    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -91,7 +112,7 @@ proc grid_study::main {arguments} {
     }
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set sizing [pigtrim::spec::sizing [dict get $options -sizing]]
-    set lengths [pigtrim::spec::grid [dict get $options -grid]]
+    set lengths [dict get [pigtrim::spec::grid [dict get $options -grid]] lengths]
     set width [dict get $sizing unit nmos_w]
     if {[dict get $sizing unit pmos_w] != $width} {
         error "grid study: the unit NMOS and PMOS widths differ, and the tables hold one width"

@@ -51,7 +51,8 @@ test solve-good {both corners of the good inputs are solved and written} -body {
     set out [fresh solve_good]
     solve params -out $out
     lsort [glob -tails -directory $out *]
-} -output "tt_27 *\nff_85 *\n" -match glob -result {ff_85.csv ff_85.json tt_27.csv tt_27.json}
+} -output "tt_27 paper *\ntt_27 shift *\nff_85 paper *\nff_85 shift *\n" -match glob \
+    -result {ff_85.csv ff_85.json ff_85.shift.csv ff_85.shift.json tt_27.csv tt_27.json tt_27.shift.csv tt_27.shift.json}
 
 foreach {name folder field text} {
     inf params_inf n inf

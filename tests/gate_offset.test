@@ -127,11 +127,11 @@ test infinite-hand {inf in the hand file is an error} -body {
 
 test cut-short {a log cut inside a figure is an error} -body {
     check cut_short
-} -returnCodes error -match glob -result {*gate_offset_mv in *cut_short.out is on a line without a newline, so the log was cut short}
+} -returnCodes error -match glob -result {*gate_offset_mv in *cut_short.out is read from a log without a final newline, so the log was cut short}
 
 test unterminated {a whole figure on the unterminated last line is an error} -body {
     check unterminated
-} -returnCodes error -match glob -result {*gate_offset_mv in *unterminated.out is on a line without a newline*}
+} -returnCodes error -match glob -result {*gate_offset_mv in *unterminated.out is read from a log without a final newline*}
 
 test short-exponent {a figure with a one-digit exponent is an error} -body {
     check short_exponent

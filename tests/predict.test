@@ -83,7 +83,7 @@ test infinite-output {inf is an error, never a value} -body {
 
 test cut-short-output {a log cut inside a figure is an error} -body {
     predict::simulated [file join $cases cut_short.out]
-} -returnCodes error -match glob -result {*avp_max in *cut_short.out is on a line without a newline*}
+} -returnCodes error -match glob -result {*vs_mv in *cut_short.out is read from a log without a final newline*}
 
 # ----------------------------------------------------------------------------
 # Command

@@ -19,7 +19,7 @@ proc write_document {runs template} {
     file copy [file join $runs tt_27 command.out] [file join $folder tt_27 command.log]
     set output [file join $folder prediction.md]
     set status [catch {exec tclsh [file join $root bench predict_table.tcl] $folder \
-        [file join $root tests cases predict_table spec.json] [file join $root tests cases predict_table $template] \
+        [file join $root tests cases predict_table grid.csv] [file join $root tests cases predict_table spec.json] [file join $root tests cases predict_table $template] \
         $output} message]
     list $status $message [file exists $output]
 }
@@ -30,13 +30,13 @@ proc write_document {runs template} {
 
 test row {one corner gives one row with its figures} -body {
     set text [predict_table::markdown $runs tt_27 command.out]
-    list [regexp {\| `tt_27` \| 171.78 \| 171.87 \| 0.09 \| -87.46 \| -78.79 \| 11.0 \|} $text] \
+    list [regexp {\| `tt_27` \| 171.86 \| 171.87 \| 0.01 \| -79.48 \| -78.74 \| 0.9 \| -52867 \| -51262 \| 3.1 \|} $text] \
         [llength [split $text \n]]
 } -result {1 3}
 
 test document {the summary and the table land in the template} -body {
     lassign [write_document $runs template.md] status message written
-    list $status $written [regexp {^# Predictions\n\n\| Row \|.*\n\n\| Corner \|.*\n\| `tt_27` \| 171.78 \|} \
+    list $status $written [regexp {^# Predictions\n\n\| Row \|.*\n\n\| Corner \|.*\n\| `tt_27` \| 171.86 \|.*\n\n\| Corner \| V_S shift.*\n\| `tt_27` \| 0.01 \| 0.09 \|.*\n\n\| Corner \| L \(um\) \|} \
         [pigtrim::spec::read_text [file join $root build tests predict_table prediction.md]]]
 } -result {0 1 1}
 
@@ -67,8 +67,8 @@ test worst-none {no figures is an error} -body {
 test summary {each prediction row gets its bound, count and worst corner} -body {
     set spec [pigtrim::spec::load [file join $runs spec.json]]
     set text [predict_table::summary [file join $runs summary] {tt_27 ss_m20} $spec command.out]
-    list [regexp {\| min A'_V error \(%\) \| 20 \| 1 of 2 \| 31.05 \| `ss_m20` \|} $text] \
-        [regexp {\| V_S error \(mV\) \| 10 \| 2 of 2 \| 0.09 \| `tt_27` \|} $text] [llength [split $text \n]]
+    list [regexp {\| min A'_V error \(%\) \| 20 \| 2 of 2 \| 3.13 \| `tt_27` \|} $text] \
+        [regexp {\| V_S error \(mV\) \| 10 \| 2 of 2 \| 0.01 \| `tt_27` \|} $text] [llength [split $text \n]]
 } -result {1 1 6}
 
 test summary-no-row {a specification without a prediction row is an error} -body {
@@ -101,7 +101,7 @@ test negative-infinite {-inf is an error, never a figure} -body {
 
 test cut-short {a run log cut inside its last figure is an error} -body {
     predict_table::markdown [file join $runs cut_short] tt_27 command.out
-} -returnCodes error -match glob -result {*lobe_asymmetry_pct in *cut_short/tt_27/command.out is on a line without a newline*}
+} -returnCodes error -match glob -result {*predicted_vs_mv in *cut_short/tt_27/command.out is read from a log without a final newline*}
 
 # ----------------------------------------------------------------------------
 # Command
@@ -121,6 +121,60 @@ test no-summary-line {a template without the summary line is an error} -body {
     lassign [write_document $runs no_summary.md] status message written
     list $status [string match {*no_summary.md has no @SUMMARY@ line} $message] $written
 } -result {1 1 0}
+
+test no-grid-line {a template without the grid line is an error} -body {
+    lassign [write_document $runs no_grid.md] status message written
+    list $status [string match {*no_grid.md has no @GRID@ line} $message] $written
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------------
+# Grid study
+# ----------------------------------------------------------------------------
+
+set spec [pigtrim::spec::load [file join $runs spec.json]]
+
+test grid {each form of the study gets its errors and a verdict} -body {
+    set text [predict_table::grid_markdown [file join $runs grid.csv] $spec]
+    list [llength [split $text \n]] \
+        [regexp {\| `tt_27` \| 2 \| shift \| 0.01 \| 0.9 \| 3.1 \| 0.3 \| yes \|} $text] \
+        [regexp {\| `ff_85` \| 4 \| monotone \| 0.09 \| 4.5 \| 11.1 \| 29.2 \| no \|} $text] \
+        [regexp {\| `ff_85` \| 4 \| paper \| 1.24 \| 45.0 \| 76.0 \| 82.9 \| no \|} $text]
+} -result {8 1 1 1}
+
+# One error at its bound and one just past, for each of the four rows
+foreach {column bound} {vs_error_mv 10 avmin_error_pct 15 avp_min_error_pct 20 avp_max_error_pct 20} {
+    test grid-bound-$column "$column at $bound is within the rows and just past is not" -body {
+        set path [makeFile {} grid_$column.csv]
+        set header "corner,l_um,form,vs_error_mv,avmin_error_pct,avp_min_error_pct,avp_max_error_pct"
+        set at [lmap name {vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct} {
+            expr {$name eq $column ? $bound : 0.5}
+        }]
+        set past [lmap name {vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct} {
+            expr {$name eq $column ? $bound + 0.001 : 0.5}
+        }]
+        set channel [open $path w]
+        puts $channel "$header\ntt_27,2,shift,[join $at ,]\nff_85,2,shift,[join $past ,]"
+        close $channel
+        set text [predict_table::grid_markdown $path $spec]
+        list [regexp {`tt_27`[^\n]*\| yes \|} $text] [regexp {`ff_85`[^\n]*\| no \|} $text]
+    } -result {1 1}
+}
+
+test grid-repeated {a repeated row of the study is an error} -body {
+    predict_table::grid_markdown [file join $runs grid_repeated.csv] $spec
+} -returnCodes error -match glob -result {*grid_repeated.csv repeats tt_27, 2.0, shift}
+
+test grid-empty {a study without rows is an error} -body {
+    predict_table::grid_markdown [file join $runs grid_empty.csv] $spec
+} -returnCodes error -match glob -result {*grid_empty.csv holds no rows}
+
+test grid-infinite {inf in the study is an error} -body {
+    predict_table::grid_markdown [file join $runs grid_inf.csv] $spec
+} -returnCodes error -match glob -result {*inf*}
+
+test grid-missing {a missing study is an error} -body {
+    predict_table::grid_markdown [file join $runs no_grid.csv] $spec
+} -returnCodes error -match glob -result {*cannot read*no_grid.csv}
 
 test usage {a wrong number of arguments is an error} -body {
     exec tclsh [file join $root bench predict_table.tcl] $runs

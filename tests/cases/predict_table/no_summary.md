@@ -1,3 +1,7 @@
 # Predictions
 
 @TABLE@
+
+@FORMS@
+
+@GRID@

@@ -1,3 +1,9 @@
 # Predictions
 
 TABLE
+
+@SUMMARY@
+
+@FORMS@
+
+@GRID@

@@ -3,3 +3,7 @@
 @SUMMARY@
 
 @TABLE@
+
+@FORMS@
+
+@GRID@

@@ -1,0 +1,7 @@
+# Predictions
+
+@SUMMARY@
+
+@TABLE@
+
+@FORMS@
