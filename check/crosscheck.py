@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import bisect
 import json
 import math
 import re
@@ -12,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 BOLTZMANN     = 1.380649e-23
@@ -22,6 +24,8 @@ BOUND         = 0.01
 EXACT_BOUND   = 0.01
 PEAK_SHARE    = 0.10
 HALF_STEP     = 10e-6
+FOLD_STEP     = 0.1e-3
+MIN_KNOTS     = 4
 GRID_SLACK    = 1e-9
 RAIL_MARGIN   = 1e-14
 
@@ -39,6 +43,7 @@ PAPER_TEMP    = 25.0
 KITS          = ("ihp-sg13g2",)
 CURVE_HEADER  = ["vb_v", "vin_v", "vout_v", "av", "avp", "k"]
 TABLE_COLUMNS = ["device", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
+SHIFT_HEADER  = ["device", "w_um", "l_um", "vds_mv", "vgs_mv", "shift_mv"]
 
 # A plain decimal in ASCII digits. Python's float() also takes 1_0, inf, nan
 # and the digits of other scripts, none of which the Tcl writes.
@@ -139,6 +144,13 @@ def number(data, keys, path):
     return value
 
 
+def numbers(data, keys, path):
+    value = lookup(data, keys, path)
+    if not isinstance(value, list) or not value or not all(isinstance(item, float) for item in value):
+        raise CheckError(f"{'.'.join(keys)} in {path} is not a list of numbers")
+    return np.array(value)
+
+
 # Every column but the named text columns must hold a finite decimal number.
 # The Tcl writer ends every file in a newline, so a file without one has lost
 # the end of its last line.
@@ -220,6 +232,85 @@ def device(rows, path, name, length=None):
 
 
 # ----------------------------------------------------------------------------
+# Shift tables
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Knots:
+    vds: np.ndarray
+    shift: np.ndarray
+
+
+def read_shift_table(path):
+    header, rows = read_csv(path, text_columns=("device",))
+    if header != SHIFT_HEADER:
+        raise CheckError(f"{path} header is {','.join(header)}, not {','.join(SHIFT_HEADER)}")
+    first = {}
+    for line_number, row in enumerate(rows, start=2):
+        row["line"] = line_number
+        key = (row["device"], row["l_um"], row["vds_mv"])
+        if key in first:
+            raise CheckError(f"{path} line {line_number} repeats the {row['device']} knot at "
+                             f"L = {row['l_um']:g} um, V_DS = {row['vds_mv']:g} mV of line {first[key]}")
+        first[key] = line_number
+    return rows
+
+
+# The knots of one device and length in volts, in the order of the file
+def shift_knots(rows, path, name, length):
+    found = [row for row in rows if row["device"] == name and abs(row["l_um"] - length) < 1e-9]
+    where = f"{name} at L = {length:g} um"
+    if not found:
+        raise CheckError(f"{path} has no {where}")
+    if len(found) < MIN_KNOTS:
+        raise CheckError(f"{path} has {len(found)} knots for the {where}, fewer than {MIN_KNOTS}")
+    for before, after in zip(found, found[1:]):
+        if not after["vds_mv"] > before["vds_mv"]:
+            raise CheckError(f"{path} line {after['line']}: vds_mv {after['vds_mv']:g} of the {where} "
+                             f"does not rise from {before['vds_mv']:g} of line {before['line']}")
+    return Knots(vds=1e-3 * np.array([row["vds_mv"] for row in found]),
+                 shift=1e-3 * np.array([row["shift_mv"] for row in found]))
+
+
+# Natural cubic spline through the knots, continued as its end tangents, so
+# that the shift is C2 everywhere and its second derivative is 0 outside.
+# scipy would continue the end cubics instead.
+class Shift:
+
+    def __init__(self, knots):
+        self.spline = CubicSpline(knots.vds, knots.shift, bc_type="natural")
+        self.low, self.high = float(knots.vds[0]), float(knots.vds[-1])
+        self.ends = [(float(self.spline(end)), float(self.spline(end, 1))) for end in (self.low, self.high)]
+
+        # scalar pieces for the root search, where a scipy call per step
+        # would cost more than the rest of the balance together
+        self.breaks = [float(value) for value in knots.vds]
+        self.pieces = [tuple(float(value) for value in self.spline.c[:, index])
+                       for index in range(len(self.breaks) - 1)]
+
+    def value(self, volts):
+        if volts <= self.low:
+            value, slope = self.ends[0]
+            return value + slope * (volts - self.low)
+        if volts >= self.high:
+            value, slope = self.ends[1]
+            return value + slope * (volts - self.high)
+        index = bisect.bisect_right(self.breaks, volts) - 1
+        cubic, square, linear, constant = self.pieces[index]
+        step = volts - self.breaks[index]
+        return ((cubic * step + square) * step + linear) * step + constant
+
+    def __call__(self, volts, order=0):
+        volts = np.asarray(volts, dtype=float)
+        inside = np.clip(volts, self.low, self.high)
+        if order == 0:
+            return self.spline(inside) + self.spline(inside, 1) * (volts - inside)
+        if order == 1:
+            return self.spline(inside, 1)
+        return np.where(volts == inside, self.spline(inside, 2), 0.0)
+
+
+# ----------------------------------------------------------------------------
 # Equations 12 to 19
 # ----------------------------------------------------------------------------
 
@@ -232,7 +323,28 @@ def rail_ratio(volts, vt):
     return np.exp(-volts / vt) / -np.expm1(-volts / vt)
 
 
-class Detector:
+# Root search of V_OUT for either form, which gives balance(vout, vin)
+class Inverter:
+
+    def output(self, vin):
+        low = RAIL_MARGIN * self.vdd
+        high = self.vdd - low
+        try:
+            vout, result = brentq(self.balance, low, high, args=(vin,), xtol=1e-15,
+                                  maxiter=200, full_output=True, disp=False)
+        except ValueError as error:
+            raise CheckError(f"brentq cannot bracket V_OUT at V_IN = {1e3 * vin:.4f} mV: {error}") from None
+        if not result.converged:
+            raise CheckError(f"brentq did not converge at V_IN = {1e3 * vin:.4f} mV: {result.flag}")
+        return vout
+
+    def second_difference(self, vin, vout):
+        above = np.array([self.output(value + HALF_STEP) for value in vin])
+        below = np.array([self.output(value - HALF_STEP) for value in vin])
+        return (above - 2.0 * vout + below) / HALF_STEP ** 2
+
+
+class Detector(Inverter):
 
     def __init__(self, nmos, pmos, vdd, vt):
         self.vdd = vdd
@@ -256,18 +368,6 @@ class Detector:
                  - self.dibl * vout / vt)
         return self.log_iso + vin / (self.n_eff * vt) - right
 
-    def output(self, vin):
-        low = RAIL_MARGIN * self.vdd
-        high = self.vdd - low
-        try:
-            vout, result = brentq(self.balance, low, high, args=(vin,), xtol=1e-15,
-                                  maxiter=200, full_output=True, disp=False)
-        except ValueError as error:
-            raise CheckError(f"brentq cannot bracket V_OUT at V_IN = {1e3 * vin:.4f} mV: {error}") from None
-        if not result.converged:
-            raise CheckError(f"brentq did not converge at V_IN = {1e3 * vin:.4f} mV: {result.flag}")
-        return vout
-
     # equation 14
     def gain(self, vout):
         upper = rail_ratio(self.vdd - vout, self.vt)
@@ -290,10 +390,67 @@ class Detector:
         gain = -1.0 / (self.n_eff * (upper + lower + self.dibl))
         return gain ** 3 / self.vt * self.n_eff * (upper * (1.0 + upper) - lower * (1.0 + lower))
 
-    def second_difference(self, vin, vout):
-        above = np.array([self.output(value + HALF_STEP) for value in vin])
-        below = np.array([self.output(value - HALF_STEP) for value in vin])
-        return (above - 2.0 * vout + below) / HALF_STEP ** 2
+
+# ----------------------------------------------------------------------------
+# Equation 12 with the tabulated shift
+# ----------------------------------------------------------------------------
+
+# V_IN is explicit in V_OUT, V_IN = n_eff V_T (C + g(V_OUT)), and the gain and
+# its derivative follow from g' and g''
+class ShiftDetector(Inverter):
+
+    def __init__(self, nmos, pmos, nmos_shift, pmos_shift, vdd, vt):
+        self.nmos, self.pmos = nmos, pmos
+        self.nmos_shift, self.pmos_shift = nmos_shift, pmos_shift
+        self.vdd = vdd
+        self.vt = vt
+        self.n_eff = 1.0 / (1.0 / nmos.n + 1.0 / pmos.n)
+        self.constant = (math.log(pmos.io / nmos.io) + (vdd - pmos.vt0) / (pmos.n * vt)
+                         + nmos.vt0 / (nmos.n * vt))
+
+    def input(self, vout):
+        vt = self.vt
+        upper = self.vdd - vout
+        g = (self.pmos_shift.value(upper) / (self.pmos.n * vt) - self.nmos_shift.value(vout) / (self.nmos.n * vt)
+             + math.log(-math.expm1(-upper / vt)) - math.log(-math.expm1(-vout / vt)))
+        return self.n_eff * vt * (self.constant + g)
+
+    def balance(self, vout, vin):
+        return self.input(vout) - vin
+
+    # g'
+    def slope(self, vout):
+        vt = self.vt
+        upper = self.vdd - vout
+        return (-self.pmos_shift(upper, 1) / (self.pmos.n * vt) - self.nmos_shift(vout, 1) / (self.nmos.n * vt)
+                - (rail_ratio(upper, vt) + rail_ratio(vout, vt)) / vt)
+
+    # g''
+    def bend(self, vout):
+        vt = self.vt
+        upper = self.vdd - vout
+        high = rail_ratio(upper, vt)
+        low = rail_ratio(vout, vt)
+        return (self.pmos_shift(upper, 2) / (self.pmos.n * vt) - self.nmos_shift(vout, 2) / (self.nmos.n * vt)
+                + (low * (1.0 + low) - high * (1.0 + high)) / vt ** 2)
+
+    def gain(self, vout):
+        return 1.0 / (self.n_eff * self.vt * self.slope(vout))
+
+    def curvature(self, vout):
+        return -self.bend(vout) / ((self.n_eff * self.vt) ** 2 * self.slope(vout) ** 3)
+
+    # V_IN must fall as V_OUT rises over the whole span of the curve, between
+    # its points as well, or the root found at some V_IN is one of several
+    def refuse_fold(self, vout):
+        span = np.linspace(np.min(vout), np.max(vout), int(np.ceil(np.ptp(vout) / FOLD_STEP)) + 1)
+        points = np.concatenate([vout, span])
+        slope = self.slope(points)
+        folds = np.nonzero(~(slope < 0.0))[0]
+        if len(folds):
+            at = points[folds[np.argmin(points[folds])]]
+            raise CheckError(f"the transfer curve is not monotone: dV_IN/dV_OUT is "
+                             f"{self.n_eff * self.vt * float(self.slope(at)):.3g} at V_OUT = {1e3 * at:.4f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -338,7 +495,17 @@ class Solution:
 
 def solve(detector, vb, offset):
     vin = vb + offset
+    return figures(detector, vb, vin, np.array([detector.output(value) for value in vin]))
+
+
+def solve_shift(detector, vb, offset):
+    vin = vb + offset
     vout = np.array([detector.output(value) for value in vin])
+    detector.refuse_fold(vout)
+    return figures(detector, vb, vin, vout)
+
+
+def figures(detector, vb, vin, vout):
     av = detector.gain(vout)
     avp = detector.curvature(vout)
     return Solution(vb=vb, vin=vin, vout=vout, av=av, avp=avp,
@@ -396,10 +563,10 @@ def curve(label, vb, tcl, python, floor=0.0, mask=None, scale=1.0):
                       note=f"V_B {1e3 * vb[index]:.2f} mV")
 
 
-def inputs(pairs):
+def inputs(pairs, label="inputs"):
     errors = [relative(tcl, python) for name, tcl, python in pairs]
     index = worst(errors)
-    return Comparison("inputs", errors[index], bound=INPUT_BOUND, note=pairs[index][0])
+    return Comparison(label, errors[index], bound=INPUT_BOUND, note=pairs[index][0])
 
 
 # Equation 14 takes the plain mean of lambda_DS where eq. 12 weights each by
@@ -424,27 +591,65 @@ def self_check(detector, solution):
     return results
 
 
-def compare(summary, table, solution, nmos, pmos, vdd, temp, path):
+def echo(summary, nmos, pmos, vdd, temp, path):
     pairs = [("V_DD", number(summary, ("vdd",), path), vdd),
              ("temperature", number(summary, ("temp_c",), path) + ZERO_CELSIUS, temp + ZERO_CELSIUS)]
     for name, model in (("nmos", nmos), ("pmos", pmos)):
         for key, attribute in (("n", "n"), ("io", "io"), ("vt0", "vt0"), ("lambda", "lambda_ds")):
             pairs.append((f"{name} {key}", number(summary, (name, key), path), getattr(model, attribute)))
+    return pairs
 
+
+# Every knot the Tcl echoes against the table. A count that differs fails by
+# itself, and the knots both hold are still compared.
+def knot_echo(summary, knots, path):
+    pairs = []
+    for name, table in (("nmos", knots[0]), ("pmos", knots[1])):
+        for key, values in (("vds_v", table.vds), ("shift_v", table.shift)):
+            echoed = numbers(summary, (name, key), path)
+            pairs.append((f"{name} {key} count", float(len(echoed)), float(len(values))))
+            pairs += [(f"{name} {key}[{index}]", float(tcl), float(python))
+                      for index, (tcl, python) in enumerate(zip(echoed, values))]
+    return pairs
+
+
+def outcome(summary, table, solution, path, prefix=""):
     mask = peak_mask(solution.avp)
-    results = [inputs(pairs),
-               figure("V_S (mV)", number(summary, ("vs_v",), path), solution.vs, 1e3)]
+    results = [figure(f"{prefix}V_S (mV)", number(summary, ("vs_v",), path), solution.vs, 1e3)]
     for key, label in (("avmin", "min A_V"), ("avp_min", "min A'_V"), ("avp_max", "max A'_V")):
         at, value = getattr(solution, key)
-        results.append(figure(label, number(summary, (key, "value"), path), value))
-        results.append(figure(f"{label} at (mV)", number(summary, (key, "at_v"), path), at, 1e3))
+        results.append(figure(prefix + label, number(summary, (key, "value"), path), value))
+        results.append(figure(f"{prefix}{label} at (mV)", number(summary, (key, "at_v"), path), at, 1e3))
     results += [
-        curve("V_IN curve (mV)", solution.vb, table["vin_v"], solution.vin, VOLT_FLOOR, scale=1e3),
-        curve("V_OUT curve (mV)", solution.vb, table["vout_v"], solution.vout, VOLT_FLOOR, scale=1e3),
-        curve("A_V curve", solution.vb, table["av"], solution.av, mask=peak_mask(solution.av)),
-        curve("A'_V curve", solution.vb, table["avp"], solution.avp, mask=mask),
-        curve("k curve", solution.vb, table["k"], 0.5 * solution.avp, mask=mask)]
+        curve(f"{prefix}V_IN curve (mV)", solution.vb, table["vin_v"], solution.vin, VOLT_FLOOR, scale=1e3),
+        curve(f"{prefix}V_OUT curve (mV)", solution.vb, table["vout_v"], solution.vout, VOLT_FLOOR, scale=1e3),
+        curve(f"{prefix}A_V curve", solution.vb, table["av"], solution.av, mask=peak_mask(solution.av)),
+        curve(f"{prefix}A'_V curve", solution.vb, table["avp"], solution.avp, mask=mask),
+        curve(f"{prefix}k curve", solution.vb, table["k"], 0.5 * solution.avp, mask=mask)]
     return results
+
+
+def compare(summary, table, solution, nmos, pmos, vdd, temp, path):
+    return [inputs(echo(summary, nmos, pmos, vdd, temp, path))] + outcome(summary, table, solution, path)
+
+
+def compare_shift(summary, table, solution, case, path):
+    pairs = echo(summary, case.nmos, case.pmos, case.vdd, case.temp, path) + knot_echo(summary, case.knots, path)
+    return [inputs(pairs, "shift inputs")] + outcome(summary, table, solution, path, "shift ")
+
+
+# The shift form has no closed form beside it, so its exact A'_V is the one
+# reference for the second difference
+def shift_self_check(detector, solution):
+    mask = peak_mask(solution.avp)
+    peak = np.max(np.abs(solution.avp))
+    vb = solution.vb[mask]
+    numeric = detector.second_difference(solution.vin[mask], solution.vout[mask])
+    reference = detector.curvature(solution.vout[mask])
+    errors = np.abs(numeric - reference) / peak
+    index = worst(errors)
+    return [Comparison("shift A'_V vs 2nd difference", float(errors[index]), numeric[index], reference[index],
+                       bound=EXACT_BOUND, note=f"V_B {1e3 * vb[index]:.2f} mV, of peak", internal=True)]
 
 
 # ----------------------------------------------------------------------------
@@ -458,6 +663,9 @@ class Case:
     pmos: Device
     vdd: float
     temp: float
+    knots: tuple = None
+    offset: float = math.nan
+    shift_offset: float = math.nan
     results: list = field(default_factory=list)
 
 
@@ -483,8 +691,12 @@ def corner_cases(spec_path, sizing_path, params_dir):
         vdd = number(corner, ("params", "vdet"), spec_path)
         path = Path(params_dir) / f"{name}.csv"
         rows = read_table(path)
+        shift_path = Path(params_dir) / f"{name}.shift.csv"
+        shift_rows = read_shift_table(shift_path)
+        knots = (shift_knots(shift_rows, shift_path, "nmos", nmos_length),
+                 shift_knots(shift_rows, shift_path, "pmos", pmos_length))
         cases.append(Case(name, device(rows, path, "nmos", nmos_length),
-                          device(rows, path, "pmos", pmos_length), vdd, temp))
+                          device(rows, path, "pmos", pmos_length), vdd, temp, knots))
     return cases
 
 
@@ -503,11 +715,12 @@ def grid(vdd, step):
     return np.arange(count + 1) * step
 
 
-def run_case(case, solve_dir, step):
-    curve_path = Path(solve_dir) / f"{case.name}.csv"
-    summary_path = Path(solve_dir) / f"{case.name}.json"
+# The Tcl curve and summary of one form, with the curve held to the V_B grid
+def tcl_results(case, solve_dir, step, stem, form=""):
+    curve_path = Path(solve_dir) / f"{stem}.csv"
+    summary_path = Path(solve_dir) / f"{stem}.json"
     if not curve_path.exists() and not summary_path.exists():
-        raise CheckError(f"no Tcl results for {case.name} in {solve_dir}")
+        raise CheckError(f"no Tcl {form}results for {case.name} in {solve_dir}")
     table = read_curve(curve_path)
     summary = read_json(summary_path)
     if lookup(summary, ("name",), summary_path) != case.name:
@@ -523,23 +736,41 @@ def run_case(case, solve_dir, step):
     if off[index] > GRID_SLACK:
         raise CheckError(f"{curve_path}: {steps}: line {index + 2} has vb_v {float(table['vb_v'][index])!r}, "
                          f"{float(off[index]):.3g} V off {float(vb[index]):.10g}")
+    return table, summary, summary_path, offset, vb
 
-    detector = Detector(case.nmos, case.pmos, case.vdd, thermal_voltage(case.temp))
-    solution = solve(detector, vb, offset)
-    case.results = compare(summary, table, solution, case.nmos, case.pmos,
-                           case.vdd, case.temp, summary_path)
+
+def run_case(case, solve_dir, step):
+    vt = thermal_voltage(case.temp)
+    table, summary, path, case.offset, vb = tcl_results(case, solve_dir, step, case.name)
+    detector = Detector(case.nmos, case.pmos, case.vdd, vt)
+    solution = solve(detector, vb, case.offset)
+    case.results = compare(summary, table, solution, case.nmos, case.pmos, case.vdd, case.temp, path)
     case.results += self_check(detector, solution)
-    return offset
+    if case.knots is None:
+        return
+
+    # shift form, for corners only
+    table, summary, path, case.shift_offset, vb = tcl_results(case, solve_dir, step, f"{case.name}.shift", "shift ")
+    detector = ShiftDetector(case.nmos, case.pmos, Shift(case.knots[0]), Shift(case.knots[1]), case.vdd, vt)
+    try:
+        solution = solve_shift(detector, vb, case.shift_offset)
+    except CheckError as error:
+        raise CheckError(f"the shift form of {case.name}: {error}") from None
+    case.results += compare_shift(summary, table, solution, case, path)
+    case.results += shift_self_check(detector, solution)
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
-def report(case, offset, points):
-    print(f"{case.name}: V_DD {case.vdd:g} V, {case.temp:g} C, offset {1e3 * offset:g} mV, {points} points")
+def report(case, points):
+    offsets = f"offset {1e3 * case.offset:g} mV"
+    if case.knots is not None:
+        offsets += f", shift form offset {1e3 * case.shift_offset:g} mV"
+    print(f"{case.name}: V_DD {case.vdd:g} V, {case.temp:g} C, {offsets}, {points} points")
     for internal, first, second in ((False, "Tcl", "Python"), (True, "2nd diff", "equation")):
-        print(f"  {'self-check' if internal else 'comparison':<26} {first:>13} {second:>13} "
+        print(f"  {'self-check' if internal else 'comparison':<30} {first:>13} {second:>13} "
               f"{'error':>9} {'bound':>9}  worst at")
         for result in case.results:
             if result.internal != internal:
@@ -547,7 +778,7 @@ def report(case, offset, points):
             tcl = "" if math.isnan(result.tcl) else f"{result.tcl:.6g}"
             python = "" if math.isnan(result.python) else f"{result.python:.6g}"
             flag = "  FAIL" if result.failed else ""
-            print(f"  {result.label:<26} {tcl:>13} {python:>13} {result.error:9.2e} {result.bound:9.1e}"
+            print(f"  {result.label:<30} {tcl:>13} {python:>13} {result.error:9.2e} {result.bound:9.1e}"
                   f"  {result.note}{flag}")
     for result in case.results:
         if result.failed:
@@ -568,7 +799,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Cross-check of the Pigtrim equation core")
     parser.add_argument("--spec", required=True, help="specification as JSON")
     parser.add_argument("--sizing", required=True, help="sizing JSON, for the channel lengths")
-    parser.add_argument("--params", required=True, help="folder of CORNER.csv tables")
+    parser.add_argument("--params", required=True, help="folder of CORNER.csv and CORNER.shift.csv tables")
     parser.add_argument("--paper", required=True, help="Table I of the paper")
     parser.add_argument("--solve", required=True, help="folder of the Tcl curves and summaries")
     parser.add_argument("--step-mv", type=step_option, default=0.1, help="V_B step of the Tcl curves (mV)")
@@ -578,8 +809,8 @@ def main(arguments=None):
     try:
         cases = corner_cases(options.spec, options.sizing, options.params) + [paper_case(options.paper)]
         for case in cases:
-            offset = run_case(case, options.solve, 1e-3 * options.step_mv)
-            report(case, offset, len(grid(case.vdd, 1e-3 * options.step_mv)))
+            run_case(case, options.solve, 1e-3 * options.step_mv)
+            report(case, len(grid(case.vdd, 1e-3 * options.step_mv)))
             failures += sum(result.failed for result in case.results)
     except CheckError as error:
         print(f"crosscheck error: {error}", file=sys.stderr)

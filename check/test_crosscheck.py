@@ -100,6 +100,51 @@ def set_json_text(path, keys, text):
     path.write_text(path.read_text().replace('"@PLACE@"', text))
 
 
+def ten_digits(value):
+    return f"{value:.10g}"
+
+
+# Shift-form results of every corner of a case folder, in the layout and with
+# the ten digits of the Tcl, from this solver. The stored ss_m20 case was
+# written by this until the Tcl writes its own:
+#   cd check && ../build/venv/bin/python -c \
+#     'import test_crosscheck; test_crosscheck.write_shift_results("../tests/cases/crosscheck")'
+def write_shift_results(folder, step_mv=1.0, offset=0.0):
+    folder = Path(folder)
+    cases = crosscheck.corner_cases(folder / "spec.json", folder / "sizing.json", folder / "params")
+    for case in cases:
+        detector = crosscheck.ShiftDetector(case.nmos, case.pmos, crosscheck.Shift(case.knots[0]),
+                                            crosscheck.Shift(case.knots[1]), case.vdd,
+                                            crosscheck.thermal_voltage(case.temp))
+        vb = crosscheck.grid(case.vdd, 1e-3 * step_mv)
+        solution = crosscheck.solve_shift(detector, vb, offset)
+        rows = zip(solution.vb, solution.vin, solution.vout, solution.av, solution.avp, 0.5 * solution.avp)
+        lines = [",".join(crosscheck.CURVE_HEADER)] + [",".join(ten_digits(value) for value in row) for row in rows]
+        (folder / "solve" / f"{case.name}.shift.csv").write_text("\n".join(lines) + "\n")
+
+        def device(model, knots):
+            values = [f'"{key}": {ten_digits(value)}' for key, value in
+                      (("n", model.n), ("io", model.io), ("vt0", model.vt0), ("lambda", model.lambda_ds))]
+            for key, array in (("vds_v", knots.vds), ("shift_v", knots.shift)):
+                values.append(f'"{key}": [{", ".join(ten_digits(value) for value in array)}]')
+            return "{" + ", ".join(values) + "}"
+
+        figures = [f'  "{key}": {{"at_v": {ten_digits(at)}, "value": {ten_digits(value)}}}'
+                   for key, (at, value) in (("avmin", solution.avmin), ("avp_min", solution.avp_min),
+                                            ("avp_max", solution.avp_max))]
+        lines = ["{",
+                 f'  "name": "{case.name}",',
+                 f'  "vdd": {ten_digits(case.vdd)},',
+                 f'  "temp_c": {ten_digits(case.temp)},',
+                 f'  "offset_v": {ten_digits(offset)},',
+                 f'  "nmos": {device(case.nmos, case.knots[0])},',
+                 f'  "pmos": {device(case.pmos, case.knots[1])},',
+                 f'  "vs_v": {ten_digits(solution.vs)},',
+                 ",\n".join(figures),
+                 "}"]
+        (folder / "solve" / f"{case.name}.shift.json").write_text("\n".join(lines) + "\n")
+
+
 # ----------------------------------------------------------------------------
 # Agreement
 # ----------------------------------------------------------------------------
@@ -578,7 +623,8 @@ def test_no_kit(case, capsys):
     expect_error(case, capsys, f"{path} has no kit")
 
 
-CSV_FILES = [f"solve/{CORNER}.csv", "solve/paper.csv", f"params/{CORNER}.csv", "paper.csv"]
+CSV_FILES = [f"solve/{CORNER}.csv", "solve/paper.csv", f"params/{CORNER}.csv", "paper.csv",
+             f"params/{CORNER}.shift.csv", f"solve/{CORNER}.shift.csv"]
 
 
 # Cut 1 loses only the newline, cut 3 the end of the last number as well, and
@@ -661,7 +707,9 @@ NOT_DECIMAL = ["inf", "-inf", "nan", "NaN", "Infinity", "0x100", "1_0", "1e999",
 @pytest.mark.parametrize("text", NOT_DECIMAL)
 @pytest.mark.parametrize("name, line, column", [
     (f"params/{CORNER}.csv", 6, "vt0_mv"), (f"params/{CORNER}.csv", 3, "rms_ln_id"),
-    ("paper.csv", 3, "io_ua"), (f"solve/{CORNER}.csv", 200, "vout_v"), ("solve/paper.csv", 2, "k")])
+    ("paper.csv", 3, "io_ua"), (f"solve/{CORNER}.csv", 200, "vout_v"), ("solve/paper.csv", 2, "k"),
+    (f"params/{CORNER}.shift.csv", 12, "shift_mv"), (f"params/{CORNER}.shift.csv", 60, "vds_mv"),
+    (f"params/{CORNER}.shift.csv", 3, "vgs_mv"), (f"solve/{CORNER}.shift.csv", 183, "avp")])
 def test_csv_not_decimal(case, capsys, text, name, line, column):
     path = case / name
     set_field(path, line, column, text)
@@ -678,6 +726,8 @@ JSON_FIELDS = [
     (f"solve/{CORNER}.json", ("vs_v",), "vs_v"),
     (f"solve/{CORNER}.json", ("pmos", "lambda"), "pmos.lambda"),
     ("solve/paper.json", ("offset_v",), "offset_v"),
+    (f"solve/{CORNER}.shift.json", ("vs_v",), "vs_v"),
+    (f"solve/{CORNER}.shift.json", ("pmos", "shift_v", 3), "pmos.shift_v[3]"),
 ]
 
 
@@ -709,3 +759,533 @@ def test_step_not_decimal(case, capsys, text):
     if not text.startswith("-inf"):
         assert f"{text!r} is not a positive decimal number" in captured.err
     assert "crosscheck pass" not in captured.out
+
+
+# ----------------------------------------------------------------------------
+# Shift form: agreement and the 1 percent bound
+# ----------------------------------------------------------------------------
+
+SHIFT_CURVE   = f"{CORNER}.shift.csv"
+SHIFT_SUMMARY = f"{CORNER}.shift.json"
+SHIFT_TABLE   = f"{CORNER}.shift.csv"
+KNOTS_MV      = np.arange(20.0, 501.0, 10.0)
+
+
+def test_shift_form_reported(case, capsys):
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+    for label in ("shift inputs", "shift V_S (mV)", "shift max A'_V at (mV)", "shift k curve",
+                  "shift A'_V vs 2nd difference"):
+        assert f"  {label} " in out
+    assert "shift form offset 0 mV" in out
+    assert "paper: V_DD 0.5 V, 25 C, offset 0 mV, 501 points" in out
+
+
+@pytest.mark.parametrize("keys, label", FIGURES)
+@pytest.mark.parametrize("factor", [1.0105, 0.9895])
+def test_shift_figure_past_bound_fails(case, capsys, keys, label, factor):
+    edit_json(case / "solve" / SHIFT_SUMMARY, keys, lambda value: value * factor)
+    code, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: shift {label},")
+
+
+@pytest.mark.parametrize("keys, label", FIGURES)
+@pytest.mark.parametrize("factor", [1.0095, 0.9905])
+def test_shift_figure_inside_bound_passes(case, capsys, keys, label, factor):
+    edit_json(case / "solve" / SHIFT_SUMMARY, keys, lambda value: value * factor)
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+
+
+SHIFT_CURVES = [
+    ("vin_v", "V_IN curve (mV)", 182.0),
+    ("vout_v", "V_OUT curve (mV)", 182.0),
+    ("av", "A_V curve", 182.0),
+    ("avp", "A'_V curve", 181.0),
+    ("k", "k curve", 184.0),
+]
+
+
+@pytest.mark.parametrize("column, label, at_mv", SHIFT_CURVES)
+@pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
+def test_shift_curve_bound(case, capsys, column, label, at_mv, factor, code):
+    edit_curve(case / "solve" / SHIFT_CURVE, column, lambda value: value * factor, at_mv=at_mv)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: shift {label},")
+        assert f"(V_B {at_mv:.2f} mV)" in lines[0]
+    else:
+        assert not lines
+
+
+# Outside the A'_V peak a point is not held, so a large error there passes
+def test_shift_curve_outside_peak(case, capsys):
+    edit_curve(case / "solve" / SHIFT_CURVE, "avp", lambda value: value * 2.0, at_mv=183.0)
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+
+
+@pytest.mark.parametrize("keys, name", [(("nmos", "n"), "nmos n"), (("pmos", "lambda"), "pmos lambda"),
+                                        (("nmos", "vds_v", 5), "nmos vds_v[5]"),
+                                        (("pmos", "shift_v", 8), "pmos shift_v[8]")])
+@pytest.mark.parametrize("factor, code", [(1 + 1.05e-6, 1), (1 - 1.05e-6, 1),
+                                          (1 + 0.95e-6, 0), (1 - 0.95e-6, 0)])
+def test_shift_input_bound(case, capsys, keys, name, factor, code):
+    edit_json(case / "solve" / SHIFT_SUMMARY, keys, lambda value: value * factor)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: shift inputs,")
+        assert f"({name})" in lines[0]
+    else:
+        assert not lines
+
+
+# A knot list of another length is a misread even where the knots it holds agree
+@pytest.mark.parametrize("change", [lambda values: values[:-1], lambda values: values + [values[-1] + 0.01]])
+def test_shift_knot_count(case, capsys, change):
+    path = case / "solve" / SHIFT_SUMMARY
+    edit_json(path, ("nmos", "vds_v"), change)
+    edit_json(path, ("nmos", "shift_v"), change)
+    code, out, err = run(case, capsys)
+    line, = mismatches(out)
+    assert code == 1
+    assert line.startswith(f"crosscheck mismatch {CORNER}: shift inputs,") and "(nmos vds_v count)" in line
+
+
+# ----------------------------------------------------------------------------
+# Shift form: worst of several errors and the sign of A'_V
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last, where", [(1.02, 1.03, "V_B 184.00 mV"), (1.03, 1.02, "V_B 181.00 mV")])
+def test_shift_worst_curve_point(case, capsys, first, last, where):
+    path = case / "solve" / SHIFT_CURVE
+    edit_curve(path, "avp", lambda value: value * first, at_mv=181.0)
+    edit_curve(path, "avp", lambda value: value * last, at_mv=184.0)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    line, = mismatches(out)
+    assert line.startswith(f"crosscheck mismatch {CORNER}: shift A'_V curve,")
+    assert where in line and "error 3.0" in line
+
+
+@pytest.mark.parametrize("first, last, where", [(1.02, 1.03, "pmos shift_v[30]"), (1.03, 1.02, "nmos vds_v[2]")])
+def test_shift_worst_knot(case, capsys, first, last, where):
+    path = case / "solve" / SHIFT_SUMMARY
+    edit_json(path, ("nmos", "vds_v", 2), lambda value: value * first)
+    edit_json(path, ("pmos", "shift_v", 30), lambda value: value * last)
+    code, out, err = run(case, capsys)
+    line, = mismatches(out)
+    assert code == 1
+    assert line.startswith(f"crosscheck mismatch {CORNER}: shift inputs,") and f"({where})" in line
+    assert "error 3.0" in line
+
+
+# The paper form and the shift form each report their own errors
+def test_both_forms_fail_apart(case, capsys):
+    edit_json(case / "solve" / f"{CORNER}.json", ("avmin", "value"), lambda value: value * 1.02)
+    edit_json(case / "solve" / SHIFT_SUMMARY, ("avp_min", "at_v"), lambda value: value * 1.02)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    assert [line.split(",")[0] for line in mismatches(out)] == [
+        f"crosscheck mismatch {CORNER}: min A_V", f"crosscheck mismatch {CORNER}: shift min A'_V at (mV)"]
+
+
+def test_shift_swapped_sign_fails(case, capsys):
+    edit_curve(case / "solve" / SHIFT_CURVE, "avp", lambda value: -value)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    assert [line.split(",")[0] for line in mismatches(out)] == [f"crosscheck mismatch {CORNER}: shift A'_V curve"]
+
+
+def test_shift_swapped_sign_of_k_fails(case, capsys):
+    edit_curve(case / "solve" / SHIFT_CURVE, "k", lambda value: -value)
+    code, out, err = run(case, capsys)
+    assert code == 1
+    assert [line.split(",")[0] for line in mismatches(out)] == [f"crosscheck mismatch {CORNER}: shift k curve"]
+
+
+# ----------------------------------------------------------------------------
+# Shift form: the spline
+# ----------------------------------------------------------------------------
+
+# Four knots 10 mV apart with shifts 0, 1, 0 and 1 mV. The natural spline has
+# second derivatives 0, -40, 40 and 0 per volt at the knots and a slope of
+# 1/6 at both ends. Not-a-knot would be one cubic with -60 and 60 at the ends.
+FOUR_KNOTS = crosscheck.Knots(vds=np.array([0.02, 0.03, 0.04, 0.05]), shift=np.array([0.0, 1e-3, 0.0, 1e-3]))
+
+
+def test_spline_is_natural():
+    shift = crosscheck.Shift(FOUR_KNOTS)
+    assert shift(FOUR_KNOTS.vds, 2) == pytest.approx([0.0, -40.0, 40.0, 0.0], abs=1e-9)
+    assert shift(FOUR_KNOTS.vds) == pytest.approx(FOUR_KNOTS.shift, abs=1e-15)
+    assert shift(np.array([0.02, 0.05]), 1) == pytest.approx([1.0 / 6.0, 1.0 / 6.0], rel=1e-12)
+
+
+# Beyond the knots the shift is the end tangent, with no second derivative
+@pytest.mark.parametrize("volts, value", [(0.0, -0.02 / 6.0), (0.01, -0.01 / 6.0),
+                                          (0.06, 1e-3 + 0.01 / 6.0), (0.5, 1e-3 + 0.45 / 6.0)])
+def test_spline_continues_straight(volts, value):
+    shift = crosscheck.Shift(FOUR_KNOTS)
+    assert float(shift(volts)) == pytest.approx(value, rel=1e-12)
+    assert shift.value(volts) == pytest.approx(value, rel=1e-12)
+    assert float(shift(volts, 1)) == pytest.approx(1.0 / 6.0, rel=1e-12)
+    assert float(shift(volts, 2)) == 0.0
+
+
+# The scalar path of the root search and scipy's own evaluation agree inside
+# the knots, at them and beyond
+def test_spline_scalar_path(case):
+    path = case / "params" / SHIFT_TABLE
+    rows = crosscheck.read_shift_table(path)
+    for name in ("nmos", "pmos"):
+        shift = crosscheck.Shift(crosscheck.shift_knots(rows, path, name, 2.0))
+        volts = np.concatenate([np.linspace(-0.05, 0.55, 6001), 1e-3 * KNOTS_MV])
+        scalar = np.array([shift.value(value) for value in volts])
+        assert np.max(np.abs(scalar - shift(volts))) < 1e-15
+
+
+# ----------------------------------------------------------------------------
+# Shift form: derivatives and the reduction to the paper's equations
+# ----------------------------------------------------------------------------
+
+def linear_knots(lambda_ds):
+    vds = 1e-3 * KNOTS_MV
+    return crosscheck.Knots(vds=vds, shift=lambda_ds * vds)
+
+
+def shift_detector(nmos, pmos, nmos_knots, pmos_knots, celsius):
+    return crosscheck.ShiftDetector(nmos, pmos, crosscheck.Shift(nmos_knots), crosscheck.Shift(pmos_knots),
+                                    0.5, crosscheck.thermal_voltage(celsius))
+
+
+def table_detector(case):
+    path = case / "params" / SHIFT_TABLE
+    rows = crosscheck.read_shift_table(path)
+    return shift_detector(SS_NMOS, SS_PMOS, crosscheck.shift_knots(rows, path, "nmos", 2.0),
+                          crosscheck.shift_knots(rows, path, "pmos", 2.0), -20.0)
+
+
+# Central differences of V_IN(V_OUT) and of g', from the rails through both
+# ends of the knots to the middle. The third derivative of the shift jumps at
+# every knot, so the step for g'' is kept at 0.1 uV.
+def test_derivatives_against_differences(case):
+    detector = table_detector(case)
+    step = 1e-6
+    vout = np.concatenate([np.linspace(2e-3, 498e-3, 497), [0.015, 0.02, 0.025, 0.475, 0.48, 0.485]])
+    scale = detector.n_eff * detector.vt
+    inputs = [(detector.input(value + step) - detector.input(value - step)) / (2.0 * step) for value in vout]
+    assert np.asarray(inputs) == pytest.approx(scale * detector.slope(vout), rel=1e-6)
+    step = 1e-7
+    slopes = (detector.slope(vout + step) - detector.slope(vout - step)) / (2.0 * step)
+    bends = detector.bend(vout)
+    assert np.max(np.abs(slopes - bends) / np.maximum(np.abs(bends), 1.0)) < 1e-5
+
+
+# The gain and A'_V against the difference quotients of the solved curve
+def test_gain_against_solved_curve(case):
+    detector = table_detector(case)
+    vin = np.linspace(0.175, 0.19, 31)
+    step = 1e-6
+    above = np.array([detector.output(value + step) for value in vin])
+    middle = np.array([detector.output(value) for value in vin])
+    below = np.array([detector.output(value - step) for value in vin])
+    assert (above - below) / (2.0 * step) == pytest.approx(detector.gain(middle), rel=1e-5)
+    curvature = detector.curvature(middle)
+    second = (above - 2.0 * middle + below) / step ** 2
+    assert np.max(np.abs(second - curvature)) < 1e-3 * np.max(np.abs(curvature))
+
+
+def eq12_gain(detector, vout):
+    upper = crosscheck.rail_ratio(detector.vdd - vout, detector.vt)
+    lower = crosscheck.rail_ratio(vout, detector.vt)
+    return -1.0 / (detector.n_eff * (upper + lower + detector.dibl))
+
+
+def assert_same_figures(solution, vs, av, avp):
+    assert solution.vs == pytest.approx(vs, rel=1e-6)
+    for figure, expected in ((solution.avmin, crosscheck.extreme(solution.vb, av, -1.0)),
+                             (solution.avp_min, crosscheck.extreme(solution.vb, avp, -1.0)),
+                             (solution.avp_max, crosscheck.extreme(solution.vb, avp, 1.0))):
+        assert figure == pytest.approx(expected, rel=1e-6)
+
+
+# A table linear in V_DS is lambda_DS V_DS exactly, at n 11 percent apart
+def test_linear_table_is_equation_12():
+    detector = crosscheck.Detector(TT_NMOS, TT_PMOS, 0.5, crosscheck.thermal_voltage(27.0))
+    shift = shift_detector(TT_NMOS, TT_PMOS, linear_knots(TT_NMOS.lambda_ds), linear_knots(TT_PMOS.lambda_ds), 27.0)
+    vb = crosscheck.grid(0.5, 1e-3)
+    paper = crosscheck.solve(detector, vb, 0.0)
+    solution = crosscheck.solve_shift(shift, vb, 0.0)
+    gain = eq12_gain(detector, paper.vout)
+    curvature = detector.exact_curvature(paper.vout)
+    assert solution.vout == pytest.approx(paper.vout, rel=1e-6)
+    assert solution.av == pytest.approx(gain, rel=1e-6)
+    assert solution.avp == pytest.approx(curvature, rel=1e-6)
+    assert_same_figures(solution, paper.vs, gain, curvature)
+
+
+# With one n the exact derivatives are equations 14 and 17 themselves
+def test_linear_table_is_equations_14_and_17():
+    pmos = crosscheck.Device(n=SS_NMOS.n, io=SS_PMOS.io, vt0=SS_PMOS.vt0, lambda_ds=SS_PMOS.lambda_ds)
+    detector = crosscheck.Detector(SS_NMOS, pmos, 0.5, crosscheck.thermal_voltage(-20.0))
+    shift = shift_detector(SS_NMOS, pmos, linear_knots(SS_NMOS.lambda_ds), linear_knots(pmos.lambda_ds), -20.0)
+    vb = crosscheck.grid(0.5, 1e-3)
+    paper = crosscheck.solve(detector, vb, 0.0)
+    solution = crosscheck.solve_shift(shift, vb, 0.0)
+    assert solution.vout == pytest.approx(paper.vout, rel=1e-6)
+    assert solution.av == pytest.approx(paper.av, rel=1e-6)
+    assert solution.avp == pytest.approx(paper.avp, rel=1e-6)
+    assert_same_figures(solution, paper.vs, paper.av, paper.avp)
+
+
+# The tabulated shift moves the figures well past the bound, so a check that
+# read the paper form twice would not pass the stored case
+def test_table_moves_the_figures(case):
+    detector = crosscheck.Detector(SS_NMOS, SS_PMOS, 0.5, crosscheck.thermal_voltage(-20.0))
+    vb = crosscheck.grid(0.5, 1e-3)
+    paper = crosscheck.solve(detector, vb, 0.0)
+    solution = crosscheck.solve_shift(table_detector(case), vb, 0.0)
+    assert crosscheck.relative(solution.avp_max[1], paper.avp_max[1]) > 0.5
+
+
+# ----------------------------------------------------------------------------
+# Shift form: a transfer curve that folds back
+# ----------------------------------------------------------------------------
+
+# Equal devices with a linear shift that falls with V_DS. In the middle g' is
+# 2 (-lambda_DS / n - r(V_DD / 2)) / V_T, so it turns positive just past
+# lambda_DS = -n r(V_DD / 2), within about 8 mV of V_DD / 2.
+@pytest.mark.parametrize("share, refused", [(1.05, True), (0.95, False)])
+def test_fold_limit(share, refused):
+    device = crosscheck.Device(n=1.35, io=0.1e-6, vt0=0.3, lambda_ds=0.0)
+    vt = crosscheck.thermal_voltage(27.0)
+    lambda_ds = -share * device.n * float(crosscheck.rail_ratio(0.25, vt))
+    knots = linear_knots(lambda_ds)
+    detector = shift_detector(device, device, knots, knots, 27.0)
+    vb = crosscheck.grid(0.5, 1e-3)
+    if refused:
+        with pytest.raises(crosscheck.CheckError, match=r"^the transfer curve is not monotone: dV_IN/dV_OUT "
+                                                        r"is [0-9.e-]+ at V_OUT = 24\d\.\d{4} mV$"):
+            crosscheck.solve_shift(detector, vb, 0.0)
+    else:
+        solution = crosscheck.solve_shift(detector, vb, 0.0)
+        assert solution.vs == pytest.approx(0.25, abs=1e-6)
+
+
+# A pmos dip of the stored table deepened until the curve folds
+def test_fold_in_table_is_an_error(case, capsys):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[0] == "pmos" and 60.0 <= float(fields[3]) <= 130.0:
+            fields[5] = f"{-3.0 * (float(fields[3]) - 60.0):.5f}"
+            lines[index] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, f"the shift form of {CORNER}: the transfer curve is not monotone: ")
+
+
+def test_shift_bracket_failure_is_an_error(case, capsys):
+    edit_json(case / "solve" / SHIFT_SUMMARY, ("offset_v",), lambda value: 5.0)
+    expect_error(case, capsys, f"the shift form of {CORNER}: brentq cannot bracket V_OUT at V_IN = 5000.0000 mV")
+
+
+# ----------------------------------------------------------------------------
+# Shift form: the self-check
+# ----------------------------------------------------------------------------
+
+def shifted_difference(monkeypatch, share):
+    difference = crosscheck.ShiftDetector.second_difference
+
+    def shifted(detector, vin, vout):
+        return difference(detector, vin, vout) + share * np.max(np.abs(detector.curvature(vout)))
+    monkeypatch.setattr(crosscheck.ShiftDetector, "second_difference", shifted)
+
+
+@pytest.mark.parametrize("share, code", [(0.0105, 1), (-0.0105, 1), (0.0095, 0), (-0.0095, 0)])
+def test_shift_exact_bound(case, capsys, monkeypatch, share, code):
+    shifted_difference(monkeypatch, share)
+    result, out, err = run(case, capsys)
+    lines = mismatches(out)
+    assert result == code, out + err
+    if code:
+        assert [line.split(",")[0] for line in lines] == [
+            f"crosscheck mismatch {CORNER}: shift A'_V vs 2nd difference"]
+    else:
+        assert not lines
+
+
+def test_shift_self_check_on_table(case):
+    detector = table_detector(case)
+    solution = crosscheck.solve_shift(detector, crosscheck.grid(0.5, 1e-3), 0.0)
+    result, = crosscheck.shift_self_check(detector, solution)
+    assert not result.failed and result.error < 1e-3
+
+
+# ----------------------------------------------------------------------------
+# Shift form: missing and garbled input
+# ----------------------------------------------------------------------------
+
+def test_missing_shift_table(case, capsys):
+    (case / "params" / SHIFT_TABLE).unlink()
+    expect_error(case, capsys, f"cannot read {case / 'params' / SHIFT_TABLE}")
+
+
+def test_missing_shift_curve(case, capsys):
+    (case / "solve" / SHIFT_CURVE).unlink()
+    expect_error(case, capsys, f"cannot read {case / 'solve' / SHIFT_CURVE}")
+
+
+def test_missing_shift_summary(case, capsys):
+    (case / "solve" / SHIFT_SUMMARY).unlink()
+    expect_error(case, capsys, f"cannot read {case / 'solve' / SHIFT_SUMMARY}")
+
+
+def test_missing_shift_results(case, capsys):
+    (case / "solve" / SHIFT_CURVE).unlink()
+    (case / "solve" / SHIFT_SUMMARY).unlink()
+    expect_error(case, capsys, f"no Tcl shift results for {CORNER} in {case / 'solve'}")
+
+
+@pytest.mark.parametrize("header", ["device,w_um,l_um,vds_mv,shift_mv,vgs_mv", "device,w_um,l_um,vds_v,vgs_mv,shift_mv",
+                                    "device,l_um,vds_mv,vgs_mv,shift_mv,w_um"])
+def test_shift_table_header(case, capsys, header):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([header] + lines[1:]) + "\n")
+    expect_error(case, capsys, f"{path} header is {header}, not device,w_um,l_um,vds_mv,vgs_mv,shift_mv")
+
+
+def test_garbled_shift_table_line(case, capsys):
+    path = case / "params" / SHIFT_TABLE
+    set_field(path, 40, "shift_mv", "4.1x")
+    expect_error(case, capsys, f"{path} line 40: shift_mv is '4.1x', not a finite decimal number")
+
+
+def test_short_shift_table_line(case, capsys):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    lines[20] = lines[20].rsplit(",", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, f"{path} line 21 has 5 fields, the header 6")
+
+
+# A repeated knot at the length the check reads and at one it does not
+@pytest.mark.parametrize("rows, message", [
+    (["nmos,0.3,2,20,200.62646,0.12507"], "line 100 repeats the nmos knot at L = 2 um, V_DS = 20 mV of line 2"),
+    (["pmos,0.3,2,250,317.18,0.0075"], "line 100 repeats the pmos knot at L = 2 um, V_DS = 250 mV of line 74"),
+    (["pmos,0.3,1,250,317.18,0.0075"] * 2,
+     "line 101 repeats the pmos knot at L = 1 um, V_DS = 250 mV of line 100")])
+def test_repeated_knot(case, capsys, rows, message):
+    path = case / "params" / SHIFT_TABLE
+    path.write_text(path.read_text() + "".join(row + "\n" for row in rows))
+    expect_error(case, capsys, f"{path} {message}")
+
+
+# Two knots out of order, at either device
+@pytest.mark.parametrize("first, message", [
+    (10, "line 11: vds_mv 100 of the nmos at L = 2 um does not rise from 110 of line 10"),
+    (70, "line 71: vds_mv 210 of the pmos at L = 2 um does not rise from 220 of line 70")])
+def test_knots_out_of_order(case, capsys, first, message):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    lines[first - 1], lines[first] = lines[first], lines[first - 1]
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, f"{path} {message}")
+
+
+def knot_rows(count):
+    return [{"device": "nmos", "l_um": 2.0, "vds_mv": 20.0 + 10.0 * index, "shift_mv": 0.1 * index,
+             "line": index + 2} for index in range(count)]
+
+
+def test_four_knots_are_enough():
+    knots = crosscheck.shift_knots(knot_rows(4), "table", "nmos", 2.0)
+    assert list(knots.vds) == pytest.approx([0.02, 0.03, 0.04, 0.05])
+    assert list(knots.shift) == pytest.approx([0.0, 1e-4, 2e-4, 3e-4])
+
+
+def test_three_knots_are_refused():
+    with pytest.raises(crosscheck.CheckError, match="^table has 3 knots for the nmos at L = 2 um, fewer than 4$"):
+        crosscheck.shift_knots(knot_rows(3), "table", "nmos", 2.0)
+
+
+def test_three_knots_in_the_table(case, capsys):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([line for line in lines if not line.startswith("pmos")] + lines[50:53]) + "\n")
+    expect_error(case, capsys, f"{path} has 3 knots for the pmos at L = 2 um, fewer than 4")
+
+
+def test_shift_table_without_pmos(case, capsys):
+    path = case / "params" / SHIFT_TABLE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("pmos")) + "\n")
+    expect_error(case, capsys, f"{path} has no pmos at L = 2 um")
+
+
+# The table has knots at 2 um only, and the detector may use another length
+def test_shift_table_without_length(case, capsys):
+    edit_json(case / "sizing.json", ("unit", "pmos_l"), lambda value: 1.0)
+    expect_error(case, capsys, f"{case / 'params' / SHIFT_TABLE} has no pmos at L = 1 um")
+
+
+@pytest.mark.parametrize("value", ['"0.02, 0.03"', "[]", '[0.02, "0.03", 0.04]', "{}", "[[0.02]]"])
+def test_knots_not_a_list(case, capsys, value):
+    path = case / "solve" / SHIFT_SUMMARY
+    set_json_text(path, ("nmos", "vds_v"), value)
+    expect_error(case, capsys, f"nmos.vds_v in {path} is not a list of numbers")
+
+
+@pytest.mark.parametrize("keys", [("nmos", "shift_v"), ("pmos", "vds_v"), ("avp_min", "at_v"), ("offset_v",)])
+def test_missing_shift_json_key(case, capsys, keys):
+    path = case / "solve" / SHIFT_SUMMARY
+    data = json.loads(path.read_text())
+    place = data
+    for key in keys[:-1]:
+        place = place[key]
+    del place[keys[-1]]
+    path.write_text(json.dumps(data))
+    expect_error(case, capsys, f"{path} has no {'.'.join(keys)}")
+
+
+def test_shift_summary_of_another_case(case, capsys):
+    path = case / "solve" / SHIFT_SUMMARY
+    edit_json(path, ("name",), lambda name: "tt_27")
+    expect_error(case, capsys, f"{path} names case 'tt_27', not '{CORNER}'")
+
+
+def test_short_shift_grid(case, capsys):
+    path = case / "solve" / SHIFT_CURVE
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    expect_error(case, capsys, f"{path}: V_B is not 0 to 0.5 V in 1 mV steps: 500 rows, expected 501")
+
+
+def test_garbled_shift_curve_line(case, capsys):
+    path = case / "solve" / SHIFT_CURVE
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace(",", ",x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    expect_error(case, capsys, f"{path} line 101: vin_v is 'x")
+
+
+def test_shift_curve_header(case, capsys):
+    path = case / "solve" / SHIFT_CURVE
+    path.write_text(path.read_text().replace("avp,k", "k,avp", 1))
+    expect_error(case, capsys, f"{path} header is vb_v,vin_v,vout_v,av,k,avp")
+
+
+# The paper case has no shift form, and finds no shift files for it
+def test_paper_has_no_shift_form(case, capsys):
+    paper = crosscheck.paper_case(case / "paper.csv")
+    assert paper.knots is None
+    code, out, err = run(case, capsys)
+    assert code == 0, out + err
+    paper_block = out.split("\npaper:")[1]
+    assert "shift" not in paper_block
