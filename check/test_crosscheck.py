@@ -100,55 +100,10 @@ def set_json_text(path, keys, text):
     path.write_text(path.read_text().replace('"@PLACE@"', text))
 
 
-def ten_digits(value):
-    return f"{value:.10g}"
-
-
-# Shift-form results of every corner of a case folder, in the layout and with
-# the ten digits of the Tcl, from this solver. The stored ss_m20 case was
-# written by this until the Tcl writes its own:
-#   cd check && ../build/venv/bin/python -c \
-#     'import test_crosscheck; test_crosscheck.write_shift_results("../tests/cases/crosscheck")'
-def write_shift_results(folder, step_mv=1.0, offset=0.0):
-    folder = Path(folder)
-    cases = crosscheck.corner_cases(folder / "spec.json", folder / "sizing.json", folder / "params")
-    for case in cases:
-        detector = crosscheck.ShiftDetector(case.nmos, case.pmos, crosscheck.Shift(case.knots[0]),
-                                            crosscheck.Shift(case.knots[1]), case.vdd,
-                                            crosscheck.thermal_voltage(case.temp))
-        vb = crosscheck.grid(case.vdd, 1e-3 * step_mv)
-        solution = crosscheck.solve_shift(detector, vb, offset)
-        rows = zip(solution.vb, solution.vin, solution.vout, solution.av, solution.avp, 0.5 * solution.avp)
-        lines = [",".join(crosscheck.CURVE_HEADER)] + [",".join(ten_digits(value) for value in row) for row in rows]
-        (folder / "solve" / f"{case.name}.shift.csv").write_text("\n".join(lines) + "\n")
-
-        def device(model, knots):
-            values = [f'"{key}": {ten_digits(value)}' for key, value in
-                      (("n", model.n), ("io", model.io), ("vt0", model.vt0), ("lambda", model.lambda_ds))]
-            for key, array in (("vds_v", knots.vds), ("shift_v", knots.shift)):
-                values.append(f'"{key}": [{", ".join(ten_digits(value) for value in array)}]')
-            return "{" + ", ".join(values) + "}"
-
-        figures = [f'  "{key}": {{"at_v": {ten_digits(at)}, "value": {ten_digits(value)}}}'
-                   for key, (at, value) in (("avmin", solution.avmin), ("avp_min", solution.avp_min),
-                                            ("avp_max", solution.avp_max))]
-        lines = ["{",
-                 f'  "name": "{case.name}",',
-                 f'  "vdd": {ten_digits(case.vdd)},',
-                 f'  "temp_c": {ten_digits(case.temp)},',
-                 f'  "offset_v": {ten_digits(offset)},',
-                 f'  "nmos": {device(case.nmos, case.knots[0])},',
-                 f'  "pmos": {device(case.pmos, case.knots[1])},',
-                 f'  "vs_v": {ten_digits(solution.vs)},',
-                 ",\n".join(figures),
-                 "}"]
-        (folder / "solve" / f"{case.name}.shift.json").write_text("\n".join(lines) + "\n")
-
-
-# ----------------------------------------------------------------------------
-# Agreement
-# ----------------------------------------------------------------------------
-
+# The stored ss_m20 shift-form case (solve/ss_m20.shift.csv and .json) was
+# written by the Tcl core, pigtrim::core::solve with the shift form at a 1 mV
+# step and no offset, from the L = 2 um rows of params/ss_m20.csv and the
+# shift table beside it.
 def test_agreement_passes(case, capsys):
     code, out, err = run(case, capsys)
     assert code == 0, out + err
