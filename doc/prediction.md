@@ -2,41 +2,105 @@
 
 ## 1. Method
 
-Pigtrim solves equations 12 to 20 of "Analysis of an Inverter-Based CMOS Envelope Detector" (Section III) on each corner's parameter table at the detector's channel length, with the gate offset of R_B added to the input. The `predict` bench (`bench/predict.tcl`) compares the result with the deck of the `core` bench on the extracted `envdet_core` at the same corner. That deck finds V_S on a coarse sweep of `vb` over the whole supply, then sweeps a window of 20 mV on either side of it in steps of 0.02 mV. A_V and A'_V are the first and second derivatives of `out` on that window, and each extreme is the vertex of the parabola through its three nearest points. The same window swept at 0.04 mV must give each A'_V extreme within 1 percent (the project rows `core_avp_min_convergence` and `core_avp_max_convergence`). The specification holds the V_S error to 10 mV, the minimum A_V to 15 percent and each A'_V extreme to 20 percent.
+Pigtrim predicts the detector's transfer curve from each corner's parameter tables at the detector's channel length, with the gate offset of R_B added to the input. It gives two forms of the prediction.
 
-Equations 12 to 17 are point-symmetric about the input at which V_OUT is V_DD/2, so the predicted A'_V extremes are always equal and opposite. The simulated lobes differ, so even a perfect equal-lobe prediction leaves an error in at least one of them. The last column gives that least error, (|max| - |min|) / (|max| + |min|), which is the share of the 20 percent tolerance that the symmetry alone uses at each corner.
+- The shift form solves equation 12 of "Analysis of an Inverter-Based CMOS Envelope Detector" (Section III) with each device's tabulated shift of V_GS against V_DS in place of lambda_DS times V_DS. The shift table is extracted at the device's operating current from 20 mV to V_DD in steps of 10 mV (Subthreshold parameters of the detector devices, Section 1). A natural cubic spline passes through its knots and runs on straight beyond them, so the shift is smooth to its second derivative. A_V and A'_V are the exact first and second derivatives of the solved curve. The specification's rows judge this form.
+- The paper's form takes equations 12 to 20 with the constant lambda_DS of Table I, as the paper does. Its A'_V extremes are always equal and opposite, because equations 12 to 17 are point-symmetric about the input at which V_OUT is V_DD/2.
+
+The `predict` bench (`bench/predict.tcl`) compares both with the deck of the `core` bench on the extracted `envdet_core` at the same corner. That deck finds V_S on a coarse sweep of `vb` over the whole supply, then sweeps a window of 20 mV on either side of it in steps of 0.02 mV. A_V and A'_V are the first and second derivatives of `out` on that window, and each extreme is the vertex of the parabola through its three nearest points. The same window swept at 0.04 mV must give each A'_V extreme within 1 percent (the project rows `core_avp_min_convergence` and `core_avp_max_convergence`). The specification holds the V_S error to 10 mV, the minimum A_V to 15 percent and each A'_V extreme to 20 percent.
 
 ## 2. Results
 
-The first table gives, for each prediction row of the specification, its bound, the number of corners that meet it and the worst figure with its corner.
+The first table gives, for each prediction row of the specification, its bound, the number of corners that meet it and the worst figure of the shift form with its corner.
 
 | Row | Bound | Corners met | Worst | at |
 |---|---|---|---|---|
-| V_S error (mV) | 10 | 11 of 11 | 0.91 | `ff_85` |
-| min A_V error (%) | 15 | 10 of 11 | 32.96 | `ff_85` |
-| min A'_V error (%) | 20 | 3 of 11 | 61.88 | `ff_85` |
-| max A'_V error (%) | 20 | 2 of 11 | 71.40 | `ff_85` |
+| V_S error (mV) | 10 | 11 of 11 | 0.08 | `ff_85` |
+| min A_V error (%) | 15 | 11 of 11 | 3.90 | `ff_85` |
+| min A'_V error (%) | 20 | 11 of 11 | 9.77 | `ff_85` |
+| max A'_V error (%) | 20 | 11 of 11 | 8.69 | `ff_85` |
 
-The second table gives the figures of both sides and the errors that the specification rows judge. Pigtrim's two A'_V extremes are equal in size, so one column gives both.
+The second table gives the figures of the shift form and of ngspice at every corner, with the errors that the rows judge.
 
-| Corner | V_S Pigtrim (mV) | V_S ngspice (mV) | error (mV) | min A_V Pigtrim | min A_V ngspice | error (%) | A'_V peak Pigtrim | min A'_V ngspice | error (%) | max A'_V ngspice | error (%) | equal-lobe share (%) |
+| Corner | V_S Pigtrim (mV) | V_S ngspice (mV) | error (mV) | min A_V Pigtrim | min A_V ngspice | error (%) | min A'_V Pigtrim | min A'_V ngspice | error (%) | max A'_V Pigtrim | max A'_V ngspice | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_27` | 171.78 | 171.87 | 0.09 | -87.46 | -78.74 | 11.1 | 44847 | -51262 | 12.5 | 55768 | 19.6 | 4.2 |
-| `tt_m20` | 179.44 | 179.49 | 0.06 | -106.06 | -102.28 | 3.7 | 77216 | -104746 | 26.3 | 110842 | 30.3 | 2.8 |
-| `tt_85` | 162.10 | 162.01 | 0.10 | -60.75 | -60.60 | 0.2 | 18992 | -24694 | 23.1 | 28615 | 33.6 | 7.4 |
-| `ss_m20` | 182.81 | 182.88 | 0.06 | -109.56 | -109.49 | 0.1 | 82382 | -126616 | 34.9 | 120931 | 31.9 | 2.3 |
-| `ss_85` | 168.57 | 168.65 | 0.08 | -76.52 | -68.28 | 12.1 | 30190 | -34437 | 12.3 | 34656 | 12.9 | 0.3 |
-| `ff_m20` | 177.88 | 177.93 | 0.05 | -86.57 | -79.92 | 8.3 | 51384 | -53673 | 4.2 | 71117 | 27.7 | 14.0 |
-| `ff_85` | 158.03 | 157.12 | 0.91 | -35.31 | -52.67 | 33.0 | 6346 | -16649 | 61.9 | 22186 | 71.4 | 14.3 |
-| `sf_m20` | 210.23 | 210.25 | 0.02 | -103.64 | -100.04 | 3.6 | 73635 | -100340 | 26.6 | 106142 | 30.6 | 2.8 |
-| `sf_85` | 193.07 | 193.03 | 0.04 | -59.69 | -59.58 | 0.2 | 18324 | -23902 | 23.3 | 27632 | 33.7 | 7.2 |
-| `fs_m20` | 151.02 | 151.10 | 0.08 | -108.30 | -104.18 | 4.0 | 80498 | -108243 | 25.7 | 115440 | 30.3 | 3.2 |
-| `fs_85` | 133.46 | 133.28 | 0.19 | -61.26 | -61.40 | 0.2 | 19326 | -25255 | 23.5 | 29472 | 34.4 | 7.7 |
+| `tt_27` | 171.86 | 171.87 | 0.01 | -79.48 | -78.74 | 0.9 | -52867 | -51262 | 3.1 | 55635 | 55768 | 0.2 |
+| `tt_m20` | 179.50 | 179.49 | 0.01 | -102.46 | -102.28 | 0.2 | -106076 | -104746 | 1.3 | 108461 | 110842 | 2.1 |
+| `tt_85` | 161.98 | 162.01 | 0.03 | -61.75 | -60.60 | 1.9 | -25977 | -24694 | 5.2 | 29803 | 28615 | 4.2 |
+| `ss_m20` | 182.88 | 182.88 | 0.00 | -109.52 | -109.49 | 0.0 | -127401 | -126616 | 0.6 | 118632 | 120931 | 1.9 |
+| `ss_85` | 168.65 | 168.65 | 0.00 | -68.57 | -68.28 | 0.4 | -34869 | -34437 | 1.3 | 34667 | 34656 | 0.0 |
+| `ff_m20` | 177.91 | 177.93 | 0.02 | -81.70 | -79.92 | 2.2 | -56953 | -53673 | 6.1 | 72218 | 71117 | 1.5 |
+| `ff_85` | 157.03 | 157.12 | 0.08 | -54.72 | -52.67 | 3.9 | -18275 | -16649 | 9.8 | 24115 | 22186 | 8.7 |
+| `sf_m20` | 210.26 | 210.25 | 0.01 | -100.27 | -100.04 | 0.2 | -102250 | -100340 | 1.9 | 105161 | 106142 | 0.9 |
+| `sf_85` | 193.01 | 193.03 | 0.02 | -60.63 | -59.58 | 1.8 | -25098 | -23902 | 5.0 | 28622 | 27632 | 3.6 |
+| `fs_m20` | 151.11 | 151.10 | 0.01 | -104.58 | -104.18 | 0.4 | -110636 | -108243 | 2.2 | 112630 | 115440 | 2.4 |
+| `fs_85` | 133.24 | 133.28 | 0.03 | -62.72 | -61.40 | 2.1 | -26642 | -25255 | 5.5 | 30736 | 29472 | 4.3 |
 
-## 3. Findings
+The third table sets the errors of the two forms side by side. The last column is the least error that any prediction with equal and opposite A'_V extremes could reach against the simulated pair, (|max| - |min|) / (|max| + |min|), which bounds the paper's form from below.
 
-V_S is predicted well at every corner, because the fit places each device's window at its own operating point. The A'_V extremes and, at the fast hot corner, the minimum A_V are predicted too small. The gain of equation 14 is set at the centre by lambda_DS, which equation 8 makes a constant, measured between V_DS of 0.1 V and 0.4 V. The output conductance of the kit's devices changes with V_DS, most below 0.15 V where the linear-region device of each lobe sits, so the gain falls off away from the centre faster than the model allows. The rows that are unmet stand in `signoff/pending`.
+| Corner | V_S shift (mV) | V_S paper (mV) | min A_V shift (%) | min A_V paper (%) | min A'_V shift (%) | min A'_V paper (%) | max A'_V shift (%) | max A'_V paper (%) | equal-lobe share (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| `tt_27` | 0.01 | 0.09 | 0.9 | 11.1 | 3.1 | 12.5 | 0.2 | 19.6 | 4.2 |
+| `tt_m20` | 0.01 | 0.06 | 0.2 | 3.7 | 1.3 | 26.3 | 2.1 | 30.3 | 2.8 |
+| `tt_85` | 0.03 | 0.10 | 1.9 | 0.2 | 5.2 | 23.1 | 4.2 | 33.6 | 7.4 |
+| `ss_m20` | 0.00 | 0.06 | 0.0 | 0.1 | 0.6 | 34.9 | 1.9 | 31.9 | 2.3 |
+| `ss_85` | 0.00 | 0.08 | 0.4 | 12.1 | 1.3 | 12.3 | 0.0 | 12.9 | 0.3 |
+| `ff_m20` | 0.02 | 0.05 | 2.2 | 8.3 | 6.1 | 4.2 | 1.5 | 27.7 | 14.0 |
+| `ff_85` | 0.08 | 0.91 | 3.9 | 33.0 | 9.8 | 61.9 | 8.7 | 71.4 | 14.3 |
+| `sf_m20` | 0.01 | 0.02 | 0.2 | 3.6 | 1.9 | 26.6 | 0.9 | 30.6 | 2.8 |
+| `sf_85` | 0.02 | 0.04 | 1.8 | 0.2 | 5.0 | 23.3 | 3.6 | 33.7 | 7.2 |
+| `fs_m20` | 0.01 | 0.08 | 0.4 | 4.0 | 2.2 | 25.7 | 2.4 | 30.3 | 3.2 |
+| `fs_85` | 0.03 | 0.19 | 2.1 | 0.2 | 5.5 | 23.5 | 4.3 | 34.4 | 7.7 |
 
-## 4. Run
+## 3. Grid study
 
-The figures above come from `make test`, which runs `signoff run signoff/envdet.toml` on the layout and netlists that it has just built and writes each corner's `predict` log. `bench/predict_table.tcl` turns those logs into this document (`make docs`, from `doc/prediction.md.in`), and `make doc-check` fails CI when the committed copy differs from the one rebuilt from the run.
+The sizing search will rely on these predictions over the whole grid, so `bench/grid_study.tcl` holds them against single inverters of the unit width at every channel length of the grid, at `tt_27`, `ss_m20` and `ff_85`. Each inverter stands in for `envdet_core` in the deck of the `core` bench, with its gate on `vb` and no R_B, so it is measured exactly as the core is, on the schematic and at the converged step. The study rejects a sweep whose A'_V extremes move by more than 1 percent at twice the step. Three forms are compared: the shift form with its natural cubic spline, the same shift table through a monotone cubic (the Fritsch and Butland form of scipy's `PchipInterpolator`), and the paper's form. The last column holds each form against the bounds of the specification's prediction rows. These figures bound no row, and a size of the shift form that misses them is listed in `signoff/pending`.
+
+| Corner | L (um) | Form | V_S error (mV) | min A_V error (%) | min A'_V error (%) | max A'_V error (%) | Within the rows |
+|---|---|---|---|---|---|---|---|
+| `tt_27` | 0.5 | shift | 0.01 | 0.2 | 2.0 | 1.6 | yes |
+| `tt_27` | 0.5 | monotone | 0.01 | 0.2 | 3.8 | 1.1 | yes |
+| `tt_27` | 0.5 | paper | 0.04 | 3.0 | 8.3 | 5.3 | yes |
+| `tt_27` | 1 | shift | 0.00 | 0.5 | 2.4 | 0.9 | yes |
+| `tt_27` | 1 | monotone | 0.00 | 0.5 | 7.1 | 5.0 | yes |
+| `tt_27` | 1 | paper | 0.07 | 7.3 | 10.4 | 9.0 | yes |
+| `tt_27` | 2 | shift | 0.01 | 0.9 | 3.1 | 0.3 | yes |
+| `tt_27` | 2 | monotone | 0.01 | 0.9 | 4.6 | 3.7 | yes |
+| `tt_27` | 2 | paper | 0.09 | 11.1 | 12.5 | 19.5 | yes |
+| `tt_27` | 4 | shift | 0.01 | 1.1 | 4.0 | 1.2 | yes |
+| `tt_27` | 4 | monotone | 0.01 | 1.1 | 15.0 | 13.7 | yes |
+| `tt_27` | 4 | paper | 0.09 | 14.1 | 13.9 | 26.1 | no |
+| `ss_m20` | 0.5 | shift | 0.01 | 0.1 | 0.4 | 0.2 | yes |
+| `ss_m20` | 0.5 | monotone | 0.01 | 0.1 | 0.2 | 1.4 | yes |
+| `ss_m20` | 0.5 | paper | 0.02 | 2.3 | 18.7 | 2.1 | yes |
+| `ss_m20` | 1 | shift | 0.01 | 0.0 | 0.6 | 0.8 | yes |
+| `ss_m20` | 1 | monotone | 0.01 | 0.0 | 8.2 | 3.0 | yes |
+| `ss_m20` | 1 | paper | 0.04 | 1.4 | 28.6 | 17.3 | no |
+| `ss_m20` | 2 | shift | 0.00 | 0.0 | 0.5 | 1.7 | yes |
+| `ss_m20` | 2 | monotone | 0.00 | 0.0 | 4.1 | 10.4 | yes |
+| `ss_m20` | 2 | paper | 0.06 | 0.1 | 35.0 | 31.8 | no |
+| `ss_m20` | 4 | shift | 0.00 | 0.1 | 1.5 | 2.4 | yes |
+| `ss_m20` | 4 | monotone | 0.00 | 0.0 | 11.2 | 11.9 | yes |
+| `ss_m20` | 4 | paper | 0.07 | 2.3 | 37.6 | 40.1 | no |
+| `ff_85` | 0.5 | shift | 0.04 | 1.9 | 6.1 | 3.7 | yes |
+| `ff_85` | 0.5 | monotone | 0.04 | 1.9 | 8.4 | 11.7 | yes |
+| `ff_85` | 0.5 | paper | 0.27 | 8.1 | 17.2 | 27.4 | no |
+| `ff_85` | 1 | shift | 0.07 | 3.1 | 7.9 | 6.7 | yes |
+| `ff_85` | 1 | monotone | 0.07 | 3.1 | 8.6 | 22.1 | no |
+| `ff_85` | 1 | paper | 0.56 | 19.6 | 41.0 | 53.0 | no |
+| `ff_85` | 2 | shift | 0.08 | 3.9 | 9.6 | 8.8 | yes |
+| `ff_85` | 2 | monotone | 0.08 | 3.9 | 9.8 | 25.9 | no |
+| `ff_85` | 2 | paper | 0.91 | 33.0 | 61.9 | 71.4 | no |
+| `ff_85` | 4 | shift | 0.09 | 4.5 | 10.6 | 10.9 | yes |
+| `ff_85` | 4 | monotone | 0.09 | 4.5 | 11.1 | 29.2 | no |
+| `ff_85` | 4 | paper | 1.24 | 45.0 | 76.0 | 82.9 | no |
+
+## 4. Findings
+
+With a constant lambda_DS the gain of equation 14 is set at the centre by a chord of the output conductance between V_DS of 0.1 V and 0.4 V. The output conductance of the kit's devices changes with V_DS, most below 0.15 V where the linear-region device of each lobe sits, so the paper's form misses the A'_V extremes and, at the fast hot corner, the minimum A_V. The tabulated shift carries that change into the solve, which moves the A'_V extremes apart as the simulated ones are and brings the figures within the rows.
+
+The shift table was first put through a monotone cubic, which keeps the shift rising wherever the table rises. Its second derivative is only piecewise linear and jumps at every knot, and A'_V takes the second derivative of the shift directly, so the monotone form overstates the A'_V extremes where the shift bends most. The natural cubic spline is smooth to its second derivative, and it is the form that Pigtrim uses. The grid study above gives both on the same tables.
+
+## 5. Run
+
+The figures above come from `make test`. It runs `signoff run signoff/envdet.toml` on the layout and netlists that it has just built, which writes each corner's `predict` log, and `make grid-study`, which writes `build/study/grid.csv`. `bench/predict_table.tcl` turns both into this document (`make docs`, from `doc/prediction.md.in`), and `make doc-check` fails CI when the committed copy differs from the one rebuilt from the run.
