@@ -46,8 +46,8 @@ The table below gives one line for each finding.
    * - R6
      - Equations 12 to 17 always give equal and opposite A'_V extremes, while ngspice gives unequal lobes, and the alpha and beta swap moves the extremes without changing their values.
      - medium
-     - The symmetry is stated, with its centre: the input at which V_OUT is V_DD/2, which is V_S only when V_S is V_DD/2. The lobe is chosen by a fixed rule, the cross-check compares the signed curve and the locations of the extremes, and the predict sweep step is 0.1 mV. The share of the 20 percent tolerance that the symmetry uses is printed at every corner (up to 14.2 percent, at ``ff_85``).
-     - ``tests/core.test`` (symmetry of values and places pinned), ``make crosscheck`` with the ``eq17_alpha_beta_swapped`` fault (caught by the locations of both A'_V extremes and by the signed A'_V and k curves, while the four values move by less than 0.2 percent), the ``predict`` bench at 11 corners with its stretch row ``predict_lobe_asymmetry``, and ``tests/predict.test``.
+     - The symmetry is stated, with its centre: the input at which V_OUT is V_DD/2, which is V_S only when V_S is V_DD/2. The lobe is chosen by a fixed rule, and the cross-check compares the signed curve and the locations of the extremes. The rows judge the shift form, which solves equation 12 with the tabulated shift of V_GS against V_DS and gives unequal lobes, and the paper's form is printed beside it with the share of the 20 percent tolerance that its symmetry uses at every corner.
+     - ``tests/core.test`` (symmetry of values and places pinned), ``make crosscheck`` with the ``eq17_alpha_beta_swapped`` fault (caught by the locations of both A'_V extremes and by the signed A'_V and k curves, while the four values move by less than 0.2 percent), the ``predict`` bench at 11 corners with its stretch row ``predict_lobe_asymmetry``, ``tests/predict.test``, and ``tests/shift_form.test`` (a straight shift table gives equations 12 to 20 exactly).
    * - R7
      - Three sigma of the replica to detector mismatch of a small replica (21 mV) exceeds the 16 mV shift that ``pmos_width_x3`` must push out of the trim window.
      - medium
@@ -93,3 +93,43 @@ The second reading worked five cases through the plan without simulation. Each c
      - medium
      - ``iref`` sources current from ``vdd`` into a load to ``vss``, and the ``reference`` bench fails when the current flows the other way.
      - Not built yet: ``envdet_bias`` (``pigtrim:cell:envdet_bias:iref_sources_current``).
+
+3. Findings of the review of the revised plan
+=============================================
+
+The plan was revised after the built core had been measured: the carrier reaches only the NMOS gates, a PMOS source follower from ``vdd`` drives ``out``, the detector's n-well is forward biased at the slow cold corners, one lobe and one code per process library are used, and the predictions take a tabulated V_GS shift. One reviewer who had no part in it worked cases through the revised plan by hand from its own figures. The table below gives one line for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R8
+     - Forward well bias does not lift ``tt_27``. With the follower, k there equals the open-node figure, so the node pole lies above 1 MHz and k is set by the gain. Doubling the current also doubles the output conductance, so the well step from 45 nA to 97 nA gives 340 to 445 1/V, not 600.
+     - high
+     - The attempts are reordered: the follower in its own n-well first, then the gain from channel length and the coupling ratio of C_C, and the n-well bias last, acting only where the node pole lies below 1 MHz.
+     - The first attempt is the redrawn ``envdet_core`` with its ``ktran`` bench at 11 corners (Transient study of the detector, Section 3). The gain and well attempts are the second part of the study, not built yet (``pigtrim:study:transient_k``).
+   * - R9
+     - Tables extracted at V_BS of zero do not describe a forward-biased detector. At ``ss_m20`` the well at 0 V moves V_S from 182.9 mV to 232.8 mV, so the ``kdc`` bench would apply a V_B past both lobes and ``predict`` would miss V_S by 50 mV.
+     - high
+     - The PMOS tables and the shift table are extracted at the well voltage that the bias applies at each corner, and the core's well pin is driven at that voltage in ``predict``, ``kdc``, ``ladder`` and ``ktran``.
+     - The well pin ``vnw`` of the redrawn core, tied to ``vdet`` in every bench of this step. Extraction at the applied well voltage comes with the well bias of the second part of the study (``pigtrim:study:transient_k``).
+   * - R10
+     - A code chosen on transient k alone can land where the DC k is zero or positive. The transient k peaks near V_S, where A'_V changes sign, and at ``ff_85`` the DC k falls below 250 1/V within about 0.6 mV of V_S.
+     - high
+     - Pigtrim chooses, over both temperatures of the library, the code that maximises the smaller of abs(k_tran) and abs(k_dc), each over its bound, among codes that put V_B at least one step below V_S at both temperatures.
+     - Not built yet: ``pigtrim trim`` (``pigtrim:tool:trim:both_k_rows``).
+   * - R11
+     - The trim window cannot hold the replica's mismatch, and the step follows the reference. One replica unit against four detector units gives 3 sigma of about 12 mV, against 8 steps of 1.3 mV, and the step scales with a reference current that may span 10 nA to 40 nA.
+     - medium
+     - The step has a floor of about 2.1 mV at the coldest corner and must stay at or below 5 mV at the hottest, so the ladder's step must track within about 2.4 times over the corners.
+     - Not built yet: ``envdet_bias`` and its ``ladder`` bench (``pigtrim:cell:envdet_bias:step_tracking``).
+   * - R12
+     - ``out`` is now the follower's output, so a short from ``out`` to ``vb`` no longer shorts the detector's output.
+     - low
+     - The ``out_shorted_to_vb`` build step draws the short from the inverter output (``det``) to ``vb``, and LVS must fail.
+     - Not built yet: the top cell and its faults (``pigtrim:fault:out_shorted_to_vb:inverter_output``).
