@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set pigtrim_home [file dirname [file normalize [info script]]]
-foreach part {model spec ngspice extract core} {
+foreach part {model spec ngspice extract core carrier} {
     source [file join $pigtrim_home $part.tcl]
 }
 
@@ -15,7 +15,8 @@ namespace eval pigtrim {
         tables  {-spec build/spec.json -sizing build/sizing.json -params build/params
                  -template doc/parameters.md.in -out doc/parameters.md}
         solve   {-spec build/spec.json -sizing build/sizing.json -params build/params
-                 -corners all -offset_mv 0 -out build/solve}
+                 -corners all -offset_mv 0 -out build/solve -netlist none -vb none
+                 -work build/carrier -jobs cores}
         paper   {-out build/solve}
     }
 }
@@ -31,8 +32,10 @@ proc pigtrim::usage {} {
         }
     }
     lappend lines "" \
-        "-corners takes names separated by commas. -jobs N limits extract to N ngspice" \
-        "runs at once, and the default of cores runs one on every core."
+        "-corners takes names separated by commas. -jobs N limits extract and solve to" \
+        "N ngspice runs at once, and the default of cores runs one on every core. With" \
+        "-netlist (the schematic of envdet_core) and -vb (a table of V_B at each corner)," \
+        "solve also gives the carrier-frequency k."
     return [join $lines \n]
 }
 
@@ -99,6 +102,17 @@ proc pigtrim::solve_command {arguments} {
     if {![llength $names]} {
         set names [pigtrim::spec::corner_names $spec]
     }
+    set carrier [expr {[dict get $value -netlist] ne "none" || [dict get $value -vb] ne "none"}]
+    if {$carrier && ([dict get $value -netlist] eq "none" || [dict get $value -vb] eq "none")} {
+        error "pigtrim solve: the carrier-frequency k needs both -netlist and -vb"
+    }
+    set jobs [dict get $value -jobs]
+    if {$jobs eq "cores"} {
+        set jobs [pigtrim::ngspice::cores]
+    } else {
+        set jobs [pigtrim::spec::count $jobs "-jobs of pigtrim solve"]
+    }
+
     set solved {}
     foreach name $names {
         set corner [pigtrim::spec::corner $spec $name]
@@ -111,6 +125,13 @@ proc pigtrim::solve_command {arguments} {
         lappend solved [list $name $nmos $pmos $vdd $temp $paper $shift]
     }
 
+    # carrier-frequency k, from small-signal runs of the schematic
+    set carriers {}
+    if {$carrier} {
+        set carriers [pigtrim::carrier::run $spec $sizing $solved [dict get $value -netlist] \
+            [dict get $value -vb] [expr {1e-3 * $offset}] [dict get $value -work] $jobs]
+    }
+
     set out [dict get $value -out]
     file mkdir $out
     foreach entry $solved {
@@ -121,10 +142,16 @@ proc pigtrim::solve_command {arguments} {
         pigtrim::core::write_curve [file join $out $name.shift.csv] $shift
         pigtrim::core::write_summary [file join $out $name.shift.json] $name $nmos $pmos $vdd $temp $shift
     }
+    if {$carrier} {
+        pigtrim::carrier::write [file join $out carrier.csv] $carriers
+    }
     foreach entry $solved {
         lassign $entry name nmos pmos vdd temp paper shift
         puts [pigtrim::core::summary_line "$name paper" $paper]
         puts [pigtrim::core::summary_line "$name shift" $shift]
+        if {[dict exists $carriers $name]} {
+            puts [pigtrim::carrier::summary_line "$name carrier" [dict get $carriers $name]]
+        }
     }
 }
 

@@ -110,7 +110,7 @@ test solve-sizing-trailing {a sizing with trailing text is refused} -body {
 test solve-stray-word {a stray word before the options is an error, not a reason to drop them} -body {
     set out [fresh solve_stray]
     list [catch {pigtrim::main [list solve stray -params [input params] -out $out]} message] $message [file exists $out]
-} -result [list 1 "pigtrim solve: unexpected argument 'stray' (options are -spec, -sizing, -params, -corners, -offset_mv, -out)" 0]
+} -result [list 1 "pigtrim solve: unexpected argument 'stray' (options are -spec, -sizing, -params, -corners, -offset_mv, -out, -netlist, -vb, -work, -jobs)" 0]
 
 foreach {name text} {nan NaN inf inf hex 0x10 empty {} unit 1mV} {
     test solve-offset-$name "an offset of '$text' fails with a clear message" -body {
@@ -287,7 +287,7 @@ test extract-program-no-pdk-root {pigtrim extract without PDK_ROOT stops with st
 
 test usage-jobs {the usage says how to limit the ngspice runs} -body {
     lassign [program {} help] status message
-    list $status [string match {*-jobs N limits extract to N ngspice*} $message]
+    list $status [string match {*-jobs N limits extract and solve to*} $message]
 } -result {1 1}
 
 cleanupTests
