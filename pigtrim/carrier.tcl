@@ -115,10 +115,9 @@ proc pigtrim::carrier::k {nmos pmos vdd vt vb offset units measured} {
     set vin [expr {$vb + $offset}]
     set vout [pigtrim::core::output $constants $vin [expr {$vdd / 2.0}]]
     lassign [pigtrim::core::shift_terms $constants $vout] g g1
-    lassign [pigtrim::core::shift_at [dict get $nmos shift] $vout] shift
-    dict with nmos {
-        set unit_current [expr {$io * exp(($vin - $vt0 + $shift) / ($n * $vt)) * (1.0 - exp(-$vout / $vt))}]
-    }
+    set shift_n [lindex [pigtrim::core::shift_at [dict get $nmos shift] $vout] 0]
+    set unit_current [expr {[dict get $nmos io] * exp(($vin - [dict get $nmos vt0] + $shift_n) / ([dict get $nmos n] * $vt))
+        * (1.0 - exp(-$vout / $vt))}]
     set current [expr {$units * $unit_current}]
     set conductance [expr {-$current * $g1}]
 
@@ -128,7 +127,7 @@ proc pigtrim::carrier::k {nmos pmos vdd vt vb offset units measured} {
     set capacitance [expr {-$z_im / ($z_re ** 2 + $z_im ** 2) / $omega}]
     set impedance [expr {1.0 / hypot($conductance, $omega * $capacitance)}]
     set scale [expr {[dict get $nmos n] * $vt}]
-    set k [expr {-[dict get $measured coupling] ** 2 * $current * $impedance * [dict get $measured follower]
+    set k [expr {-([dict get $measured coupling] ** 2) * $current * $impedance * [dict get $measured follower]
         / (2.0 * $scale ** 2)}]
     return [dict create k $k current $current conductance $conductance capacitance $capacitance \
         impedance $impedance vout $vout]

@@ -1,0 +1,3 @@
+* no core
+.subckt envdet_unit gn gp out nw vdd vss
+.ends
