@@ -21,6 +21,12 @@ set rb_w        [dict get $sizing rb w]
 set rb_l        [dict get $sizing rb l]
 set cc_w        [dict get $sizing cc w]
 set cc_l        [dict get $sizing cc l]
+set decap_w     [dict get $sizing decap w]
+set decap_l     [dict get $sizing decap l]
+set follower_w  [dict get $sizing follower w]
+set follower_l  [dict get $sizing follower l]
+set source_w    [dict get $sizing follower_source w]
+set source_l    [dict get $sizing follower_source l]
 
 set out_dir     [file normalize build/layout]
 file mkdir $out_dir
@@ -98,8 +104,14 @@ set rb_cell   [magic::gencell_makecell sg13g2::sg13_lv_nmos \
     w $rb_w l $rb_l topc 0 botc 1 {*}$bare_terminals]
 set cc_cell   [magic::gencell_makecell sg13g2::cap_cmim \
     w $cc_w l $cc_l nx 1 ny 1]
+set decap_cell [magic::gencell_makecell sg13g2::cap_cmim \
+    w $decap_w l $decap_l nx 1 ny 1]
+set follower_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+    w $follower_w l $follower_l topc 0 botc 1 polycov 40 {*}$bare_terminals]
+set source_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+    w $source_w l $source_l topc 0 botc 1 polycov 40 {*}$bare_terminals]
 
-foreach device {nmos pmos rb} {
+foreach device {nmos pmos rb follower source} {
     foreach text {D S G} {
         set ${device}_[string tolower $text] [terminal [set ${device}_cell] $text]
     }
@@ -206,25 +218,78 @@ popstack
 # ----------------------------------------------------------------------------
 
 set row_width   [expr {$unit_count * $unit_pitch}]
-set strap_x     $row_width
 set stack_x     [expr {$row_width + 0.70}]
+set pgate_x     [expr {$stack_x + 0.70}]
 set spine_x     -0.45
 set last_x      [expr {($unit_count - 1) * $unit_pitch}]
+set well_gap    1.85
+set mim_edge    0.60
 
-# R_B sits under the vss rail, its right terminal on the stack column
-set rb_centre   -0.50
-set rb_origin_x [expr {$stack_x - [lindex $rb_s 0]}]
-set rb_origin_y [expr {$rb_centre - [lindex $rb_s 1]}]
-set rb_d_x      [expr {$rb_origin_x + [lindex $rb_d 0]}]
-set rb_g_x      [expr {$rb_origin_x + [lindex $rb_g 0]}]
-set rb_g_y      [expr {$rb_origin_y + [lindex $rb_g 1]}]
-set floor_y     [expr {$rb_g_y - 0.40}]
+# Both R_B sit under the vss rail, their right terminals on the stack and
+# pgate columns, the second 0.9 um below the first.
+set rb_centre    -0.50
+set rb2_centre   [expr {$rb_centre - 0.90}]
+set rb_origin_x  [expr {$stack_x - [lindex $rb_s 0]}]
+set rb_origin_y  [expr {$rb_centre - [lindex $rb_s 1]}]
+set rb2_origin_y [expr {$rb2_centre - [lindex $rb_s 1]}]
+set rb_d_x       [expr {$rb_origin_x + [lindex $rb_d 0]}]
+set rb_g_x       [expr {$rb_origin_x + [lindex $rb_g 0]}]
+set rb_g_y       [expr {$rb_origin_y + [lindex $rb_g 1]}]
+set rb2_g_y      [expr {$rb2_origin_y + [lindex $rb_g 1]}]
+set floor_y      [expr {$rb2_g_y - 0.40}]
 
 # C_C to the right of the gate stack, its bottom plate on the floor line
-set cc_edge     0.60
 set cc_left     [expr {$stack_x + 1.00}]
-set cc_centre_x [expr {$cc_left + $cc_edge + $cc_w / 2.0}]
-set cc_centre_y [expr {$floor_y + $cc_edge + $cc_l / 2.0}]
+set cc_centre_x [expr {$cc_left + $mim_edge + $cc_w / 2.0}]
+set cc_centre_y [expr {$floor_y + $mim_edge + $cc_l / 2.0}]
+set top_y       [expr {$floor_y + 2.0 * $mim_edge + $cc_l}]
+
+# The decoupling capacitor fills the top left corner. It must stay clear of
+# the detector units, which the replica in the bias cell has to match.
+set decap_left     [expr {$spine_x - 0.145}]
+set decap_right    [expr {$decap_left + $decap_w + 2.0 * $mim_edge}]
+set decap_bottom   [expr {$top_y - $decap_l - 2.0 * $mim_edge}]
+set decap_mim_low  [expr {$decap_bottom + $mim_edge}]
+if {$decap_bottom < $unit_height} {
+    error "envdet_core: a decoupling capacitor $decap_l um long would cover the detector units"
+}
+
+# pgate reaches metal6 beside the current source, low enough for its strap
+# to enter the decoupling capacitor inside the MIM
+set pgate_stack_x  11.20
+set pgate_stack_y  [snap [expr {$decap_mim_low + 0.82 + 0.08}]]
+
+# Current source right of the decoupling capacitor, its vdd tap row on top.
+# Its gate pad keeps metal1 spacing to the pgate stack below it.
+set source_reach    [expr {[lindex $source_s 0] + 0.15 + 0.31}]
+set source_origin_x [expr {$pgate_x + 0.10 - $source_reach}]
+set source_origin_y [snap [expr {max($pgate_stack_y + 0.75, $unit_height + $well_gap + 0.365)}]]
+set source_c        [expr {$source_origin_y + [lindex $source_s 1]}]
+set source_gate_y   [expr {$source_origin_y + [lindex $source_g 1]}]
+set source_d_x      [expr {$source_origin_x + [lindex $source_d 0]}]
+set source_s_x      [expr {$source_origin_x + [lindex $source_s 0]}]
+set source_tap_low  [expr {$source_c + $source_w / 2.0 + 0.35}]
+set source_tap_high [expr {$source_tap_low + $rail}]
+set source_well     [list [expr {$source_origin_x - $source_reach}] [expr {$source_origin_y - 0.365}] \
+                          [expr {$source_origin_x + $source_reach}] [expr {$source_tap_high + 0.31}]]
+
+# Follower above the current source, in its own well with the out tap on
+# its left. Its gate sits on the det column.
+set follower_reach    [expr {[lindex $follower_s 0] + 0.15 + 0.31}]
+set follower_origin_x 9.30
+set follower_origin_y [snap [expr {[lindex $source_well 3] + $well_gap + 0.365}]]
+set follower_c        [expr {$follower_origin_y + [lindex $follower_s 1]}]
+set follower_gate_y   [expr {$follower_origin_y + [lindex $follower_g 1]}]
+set follower_d_x      [expr {$follower_origin_x + [lindex $follower_d 0]}]
+set follower_s_x      [expr {$follower_origin_x + [lindex $follower_s 0]}]
+set out_x             [expr {$follower_d_x - 0.15 - 0.30 - 0.20}]
+set follower_well     [list [expr {$out_x - 0.20 - 0.31}] [expr {$follower_origin_y - 0.365}] \
+                            [expr {$follower_origin_x + $follower_reach}] [expr {$follower_origin_y + 0.555}]]
+set det_x             $follower_origin_x
+set vss_stack_x       [expr {$follower_s_x + 0.70}]
+if {[lindex $follower_well 3] > $top_y} {
+    error "envdet_core: the follower well reaches [lindex $follower_well 3] um, above the cell top at $top_y um"
+}
 
 # ----------------------------------------------------------------------------
 # Cell envdet_core
@@ -235,49 +300,121 @@ load envdet_core
 for {set index 0} {$index < $unit_count} {incr index} {
     place envdet_unit x[expr {$index + 1}] [expr {$index * $unit_pitch}] 0
 }
-place $rb_cell xm1 $rb_origin_x $rb_origin_y
-place $cc_cell xc1 $cc_centre_x $cc_centre_y
+place $rb_cell       xm1 $rb_origin_x $rb_origin_y
+place $rb_cell       xm4 $rb_origin_x $rb2_origin_y
+place $cc_cell       xc1 $cc_centre_x $cc_centre_y
+place $decap_cell    xc2 [expr {($decap_left + $decap_right) / 2.0}] [expr {($decap_bottom + $top_y) / 2.0}]
+place $source_cell   xm3 $source_origin_x $source_origin_y
+place $follower_cell xm2 $follower_origin_x $follower_origin_y
 
 # gn and gp buses
 rect m1 [expr {$gn_x - 0.40}] [expr {$gn_y - 0.08}] [expr {$stack_x + 0.10}] [expr {$gn_y + 0.08}]
-rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$strap_x + 0.20}] [expr {$gp_y + 0.08}]
+rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$gp_y + 0.08}]
 
-# gate strap
-rect m1 $strap_x [expr {$gn_y - 0.08}] [expr {$strap_x + 0.20}] [expr {$gp_y + 0.08}]
-
-# out bus
+# det bus
 rect m2 [expr {min($dn_x, $dp_x) - 0.12}] [expr {$out_track - 0.12}] \
         [expr {$last_x + max($dn_x, $dp_x) + 0.12}] [expr {$out_track + 0.12}]
 
-# gate net to R_B and up to the top plate
+# gate net to R_B and up to the top plate of C_C
 rect m1 [expr {$stack_x - 0.13}] [expr {$rb_centre - 0.08}] [expr {$stack_x + 0.13}] $gn_y
 via metal1 metal6 $stack_x $gn_y
 rect m6 [expr {$stack_x - 0.82}] [expr {$gn_y - 0.82}] \
-        [expr {$cc_left + $cc_edge + 1.20}] [expr {$gn_y + 0.82}]
+        [expr {$cc_left + $mim_edge + 1.20}] [expr {$gn_y + 0.82}]
 
-# vb pad
+# pgate net from the second R_B up its column to the gp bus and the stack
+rect m1 [expr {$stack_x - 0.13}] [expr {$rb2_centre - 0.08}] [expr {$pgate_x + 0.13}] [expr {$rb2_centre + 0.08}]
+rect m1 [expr {$pgate_x - 0.13}] [expr {$rb2_centre - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_stack_y + 0.08}]
+rect m1 $pgate_stack_x [expr {$pgate_stack_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_stack_y + 0.08}]
+via metal1 metal6 $pgate_stack_x $pgate_stack_y
+rect m6 [expr {$decap_right - $mim_edge - 1.20}] [expr {$pgate_stack_y - 0.82}] \
+        [expr {$pgate_stack_x + 0.82}] [expr {$pgate_stack_y + 0.82}]
+
+# vb pad and the vb side of both R_B
+# The R_B gate contact runs the whole channel length, so the vb strap keeps
+# 0.4 um clear of the drain contacts.
 rect m1 [expr {$rb_d_x - 0.60}] [expr {$rb_centre - 0.08}] [expr {$rb_d_x + 0.13}] [expr {$rb_centre + 0.08}]
+rect m1 [expr {$rb_d_x - 0.60}] [expr {$rb2_centre - 0.08}] [expr {$rb_d_x + 0.13}] [expr {$rb2_centre + 0.08}]
+rect m1 [expr {$rb_d_x - 0.53}] [expr {$rb2_centre - 0.08}] [expr {$rb_d_x - 0.27}] [expr {$rb_centre + 0.08}]
 
-# vdet from the rail down to the R_B gate
+# vdet from the rail down to both R_B gates
 set vdet_y [expr {$vdet_rail + $rail / 2.0}]
 rect m1 [expr {$spine_x - 0.145}] $vdet_rail 0.05 [expr {$vdet_rail + $rail}]
 via metal1 metal2 $spine_x $vdet_y
 rect m2 [expr {$spine_x - 0.12}] [expr {$rb_g_y - 0.12}] [expr {$spine_x + 0.12}] $vdet_y
 rect m2 [expr {$spine_x - 0.12}] [expr {$rb_g_y - 0.12}] $rb_g_x [expr {$rb_g_y + 0.12}]
+rect m2 [expr {$rb_g_x - 0.12}] $rb2_g_y [expr {$rb_g_x + 0.12}] $rb_g_y
 via metal1 metal2 $rb_g_x $rb_g_y
+via metal1 metal2 $rb_g_x $rb2_g_y
 
-# well strap
-rect m1 0.20 [expr {$vdet_rail + 0.20}] 0.50 [expr {$vnw_rail + 0.10}]
+# vss from the tie row up to the bottom plate of the decoupling capacitor
+set vss_up_x $sn_x
+set vss_up_y [expr {$decap_bottom - 0.30}]
+via metal1 metal3 $vss_up_x 0.15
+rect m3 [expr {$vss_up_x - 0.15}] 0.15 [expr {$vss_up_x + 0.15}] $vss_up_y
+via metal3 metal5 $vss_up_x $vss_up_y
+rect m5 [expr {$vss_up_x - 0.25}] [expr {$vss_up_y - 0.25}] [expr {$vss_up_x + 0.25}] [expr {$decap_bottom + 0.30}]
+
+# current source well and vdd tap row
+rect nwell {*}$source_well
+set tap_left  [expr {[lindex $source_well 0] + 0.31}]
+set tap_right [expr {[lindex $source_well 2] - 0.31}]
+rect nsd $tap_left $source_tap_low $tap_right $source_tap_high
+rect nsc [expr {$tap_left + 0.07}] [expr {$source_tap_low + 0.07}] [expr {$tap_right - 0.07}] [expr {$source_tap_high - 0.07}]
+rect m1  $tap_left $source_tap_low $tap_right $source_tap_high
+rect m1 [expr {$source_s_x - 0.13}] [expr {$source_c - 0.08}] [expr {$source_s_x + 0.13}] $source_tap_high
+
+# pbias pad
+rect m1 [expr {$source_origin_x - 0.40}] [expr {$source_gate_y - 0.08}] \
+        [expr {$source_origin_x + 0.40}] [expr {$source_gate_y + 0.08}]
+
+# follower well and its out tap
+rect nwell {*}$follower_well
+rect nsd [expr {$out_x - 0.20}] [expr {$follower_c - 0.20}] [expr {$out_x + 0.20}] [expr {$follower_c + 0.20}]
+rect nsc [expr {$out_x - 0.08}] [expr {$follower_c - 0.08}] [expr {$out_x + 0.08}] [expr {$follower_c + 0.08}]
+
+# out column from the current source drain to the follower source and tap
+rect m1 [expr {$out_x - 0.13}] [expr {$source_c - 0.08}] [expr {$source_d_x + 0.13}] [expr {$source_c + 0.08}]
+rect m1 [expr {$out_x - 0.13}] [expr {$follower_c - 0.08}] [expr {$follower_d_x + 0.13}] [expr {$follower_c + 0.08}]
+via metal1 metal2 $out_x $source_c
+via metal1 metal2 $out_x $follower_c
+rect m2 [expr {$out_x - 0.12}] $source_c [expr {$out_x + 0.12}] $follower_c
+
+# det column from the bus to the follower gate
+set det_via_y [expr {$follower_gate_y - 0.15}]
+via metal2 metal3 $det_x $out_track
+rect m3 [expr {$det_x - 0.15}] $out_track [expr {$det_x + 0.15}] $det_via_y
+via metal1 metal3 $det_x $det_via_y
+rect m1 [expr {$det_x - 0.13}] [expr {$det_via_y - 0.10}] [expr {$det_x + 0.13}] [expr {$follower_gate_y + 0.08}]
+
+# follower drain to the bottom plate of the decoupling capacitor
+rect m1 [expr {$follower_s_x - 0.13}] [expr {$follower_c - 0.08}] [expr {$vss_stack_x + 0.13}] [expr {$follower_c + 0.08}]
+via metal1 metal5 $vss_stack_x $follower_c
+rect m5 [expr {$decap_right - $mim_edge}] [expr {$follower_c - 0.25}] \
+        [expr {$vss_stack_x + 0.25}] [expr {$follower_c + 0.25}]
+
+# inner nets that the benches probe
+foreach {text layer x y} [list \
+        gate  m1 $stack_x [expr {$rb_centre + 0.40}] \
+        pgate m1 $pgate_x [expr {$rb_centre + 0.40}] \
+        det   m2 [expr {$dn_x + 0.50}] $out_track] {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $text c $layer
+}
 
 # ports
 set vdet_pin_y [expr {($rb_g_y + $vdet_y) / 2.0}]
-pin vdet m2 1 $spine_x $vdet_pin_y $spine_x $vdet_pin_y
+set out_pin_y  [expr {($source_c + $follower_c) / 2.0}]
 rect m1 0.20 0.05 0.60 0.25
-pin vss  m1 2 0.40 0.15 0.40 0.15
+rect m1 0.20 [expr {$vnw_rail + 0.05}] 0.60 [expr {$vnw_rail + 0.25}]
 rect m5 [expr {$cc_left + 0.10}] [expr {$cc_centre_y - 0.30}] [expr {$cc_left + 0.50}] [expr {$cc_centre_y + 0.30}]
-pin rfin m5 3 [expr {$cc_left + 0.30}] $cc_centre_y [expr {$cc_left + 0.30}] $cc_centre_y
-pin vb   m1 4 [expr {$rb_d_x - 0.40}] $rb_centre [expr {$rb_d_x - 0.40}] $rb_centre
-pin out  m2 5 [expr {$dn_x + 0.50}] $out_track [expr {$dn_x + 0.50}] $out_track
+pin vdd   m1 1 [expr {$tap_right - 0.30}] [expr {$source_tap_low + 0.15}] [expr {$tap_right - 0.30}] [expr {$source_tap_low + 0.15}]
+pin vdet  m2 2 $spine_x $vdet_pin_y $spine_x $vdet_pin_y
+pin vss   m1 3 0.40 0.15 0.40 0.15
+pin rfin  m5 4 [expr {$cc_left + 0.30}] $cc_centre_y [expr {$cc_left + 0.30}] $cc_centre_y
+pin vb    m1 5 [expr {$rb_d_x - 0.40}] $rb_centre [expr {$rb_d_x - 0.40}] $rb_centre
+pin out   m2 6 $out_x $out_pin_y $out_x $out_pin_y
+pin pbias m1 7 [expr {$source_origin_x - 0.30}] $source_gate_y [expr {$source_origin_x - 0.30}] $source_gate_y
+pin vnw   m1 8 0.40 [expr {$vnw_rail + 0.15}] 0.40 [expr {$vnw_rail + 0.15}]
 
 # ----------------------------------------------------------------------------
 # Output

@@ -4,44 +4,48 @@ K {}
 V {}
 S {}
 E {}
-T {envdet_core.sch : detector inverter, R_B and C_C} -240 -300 0 0 0.3 0.3 {}
-T {Sizes are hand-chosen starting values (sizing/hand.json).} -240 -270 0 0 0.2 0.2 {}
-T {The detector is four repeated units; gn and gp of every unit are joined by one strap in this cell, and the n-well by another.} -240 -250 0 0 0.2 0.2 {}
-T {R_B has its gate on vdet, because with the gate on the vb side the gate current would move the input by tens of millivolts at slow cold corners.} -240 -230 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -160 0 0 {name=p1 lab=vdet}
-C {iopin.sym} -200 -130 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -100 0 0 {name=p3 lab=rfin}
-C {ipin.sym} -200 -70 0 0 {name=p4 lab=vb}
-C {opin.sym} -140 -160 0 0 {name=p5 lab=out}
-C {envdet_unit.sym} 0 0 0 0 {name=x1}
-N -80 -20 -80 20 {lab=gate}
-C {lab_pin.sym} -80 0 0 0 {name=l0a lab=gate}
-C {lab_pin.sym} 80 0 0 1 {name=l0b lab=out}
-N 0 -70 30 -70 {lab=vdet}
-C {lab_pin.sym} 0 -70 3 0 {name=l0c lab=vdet}
-C {lab_pin.sym} 0 70 1 0 {name=l0d lab=vss}
-C {envdet_unit.sym} 200 0 0 0 {name=x2}
-N 120 -20 120 20 {lab=gate}
-C {lab_pin.sym} 120 0 0 0 {name=l1a lab=gate}
-C {lab_pin.sym} 280 0 0 1 {name=l1b lab=out}
-N 200 -70 230 -70 {lab=vdet}
-C {lab_pin.sym} 200 -70 3 0 {name=l1c lab=vdet}
-C {lab_pin.sym} 200 70 1 0 {name=l1d lab=vss}
-C {envdet_unit.sym} 400 0 0 0 {name=x3}
-N 320 -20 320 20 {lab=gate}
-C {lab_pin.sym} 320 0 0 0 {name=l2a lab=gate}
-C {lab_pin.sym} 480 0 0 1 {name=l2b lab=out}
-N 400 -70 430 -70 {lab=vdet}
-C {lab_pin.sym} 400 -70 3 0 {name=l2c lab=vdet}
-C {lab_pin.sym} 400 70 1 0 {name=l2d lab=vss}
-C {envdet_unit.sym} 600 0 0 0 {name=x4}
-N 520 -20 520 20 {lab=gate}
-C {lab_pin.sym} 520 0 0 0 {name=l3a lab=gate}
-C {lab_pin.sym} 680 0 0 1 {name=l3b lab=out}
-N 600 -70 630 -70 {lab=vdet}
-C {lab_pin.sym} 600 -70 3 0 {name=l3c lab=vdet}
-C {lab_pin.sym} 600 70 1 0 {name=l3d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1
+T {envdet_core.sch : detector, split gate bias and output follower} -240 -420 0 0 0.3 0.3 {}
+T {Sizes are hand-chosen starting values (sizing/hand.json).} -240 -390 0 0 0.2 0.2 {}
+T {The carrier reaches the NMOS gates (gate) alone. The PMOS gates (pgate) have their own R_B and are decoupled to vss.} -240 -370 0 0 0.2 0.2 {}
+T {Both R_B have their gate on vdet, because with the gate on the vb side the gate current would move the input by tens of millivolts at slow cold corners.} -240 -350 0 0 0.2 0.2 {}
+T {The follower sits in its own n-well tied to out. Its current source is biased from pbias by the bias cell.} -240 -330 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -280 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -250 0 0 {name=p2 lab=vdet}
+C {iopin.sym} -200 -220 0 0 {name=p3 lab=vss}
+C {ipin.sym} -200 -190 0 0 {name=p4 lab=rfin}
+C {ipin.sym} -200 -160 0 0 {name=p5 lab=vb}
+C {opin.sym} -200 -130 0 0 {name=p6 lab=out}
+C {ipin.sym} -200 -100 0 0 {name=p7 lab=pbias}
+C {iopin.sym} -200 -70 0 0 {name=p8 lab=vnw}
+C {envdet_unit.sym} 100 100 0 0 {name=x1}
+C {lab_pin.sym} 20 80 0 0 {name=l0a lab=pgate}
+C {lab_pin.sym} 20 120 0 0 {name=l0b lab=gate}
+C {lab_pin.sym} 180 100 0 1 {name=l0c lab=det}
+C {lab_pin.sym} 100 30 3 0 {name=l0d lab=vdet}
+C {lab_pin.sym} 130 30 3 0 {name=l0e lab=vnw}
+C {lab_pin.sym} 100 170 1 0 {name=l0f lab=vss}
+C {envdet_unit.sym} 300 100 0 0 {name=x2}
+C {lab_pin.sym} 220 80 0 0 {name=l1a lab=pgate}
+C {lab_pin.sym} 220 120 0 0 {name=l1b lab=gate}
+C {lab_pin.sym} 380 100 0 1 {name=l1c lab=det}
+C {lab_pin.sym} 300 30 3 0 {name=l1d lab=vdet}
+C {lab_pin.sym} 330 30 3 0 {name=l1e lab=vnw}
+C {lab_pin.sym} 300 170 1 0 {name=l1f lab=vss}
+C {envdet_unit.sym} 500 100 0 0 {name=x3}
+C {lab_pin.sym} 420 80 0 0 {name=l2a lab=pgate}
+C {lab_pin.sym} 420 120 0 0 {name=l2b lab=gate}
+C {lab_pin.sym} 580 100 0 1 {name=l2c lab=det}
+C {lab_pin.sym} 500 30 3 0 {name=l2d lab=vdet}
+C {lab_pin.sym} 530 30 3 0 {name=l2e lab=vnw}
+C {lab_pin.sym} 500 170 1 0 {name=l2f lab=vss}
+C {envdet_unit.sym} 700 100 0 0 {name=x4}
+C {lab_pin.sym} 620 80 0 0 {name=l3a lab=pgate}
+C {lab_pin.sym} 620 120 0 0 {name=l3b lab=gate}
+C {lab_pin.sym} 780 100 0 1 {name=l3c lab=det}
+C {lab_pin.sym} 700 30 3 0 {name=l3d lab=vdet}
+C {lab_pin.sym} 730 30 3 0 {name=l3e lab=vnw}
+C {lab_pin.sym} 700 170 1 0 {name=l3f lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1
 l=10u
 w=0.15u
 ng=1
@@ -49,16 +53,61 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 0 1 {name=l10 lab=gate}
-C {lab_pin.sym} 20 230 0 1 {name=l11 lab=vb}
-C {lab_pin.sym} -20 200 0 0 {name=l12 lab=vdet}
-C {lab_pin.sym} 20 200 0 1 {name=l13 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1
+C {lab_pin.sym} 20 270 0 1 {name=l10 lab=gate}
+C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vb}
+C {lab_pin.sym} -20 300 0 0 {name=l12 lab=vdet}
+C {lab_pin.sym} 20 300 0 1 {name=l13 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M4
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 270 0 1 {name=l20 lab=pgate}
+C {lab_pin.sym} 220 330 0 1 {name=l21 lab=vb}
+C {lab_pin.sym} 180 300 0 0 {name=l22 lab=vdet}
+C {lab_pin.sym} 220 300 0 1 {name=l23 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C1
 model=cap_cmim
 w=11.5e-6
 l=11.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 300 170 3 0 {name=l14 lab=gate}
-C {lab_pin.sym} 300 230 1 0 {name=l15 lab=rfin}
+C {lab_pin.sym} 400 270 3 0 {name=l30 lab=gate}
+C {lab_pin.sym} 400 330 1 0 {name=l31 lab=rfin}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C2
+model=cap_cmim
+w=7e-6
+l=5.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 500 270 3 0 {name=l40 lab=pgate}
+C {lab_pin.sym} 500 330 1 0 {name=l41 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=M3
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 270 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 720 330 0 1 {name=l51 lab=out}
+C {lab_pin.sym} 680 300 0 0 {name=l52 lab=pbias}
+C {lab_pin.sym} 720 300 0 1 {name=l53 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 450 0 0 {name=M2
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 420 0 1 {name=l60 lab=out}
+C {lab_pin.sym} 720 480 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 680 450 0 0 {name=l62 lab=det}
+C {lab_pin.sym} 720 450 0 1 {name=l63 lab=out}
