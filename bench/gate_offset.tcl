@@ -83,9 +83,11 @@ proc gate_offset::read_sizing {path} {
 # Hand calculation
 # ----------------------------------------------------------------------------
 
-# The input node is held at V_S. With vb also at V_S the R_B channel carries
-# nothing, so the holding source takes exactly the gate current of every
-# device on the node. Moving vb down by 1 mV then gives R_B.
+# The NMOS gates (gate) and the PMOS gates (pgate) are held at V_S by
+# sources of their own, as the two R_B of the cell hold them. With vb also
+# at V_S the R_B channel carries nothing, so the source on gate takes exactly
+# the gate current of every device on that node. Moving vb down by 1 mV then
+# gives R_B.
 proc gate_offset::deck {corner sizing netlist vs_v} {
     set rb [dict get $sizing rb]
     set step 1e-3
@@ -97,9 +99,10 @@ proc gate_offset::deck {corner sizing netlist vs_v} {
         ".temp [dict get $corner temp]" \
         "vdet vdet 0 $vdet" \
         "vhold gate 0 $vs_v" \
+        "vholdp pgate 0 $vs_v" \
         "vb vb 0 $vs_v"]
     for {set unit 1} {$unit <= [dict get $sizing detector_units]} {incr unit} {
-        lappend lines "xunit$unit gate gate out vdet vdet 0 envdet_unit"
+        lappend lines "xunit$unit gate pgate det vdet vdet 0 envdet_unit"
     }
     lappend lines \
         "xrb gate vdet vb 0 sg13_lv_nmos w=[dict get $rb w]u l=[dict get $rb l]u ng=1 m=1" \

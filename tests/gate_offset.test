@@ -191,6 +191,19 @@ test no-bench {a run without -bench is an error} -body {
 } -returnCodes error -match glob -result {*-bench names the core bench log*}
 
 # ----------------------------------------------------------------------------
+# Hand deck
+# ----------------------------------------------------------------------------
+
+test deck-split-gates {the hand deck holds the NMOS and PMOS gates apart at V_S} -body {
+    set corner [pigtrim::spec::corner [pigtrim::spec::load [file join $cases spec.json]] sf_m20]
+    set text [gate_offset::deck $corner [gate_offset::read_sizing [file join $root sizing hand.json]] NETLIST 0.21]
+    list [regexp -line {^vhold gate 0 0.21$} $text] [regexp -line {^vholdp pgate 0 0.21$} $text] \
+        [regexp -all -line {^xunit[1-4] gate pgate det vdet vdet 0 envdet_unit$} $text] \
+        [regexp -line {^xrb gate vdet vb 0 sg13_lv_nmos w=0.15u l=10.0u } $text] \
+        [regexp -line {^let leak = i\(vhold\)$} $text]
+} -result {1 1 4 1 1}
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 

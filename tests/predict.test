@@ -65,6 +65,22 @@ test deck {the deck is the core bench less its vdet default} -body {
         [regexp -line {^\.param vdet} $text] [regexp {envdet_core} $text] [regexp {print vs_mv} $text]
 } -result {1 1 0 1 1}
 
+test deck-instance {the deck instantiates the core with its eight ports and biases the follower} -body {
+    set text [predict::deck [file join $root bench core.sp] HEADER NETLIST]
+    list [regexp -line {^xdut vdd vdet 0 rfin vb out pbias vnw envdet_core$} $text] \
+        [regexp -line {^vnw\s+vnw\s+vdet\s+0$} $text] [regexp -line {^ibias\s+pbias\s+0\s+20n$} $text] \
+        [regexp {v\(xdut\.det\)=v\(vb\)} $text] [regexp {v\(out\)=v\(vb\)} $text]
+} -result {1 1 1 1 0}
+
+test mirror-size {the bias diode of the bench has the size of the current source} -body {
+    set sizing [pigtrim::spec::read_json [file join $root sizing hand.json]]
+    set text [pigtrim::spec::read_text [file join $root bench core.sp]]
+    set found [regexp -line {^xmirror\s+pbias\s+pbias\s+mirror\s+mirror\s+sg13_lv_pmos\s+w=(\S+)u\s+l=(\S+)u\s} \
+        $text -> width length]
+    list $found [expr {$found && $width == [dict get $sizing follower_source w]}] \
+        [expr {$found && $length == [dict get $sizing follower_source l]}]
+} -result {1 1 1}
+
 test good-output {the four simulated figures are read} -body {
     dict get [predict::simulated [file join $cases good.out]] avp_max
 } -result 53903.0
