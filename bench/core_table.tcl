@@ -11,18 +11,26 @@ source [file join [file dirname [file normalize [info script]]] gate_offset.tcl]
 namespace eval core_table {
     # row, heading, format
     variable columns {
-        core_vs                 {V_S (mV)}            %.2f
-        core_avmin              {min A_V}             %.2f
-        core_avmin_at           {at (mV)}             %.1f
-        core_avp_min            {min A'_V (1/V)}      %.0f
-        core_avp_min_at         {at (mV)}             %.1f
-        core_avp_min_convergence {change (%)}         %.2f
-        core_avp_max            {max A'_V (1/V)}      %.0f
-        core_avp_max_at         {at (mV)}             %.1f
-        core_avp_max_convergence {change (%)}         %.2f
-        core_current            {I at V_S (nA)}       %.3g
-        core_gate_offset_signed {gate offset (uV)}    %.2f
+        core_vs                  {V_S (mV)}             %.2f
+        core_avmin               {min A_V}              %.2f
+        core_avmin_at            {at (mV)}              %.1f
+        core_avp_min             {min A'_V (1/V)}       %.0f
+        core_avp_min_at          {at (mV)}              %.1f
+        core_avp_min_convergence {change (%)}           %.2f
+        core_avp_max             {max A'_V (1/V)}       %.0f
+        core_avp_max_at          {at (mV)}              %.1f
+        core_avp_max_convergence {change (%)}           %.2f
+        core_current             {I at V_S (nA)}        %.3g
+        core_gate_offset_signed  {gate offset (uV)}     %.2f
     }
+    variable follower_columns {
+        core_vs                  {V_S (mV)}             %.2f
+        core_out_at_vs           {out at V_S (mV)}      %.1f
+        core_follower_current    {I from vdd (nA)}      %.2f
+        core_gate_offset_signed  {gate offset (uV)}     %.2f
+        core_pgate_offset_signed {pgate offset (uV)}    %.2f
+    }
+    variable microvolt_rows {core_gate_offset_signed core_pgate_offset_signed}
 }
 
 # Values are checked as they are read, so that a repeated row or a value
@@ -48,8 +56,8 @@ proc core_table::read_values {path} {
 }
 
 # Every column must have a number at every corner, taken from the layout.
-proc core_table::rows {values corners path} {
-    variable columns
+proc core_table::rows {values corners path columns} {
+    variable microvolt_rows
     set table {}
     foreach corner $corners {
         set line [list $corner]
@@ -61,7 +69,7 @@ proc core_table::rows {values corners path} {
             if {$netlist ne "layout"} {
                 error "core table: $row at $corner in $path comes from the $netlist, not the extracted layout"
             }
-            if {$row eq "core_gate_offset_signed"} {
+            if {$row in $microvolt_rows} {
                 set value [expr {$value * 1000.0}]
             }
             lappend line [format $form $value]
@@ -71,8 +79,7 @@ proc core_table::rows {values corners path} {
     return $table
 }
 
-proc core_table::markdown {table} {
-    variable columns
+proc core_table::markdown {table columns} {
     set headings {Corner}
     foreach {row heading form} $columns {
         lappend headings $heading
@@ -114,23 +121,28 @@ proc core_table::resistor_markdown {table} {
     return $text
 }
 
-proc core_table::fill {template figures resistors} {
-    foreach mark {@TABLE@ @RB_TABLE@} {
+proc core_table::fill {template figures follower resistors} {
+    foreach mark {@TABLE@ @FOLLOWER_TABLE@ @RB_TABLE@} {
         if {[string first $mark $template] < 0} {
             error "core table: the template has no $mark line"
         }
     }
     return [string map [list @TABLE@ [string trimright $figures] \
+        @FOLLOWER_TABLE@ [string trimright $follower] \
         @RB_TABLE@ [string trimright $resistors]] $template]
 }
 
 proc core_table::main {values_path spec_path sizing_path netlist template_path output_path} {
+    variable columns
+    variable follower_columns
     set spec [pigtrim::spec::load $spec_path]
     set values [read_values $values_path]
-    set figures [markdown [rows $values [pigtrim::spec::corner_names $spec] $values_path]]
+    set corners [pigtrim::spec::corner_names $spec]
+    set figures [markdown [rows $values $corners $values_path $columns] $columns]
+    set follower [markdown [rows $values $corners $values_path $follower_columns] $follower_columns]
     set resistors [resistor_markdown [resistor_rows $values $spec $sizing_path $netlist \
         [file join build checks core_table]]]
-    set text [fill [pigtrim::spec::read_text $template_path] $figures $resistors]
+    set text [fill [pigtrim::spec::read_text $template_path] $figures $follower $resistors]
 
     set channel [open $output_path w]
     puts -nonewline $channel $text

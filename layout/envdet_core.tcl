@@ -402,12 +402,13 @@ foreach {text layer x y} [list \
 }
 
 # ports
+set vdd_pin_y  [expr {($source_c + $source_w / 2.0 + $source_tap_low) / 2.0}]
 set vdet_pin_y [expr {($rb_g_y + $vdet_y) / 2.0}]
 set out_pin_y  [expr {($source_c + $follower_c) / 2.0}]
 rect m1 0.20 0.05 0.60 0.25
 rect m1 0.20 [expr {$vnw_rail + 0.05}] 0.60 [expr {$vnw_rail + 0.25}]
 rect m5 [expr {$cc_left + 0.10}] [expr {$cc_centre_y - 0.30}] [expr {$cc_left + 0.50}] [expr {$cc_centre_y + 0.30}]
-pin vdd   m1 1 [expr {$tap_right - 0.30}] [expr {$source_tap_low + 0.15}] [expr {$tap_right - 0.30}] [expr {$source_tap_low + 0.15}]
+pin vdd   m1 1 $source_s_x $vdd_pin_y $source_s_x $vdd_pin_y
 pin vdet  m2 2 $spine_x $vdet_pin_y $spine_x $vdet_pin_y
 pin vss   m1 3 0.40 0.15 0.40 0.15
 pin rfin  m5 4 [expr {$cc_left + 0.30}] $cc_centre_y [expr {$cc_left + 0.30}] $cc_centre_y

@@ -9,11 +9,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases core_table]
 source [file join $root bench core_table.tcl]
 
-proc write_table {values} {
+proc write_table {values {columns {}}} {
     global cases
+    if {$columns eq {}} {
+        set columns $core_table::columns
+    }
     set corners [pigtrim::spec::corner_names [pigtrim::spec::load [file join $cases spec.json]]]
     set path [file join $cases $values]
-    core_table::markdown [core_table::rows [core_table::read_values $path] $corners $path]
+    core_table::markdown [core_table::rows [core_table::read_values $path] $corners $path $columns] $columns
+}
+
+proc write_follower_table {values} {
+    write_table $values $core_table::follower_columns
 }
 
 test good {both corners land in corner order} -body {
@@ -21,6 +28,29 @@ test good {both corners land in corner order} -body {
     list [regexp {\| `tt_27` \| 171.90 \| -78.80 } $text] [regexp {`tt_27`.*\n.*`ss_m20`} $text] \
         [regexp {\| 4.80 \|} $text]
 } -result {1 1 1}
+
+test follower-good {the follower figures land in corner order, offsets in microvolts} -body {
+    set text [write_follower_table good.csv]
+    list [regexp {\| `tt_27` \| 171.90 \| 492.5 \| 20.16 \| 4.80 \| 4.80 \|} $text] \
+        [regexp {\| `ss_m20` \| 171.90 \| 594.1 \| 20.09 \| 4.80 \| 1.90 \|} $text] \
+        [regexp {`tt_27`.*\n.*`ss_m20`} $text] [regexp {pgate offset \(uV\)} $text]
+} -result {1 1 1 1}
+
+test follower-missing {a corner without the follower current is an error} -body {
+    write_follower_table follower_missing.csv
+} -returnCodes error -match glob -result {*no core_follower_current at ss_m20 in *follower_missing.csv}
+
+test follower-nan {nan as the pgate offset is an error} -body {
+    write_follower_table pgate_nan.csv
+} -returnCodes error -match glob -result {*core_pgate_offset_signed at ss_m20 in *pgate_nan.csv is 'nan', not a finite decimal number}
+
+test follower-schematic {a follower level from the schematic is refused} -body {
+    write_follower_table out_schematic.csv
+} -returnCodes error -match glob -result {*core_out_at_vs at tt_27 in *out_schematic.csv comes from the schematic*}
+
+test follower-old-run {values from a run without the follower rows are an error} -body {
+    write_follower_table old_run.csv
+} -returnCodes error -match glob -result {*no core_out_at_vs at tt_27 in *old_run.csv}
 
 test missing-corner {a corner without figures is an error} -body {
     write_table missing_corner.csv
@@ -62,16 +92,20 @@ test missing-file {a missing values file is an error} -body {
     write_table absent.csv
 } -returnCodes error -match glob -result {*cannot read*}
 
-test fill {both tables land in the template} -body {
-    core_table::fill [pigtrim::spec::read_text [file join $cases template.md]] FIGURES RESISTORS
-} -result "# Core\n\nFIGURES\n\nRESISTORS\n"
+test fill {the three tables land in the template} -body {
+    core_table::fill [pigtrim::spec::read_text [file join $cases template.md]] FIGURES FOLLOWER RESISTORS
+} -result "# Core\n\nFIGURES\n\nFOLLOWER\n\nRESISTORS\n"
 
 test no-table-line {a template without a table line is an error} -body {
-    core_table::fill [pigtrim::spec::read_text [file join $cases no_table.md]] FIGURES RESISTORS
+    core_table::fill [pigtrim::spec::read_text [file join $cases no_table.md]] FIGURES FOLLOWER RESISTORS
 } -returnCodes error -match glob -result {*no @TABLE@ line}
 
+test no-follower-line {a template without the follower table line is an error} -body {
+    core_table::fill [pigtrim::spec::read_text [file join $cases no_follower_table.md]] FIGURES FOLLOWER RESISTORS
+} -returnCodes error -match glob -result {*no @FOLLOWER_TABLE@ line}
+
 test no-resistor-line {a template without the R_B table line is an error} -body {
-    core_table::fill [pigtrim::spec::read_text [file join $cases no_rb_table.md]] FIGURES RESISTORS
+    core_table::fill [pigtrim::spec::read_text [file join $cases no_rb_table.md]] FIGURES FOLLOWER RESISTORS
 } -returnCodes error -match glob -result {*no @RB_TABLE@ line}
 
 # No sizing file is given, so the command fails whether or not the values

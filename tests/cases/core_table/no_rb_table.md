@@ -1,3 +1,5 @@
 # Core
 
 @TABLE@
+
+@FOLLOWER_TABLE@

@@ -1,3 +1,5 @@
 # Core
 
+@FOLLOWER_TABLE@
+
 @RB_TABLE@

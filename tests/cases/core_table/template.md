@@ -2,4 +2,6 @@
 
 @TABLE@
 
+@FOLLOWER_TABLE@
+
 @RB_TABLE@

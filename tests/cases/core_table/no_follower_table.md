@@ -1,0 +1,5 @@
+# Core
+
+@TABLE@
+
+@RB_TABLE@
