@@ -256,7 +256,6 @@ if {$decap_bottom < $unit_height} {
 
 # pgate reaches metal6 beside the current source, low enough for its strap
 # to enter the decoupling capacitor inside the MIM
-set pgate_stack_x  11.20
 set pgate_stack_y  [snap [expr {$decap_mim_low + 0.82 + 0.08}]]
 
 # Current source right of the decoupling capacitor, its vdd tap row on top.
@@ -275,20 +274,26 @@ set source_well     [list [expr {$source_origin_x - $source_reach}] [expr {$sour
 
 # Follower above the current source, in its own well with the out tap on
 # its left. Its gate sits on the det column.
+set out_x             [expr {$source_d_x - 0.45}]
 set follower_reach    [expr {[lindex $follower_s 0] + 0.15 + 0.31}]
-set follower_origin_x 9.30
+set follower_origin_x [expr {$out_x + 0.65 - [lindex $follower_d 0]}]
 set follower_origin_y [snap [expr {[lindex $source_well 3] + $well_gap + 0.365}]]
 set follower_c        [expr {$follower_origin_y + [lindex $follower_s 1]}]
 set follower_gate_y   [expr {$follower_origin_y + [lindex $follower_g 1]}]
 set follower_d_x      [expr {$follower_origin_x + [lindex $follower_d 0]}]
 set follower_s_x      [expr {$follower_origin_x + [lindex $follower_s 0]}]
-set out_x             [expr {$follower_d_x - 0.15 - 0.30 - 0.20}]
 set follower_well     [list [expr {$out_x - 0.20 - 0.31}] [expr {$follower_origin_y - 0.365}] \
                             [expr {$follower_origin_x + $follower_reach}] [expr {$follower_origin_y + 0.555}]]
 set det_x             $follower_origin_x
 set vss_stack_x       [expr {$follower_s_x + 0.70}]
 if {[lindex $follower_well 3] > $top_y} {
     error "envdet_core: the follower well reaches [lindex $follower_well 3] um, above the cell top at $top_y um"
+}
+
+# The pgate strap keeps the 1.64 um TopMetal1 spacing to the plate of C_C
+set pgate_stack_x [expr {$det_x + 1.90}]
+if {$pgate_stack_x + 0.82 + 1.64 > $cc_left + $mim_edge} {
+    error "envdet_core: the pgate strap at $pgate_stack_x um comes too close to C_C"
 }
 
 # ----------------------------------------------------------------------------
