@@ -21,7 +21,7 @@ The devices of the cell are listed below.
 
 Both R_B have their gate on `vdet` rather than on the `vb` side. With its gate on the `vb` side R_B runs deep in subthreshold and spreads over four decades across the corners, which left 28 mV of offset at `sf_m20` in the design review (envdet design review, finding R3). With its gate on `vdet` it stays in the megohm range, and Section 4 gives its value at each corner. Note that the R_B and C_C corner then lies near 1 MHz, so the gate node's kT/C noise falls in the baseband band. The input noise stretch row will measure it, and a reference-biased R_B gate is the remedy that the plan allows.
 
-## 2. Ports
+## 2. Ports and layout
 
 The cell has the pins listed below, in the order of the subcircuit, each labelled on metal in the top cell.
 
