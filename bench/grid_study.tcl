@@ -26,8 +26,9 @@ namespace eval grid_study {
 # Simulation
 # ----------------------------------------------------------------------------
 
-# One unit inverter stands in for envdet_core, with its gate on vb, so that
-# the core bench runs on it alike. Its steps are halved, because the longest
+# One unit inverter stands in for envdet_core, with both gates on vb and out
+# on det, so that the core bench runs on it alike. The bench's follower
+# figures then mean nothing and are not read. Its steps are halved, because the longest
 # channels give lobes too narrow for the core's 0.02 mV.
 proc grid_study::deck {corner width length {bench {}}} {
     global project
@@ -40,11 +41,14 @@ proc grid_study::deck {corner width length {bench {}}} {
         "* unit inverter W=$width L=$length at [dict get $corner name]" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
         ".param vdet=[dict get $corner params vdet]" \
-        ".subckt envdet_core vdet vss rfin vb out" \
+        ".subckt envdet_core vdd vdet vss rfin vb out pbias vnw" \
         "vgate gate vb 0" \
-        "xn out gate vss vss sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1" \
-        "xp out gate vdet vdet sg13_lv_pmos w=${width}u l=${length}u ng=1 m=1" \
+        "vpgate pgate vb 0" \
+        "vout out det 0" \
+        "xn det gate vss vss sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1" \
+        "xp det pgate vdet vnw sg13_lv_pmos w=${width}u l=${length}u ng=1 m=1" \
         ".ends"]
     foreach line [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end] {
         foreach {name value} $steps {

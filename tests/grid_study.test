@@ -37,11 +37,11 @@ set simulated [dict create vs_mv 200.0 avmin_vv -100.0 avp_min -80000.0 avp_max 
 
 test deck {the deck is the core bench on one unit inverter at halved steps} -body {
     set text [grid_study::deck $corner 0.3 4]
-    list [regexp {\.subckt envdet_core vdet vss rfin vb out} $text] \
-        [regexp {xn out gate vss vss sg13_lv_nmos w=0.3u l=4u} $text] \
-        [regexp {xp out gate vdet vdet sg13_lv_pmos w=0.3u l=4u} $text] \
+    list [regexp {\.subckt envdet_core vdd vdet vss rfin vb out pbias vnw} $text] \
+        [regexp {xn det gate vss vss sg13_lv_nmos w=0.3u l=4u} $text] \
+        [regexp {xp det pgate vdet vnw sg13_lv_pmos w=0.3u l=4u} $text] \
         [regexp -line {^set wide_step = 2e-5$} $text] [regexp -line {^set fine_step = 1e-5$} $text] \
-        [regexp -line {^xdut vdet 0 rfin vb out envdet_core$} $text] [regexp {\.lib cornerMOSlv.lib mos_tt} $text]
+        [regexp -line {^xdut vdd vdet 0 rfin vb out pbias vnw envdet_core$} $text] [regexp {\.lib cornerMOSlv.lib mos_tt} $text]
 } -result {1 1 1 1 1 1 1}
 
 test deck-no-step {a bench without its step line is refused} -body {
