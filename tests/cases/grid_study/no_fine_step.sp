@@ -7,11 +7,20 @@
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut vdet 0 rfin vb out envdet_core
+xdut vdd vdet 0 rfin vb out pbias vnw envdet_core
 
+vdd  vdd  0 {vdd}
 vdet vdet 0 {vdet}
+vnw  vnw  vdet 0
 vrf  rfin 0 0
 vb   vb   0 0.2
+
+* The follower's bias is a diode of the current source's size carrying
+* 20 nA. The diode has a supply of its own, so that vdd carries the cell's
+* current alone.
+vmirror mirror 0 {vdd}
+xmirror pbias pbias mirror mirror sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+ibias   pbias 0 20n
 
 * ----------------------------------------------------------------------------
 * Sweeps
@@ -24,7 +33,7 @@ set num_threads=1
 op
 let top = v(vdet)
 dc vb 0 $&top 5e-4
-meas dc vs_coarse when v(out)=v(vb)
+meas dc vs_coarse when v(xdut.det)=v(vb)
 let low  = vs_coarse - 0.02
 let high = vs_coarse + 0.02
 set low  = "$&low"
@@ -38,7 +47,7 @@ set high = "$&high"
 set wide_step = 4e-5
 foreach step $wide_step $fine_step
   dc vb $low $high $step
-  let gain      = deriv(v(out))
+  let gain      = deriv(v(xdut.det))
   let curvature = deriv(gain)
   let last      = length(gain) - 1
 
@@ -95,11 +104,16 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
-let supply = -i(vdet)
-let offset = v(xdut.gate) - v(vb)
-meas dc vs      when v(out)=v(vb)
-meas dc ivs     find supply when v(out)=v(vb)
-meas dc voffset find offset when v(out)=v(vb)
+let supply         = -i(vdet)
+let follower       = -i(vdd)
+let offset         = v(xdut.gate) - v(vb)
+let pgate_offset   = v(xdut.pgate) - v(vb)
+meas dc vs         when v(xdut.det)=v(vb)
+meas dc ivs        find supply when v(xdut.det)=v(vb)
+meas dc voffset    find offset when v(xdut.det)=v(vb)
+meas dc vpoffset   find pgate_offset when v(xdut.det)=v(vb)
+meas dc vout       find v(out) when v(xdut.det)=v(vb)
+meas dc ifollower  find follower when v(xdut.det)=v(vb)
 
 let vs_mv              = vs * 1000
 let avmin_vv           = avmin
@@ -113,10 +127,14 @@ let avp_max_change_pct = 100 * abs(avpmax - $wide_max) / abs(avpmax)
 let ivs_na             = ivs * 1e9
 let gate_offset_mv     = voffset * 1000
 let gate_offset_abs_mv = abs(voffset) * 1000
+let pgate_offset_mv    = vpoffset * 1000
+let out_at_vs_mv       = vout * 1000
+let follower_na        = ifollower * 1e9
 
 * An extreme on the window edge is no extreme, so its figures are left
 * unprinted and the rows that need them fail as missing.
 print vs_mv ivs_na gate_offset_mv gate_offset_abs_mv
+print pgate_offset_mv out_at_vs_mv follower_na
 if (edge = 0) & ($wide_edge = 0)
   print avmin_vv avmin_at_mv avp_min avp_min_at_mv avp_max avp_max_at_mv
   print avp_min_change_pct avp_max_change_pct
