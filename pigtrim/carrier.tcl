@@ -71,15 +71,17 @@ proc pigtrim::carrier::deck {corner netlist vb} {
         "set num_threads=1" \
         "op" \
         "let detector_a = -i(vdet)" \
+        "print detector_a" \
         "ac lin 1 $tone_hz $tone_hz" \
         "let z_re = real(v(det))" \
         "let z_im = imag(v(det))" \
         "let follower = mag(v(out) / v(det))" \
+        "print z_re z_im follower" \
         "alter iinj ac=0" \
         "alter vrf ac=1" \
         "ac lin 1 $carrier_hz $carrier_hz" \
         "let coupling = mag(v(xdut.gate))" \
-        "print op1.detector_a ac1.z_re ac1.z_im ac1.follower coupling" \
+        "print coupling" \
         ".endc" \
         ".end"] \n]
 }
@@ -88,8 +90,8 @@ proc pigtrim::carrier::deck {corner netlist vb} {
 proc pigtrim::carrier::figures {log} {
     set text [pigtrim::spec::read_text $log]
     set values {}
-    foreach {name key} {op1.detector_a current ac1.z_re z_re ac1.z_im z_im ac1.follower follower coupling coupling} {
-        set found [regexp -all -inline -line "^[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
+    foreach {name key} {detector_a supply z_re z_re z_im z_im follower follower coupling coupling} {
+        set found [regexp -all -inline -line "^${name}\\s*=\\s*(\\S+)\\s*$" $text]
         if {[llength $found] != 2} {
             error "pigtrim: $log has [expr {[llength $found] / 2}] lines '$name = number', not one"
         }
@@ -190,10 +192,11 @@ proc pigtrim::carrier::run {spec sizing solved netlist vb_path offset work jobs}
 }
 
 proc pigtrim::carrier::write {path results} {
-    set lines [list "corner,vb_mv,current_na,conductance_ns,capacitance_ff,coupling,follower_gain,k"]
+    set lines [list "corner,vb_mv,current_na,supply_na,conductance_ns,capacitance_ff,coupling,follower_gain,k"]
     dict for {name result} $results {
         dict with result {
             lappend lines [join [list $name [format %.3f [expr {1e3 * $vb}]] [format %.5g [expr {1e9 * $current}]] \
+                [format %.5g [expr {1e9 * $supply}]] \
                 [format %.5g [expr {1e9 * $conductance}]] [format %.5g [expr {1e15 * $capacitance}]] \
                 [format %.5g $coupling] [format %.5g $follower] [format %.5g $k]] ,]
         }

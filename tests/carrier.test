@@ -51,8 +51,8 @@ test figures {the five figures are read from the log} -body {
 
 foreach {name file message} {
     infinite  infinite.log  {*coupling in *infinite.log is 'inf', not a finite decimal number}
-    missing   missing.log   {*missing.log has 0 lines 'ac1.z_im = number', not one}
-    repeated  repeated.log  {*repeated.log has 2 lines 'ac1.follower = number', not one}
+    missing   missing.log   {*missing.log has 0 lines 'z_im = number', not one}
+    repeated  repeated.log  {*repeated.log has 2 lines 'follower = number', not one}
     absent    absent.log    {*cannot read*absent.log}
 } {
     test figures-$name "a $name figure is an error" -body {
