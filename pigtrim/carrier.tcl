@@ -140,9 +140,14 @@ proc pigtrim::carrier::k {nmos pmos vdd vt vb offset units measured} {
 # ----------------------------------------------------------------------------
 
 # V_B of each corner, from a table with the columns corner and vb_mv. Other
-# columns are allowed and ignored.
+# columns are allowed and ignored, and so are comment lines ahead of the
+# header, which name the run that made the table.
 proc pigtrim::carrier::read_vb {path} {
-    set rows [pigtrim::extract::read_csv $path {corner vb_mv} {vb_mv}]
+    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    while {[llength $lines] && [string match #* [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+    }
+    set rows [pigtrim::extract::rows_from_lines $lines $path {corner vb_mv} {vb_mv}]
     set table {}
     foreach row $rows {
         set corner [dict get $row corner]

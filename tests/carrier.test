@@ -105,6 +105,10 @@ test vb {V_B of each corner is read in volts} -body {
     dict get [pigtrim::carrier::read_vb [file join $cases vb.csv]] ss_m20
 } -result 0.1809
 
+test vb-comment {comment lines ahead of the header are passed over} -body {
+    dict get [pigtrim::carrier::read_vb [file join $cases vb_comment.csv]] ff_85
+} -result 0.1551
+
 foreach {name file message} {
     repeated   vb_repeated.csv   {*corner tt_27 is repeated in *vb_repeated.csv}
     hex        vb_hex.csv        {*0x10*not a finite decimal number}
