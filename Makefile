@@ -22,7 +22,7 @@ JOBS          ?=
 JOB_OPTION    := $(if $(JOBS),-jobs $(JOBS))
 
 .PHONY: all params solve crosscheck grid-study netlists layouts venv unit-tests param-check signoff gate-offset test \
-              docs doc-check clean
+              docs doc-check clean ktran-check
 
 all: params netlists layouts
 
@@ -142,12 +142,18 @@ param-check: params
 gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
 	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/run.log
 
+# the bench's k against ngspice's fourier and against half the carrier, on
+# the schematic at tt_27
+ktran-check: netlists $(BUILD)/spec.json
+	tclsh bench/ktran_search.tcl check
+
 test: venv
 	$(MAKE) unit-tests
 	$(MAKE) param-check
 	$(MAKE) crosscheck
 	$(MAKE) grid-study
 	$(MAKE) signoff
+	$(MAKE) ktran-check
 	$(MAKE) gate-offset
 	$(MAKE) doc-check
 	@echo "---- sign-off verdict ----"

@@ -21,6 +21,7 @@ namespace eval ktran {
     variable gate_bound_mv 1.0
     variable columns       {time v(out) v(xdut.gate) v(xdut.pgate) v(vb) v(rfin)}
     variable table_columns {corner vb_mv k_signed vs_mv}
+    variable table         [file join $::project bench ktran_vb.csv]
 
     # bounds of the carrier check
     variable carrier_bounds {
@@ -292,7 +293,7 @@ proc ktran::basis {times frequencies} {
         set omega [expr {2.0 * acos(-1) * $frequency}]
         lappend basis [lmap time $times {expr {sin($omega * $time)}}] [lmap time $times {expr {cos($omega * $time)}}]
     }
-    return [list $basis $half]
+    return $basis
 }
 
 proc ktran::mean {values} {
@@ -322,7 +323,7 @@ proc ktran::carrier_figures {times rfin amplitude} {
     lassign [fit $basis $rfin] coefficients residual
     lassign $coefficients offset in_phase quadrature envelope_sine envelope_cosine
     set fitted [expr {hypot($in_phase, $quadrature)}]
-    if {$fitted == 0.0} {
+    if {$fitted < 1e-6 * $amplitude} {
         error "ktran: rfin carries no carrier"
     }
     set fitted_index [expr {hypot($envelope_sine, $envelope_cosine) / $fitted}]
@@ -360,20 +361,20 @@ proc ktran::measure {waves {amplitude {}}} {
     set gate [dict get $waves v(xdut.gate)]
     set pgate [dict get $waves v(xdut.pgate)]
     set vb [dict get $waves v(vb)]
+    set carrier [carrier_figures $times [dict get $waves v(rfin)] $amplitude]
 
     # 1 MHz tone at out after its mean and trend
-    lassign [basis $times $tone_hz] basis half
-    lassign [fit $basis $out] coefficients
+    lassign [fit [basis $times $tone_hz] $out] coefficients
     lassign $coefficients level slope sine cosine
     set tone [expr {hypot($sine, $cosine)}]
     set k_abs [expr {$tone / ($amplitude * $amplitude)}]
     set k_signed [expr {$sine < 0.0 ? -$k_abs : $k_abs}]
 
     # carrier on both gate nodes
-    lassign [basis $times $carrier_hz] carrier_basis
+    set carrier_basis [basis $times $carrier_hz]
     set gate_carrier [carrier_amplitude $carrier_basis $gate]
     set pgate_carrier [carrier_amplitude $carrier_basis $pgate]
-    if {$gate_carrier == 0.0} {
+    if {$gate_carrier < 1e-6 * $amplitude} {
         error "ktran: the NMOS gates carry no carrier"
     }
 
@@ -388,7 +389,7 @@ proc ktran::measure {waves {amplitude {}}} {
         vb_mv          [expr {1e3 * [mean $vb]}] \
         coupling_ratio [expr {$gate_carrier / $amplitude}] \
         pgate_ratio    [expr {$pgate_carrier / $gate_carrier}]]
-    return [dict merge $figures [carrier_figures $times [dict get $waves v(rfin)] $amplitude]]
+    return [dict merge $figures $carrier]
 }
 
 # ----------------------------------------------------------------------------
@@ -422,9 +423,14 @@ proc ktran::judge {figures} {
     return $faults
 }
 
-proc ktran::print {figures} {
+# Every figure is printed before a fault is raised
+proc ktran::report {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
+    }
+    set faults [judge $figures]
+    if {[llength $faults]} {
+        error "ktran: [join $faults {; }]"
     }
 }
 
@@ -441,7 +447,7 @@ proc ktran::simulate {folder header netlist vb {amplitude {}}} {
 }
 
 proc ktran::main {arguments} {
-    global project
+    variable table
     if {[llength $arguments]} {
         error "ktran: unexpected argument '[join $arguments]' (the bench takes its settings from signoff)"
     }
@@ -450,14 +456,8 @@ proc ktran::main {arguments} {
             error "ktran: $name is not set (the bench runs under signoff)"
         }
     }
-    set row [read_table [file join $project bench ktran_vb.csv] $::env(SIGNOFF_CORNER)]
-    set vb [expr {1e-3 * [dict get $row vb_mv]}]
-    set figures [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vb]
-    print $figures
-    set faults [judge $figures]
-    if {[llength $faults]} {
-        error "ktran: [join $faults {; }]"
-    }
+    set vb [expr {1e-3 * [dict get [read_table $table $::env(SIGNOFF_CORNER)] vb_mv]}]
+    report [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vb]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

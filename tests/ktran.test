@@ -1,0 +1,649 @@
+# ----------------------------------------------------------------------------
+# ktran.test : carrier-frequency k bench, V_B search and check
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases ktran]
+source [file join $root bench ktran_search.tcl]
+
+set scratch [file join [temporaryDirectory] ktran]
+file mkdir $scratch
+
+# ----------------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------------
+
+# The measured window of the bench with a chosen out, gate and carrier.
+# Amplitudes are in volts, the drift is the change of out over the window.
+proc synthetic {args} {
+    set settings [dict merge {
+        sine       -10e-3
+        cosine     0.0
+        drift      0.0
+        gate_mv    0.0
+        coupling   0.9
+        pgate      0.01
+        scale      1.0
+        index      1.0
+        phase      0.0
+        envelope   1.0
+        spur       0.0
+        vb         0.17
+    } $args]
+    dict with settings {}
+    set pi [expr {acos(-1)}]
+    set tone [expr {2.0 * $pi * 1e6}]
+    set carrier [expr {2.0 * $pi * 100e6}]
+    set times {}
+    for {set sample 0} {$sample <= 40000} {incr sample} {
+        lappend times [expr {4e-6 + $sample * 50e-12}]
+    }
+    set rfin [lmap t $times {expr {$scale * 5e-3 * (1.0 + $envelope * $index * sin($tone * $t))
+        * sin($carrier * $t + $phase * $pi / 180.0) + $spur * sin(2.0 * $pi * 50e6 * $t)}}]
+    set out [lmap t $times {expr {0.6 + $sine * sin($tone * $t) + $cosine * cos($tone * $t)
+        + $drift * ($t - 5e-6) / 2e-6}}]
+    set gate [lmap value $rfin {expr {$vb + 1e-3 * $gate_mv + $coupling * $value}}]
+    set pgate [lmap value $rfin {expr {$vb + $pgate * $coupling * $value}}]
+    set vbs [lmap t $times {expr {$vb}}]
+    return [dict create time $times v(out) $out v(xdut.gate) $gate v(xdut.pgate) $pgate v(vb) $vbs v(rfin) $rfin]
+}
+
+proc rounded {figures names {digits 4}} {
+    set result {}
+    foreach name $names {
+        lappend result $name [format %.${digits}f [dict get $figures $name]]
+    }
+    return $result
+}
+
+# Waveforms written as wrdata writes them
+proc wave_text {waves} {
+    set columns [dict keys $waves]
+    set lines [list [join [lmap name $columns {format %-15s $name}] { }]]
+    set index 0
+    foreach time [dict get $waves time] {
+        set line {}
+        foreach name $columns {
+            lappend line [format %15.8e [lindex [dict get $waves $name] $index]]
+        }
+        lappend lines [join $line { }]
+        incr index
+    }
+    return "[join $lines \n]\n"
+}
+
+proc write_case {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set good_waves [synthetic]
+set good_text [wave_text $good_waves]
+set good_lines [split [string trimright $good_text \n] \n]
+
+# ----------------------------------------------------------------------------
+# Fit of the 1 MHz tone
+# ----------------------------------------------------------------------------
+
+test tone-negative {out falling with the envelope gives a negative k of tone over v_m squared} -body {
+    rounded [ktran::measure [synthetic sine -10e-3]] {k_abs k_signed tone_mv drift_mv}
+} -result {k_abs 400.0000 k_signed -400.0000 tone_mv 10.0000 drift_mv 0.0000}
+
+test tone-positive {out rising with the envelope gives a positive k} -body {
+    rounded [ktran::measure [synthetic sine 10e-3]] {k_abs k_signed}
+} -result {k_abs 400.0000 k_signed 400.0000}
+
+test tone-quadrature {k takes the whole amplitude and the sign of the in-phase part} -body {
+    rounded [ktran::measure [synthetic sine -6e-3 cosine 8e-3]] {k_abs k_signed tone_phase_deg}
+} -result {k_abs 400.0000 k_signed -400.0000 tone_phase_deg 126.8699}
+
+test tone-quadrature-positive {a lagging tone of positive in-phase part is positive} -body {
+    rounded [ktran::measure [synthetic sine 6e-3 cosine -8e-3]] {k_abs k_signed}
+} -result {k_abs 400.0000 k_signed 400.0000}
+
+test tone-small {a 25 uV tone gives k of 1} -body {
+    rounded [ktran::measure [synthetic sine -25e-6]] {k_abs k_signed}
+} -result {k_abs 1.0000 k_signed -1.0000}
+
+test trend-rising {a rising trend is removed from k and reported as drift} -body {
+    rounded [ktran::measure [synthetic sine -10e-3 drift 3e-3]] {k_abs drift_mv out_mean_mv}
+} -result {k_abs 400.0000 drift_mv 3.0000 out_mean_mv 600.0000}
+
+test trend-falling {a falling trend reports the same drift} -body {
+    rounded [ktran::measure [synthetic sine -10e-3 drift -3e-3]] {k_abs drift_mv}
+} -result {k_abs 400.0000 drift_mv 3.0000}
+
+test gate-figures {gate mean, coupling and the PMOS gate ratio} -body {
+    rounded [ktran::measure [synthetic gate_mv -0.5 coupling 0.8 pgate 0.05]] \
+        {gate_mean_mv coupling_ratio pgate_ratio vb_mv}
+} -result {gate_mean_mv -0.5000 coupling_ratio 0.8000 pgate_ratio 0.0500 vb_mv 170.0000}
+
+test half-carrier {with half the carrier the same tone is four times k} -body {
+    rounded [ktran::measure [synthetic scale 0.5] 2.5e-3] {k_abs carrier_error_pct}
+} -result {k_abs 1600.0000 carrier_error_pct 0.0000}
+
+test no-carrier-on-gate {a gate without carrier is an error} -body {
+    ktran::measure [synthetic coupling 0.0]
+} -returnCodes error -result {ktran: the NMOS gates carry no carrier}
+
+test no-carrier {an rfin without carrier is an error} -body {
+    ktran::measure [synthetic scale 0.0]
+} -returnCodes error -result {ktran: rfin carries no carrier}
+
+test singular {a fit on a constant time is singular} -body {
+    ktran::fit [list [lrepeat 5 1.0] [lrepeat 5 2.0]] [lrepeat 5 1.0]
+} -returnCodes error -result {ktran: the fit is singular}
+
+test solve-pivot {a system that needs a row swap is solved} -body {
+    lmap value [ktran::solve {{0.0 1.0} {2.0 0.0}} {3.0 4.0}] {format %.4f $value}
+} -result {2.0000 3.0000}
+
+# ----------------------------------------------------------------------------
+# Carrier check figures
+# ----------------------------------------------------------------------------
+
+set carrier_names {carrier_peak_error_pct carrier_error_pct carrier_index_error_pct
+    carrier_phase_deg envelope_phase_deg carrier_residual_pct}
+
+test carrier-good {the bench's own carrier passes every carrier check with room} -body {
+    set figures [ktran::measure $good_waves]
+    list [ktran::judge $figures] [lmap name $carrier_names {expr {abs([dict get $figures $name]) < 0.05}}]
+} -result {{} {1 1 1 1 1 1}}
+
+test carrier-high {a carrier 2 percent high fails its peak and amplitude} -body {
+    set figures [ktran::measure [synthetic scale 1.02]]
+    list [rounded $figures {carrier_peak_error_pct carrier_error_pct} 1] [llength [ktran::judge $figures]]
+} -result {{carrier_peak_error_pct 2.0 carrier_error_pct 2.0} 2}
+
+test carrier-low {a carrier 2 percent low fails its peak and amplitude} -body {
+    set figures [ktran::measure [synthetic scale 0.98]]
+    list [rounded $figures {carrier_peak_error_pct carrier_error_pct} 1] [llength [ktran::judge $figures]]
+} -result {{carrier_peak_error_pct 2.0 carrier_error_pct 2.0} 2}
+
+test carrier-index {an index of 0.98 fails its index and, 1 percent low, its peak} -body {
+    set figures [ktran::measure [synthetic index 0.98]]
+    list [rounded $figures {carrier_index carrier_index_error_pct} 2] [ktran::judge $figures]
+} -match glob -result {{carrier_index 0.98 carrier_index_error_pct 2.00} {{carrier check: carrier_peak_error_pct is 1.0*} {carrier check: carrier_index_error_pct is 2, beyond 1}}}
+
+test carrier-unmodulated {a carrier without its envelope fails} -body {
+    set figures [ktran::measure [synthetic index 0.0]]
+    rounded $figures {carrier_index_error_pct} 1
+} -result {carrier_index_error_pct 100.0}
+
+test carrier-at-peak {a carrier that starts at its peak fails the phase} -body {
+    set figures [ktran::measure [synthetic phase 90.0]]
+    list [rounded $figures {carrier_phase_deg} 1] [lsearch -inline -glob [ktran::judge $figures] *carrier_phase_deg*]
+} -result {{carrier_phase_deg 90.0} {carrier check: carrier_phase_deg is 90, beyond 1}}
+
+test carrier-late {a carrier that starts 1.5 degrees late fails the phase} -body {
+    rounded [ktran::measure [synthetic phase -1.5]] {carrier_phase_deg} 2
+} -result {carrier_phase_deg -1.50}
+
+test envelope-inverted {an inverted envelope fails the envelope phase} -body {
+    set figures [ktran::measure [synthetic envelope -1.0]]
+    list [rounded $figures {envelope_phase_deg carrier_index_error_pct} 1] [llength [ktran::judge $figures]]
+} -result {{envelope_phase_deg 180.0 carrier_index_error_pct 0.0} 1}
+
+test carrier-spur {a 50 MHz spur of 0.1 mV leaves 1.4 percent of residual} -body {
+    rounded [ktran::measure [synthetic spur 0.1e-3]] {carrier_residual_pct} 2
+} -result {carrier_residual_pct 1.41}
+
+# ----------------------------------------------------------------------------
+# Checks, each just inside and just past its bound
+# ----------------------------------------------------------------------------
+
+set passing [dict create k_abs 400.0 k_signed -400.0 tone_mv 10.0 drift_mv 1.0 gate_mean_mv 0.1 \
+    carrier_peak_error_pct 0.0 carrier_error_pct 0.0 carrier_index_error_pct 0.0 \
+    carrier_phase_deg 0.0 envelope_phase_deg 0.0 carrier_residual_pct 0.0]
+
+test judge-passing {a run inside every bound has no fault} -body {
+    ktran::judge $passing
+} -result {}
+
+test gate-inside {0.999 mV either side of vb passes} -body {
+    list [ktran::judge [dict replace $passing gate_mean_mv 0.999]] [ktran::judge [dict replace $passing gate_mean_mv -0.999]]
+} -result {{} {}}
+
+test gate-past-above {1.001 mV above vb fails} -body {
+    ktran::judge [dict replace $passing gate_mean_mv 1.001]
+} -result {{gate mean is 1.001 mV from vb, beyond 1 mV}}
+
+test gate-past-below {1.001 mV below vb fails} -body {
+    ktran::judge [dict replace $passing gate_mean_mv -1.001]
+} -result {{gate mean is -1.001 mV from vb, beyond 1 mV}}
+
+test drift-inside {a drift just below the tone passes} -body {
+    ktran::judge [dict replace $passing drift_mv 9.999]
+} -result {}
+
+test drift-past {a drift just above the tone fails} -body {
+    ktran::judge [dict replace $passing drift_mv 10.001]
+} -result {{out drifts 10 mV over the window, more than its 10 mV tone}}
+
+test drift-past-small-tone {the drift is held against the tone, whatever its size} -body {
+    list [ktran::judge [dict replace $passing tone_mv 0.025 drift_mv 0.0251]] \
+        [ktran::judge [dict replace $passing tone_mv 0.025 drift_mv 0.0249]]
+} -result {{{out drifts 0.0251 mV over the window, more than its 0.025 mV tone}} {}}
+
+test sign-inside {a k just below zero passes} -body {
+    ktran::judge [dict replace $passing k_signed -0.001]
+} -result {}
+
+test sign-past {a k just above zero fails} -body {
+    ktran::judge [dict replace $passing k_signed 0.001]
+} -result {{k is 0.001 1/V, positive, so out rises with the envelope}}
+
+foreach name $carrier_names {
+    test carrier-inside-$name "$name of 0.999 passes either way" -body {
+        list [ktran::judge [dict replace $passing $name 0.999]] [ktran::judge [dict replace $passing $name -0.999]]
+    } -result {{} {}}
+
+    test carrier-past-$name "$name of 1.001 fails either way" -body {
+        list [ktran::judge [dict replace $passing $name 1.001]] [ktran::judge [dict replace $passing $name -1.001]]
+    } -result [list [list "carrier check: $name is 1.001, beyond 1"] [list "carrier check: $name is -1.001, beyond 1"]]
+}
+
+test all-faults {every fault is listed} -body {
+    llength [ktran::judge [dict replace $passing k_signed 5.0 drift_mv 20.0 gate_mean_mv 2.0 carrier_error_pct 3.0]]
+} -result 4
+
+test report-prints-first {a failing run prints every figure before its fault} -body {
+    ktran::report [dict replace $passing k_signed 5.0]
+} -returnCodes error -output "k_abs = 400\nk_signed = 5\ntone_mv = 10\ndrift_mv = 1\ngate_mean_mv = 0.1\ncarrier_peak_error_pct = 0\ncarrier_error_pct = 0\ncarrier_index_error_pct = 0\ncarrier_phase_deg = 0\nenvelope_phase_deg = 0\ncarrier_residual_pct = 0\n" \
+    -result {ktran: k is 5 1/V, positive, so out rises with the envelope}
+
+test report-passing {a passing run prints its figures and returns} -body {
+    ktran::report $passing
+} -match glob -output "k_abs = 400\nk_signed = -400\n*" -result {}
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+test waves-good {the waveform file reads back as written} -body {
+    set figures [ktran::measure [ktran::read_waves [write_case good.txt $good_text]]]
+    list {*}[rounded $figures {k_signed}] [expr {abs([dict get $figures gate_mean_mv]) < 1e-6}]
+} -result {k_signed -400.0000 1}
+
+test waves-missing {a missing waveform file is an error} -body {
+    ktran::read_waves [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {pigtrim: cannot read *absent.txt}
+
+test waves-empty {an empty waveform file is an error} -body {
+    ktran::read_waves [write_case empty.txt {}]
+} -returnCodes error -match glob -result {ktran: *empty.txt is empty}
+
+test waves-blank {a waveform file of blank lines is an error} -body {
+    ktran::read_waves [write_case blank.txt "\n\n"]
+} -returnCodes error -match glob -result {ktran: *blank.txt is empty}
+
+test waves-cut-short {a waveform file that stops half way is an error} -body {
+    ktran::read_waves [write_case half.txt "[join [lrange $good_lines 0 20000] \n]\n"]
+} -returnCodes error -match glob -result {ktran: *half.txt has 20000 rows, not 40001}
+
+test waves-no-newline {a waveform file without its final newline is an error} -body {
+    ktran::read_waves [write_case open_end.txt [string trimright $good_text \n]]
+} -returnCodes error -match glob -result {ktran: *open_end.txt has no final newline, so it was cut short}
+
+test waves-cut-in-row {a last row cut inside a number is an error} -body {
+    set lines $good_lines
+    lset lines end [string range [lindex $lines end] 0 40]
+    ktran::read_waves [write_case cut_row.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {ktran: line 40002 of *cut_row.txt has 3 fields, not 6}
+
+test waves-garbled {a garbled number is an error} -body {
+    set lines $good_lines
+    lset lines 100 [string map {e-01 e-O1} [lindex $lines 100]]
+    ktran::read_waves [write_case garbled.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {pigtrim: v(out) on line 101 of *garbled.txt is '*e-O1', not a finite decimal number}
+
+test waves-nan {nan is an error, never a value} -body {
+    set lines $good_lines
+    lset lines 5 [lreplace [lindex $lines 5] 2 2 nan]
+    ktran::read_waves [write_case nan.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {pigtrim: v(xdut.gate) on line 6 of *nan.txt is 'nan', not a finite decimal number}
+
+test waves-header {a waveform file without the gate probe is an error} -body {
+    set lines $good_lines
+    lset lines 0 [string map {v(xdut.gate) v(xdut.det)} [lindex $lines 0]]
+    ktran::read_waves [write_case header.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {ktran: *header.txt has the header 'time v(out) v(xdut.det) v(xdut.pgate) v(vb) v(rfin)', not *}
+
+test waves-spacing {a row off the 50 ps grid is an error} -body {
+    set lines $good_lines
+    lset lines 1000 [lreplace [lindex $lines 1000] 0 0 4.04999e-06]
+    ktran::read_waves [write_case spacing.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {ktran: *spacing.txt is not spaced at 5e-11 s*}
+
+test waves-window {a window that starts early is an error} -body {
+    set lines [list [lindex $good_lines 0]]
+    foreach line [lrange $good_lines 1 end] {
+        lappend lines [lreplace $line 0 0 [format %.8e [expr {[lindex $line 0] - 1e-7}]]]
+    }
+    ktran::read_waves [write_case early.txt "[join $lines \n]\n"]
+} -returnCodes error -match glob -result {ktran: *early.txt runs from 3.9e-06 s to 5.9e-06 s, not 4e-06 s to 6e-06 s}
+
+# ----------------------------------------------------------------------------
+# V_B table
+# ----------------------------------------------------------------------------
+
+test table-good {the corner's row is read} -body {
+    ktran::read_table [file join $cases good.csv] ss_m20
+} -result {vb_mv 180.9 k_signed -60.5 vs_mv 182.9}
+
+test table-missing-file {a missing table is an error} -body {
+    ktran::read_table [file join $cases absent.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: cannot read *absent.csv}
+
+test table-missing-corner {a corner not in the table is an error naming the file} -body {
+    ktran::read_table [file join $cases missing_corner.csv] tt_27
+} -returnCodes error -match glob -result {ktran: corner tt_27 is not in *missing_corner.csv}
+
+test table-repeated-corner {a repeated corner is an error, whichever corner is asked} -body {
+    ktran::read_table [file join $cases repeated_corner.csv] ss_m20
+} -returnCodes error -match glob -result {ktran: corner tt_27 is repeated in *repeated_corner.csv}
+
+test table-garbled {a garbled V_B is an error naming the file} -body {
+    ktran::read_table [file join $cases garbled_value.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: vb_mv of corner tt_27 in *garbled_value.csv is '17O.0', not a finite decimal number}
+
+test table-nan {nan is an error} -body {
+    ktran::read_table [file join $cases nan_value.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: vb_mv of corner tt_27 in *nan_value.csv is 'nan', not a finite decimal number}
+
+test table-infinite {inf is an error} -body {
+    ktran::read_table [file join $cases infinite_value.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: k_signed of corner tt_27 in *infinite_value.csv is '-inf', not a finite decimal number}
+
+test table-garbled-other-row {a garbled row of another corner is an error too} -body {
+    ktran::read_table [file join $cases garbled_other_row.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: k_signed of corner ss_m20 in *garbled_other_row.csv is '-6O.5', not *}
+
+test table-no-header {a table without its header is an error} -body {
+    ktran::read_table [file join $cases no_header.csv] tt_27
+} -returnCodes error -match glob -result {ktran: *no_header.csv has the header 'tt_27,170.0,-402.9,171.9', not 'corner,vb_mv,k_signed,vs_mv'}
+
+test table-short-row {a row with a field missing is an error} -body {
+    ktran::read_table [file join $cases short_row.csv] tt_27
+} -returnCodes error -match glob -result {ktran: line 3 of *short_row.csv has 3 fields, not 4}
+
+test table-empty {an empty table is an error} -body {
+    ktran::read_table [file join $cases empty.csv] tt_27
+} -returnCodes error -match glob -result {ktran: *empty.csv has no header}
+
+test table-comment-only {a table of a comment alone is an error} -body {
+    ktran::read_table [file join $cases comment_only.csv] tt_27
+} -returnCodes error -match glob -result {ktran: *comment_only.csv has no header}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+set deck [ktran::deck HEADER NETLIST 0.1709]
+
+test deck-includes {the deck includes the header and the netlist} -body {
+    list [regexp -line {^\.include "HEADER"$} $deck] [regexp -line {^\.include "NETLIST"$} $deck]
+} -result {1 1}
+
+test deck-core {the core is placed with its well on vdet and 20 fF on out} -body {
+    list [regexp -line {^xdut\s+vdd vdet 0 rfin vb out pbias vdet envdet_core$} $deck] \
+        [regexp -line {^cload\s+out\s+0 2e-14$} $deck] \
+        [regexp -line {^vb\s+vb\s+0 0.1709$} $deck] \
+        [regexp -line {^vdd\s+vdd\s+0 \{vdd\}$} $deck] \
+        [regexp -line {^vdet\s+vdet 0 \{vdet\}$} $deck]
+} -result {1 1 1 1 1}
+
+test deck-mirror {pbias comes from a 0.3 um by 4 um diode at 20 nA} -body {
+    list [regexp -line {^xmirror pbias pbias vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1$} $deck] \
+        [regexp -line {^ibias\s+pbias 0 2e-08$} $deck]
+} -result {1 1}
+
+test deck-carrier {the carrier is 5 mV, fully modulated at 1 MHz, from zero phase} -body {
+    regexp -line {^brf\s+rfin 0 v = 0.005 \* \(1 \+ 1 \* sin\(6283185.30717958\d* \* time\)\) \* sin\(628318530.717958\d* \* time\)$} $deck
+} -result 1
+
+test deck-transient {4 us settle, 2 us measured at 50 ps, one thread, no uic} -body {
+    list [regexp -line {^tran 5e-11 6e-06 4e-06$} $deck] [regexp -line {^set num_threads=1$} $deck] \
+        [regexp -nocase {uic|reltol|abstol|vntol} $deck] \
+        [regexp -line {^wrdata waves.txt v\(out\) v\(xdut.gate\) v\(xdut.pgate\) v\(vb\) v\(rfin\)$} $deck]
+} -result {1 1 0 1}
+
+test deck-half {the second-simulation deck halves the carrier} -body {
+    regexp -line {^brf\s+rfin 0 v = 0.0025 \* } [ktran::deck HEADER NETLIST 0.17 2.5e-3]
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+proc signoff_settings {settings} {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $settings
+}
+
+test stray-argument {an argument is refused} -body {
+    ktran::main {-corner tt_27}
+} -returnCodes error -match glob -result {ktran: unexpected argument '-corner tt_27' (*}
+
+test stray-argument-script {the script refuses an argument and exits non-zero} -body {
+    exec tclsh [file join $root bench ktran.tcl] stray 2>@1
+} -returnCodes error -match glob -result {ktran: unexpected argument 'stray' (*}
+
+test outside-signoff {the bench refuses to run without signoff's settings} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    signoff_settings {}
+} -body {
+    ktran::main {}
+} -cleanup {
+    signoff_settings $saved
+} -returnCodes error -match glob -result {*SIGNOFF_CORNER is not set*}
+
+test corner-not-in-table {a corner missing from the table stops the bench before ngspice} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set saved_table $ktran::table
+    set ktran::table [file join $cases missing_corner.csv]
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR [file join $scratch no_corner] \
+        SIGNOFF_HEADER HEADER SIGNOFF_NETLIST NETLIST]
+} -body {
+    ktran::main {}
+} -cleanup {
+    set ktran::table $saved_table
+    signoff_settings $saved
+} -returnCodes error -match glob -result {ktran: corner tt_27 is not in *missing_corner.csv}
+
+# The whole bench at tt_27 on the stand-in core of the redrawn ports, with
+# a header of the search's own, at the V_B of the test table.
+test main-tt27 {the bench measures a negative k near 400 1/V on the stand-in at tt_27} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set saved_table $ktran::table
+    set ktran::table [file join $cases good.csv]
+    set folder [file join $scratch main_tt_27]
+    file delete -force $folder
+    set spec [pigtrim::spec::load [file join $root build spec.json]]
+    set header [file join $folder header.spice]
+    ktran_search::write $header [ktran_search::header [pigtrim::spec::corner $spec tt_27]]
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $cases envdet_core_standin.spice]]
+} -body {
+    set output [ktran::main {}]
+} -cleanup {
+    set ktran::table $saved_table
+    signoff_settings $saved
+} -match regexp -output {k_abs = 4\d\d\.?\d*\nk_signed = -4\d\d.*gate_mean_mv = 0\.\d+\n.*pgate_ratio = 0\.00\d+\n.*carrier_residual_pct = [0-9.e-]+\n$} -result {}
+
+# ----------------------------------------------------------------------------
+# V_B search
+# ----------------------------------------------------------------------------
+
+proc run {vb k {faults {}}} {
+    dict create vb_mv $vb k_signed $k faults $faults
+}
+
+test pick-larger-second {the larger |k| is taken when it comes second} -body {
+    dict get [ktran_search::pick [list [run 170 -300] [run 171 -400]]] vb_mv
+} -result 171
+
+test pick-larger-first {the larger |k| is taken when it comes first} -body {
+    dict get [ktran_search::pick [list [run 171 -400] [run 170 -300]]] vb_mv
+} -result 171
+
+test pick-positive {a larger positive k is passed over} -body {
+    dict get [ktran_search::pick [list [run 172 500] [run 170 -300]]] vb_mv
+} -result 170
+
+test pick-zero {a zero k is passed over} -body {
+    dict get [ktran_search::pick [list [run 172 0.0] [run 170 -3]]] vb_mv
+} -result 170
+
+test pick-failing {a larger k with a fault is passed over} -body {
+    dict get [ktran_search::pick [list [run 171 -400 {{gate mean}}] [run 170 -300]]] vb_mv
+} -result 170
+
+test pick-tie {on a tie the lower V_B is taken, in either order} -body {
+    list [dict get [ktran_search::pick [list [run 171 -300] [run 170 -300]]] vb_mv] \
+        [dict get [ktran_search::pick [list [run 170 -300] [run 171 -300]]] vb_mv]
+} -result {170 170}
+
+test pick-none {no passing negative k is an error} -body {
+    ktran_search::pick [list [run 171 400] [run 170 -300 {{drift}}]]
+} -returnCodes error -result {ktran: no V_B passes the bench with a negative k}
+
+test points {eleven points from 8 mV below V_S to 2 mV above} -body {
+    ktran_search::points 171.87
+} -result {-8 163.9 -7 164.9 -6 165.9 -5 166.9 -4 167.9 -3 168.9 -2 169.9 -1 170.9 0 171.9 1 172.9 2 173.9}
+
+test table-round-trip {the written table reads back at every corner} -body {
+    set text [ktran_search::table [list \
+        [dict create corner tt_27 vb_mv 169.9 k_signed -402.88 vs_mv 171.87] \
+        [dict create corner ss_m20 vb_mv 180.9 k_signed -60.512 vs_mv 182.88]] \
+        "tclsh bench/ktran_search.tcl search" abc123]
+    set path [write_case table.csv $text]
+    list [lindex [split $text \n] 0] [ktran::read_table $path tt_27] [ktran::read_table $path ss_m20]
+} -result {{# made by 'tclsh bench/ktran_search.tcl search' at commit abc123} {vb_mv 169.9 k_signed -402.88 vs_mv 171.87} {vb_mv 180.9 k_signed -60.512 vs_mv 182.88}}
+
+test header-ss {the corner header is signoff's, with worst-case passives} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /kit
+} -body {
+    ktran_search::header [dict create name ss_m20 process ss temp -20.0 vdd 1.2 res wcs cap wcs params {vdet 0.5}]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {* ss_m20
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
+.include /kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 
+.temp -20
+.param vdd=1.2
+.param vdet=0.5
+}
+
+test header-sf {a skewed corner takes typical passives and diodes} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /kit
+} -body {
+    set text [ktran_search::header [dict create name sf_85 process sf temp 85.0 vdd 1.2 params {vdet 0.5}]]
+    lmap line [split [string trimright $text \n] \n] {lindex [regexp -all -inline {\S+} $line] end}
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {sf_85 mos_sf mos_sf res_typ cap_typ hbt_typ dio_tt /kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib seed=1 85 vdd=1.2 vdet=0.5}
+
+test vs-deck {the V_S sweep holds rfin at 0 V and finds det equal to vb} -body {
+    set text [ktran_search::vs_deck HEADER NETLIST 0.5]
+    list [regexp -line {^vrf\s+rfin 0 0$} $text] [regexp -line {^dc vb 0 0.5 0.0001$} $text] \
+        [regexp -line {^meas dc vs when v\(xdut.det\)=v\(vb\)$} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1 1 1}
+
+test search-command {an unknown command is an error} -body {
+    ktran_search::main {find}
+} -returnCodes error -result {ktran: the command is search or check, not 'find'}
+
+test search-option {an unknown option is an error} -body {
+    ktran_search::main {search -step 2}
+} -returnCodes error -match glob -result {ktran search: unknown option -step *}
+
+# ----------------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------------
+
+test fourier-good {the fundamental of out and of the envelope are read} -body {
+    list [ktran_search::fourier [file join $cases fourier_good.log] v(out)] \
+        [ktran_search::fourier [file join $cases fourier_good.log] envelope]
+} -result {{0.00997447 131.662} {1.0 2.69727e-11}}
+
+test fourier-k {out in antiphase with the envelope gives a negative k} -body {
+    format %.2f [ktran_search::fourier_k [file join $cases fourier_good.log] 5e-3]
+} -result -398.98
+
+test fourier-k-positive {out in phase with the envelope gives a positive k} -body {
+    format %.2f [ktran_search::fourier_k [file join $cases fourier_positive.log] 5e-3]
+} -result 398.98
+
+test fourier-missing-log {a missing log is an error} -body {
+    ktran_search::fourier [file join $cases absent.log] v(out)
+} -returnCodes error -match glob -result {pigtrim: cannot read *absent.log}
+
+test fourier-no-envelope {a log without the envelope's fourier is an error} -body {
+    ktran_search::fourier_k [file join $cases fourier_no_envelope.log] 5e-3
+} -returnCodes error -match glob -result {ktran: *fourier_no_envelope.log has no fourier analysis for envelope}
+
+test fourier-garbled {a garbled magnitude is an error} -body {
+    ktran_search::fourier [file join $cases fourier_garbled.log] v(out)
+} -returnCodes error -match glob -result {pigtrim: fourier magnitude of v(out) in *fourier_garbled.log is '0.O0997447', not *}
+
+test fourier-no-fundamental {a fourier block without its fundamental is an error} -body {
+    ktran_search::fourier [file join $cases fourier_no_fundamental.log] v(out)
+} -returnCodes error -match glob -result {ktran: *fourier_no_fundamental.log has no fundamental in the fourier analysis of v(out)}
+
+set full [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 10.0]
+set half [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 2.5]
+
+test check-agree {the same k three ways has no fault} -body {
+    ktran_search::judge $full -400.0 $half
+} -result {}
+
+test check-inside {9.9 percent either way passes} -body {
+    list [ktran_search::judge $full -439.6 [dict replace $half k_signed -360.4]] \
+        [ktran_search::judge $full -360.4 [dict replace $half k_signed -439.6]]
+} -result {{} {}}
+
+test check-past-above {10.1 percent above fails, for the fourier and for half the carrier} -body {
+    ktran_search::judge $full -440.4 [dict replace $half k_signed -440.4]
+} -result {{fourier against the fit: k -440.4 1/V is 1.101 times -400 1/V} {half carrier against the full: k -440.4 1/V is 1.101 times -400 1/V}}
+
+test check-past-below {10.1 percent below fails} -body {
+    ktran_search::judge $full -359.6 [dict replace $half k_signed -359.6]
+} -result {{fourier against the fit: k -359.6 1/V is 0.899 times -400 1/V} {half carrier against the full: k -359.6 1/V is 0.899 times -400 1/V}}
+
+test check-double {a factor of two either way fails} -body {
+    list [llength [ktran_search::judge $full -800.0 $half]] [llength [ktran_search::judge $full -200.0 $half]] \
+        [llength [ktran_search::judge $full -400.0 [dict replace $half k_signed -800.0]]] \
+        [llength [ktran_search::judge $full -400.0 [dict replace $half k_signed -200.0]]]
+} -result {1 1 1 1}
+
+test check-sign {a k of the other sign fails} -body {
+    ktran_search::judge $full 400.0 $half
+} -result {{fourier against the fit: k -400 1/V and 400 1/V differ in sign}}
+
+test check-zero {a zero fit k fails} -body {
+    ktran_search::agree test 0.0 0.0
+} -result {{test: k 0 1/V and 0 1/V differ in sign}}
+
+test check-bench-fault {a fault of the bench in the half run fails the check} -body {
+    ktran_search::judge $full -400.0 [dict replace $half gate_mean_mv 1.5]
+} -result {{half carrier: gate mean is 1.5 mV from vb, beyond 1 mV}}
+
+cleanupTests
