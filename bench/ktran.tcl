@@ -363,9 +363,11 @@ proc ktran::measure {waves {amplitude {}}} {
     set vb [dict get $waves v(vb)]
     set carrier [carrier_figures $times [dict get $waves v(rfin)] $amplitude]
 
-    # 1 MHz tone at out after its mean and trend
-    lassign [fit [basis $times $tone_hz] $out] coefficients
-    lassign $coefficients level slope sine cosine
+    # The 2 MHz and 3 MHz harmonics are fitted too, because a trend alone
+    # takes up part of them over two periods, which showed as a drift of
+    # 0.9 mV on a settled out and moved k by 1 percent.
+    lassign [fit [basis $times [list $tone_hz [expr {2.0 * $tone_hz}] [expr {3.0 * $tone_hz}]]] $out] coefficients
+    lassign $coefficients level slope sine cosine second_sine second_cosine
     set tone [expr {hypot($sine, $cosine)}]
     set k_abs [expr {$tone / ($amplitude * $amplitude)}]
     set k_signed [expr {$sine < 0.0 ? -$k_abs : $k_abs}]
@@ -383,6 +385,7 @@ proc ktran::measure {waves {amplitude {}}} {
         k_signed       $k_signed \
         tone_mv        [expr {1e3 * $tone}] \
         tone_phase_deg [phase $sine $cosine] \
+        tone2_mv       [expr {1e3 * hypot($second_sine, $second_cosine)}] \
         drift_mv       [expr {1e3 * abs($slope) * 2.0}] \
         out_mean_mv    [expr {1e3 * $level}] \
         gate_mean_mv   [expr {1e3 * [mean [lmap x $gate y $vb {expr {$x - $y}}]]}] \
@@ -432,6 +435,7 @@ proc ktran::report {figures} {
     if {[llength $faults]} {
         error "ktran: [join $faults {; }]"
     }
+    return $figures
 }
 
 # ----------------------------------------------------------------------------
@@ -457,7 +461,7 @@ proc ktran::main {arguments} {
         }
     }
     set vb [expr {1e-3 * [dict get [read_table $table $::env(SIGNOFF_CORNER)] vb_mv]}]
-    report [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vb]
+    return [report [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vb]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

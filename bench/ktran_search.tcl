@@ -255,9 +255,9 @@ proc ktran_search::search {arguments} {
 # Second simulation
 # ----------------------------------------------------------------------------
 
-# The 1 MHz row of an ngspice fourier block: magnitude and phase, the phase
-# referred to a sine
-proc ktran_search::fourier {path node} {
+# The fundamental row of an ngspice fourier block: magnitude and phase, the
+# phase referred to a sine
+proc ktran_search::fourier {path node frequency} {
     set text [pigtrim::spec::read_text $path]
     set lines [split $text \n]
     set start [lsearch -exact $lines "Fourier analysis for $node:"]
@@ -270,9 +270,9 @@ proc ktran_search::fourier {path node} {
             if {[llength $fields] != 6} {
                 error "ktran: the fundamental of $node in $path reads '[string trim $line]'"
             }
-            set frequency [pigtrim::spec::number [lindex $fields 1] "fourier frequency of $node in $path"]
-            if {abs($frequency - $ktran::tone_hz) > 1e-6 * $ktran::tone_hz} {
-                error "ktran: the fundamental of $node in $path lies at $frequency Hz"
+            set found [pigtrim::spec::number [lindex $fields 1] "fourier frequency of $node in $path"]
+            if {abs($found - $frequency) > 1e-6 * $frequency} {
+                error "ktran: the fundamental of $node in $path lies at $found Hz, not $frequency Hz"
             }
             return [list [pigtrim::spec::number [lindex $fields 2] "fourier magnitude of $node in $path"] \
                 [pigtrim::spec::number [lindex $fields 3] "fourier phase of $node in $path"]]
@@ -281,11 +281,12 @@ proc ktran_search::fourier {path node} {
     error "ktran: $path has no fundamental in the fourier analysis of $node"
 }
 
-# k from ngspice's fourier of out over the last tone period. Its sign is
-# that of out's projection on the envelope, whose own phase is printed too.
-proc ktran_search::fourier_k {path amplitude} {
-    lassign [fourier $path v(out)] magnitude phase
-    lassign [fourier $path envelope] envelope_magnitude envelope_phase
+# The same figures from ngspice's own fourier and meas. k is taken over the
+# last tone period, its sign from out's projection on the envelope, and the
+# gate ratio over the last carrier period.
+proc ktran_search::ngspice_figures {path amplitude} {
+    lassign [fourier $path v(out) $ktran::tone_hz] magnitude phase
+    lassign [fourier $path envelope $ktran::tone_hz] envelope_magnitude envelope_phase
     if {abs($envelope_magnitude - 1.0) > 1e-3} {
         error "ktran: the envelope in $path has the magnitude $envelope_magnitude, not 1"
     }
@@ -293,7 +294,13 @@ proc ktran_search::fourier_k {path amplitude} {
     if {cos(($phase - $envelope_phase) * acos(-1) / 180.0) < 0.0} {
         set k [expr {-$k}]
     }
-    return $k
+    set gate [lindex [fourier $path v(xdut.gate) $ktran::carrier_hz] 0]
+    set pgate [lindex [fourier $path v(xdut.pgate) $ktran::carrier_hz] 0]
+    if {$gate == 0.0} {
+        error "ktran: the gate carries no carrier in the fourier of $path"
+    }
+    return [dict create k $k pgate_ratio [expr {$pgate / $gate}] \
+        gate_mean_mv [dict get [gate_offset::figures $path gate_mean_mv] gate_mean_mv]]
 }
 
 # Returns the faults, none when the two figures agree in sign and within
@@ -301,25 +308,28 @@ proc ktran_search::fourier_k {path amplitude} {
 proc ktran_search::agree {what reference value} {
     variable tolerance
     if {$reference == 0.0 || $reference * $value <= 0.0} {
-        return [list [format "%s: k %.4g 1/V and %.4g 1/V differ in sign" $what $reference $value]]
+        return [list [format "%s: %.4g and %.4g differ in sign" $what $reference $value]]
     }
     set ratio [expr {$value / $reference}]
     if {abs($ratio - 1.0) > $tolerance} {
-        return [list [format "%s: k %.4g 1/V is %.4g times %.4g 1/V" $what $value $ratio $reference]]
+        return [list [format "%s: %.4g is %.4g times %.4g" $what $value $ratio $reference]]
     }
     return {}
 }
 
-proc ktran_search::judge {full fourier_k half} {
+proc ktran_search::judge {full half second} {
     set faults {}
     foreach {what figures} [list "full carrier" $full "half carrier" $half] {
         foreach fault [ktran::judge $figures] {
             lappend faults "$what: $fault"
         }
     }
-    set k [dict get $full k_signed]
-    lappend faults {*}[agree "fourier against the fit" $k $fourier_k]
-    lappend faults {*}[agree "half carrier against the full" $k [dict get $half k_signed]]
+    lappend faults {*}[agree "k by fourier against the fit" [dict get $full k_signed] [dict get $second k]]
+    lappend faults {*}[agree "k at half the carrier against the full" [dict get $full k_signed] [dict get $half k_signed]]
+    lappend faults {*}[agree "gate mean by meas against the bench" [dict get $full gate_mean_mv] \
+        [dict get $second gate_mean_mv]]
+    lappend faults {*}[agree "pgate ratio by fourier against the fit" [dict get $full pgate_ratio] \
+        [dict get $second pgate_ratio]]
     return $faults
 }
 
@@ -353,27 +363,39 @@ proc ktran_search::check {arguments} {
     set amplitude $ktran::vm
     pigtrim::ngspice::prepare $full [ktran::deck $header $netlist $vb $amplitude [list \
         [format "let envelope = sin(%.16g * time)" $omega] \
-        [format "fourier %.6g v(out) envelope" $ktran::tone_hz]]]
+        [format "fourier %.6g v(out) envelope" $ktran::tone_hz] \
+        [format "fourier %.6g v(xdut.gate) v(xdut.pgate)" $ktran::carrier_hz] \
+        "let offset = v(xdut.gate) - v(vb)" \
+        [format "meas tran gate_offset avg offset from=%.6g to=%.6g" $ktran::settle \
+            [expr {$ktran::settle + $ktran::window}]] \
+        "let gate_mean_mv = gate_offset * 1000" \
+        "print gate_mean_mv"]]
     pigtrim::ngspice::prepare $half [ktran::deck $header $netlist $vb [expr {0.5 * $amplitude}]]
     pigtrim::ngspice::run_all [list $full $half] $jobs
     set full_figures [ktran::measure [ktran::read_waves [file join $full waves.txt]] $amplitude]
     set half_figures [ktran::measure [ktran::read_waves [file join $half waves.txt]] [expr {0.5 * $amplitude}]]
-    set fourier_k [fourier_k [file join $full run.log] $amplitude]
+    set second [ngspice_figures [file join $full run.log] $amplitude]
 
-    puts [format "corner = %s" $name]
-    puts [format "vb_mv = %.6g" [expr {1e3 * $vb}]]
-    puts [format "k_fit = %.6g" [dict get $full_figures k_signed]]
-    puts [format "k_fourier = %.6g" $fourier_k]
-    puts [format "k_half = %.6g" [dict get $half_figures k_signed]]
-    puts [format "tone_ratio = %.6g" [expr {[dict get $full_figures tone_mv] / [dict get $half_figures tone_mv]}]]
-    set faults [judge $full_figures $fourier_k $half_figures]
+    foreach {figure value} [list \
+        vb_mv                [expr {1e3 * $vb}] \
+        k_fit                [dict get $full_figures k_signed] \
+        k_fourier            [dict get $second k] \
+        k_half               [dict get $half_figures k_signed] \
+        tone_ratio           [expr {[dict get $full_figures tone_mv] / [dict get $half_figures tone_mv]}] \
+        gate_mean_mv         [dict get $full_figures gate_mean_mv] \
+        gate_mean_meas_mv    [dict get $second gate_mean_mv] \
+        pgate_ratio          [dict get $full_figures pgate_ratio] \
+        pgate_ratio_fourier  [dict get $second pgate_ratio]] {
+        puts [format "%s = %.6g" $figure $value]
+    }
+    set faults [judge $full_figures $half_figures $second]
     foreach fault $faults {
         puts "ktran check: $fault"
     }
     if {[llength $faults]} {
         return 1
     }
-    puts "ktran check: the bench's k agrees with the fourier and with half the carrier"
+    puts "ktran check: the bench agrees with ngspice's fourier and meas and with half the carrier at $name"
     return 0
 }
 

@@ -22,6 +22,7 @@ proc synthetic {args} {
     set settings [dict merge {
         sine       -10e-3
         cosine     0.0
+        second     0.0
         drift      0.0
         gate_mv    0.0
         coupling   0.9
@@ -44,7 +45,7 @@ proc synthetic {args} {
     set rfin [lmap t $times {expr {$scale * 5e-3 * (1.0 + $envelope * $index * sin($tone * $t))
         * sin($carrier * $t + $phase * $pi / 180.0) + $spur * sin(2.0 * $pi * 50e6 * $t)}}]
     set out [lmap t $times {expr {0.6 + $sine * sin($tone * $t) + $cosine * cos($tone * $t)
-        + $drift * ($t - 5e-6) / 2e-6}}]
+        + $second * cos(2.0 * $tone * $t) + $drift * ($t - 5e-6) / 2e-6}}]
     set gate [lmap value $rfin {expr {$vb + 1e-3 * $gate_mv + $coupling * $value}}]
     set pgate [lmap value $rfin {expr {$vb + $pgate * $coupling * $value}}]
     set vbs [lmap t $times {expr {$vb}}]
@@ -119,6 +120,10 @@ test trend-rising {a rising trend is removed from k and reported as drift} -body
 test trend-falling {a falling trend reports the same drift} -body {
     rounded [ktran::measure [synthetic sine -10e-3 drift -3e-3]] {k_abs drift_mv}
 } -result {k_abs 400.0000 drift_mv 3.0000}
+
+test tone-harmonic {a 2 MHz harmonic stays out of k and of the drift} -body {
+    rounded [ktran::measure [synthetic sine -10e-3 second 2e-3]] {k_abs drift_mv tone2_mv}
+} -result {k_abs 400.0000 drift_mv 0.0000 tone2_mv 2.0000}
 
 test gate-figures {gate mean, coupling and the PMOS gate ratio} -body {
     rounded [ktran::measure [synthetic gate_mv -0.5 coupling 0.8 pgate 0.05]] \
@@ -259,9 +264,9 @@ test report-prints-first {a failing run prints every figure before its fault} -b
 } -returnCodes error -output "k_abs = 400\nk_signed = 5\ntone_mv = 10\ndrift_mv = 1\ngate_mean_mv = 0.1\ncarrier_peak_error_pct = 0\ncarrier_error_pct = 0\ncarrier_index_error_pct = 0\ncarrier_phase_deg = 0\nenvelope_phase_deg = 0\ncarrier_residual_pct = 0\n" \
     -result {ktran: k is 5 1/V, positive, so out rises with the envelope}
 
-test report-passing {a passing run prints its figures and returns} -body {
-    ktran::report $passing
-} -match glob -output "k_abs = 400\nk_signed = -400\n*" -result {}
+test report-passing {a passing run prints its figures and returns them} -body {
+    expr {[ktran::report $passing] eq $passing}
+} -match glob -output "k_abs = 400\nk_signed = -400\n*" -result 1
 
 # ----------------------------------------------------------------------------
 # Waveform file
@@ -474,11 +479,15 @@ test main-tt27 {the bench measures a negative k near 400 1/V on the stand-in at 
     signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
         SIGNOFF_NETLIST [file join $cases envdet_core_standin.spice]]
 } -body {
-    set output [ktran::main {}]
+    set values [ktran::main {}]
+    list [dict keys $values] [expr {[dict get $values k_signed] > -450.0 && [dict get $values k_signed] < -350.0}] \
+        [expr {abs([dict get $values gate_mean_mv]) < 1.0}] [expr {[dict get $values pgate_ratio] < 0.1}] \
+        [file exists [file join $folder ktran .spiceinit]]
 } -cleanup {
     set ktran::table $saved_table
     signoff_settings $saved
-} -match regexp -output {k_abs = 4\d\d\.?\d*\nk_signed = -4\d\d.*gate_mean_mv = 0\.\d+\n.*pgate_ratio = 0\.00\d+\n.*carrier_residual_pct = [0-9.e-]+\n$} -result {}
+} -match regexp -output {^k_abs = [0-9.]+\nk_signed = -[0-9.]+\n(\w+ = [-0-9.e+]+\n){18}$} \
+    -result {^\{k_abs k_signed tone_mv tone_phase_deg tone2_mv drift_mv out_mean_mv gate_mean_mv vb_mv coupling_ratio pgate_ratio carrier_peak_mv carrier_peak_error_pct carrier_mv carrier_error_pct carrier_index carrier_index_error_pct carrier_phase_deg envelope_phase_deg carrier_residual_pct\} 1 1 1 1$}
 
 # ----------------------------------------------------------------------------
 # V_B search
@@ -579,71 +588,99 @@ test search-option {an unknown option is an error} -body {
 # Second simulation
 # ----------------------------------------------------------------------------
 
-test fourier-good {the fundamental of out and of the envelope are read} -body {
-    list [ktran_search::fourier [file join $cases fourier_good.log] v(out)] \
-        [ktran_search::fourier [file join $cases fourier_good.log] envelope]
-} -result {{0.00997447 131.662} {1.0 2.69727e-11}}
+test fourier-good {the fundamentals of out, the envelope and both gates are read} -body {
+    set log [file join $cases fourier_good.log]
+    list [ktran_search::fourier $log v(out) 1e6] [ktran_search::fourier $log envelope 1e6] \
+        [ktran_search::fourier $log v(xdut.gate) 1e8] [ktran_search::fourier $log v(xdut.pgate) 1e8]
+} -result {{0.00997447 131.662} {1.0 2.69727e-11} {0.00455835 0.138369} {2.57952e-5 55.8693}}
 
-test fourier-k {out in antiphase with the envelope gives a negative k} -body {
-    format %.2f [ktran_search::fourier_k [file join $cases fourier_good.log] 5e-3]
-} -result -398.98
+test fourier-frequency {a fundamental at another frequency is an error} -body {
+    ktran_search::fourier [file join $cases fourier_good.log] v(out) 2e6
+} -returnCodes error -match glob -result {ktran: the fundamental of v(out) in *fourier_good.log lies at 1000000.0 Hz, not 2e6 Hz}
 
-test fourier-k-positive {out in phase with the envelope gives a positive k} -body {
-    format %.2f [ktran_search::fourier_k [file join $cases fourier_positive.log] 5e-3]
+test ngspice-figures {k, the gate mean and the gate ratio from ngspice's own output} -body {
+    set figures [ktran_search::ngspice_figures [file join $cases fourier_good.log] 5e-3]
+    dict map {name value} $figures {format %.6g $value}
+} -result {k -398.979 pgate_ratio 0.00565889 gate_mean_mv 0.0802665}
+
+test ngspice-figures-positive {out in phase with the envelope gives a positive k} -body {
+    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_positive.log] 5e-3] k]
 } -result 398.98
 
+test ngspice-figures-half {the same tone over half the carrier is four times k} -body {
+    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_good.log] 2.5e-3] k]
+} -result -1595.92
+
 test fourier-missing-log {a missing log is an error} -body {
-    ktran_search::fourier [file join $cases absent.log] v(out)
+    ktran_search::ngspice_figures [file join $cases absent.log] 5e-3
 } -returnCodes error -match glob -result {pigtrim: cannot read *absent.log}
 
 test fourier-no-envelope {a log without the envelope's fourier is an error} -body {
-    ktran_search::fourier_k [file join $cases fourier_no_envelope.log] 5e-3
+    ktran_search::ngspice_figures [file join $cases fourier_no_envelope.log] 5e-3
 } -returnCodes error -match glob -result {ktran: *fourier_no_envelope.log has no fourier analysis for envelope}
 
 test fourier-garbled {a garbled magnitude is an error} -body {
-    ktran_search::fourier [file join $cases fourier_garbled.log] v(out)
+    ktran_search::ngspice_figures [file join $cases fourier_garbled.log] 5e-3
 } -returnCodes error -match glob -result {pigtrim: fourier magnitude of v(out) in *fourier_garbled.log is '0.O0997447', not *}
 
 test fourier-no-fundamental {a fourier block without its fundamental is an error} -body {
-    ktran_search::fourier [file join $cases fourier_no_fundamental.log] v(out)
+    ktran_search::ngspice_figures [file join $cases fourier_no_fundamental.log] 5e-3
 } -returnCodes error -match glob -result {ktran: *fourier_no_fundamental.log has no fundamental in the fourier analysis of v(out)}
 
-set full [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 10.0]
-set half [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 2.5]
+test fourier-no-gate-mean {a log without the measured gate mean is an error} -body {
+    ktran_search::ngspice_figures [file join $cases fourier_no_gate_mean.log] 5e-3
+} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_no_gate_mean.log, found 0}
 
-test check-agree {the same k three ways has no fault} -body {
-    ktran_search::judge $full -400.0 $half
+test fourier-garbled-gate-mean {a garbled gate mean is an error} -body {
+    ktran_search::ngspice_figures [file join $cases fourier_garbled_gate_mean.log] 5e-3
+} -returnCodes error -match glob -result {pigtrim: gate_mean_mv in *fourier_garbled_gate_mean.log is '8.02O645e-02', not a complete ngspice figure}
+
+test fourier-cut-short {a log cut short is an error} -body {
+    ktran_search::ngspice_figures [file join $cases fourier_cut_short.log] 5e-3
+} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_cut_short.log, found 0}
+
+set full [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 10.0 gate_mean_mv 0.08 pgate_ratio 0.0056]
+set half [dict replace $full tone_mv 2.5]
+set second [dict create k -400.0 gate_mean_mv 0.08 pgate_ratio 0.0056]
+
+test check-agree {the same figures both ways have no fault} -body {
+    ktran_search::judge $full $half $second
 } -result {}
 
 test check-inside {9.9 percent either way passes} -body {
-    list [ktran_search::judge $full -439.6 [dict replace $half k_signed -360.4]] \
-        [ktran_search::judge $full -360.4 [dict replace $half k_signed -439.6]]
+    list [ktran_search::judge $full [dict replace $half k_signed -360.4] \
+            [dict create k -439.6 gate_mean_mv 0.08792 pgate_ratio 0.0050456]] \
+        [ktran_search::judge $full [dict replace $half k_signed -439.6] \
+            [dict create k -360.4 gate_mean_mv 0.07208 pgate_ratio 0.0061544]]
 } -result {{} {}}
 
-test check-past-above {10.1 percent above fails, for the fourier and for half the carrier} -body {
-    ktran_search::judge $full -440.4 [dict replace $half k_signed -440.4]
-} -result {{fourier against the fit: k -440.4 1/V is 1.101 times -400 1/V} {half carrier against the full: k -440.4 1/V is 1.101 times -400 1/V}}
+test check-past-above {10.1 percent above fails, figure by figure} -body {
+    ktran_search::judge $full [dict replace $half k_signed -440.4] \
+        [dict create k -440.4 gate_mean_mv 0.08808 pgate_ratio 0.0061656]
+} -result {{k by fourier against the fit: -440.4 is 1.101 times -400} {k at half the carrier against the full: -440.4 is 1.101 times -400} {gate mean by meas against the bench: 0.08808 is 1.101 times 0.08} {pgate ratio by fourier against the fit: 0.006166 is 1.101 times 0.0056}}
 
-test check-past-below {10.1 percent below fails} -body {
-    ktran_search::judge $full -359.6 [dict replace $half k_signed -359.6]
-} -result {{fourier against the fit: k -359.6 1/V is 0.899 times -400 1/V} {half carrier against the full: k -359.6 1/V is 0.899 times -400 1/V}}
+test check-past-below {10.1 percent below fails, figure by figure} -body {
+    ktran_search::judge $full [dict replace $half k_signed -359.6] \
+        [dict create k -359.6 gate_mean_mv 0.07192 pgate_ratio 0.0050344]
+} -result {{k by fourier against the fit: -359.6 is 0.899 times -400} {k at half the carrier against the full: -359.6 is 0.899 times -400} {gate mean by meas against the bench: 0.07192 is 0.899 times 0.08} {pgate ratio by fourier against the fit: 0.005034 is 0.899 times 0.0056}}
 
 test check-double {a factor of two either way fails} -body {
-    list [llength [ktran_search::judge $full -800.0 $half]] [llength [ktran_search::judge $full -200.0 $half]] \
-        [llength [ktran_search::judge $full -400.0 [dict replace $half k_signed -800.0]]] \
-        [llength [ktran_search::judge $full -400.0 [dict replace $half k_signed -200.0]]]
+    list [llength [ktran_search::judge $full $half [dict replace $second k -800.0]]] \
+        [llength [ktran_search::judge $full $half [dict replace $second k -200.0]]] \
+        [llength [ktran_search::judge $full [dict replace $half k_signed -800.0] $second]] \
+        [llength [ktran_search::judge $full [dict replace $half k_signed -200.0] $second]]
 } -result {1 1 1 1}
 
-test check-sign {a k of the other sign fails} -body {
-    ktran_search::judge $full 400.0 $half
-} -result {{fourier against the fit: k -400 1/V and 400 1/V differ in sign}}
+test check-sign {a k or gate mean of the other sign fails} -body {
+    ktran_search::judge $full $half [dict replace $second k 400.0 gate_mean_mv -0.08]
+} -result {{k by fourier against the fit: -400 and 400 differ in sign} {gate mean by meas against the bench: 0.08 and -0.08 differ in sign}}
 
-test check-zero {a zero fit k fails} -body {
+test check-zero {a zero reference fails} -body {
     ktran_search::agree test 0.0 0.0
-} -result {{test: k 0 1/V and 0 1/V differ in sign}}
+} -result {{test: 0 and 0 differ in sign}}
 
 test check-bench-fault {a fault of the bench in the half run fails the check} -body {
-    ktran_search::judge $full -400.0 [dict replace $half gate_mean_mv 1.5]
+    ktran_search::judge $full [dict replace $half gate_mean_mv 1.5] [dict replace $second gate_mean_mv 0.08]
 } -result {{half carrier: gate mean is 1.5 mV from vb, beyond 1 mV}}
 
 cleanupTests
