@@ -9,7 +9,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases ktran]
 source [file join $root bench ktran_search.tcl]
 
-set scratch [file join [temporaryDirectory] ktran]
+set scratch [file join $root build tests ktran]
+file delete -force $scratch
 file mkdir $scratch
 
 # ----------------------------------------------------------------------------
@@ -682,5 +683,10 @@ test check-zero {a zero reference fails} -body {
 test check-bench-fault {a fault of the bench in the half run fails the check} -body {
     ktran_search::judge $full [dict replace $half gate_mean_mv 1.5] [dict replace $second gate_mean_mv 0.08]
 } -result {{half carrier: gate mean is 1.5 mV from vb, beyond 1 mV}}
+
+# the waveform cases are some megabytes each
+foreach path [glob -nocomplain -directory $scratch *.txt] {
+    file delete $path
+}
 
 cleanupTests
