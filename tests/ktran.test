@@ -577,6 +577,16 @@ test vs-deck {the V_S sweep holds rfin at 0 V and finds det equal to vb} -body {
         [regexp -line {^meas dc vs when v\(xdut.det\)=v\(vb\)$} $text] [regexp -line {^set num_threads=1$} $text]
 } -result {1 1 1 1}
 
+test search-run {a failed point is reported and the others are kept} -body {
+    set good [file join $scratch run_good]
+    set bad [file join $scratch run_bad]
+    file delete -force $good $bad
+    pigtrim::ngspice::prepare $good "* good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end"
+    pigtrim::ngspice::prepare $bad "* bad\nx1 a 0 nosuch\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end"
+    set faults [ktran_search::run [list $good $bad] 2]
+    list [dict get $faults $good] [expr {[dict get $faults $bad] ne {}}]
+} -result {{} 1}
+
 test search-command {an unknown command is an error} -body {
     ktran_search::main {find}
 } -returnCodes error -result {ktran: the command is search or check, not 'find'}
