@@ -201,7 +201,7 @@ proc ktran_search::search {arguments} {
     set ngspice [run $folders $jobs]
 
     # figures of each point, whose waveforms are then dropped
-    set scan [list "corner,offset_mv,vb_mv,k_signed,drift_mv,tone_mv,gate_mean_mv,pgate_ratio,faults"]
+    set scan [list "corner,offset_mv,vb_mv,k_signed,tone_phase_deg,drift_mv,tone_mv,gate_mean_mv,pgate_ratio,faults"]
     set rows {}
     foreach name $corners {
         set runs {}
@@ -224,7 +224,7 @@ proc ktran_search::search {arguments} {
             set k [expr {[dict exists $figures k_signed] ? [dict get $figures k_signed] : "nan"}]
             lappend runs [dict create vb_mv $vb_mv k_signed $k faults $faults]
             set line [list $name $offset $vb_mv]
-            foreach key {k_signed drift_mv tone_mv gate_mean_mv pgate_ratio} {
+            foreach key {k_signed tone_phase_deg drift_mv tone_mv gate_mean_mv pgate_ratio} {
                 lappend line [expr {[dict exists $figures $key] ? [format %.5g [dict get $figures $key]] : ""}]
             }
             lappend line [string map {, ;} [join $faults {; }]]
