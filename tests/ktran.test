@@ -600,55 +600,55 @@ test search-option {an unknown option is an error} -body {
 # ----------------------------------------------------------------------------
 
 test fourier-good {the fundamentals of out, the envelope and both gates are read} -body {
-    set log [file join $cases fourier_good.log]
+    set log [file join $cases fourier_good.out]
     list [ktran_search::fourier $log v(out) 1e6] [ktran_search::fourier $log envelope 1e6] \
         [ktran_search::fourier $log v(xdut.gate) 1e8] [ktran_search::fourier $log v(xdut.pgate) 1e8]
 } -result {{0.00997447 131.662} {1.0 2.69727e-11} {0.00455835 0.138369} {2.57952e-5 55.8693}}
 
 test fourier-frequency {a fundamental at another frequency is an error} -body {
-    ktran_search::fourier [file join $cases fourier_good.log] v(out) 2e6
-} -returnCodes error -match glob -result {ktran: the fundamental of v(out) in *fourier_good.log lies at 1000000.0 Hz, not 2e6 Hz}
+    ktran_search::fourier [file join $cases fourier_good.out] v(out) 2e6
+} -returnCodes error -match glob -result {ktran: the fundamental of v(out) in *fourier_good.out lies at 1000000.0 Hz, not 2e6 Hz}
 
 test ngspice-figures {k, the gate mean and the gate ratio from ngspice's own output} -body {
-    set figures [ktran_search::ngspice_figures [file join $cases fourier_good.log] 5e-3]
+    set figures [ktran_search::ngspice_figures [file join $cases fourier_good.out] 5e-3]
     dict map {name value} $figures {format %.6g $value}
 } -result {k -398.979 pgate_ratio 0.00565889 gate_mean_mv 0.0802665}
 
 test ngspice-figures-positive {out in phase with the envelope gives a positive k} -body {
-    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_positive.log] 5e-3] k]
+    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_positive.out] 5e-3] k]
 } -result 398.98
 
 test ngspice-figures-half {the same tone over half the carrier is four times k} -body {
-    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_good.log] 2.5e-3] k]
+    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_good.out] 2.5e-3] k]
 } -result -1595.92
 
 test fourier-missing-log {a missing log is an error} -body {
-    ktran_search::ngspice_figures [file join $cases absent.log] 5e-3
-} -returnCodes error -match glob -result {pigtrim: cannot read *absent.log}
+    ktran_search::ngspice_figures [file join $cases absent.out] 5e-3
+} -returnCodes error -match glob -result {pigtrim: cannot read *absent.out}
 
 test fourier-no-envelope {a log without the envelope's fourier is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_envelope.log] 5e-3
-} -returnCodes error -match glob -result {ktran: *fourier_no_envelope.log has no fourier analysis for envelope}
+    ktran_search::ngspice_figures [file join $cases fourier_no_envelope.out] 5e-3
+} -returnCodes error -match glob -result {ktran: *fourier_no_envelope.out has no fourier analysis for envelope}
 
 test fourier-garbled {a garbled magnitude is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_garbled.log] 5e-3
-} -returnCodes error -match glob -result {pigtrim: fourier magnitude of v(out) in *fourier_garbled.log is '0.O0997447', not *}
+    ktran_search::ngspice_figures [file join $cases fourier_garbled.out] 5e-3
+} -returnCodes error -match glob -result {pigtrim: fourier magnitude of v(out) in *fourier_garbled.out is '0.O0997447', not *}
 
 test fourier-no-fundamental {a fourier block without its fundamental is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_fundamental.log] 5e-3
-} -returnCodes error -match glob -result {ktran: *fourier_no_fundamental.log has no fundamental in the fourier analysis of v(out)}
+    ktran_search::ngspice_figures [file join $cases fourier_no_fundamental.out] 5e-3
+} -returnCodes error -match glob -result {ktran: *fourier_no_fundamental.out has no fundamental in the fourier analysis of v(out)}
 
 test fourier-no-gate-mean {a log without the measured gate mean is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_gate_mean.log] 5e-3
-} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_no_gate_mean.log, found 0}
+    ktran_search::ngspice_figures [file join $cases fourier_no_gate_mean.out] 5e-3
+} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_no_gate_mean.out, found 0}
 
 test fourier-garbled-gate-mean {a garbled gate mean is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_garbled_gate_mean.log] 5e-3
-} -returnCodes error -match glob -result {pigtrim: gate_mean_mv in *fourier_garbled_gate_mean.log is '8.02O645e-02', not a complete ngspice figure}
+    ktran_search::ngspice_figures [file join $cases fourier_garbled_gate_mean.out] 5e-3
+} -returnCodes error -match glob -result {pigtrim: gate_mean_mv in *fourier_garbled_gate_mean.out is '8.02O645e-02', not a complete ngspice figure}
 
 test fourier-cut-short {a log cut short is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_cut_short.log] 5e-3
-} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_cut_short.log, found 0}
+    ktran_search::ngspice_figures [file join $cases fourier_cut_short.out] 5e-3
+} -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_cut_short.out, found 0}
 
 set full [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 10.0 gate_mean_mv 0.08 pgate_ratio 0.0056]
 set half [dict replace $full tone_mv 2.5]
