@@ -46,14 +46,14 @@ test det-port-present {a netlist whose core has a port det already is refused} -
 } -returnCodes error -result {pigtrim: envdet_core in has_det.spice already has a port det}
 
 test figures {the five figures are read from the log} -body {
-    dict get [pigtrim::carrier::figures [file join $cases good.log]] z_im
+    dict get [pigtrim::carrier::figures [file join $cases good.out]] z_im
 } -result -4000000.0
 
 foreach {name file message} {
-    infinite  infinite.log  {*coupling in *infinite.log is 'inf', not a finite decimal number}
-    missing   missing.log   {*missing.log has 0 lines 'z_im = number', not one}
-    repeated  repeated.log  {*repeated.log has 2 lines 'follower = number', not one}
-    absent    absent.log    {*cannot read*absent.log}
+    infinite  infinite.out  {*coupling in *infinite.out is 'inf', not a finite decimal number}
+    missing   missing.out   {*missing.out has 0 lines 'z_im = number', not one}
+    repeated  repeated.out  {*repeated.out has 2 lines 'follower = number', not one}
+    absent    absent.out    {*cannot read*absent.out}
 } {
     test figures-$name "a $name figure is an error" -body {
         pigtrim::carrier::figures [file join $cases $file]
@@ -76,7 +76,7 @@ test deck {the deck biases the follower and loads out with 20 fF} -body {
 # V_OUT) + r(V_OUT))/U_T, so the node conductance, the capacitance of the
 # measured impedance and k follow by hand.
 test model-hand {k, the conductance and the capacitance agree with a hand calculation} -body {
-    set measured [pigtrim::carrier::figures [file join $cases good.log]]
+    set measured [pigtrim::carrier::figures [file join $cases good.out]]
     set result [pigtrim::carrier::k $nmos $pmos 0.5 $vt 0.2 0.0 4 $measured]
     set vout [dict get $result vout]
     set current [expr {4 * 0.12e-6 * exp((0.2 - 0.26 + 0.021 * $vout) / (1.35 * $vt)) * (1.0 - exp(-$vout / $vt))}]
@@ -91,7 +91,7 @@ test model-hand {k, the conductance and the capacitance agree with a hand calcul
 } -result {1 1 1 1}
 
 test model-sign {k is negative, and quadruples with twice the coupling} -body {
-    set measured [pigtrim::carrier::figures [file join $cases good.log]]
+    set measured [pigtrim::carrier::figures [file join $cases good.out]]
     set once [dict get [pigtrim::carrier::k $nmos $pmos 0.5 $vt 0.2 0.0 4 $measured] k]
     set twice [dict get [pigtrim::carrier::k $nmos $pmos 0.5 $vt 0.2 0.0 4 [dict replace $measured coupling 1.6]] k]
     list [expr {$once < 0.0}] [format %.6f [expr {$twice / $once}]]
