@@ -126,6 +126,9 @@ proc ktran::deck {header netlist vb {amplitude {}} {extra {}}} {
         "" \
         ".control" \
         "set num_threads=1" \
+        "op" \
+        "let out_rest = v(out)" \
+        "print out_rest" \
         [format "tran %.6g %.6g %.6g" $step [expr {$settle + $window}] $settle] \
         {*}$extra \
         "linearize $probes" \
@@ -140,6 +143,24 @@ proc ktran::deck {header netlist vb {amplitude {}} {extra {}}} {
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
+
+# The level of out with no carrier, from the operating point ahead of the
+# transient, printed once in the run log
+proc ktran::rest_level {log} {
+    set text [pigtrim::spec::read_text $log]
+    set found [regexp -all -inline -line {^out_rest\s*=\s*(\S+)\s*$} $text]
+    if {[llength $found] != 2} {
+        error "ktran: $log has [expr {[llength $found] / 2}] lines 'out_rest = number', not one"
+    }
+    return [pigtrim::spec::number [lindex $found 1] "out_rest in $log"]
+}
+
+# The measured window of one run, with the rest level of out beside it
+proc ktran::load {folder} {
+    set waves [read_waves [file join $folder waves.txt]]
+    dict set waves rest [rest_level [file join $folder run.log]]
+    return $waves
+}
 
 # wrdata writes one time column and the probes, uniformly spaced after
 # linearize. A file cut short loses rows or its final newline, and both
@@ -370,7 +391,16 @@ proc ktran::measure {waves {amplitude {}}} {
     lassign $coefficients level slope sine cosine second_sine second_cosine
     set tone [expr {hypot($sine, $cosine)}]
     set k_abs [expr {$tone / ($amplitude * $amplitude)}]
-    set k_signed [expr {$sine < 0.0 ? -$k_abs : $k_abs}]
+
+    # The sign is that of the shift of out's mean under the carrier, which
+    # is the detector's polarity at low frequency. The tone's phase is no
+    # guide, because where the node pole lies below 1 MHz the tone lags the
+    # envelope by about 90 degrees and its in-phase part can take either sign.
+    if {![dict exists $waves rest]} {
+        error "ktran: the waveforms carry no rest level of out"
+    }
+    set shift [expr {$level - [dict get $waves rest]}]
+    set k_signed [expr {$shift < 0.0 ? -$k_abs : $k_abs}]
 
     # carrier on both gate nodes
     set carrier_basis [basis $times $carrier_hz]
@@ -388,6 +418,7 @@ proc ktran::measure {waves {amplitude {}}} {
         tone2_mv       [expr {1e3 * hypot($second_sine, $second_cosine)}] \
         drift_mv       [expr {1e3 * abs($slope) * 2.0}] \
         out_mean_mv    [expr {1e3 * $level}] \
+        shift_mv       [expr {1e3 * $shift}] \
         gate_mean_mv   [expr {1e3 * [mean [lmap x $gate y $vb {expr {$x - $y}}]]}] \
         vb_mv          [expr {1e3 * [mean $vb]}] \
         coupling_ratio [expr {$gate_carrier / $amplitude}] \
@@ -447,7 +478,7 @@ proc ktran::simulate {folder header netlist vb {amplitude {}}} {
     file delete -force $folder
     pigtrim::ngspice::prepare $folder [deck $header $netlist $vb $amplitude]
     pigtrim::ngspice::run_all [list $folder] 1
-    return [measure [read_waves [file join $folder waves.txt]] $amplitude]
+    return [measure [load $folder] $amplitude]
 }
 
 proc ktran::main {arguments} {

@@ -214,7 +214,7 @@ proc ktran_search::search {arguments} {
             if {[dict get $ngspice $run] ne {}} {
                 set figures {}
                 set faults [list "ngspice: [dict get $ngspice $run]"]
-            } elseif {[catch {ktran::measure [ktran::read_waves $waves]} figures]} {
+            } elseif {[catch {ktran::measure [ktran::load $run]} figures]} {
                 set faults [list $figures]
                 set figures {}
             } else {
@@ -372,8 +372,8 @@ proc ktran_search::check {arguments} {
         "print gate_mean_mv"]]
     pigtrim::ngspice::prepare $half [ktran::deck $header $netlist $vb [expr {0.5 * $amplitude}]]
     pigtrim::ngspice::run_all [list $full $half] $jobs
-    set full_figures [ktran::measure [ktran::read_waves [file join $full waves.txt]] $amplitude]
-    set half_figures [ktran::measure [ktran::read_waves [file join $half waves.txt]] [expr {0.5 * $amplitude}]]
+    set full_figures [ktran::measure [ktran::load $full] $amplitude]
+    set half_figures [ktran::measure [ktran::load $half] [expr {0.5 * $amplitude}]]
     set second [ngspice_figures [file join $full run.log] $amplitude]
 
     foreach {figure value} [list \

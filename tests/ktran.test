@@ -34,6 +34,7 @@ proc synthetic {args} {
         envelope   1.0
         spur       0.0
         vb         0.17
+        rest       0.65
     } $args]
     dict with settings {}
     set pi [expr {acos(-1)}]
@@ -50,7 +51,8 @@ proc synthetic {args} {
     set gate [lmap value $rfin {expr {$vb + 1e-3 * $gate_mv + $coupling * $value}}]
     set pgate [lmap value $rfin {expr {$vb + $pgate * $coupling * $value}}]
     set vbs [lmap t $times {expr {$vb}}]
-    return [dict create time $times v(out) $out v(xdut.gate) $gate v(xdut.pgate) $pgate v(vb) $vbs v(rfin) $rfin]
+    return [dict create time $times v(out) $out v(xdut.gate) $gate v(xdut.pgate) $pgate v(vb) $vbs v(rfin) $rfin \
+        rest $rest]
 }
 
 proc rounded {figures names {digits 4}} {
@@ -63,7 +65,7 @@ proc rounded {figures names {digits 4}} {
 
 # Waveforms written as wrdata writes them
 proc wave_text {waves} {
-    set columns [dict keys $waves]
+    set columns [dict keys [dict remove $waves rest]]
     set lines [list [join [lmap name $columns {format %-15s $name}] { }]]
     set index 0
     foreach time [dict get $waves time] {
@@ -98,17 +100,30 @@ test tone-negative {out falling with the envelope gives a negative k of tone ove
     rounded [ktran::measure [synthetic sine -10e-3]] {k_abs k_signed tone_mv drift_mv}
 } -result {k_abs 400.0000 k_signed -400.0000 tone_mv 10.0000 drift_mv 0.0000}
 
-test tone-positive {out rising with the envelope gives a positive k} -body {
-    rounded [ktran::measure [synthetic sine 10e-3]] {k_abs k_signed}
-} -result {k_abs 400.0000 k_signed 400.0000}
+test tone-positive {out rising above its rest level gives a positive k} -body {
+    rounded [ktran::measure [synthetic sine 10e-3 rest 0.55]] {k_abs k_signed shift_mv}
+} -result {k_abs 400.0000 k_signed 400.0000 shift_mv 50.0000}
 
-test tone-quadrature {k takes the whole amplitude and the sign of the in-phase part} -body {
+test tone-quadrature {k takes the whole amplitude, whatever the tone's phase} -body {
     rounded [ktran::measure [synthetic sine -6e-3 cosine 8e-3]] {k_abs k_signed tone_phase_deg}
 } -result {k_abs 400.0000 k_signed -400.0000 tone_phase_deg 126.8699}
 
-test tone-quadrature-positive {a lagging tone of positive in-phase part is positive} -body {
-    rounded [ktran::measure [synthetic sine 6e-3 cosine -8e-3]] {k_abs k_signed}
-} -result {k_abs 400.0000 k_signed 400.0000}
+# The tone of a node whose pole lies below 1 MHz lags by about 90 degrees,
+# so its in-phase part may be positive while out falls under the carrier.
+test sign-from-shift {the sign follows the shift of out's mean, not the tone's phase} -body {
+    list [rounded [ktran::measure [synthetic sine 1e-3 cosine -9.9e-3]] {k_signed shift_mv}] \
+        [rounded [ktran::measure [synthetic sine -1e-3 cosine -9.9e-3 rest 0.55]] {k_signed shift_mv}]
+} -result {{k_signed -398.0151 shift_mv -50.0000} {k_signed 398.0151 shift_mv 50.0000}}
+
+test sign-just-below {a shift of one microvolt either way sets the sign} -body {
+    list [rounded [ktran::measure [synthetic rest 0.600001]] {k_signed}] \
+        [rounded [ktran::measure [synthetic rest 0.599999]] {k_signed}]
+} -result {{k_signed -400.0000} {k_signed 400.0000}}
+
+test no-rest {waveforms without a rest level are an error} -body {
+    ktran::measure [dict remove [synthetic] rest]
+} -returnCodes error -result {ktran: the waveforms carry no rest level of out}
+
 
 test tone-small {a 25 uV tone gives k of 1} -body {
     rounded [ktran::measure [synthetic sine -25e-6]] {k_abs k_signed}
@@ -274,7 +289,7 @@ test report-passing {a passing run prints its figures and returns them} -body {
 # ----------------------------------------------------------------------------
 
 test waves-good {the waveform file reads back as written} -body {
-    set figures [ktran::measure [ktran::read_waves [write_case good.txt $good_text]]]
+    set figures [ktran::measure [dict replace [ktran::read_waves [write_case good.txt $good_text]] rest 0.65]]
     list {*}[rounded $figures {k_signed}] [expr {abs([dict get $figures gate_mean_mv]) < 1e-6}]
 } -result {k_signed -400.0000 1}
 
@@ -468,7 +483,7 @@ test corner-not-in-table {a corner missing from the table stops the bench before
 
 # The whole bench at tt_27 on the stand-in core of the redrawn ports, with
 # a header of the search's own, at the V_B of the test table.
-test main-tt27 {the bench measures a negative k near 400 1/V on the stand-in at tt_27} -setup {
+test main-tt27 {the bench measures a negative k near 400 1/V on the schematic at tt_27} -setup {
     set saved [array get ::env SIGNOFF_*]
     set saved_table $ktran::table
     set ktran::table [file join $cases good.csv]
@@ -478,7 +493,7 @@ test main-tt27 {the bench measures a negative k near 400 1/V on the stand-in at 
     set header [file join $folder header.spice]
     ktran_search::write $header [ktran_search::header [pigtrim::spec::corner $spec tt_27]]
     signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
-        SIGNOFF_NETLIST [file join $cases envdet_core_standin.spice]]
+        SIGNOFF_NETLIST [file join $root build xschem envdet_core.spice]]
 } -body {
     set values [ktran::main {}]
     list [dict keys $values] [expr {[dict get $values k_signed] > -450.0 && [dict get $values k_signed] < -350.0}] \
@@ -487,8 +502,8 @@ test main-tt27 {the bench measures a negative k near 400 1/V on the stand-in at 
 } -cleanup {
     set ktran::table $saved_table
     signoff_settings $saved
-} -match regexp -output {^k_abs = [0-9.]+\nk_signed = -[0-9.]+\n(\w+ = [-0-9.e+]+\n){18}$} \
-    -result {^\{k_abs k_signed tone_mv tone_phase_deg tone2_mv drift_mv out_mean_mv gate_mean_mv vb_mv coupling_ratio pgate_ratio carrier_peak_mv carrier_peak_error_pct carrier_mv carrier_error_pct carrier_index carrier_index_error_pct carrier_phase_deg envelope_phase_deg carrier_residual_pct\} 1 1 1 1$}
+} -match regexp -output {^k_abs = [0-9.]+\nk_signed = -[0-9.]+\n(\w+ = [-0-9.e+]+\n){19}$} \
+    -result {^\{k_abs k_signed tone_mv tone_phase_deg tone2_mv drift_mv out_mean_mv shift_mv gate_mean_mv vb_mv coupling_ratio pgate_ratio carrier_peak_mv carrier_peak_error_pct carrier_mv carrier_error_pct carrier_index carrier_index_error_pct carrier_phase_deg envelope_phase_deg carrier_residual_pct\} 1 1 1 1$}
 
 # ----------------------------------------------------------------------------
 # V_B search
