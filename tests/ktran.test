@@ -481,7 +481,7 @@ test corner-not-in-table {a corner missing from the table stops the bench before
     signoff_settings $saved
 } -returnCodes error -match glob -result {ktran: corner tt_27 is not in *missing_corner.csv}
 
-# The whole bench at tt_27 on the stand-in core of the redrawn ports, with
+# The whole bench at tt_27 on the schematic netlist of the core, with
 # a header of the search's own, at the V_B of the test table.
 test main-tt27 {the bench measures a negative k near 400 1/V on the schematic at tt_27} -setup {
     set saved [array get ::env SIGNOFF_*]
