@@ -21,7 +21,7 @@ LAYOUTS       := $(CELLS:%=$(BUILD)/layout/%.gds)
 JOBS          ?=
 JOB_OPTION    := $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: all params solve crosscheck grid-study netlists layouts venv unit-tests param-check signoff gate-offset test \
+.PHONY: all params solve crosscheck grid-study carrier-model netlists layouts venv unit-tests param-check signoff gate-offset test \
               docs doc-check clean ktran-check
 
 all: params netlists layouts
@@ -65,6 +65,17 @@ grid-study: $(BUILD)/study/grid.csv
 $(BUILD)/study/grid.csv: $(PARAMS) bench/grid_study.tcl bench/core.sp bench/predict.tcl
 	mkdir -p $(@D)
 	tclsh bench/grid_study.tcl $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
+
+# Pigtrim's carrier-frequency k on the extracted core at three corners,
+# beside the ktran bench's figures of the same V_B
+CARRIER_CORNERS := tt_27,ss_m20,ff_85
+
+carrier-model: $(BUILD)/carrier/carrier.csv
+
+$(BUILD)/carrier/carrier.csv: $(PARAMS) $(LAYOUTS) $(NETLISTS) bench/ktran_vb.csv pigtrim/*.tcl
+	signoff extract signoff/envdet.toml envdet_core
+	tclsh pigtrim/pigtrim.tcl solve -corners $(CARRIER_CORNERS) -netlist $(BUILD)/extracted/envdet_core.spice \
+	  -vb bench/ktran_vb.csv -out $(@D) -work $(@D)/runs $(JOB_OPTION)
 
 crosscheck: solve venv
 	$(PYTHON) check/crosscheck.py --spec $(BUILD)/spec.json --sizing $(BUILD)/sizing.json \
@@ -152,6 +163,7 @@ test: venv
 	$(MAKE) param-check
 	$(MAKE) crosscheck
 	$(MAKE) grid-study
+	$(MAKE) carrier-model
 	$(MAKE) signoff
 	$(MAKE) ktran-check
 	$(MAKE) gate-offset
@@ -165,7 +177,7 @@ test: venv
 
 # Each document is made from the last make test into build/docs. doc-check
 # fails when a committed one differs, and docs copies the new ones into doc/.
-DOCUMENTS     := parameters prediction core_characterisation
+DOCUMENTS     := parameters prediction core_characterisation transient_study
 BUILT_DOCS    := $(DOCUMENTS:%=$(BUILD)/docs/%.md)
 
 $(BUILD)/docs/parameters.md: params doc/parameters.md.in
@@ -182,6 +194,12 @@ $(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json 
 	mkdir -p $(@D)
 	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/spec.json \
 	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice doc/core_characterisation.md.in $@
+
+$(BUILD)/docs/transient_study.md: $(BUILD)/spec.json doc/transient_study.md.in $(BUILD)/signoff.txt \
+                                  $(BUILD)/carrier/carrier.csv bench/ktran_tied.csv
+	mkdir -p $(@D)
+	tclsh bench/transient_table.tcl $(BUILD)/signoff/envdet/spec/ktran $(BUILD)/spec.json bench/ktran_tied.csv \
+	  $(BUILD)/carrier/carrier.csv doc/transient_study.md.in $@
 
 doc-check: $(BUILT_DOCS)
 	status=0; for name in $(DOCUMENTS); do \

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# tied_core.test : old tied-gate core on the redrawn ports
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases tied_core]
+source [file join $root bench tied_core.tcl]
+
+test ports {the old core gets the redrawn ports and its two aliases} -body {
+    set text [tied_core [pigtrim::spec::read_text [file join $cases old.spice]] old.spice]
+    split [string trim $text] \n
+} -result {{* old core} {.subckt envdet_core vdd vdet vss rfin vb out pbias vnw} {X0 out gate vss vss sg13_lv_nmos w=0.3u l=2u} {valias_pgate pgate gate 0} {valias_det det out 0} {.ends envdet_core}}
+
+test redrawn {a netlist of the redrawn core is refused} -body {
+    tied_core [pigtrim::spec::read_text [file join $cases redrawn.spice]] redrawn.spice
+} -returnCodes error -result {tied core: redrawn.spice holds 0 subcircuit lines 'envdet_core vdet vss rfin vb out', not one}
+
+test twice {two old subcircuit lines are refused} -body {
+    set text [pigtrim::spec::read_text [file join $cases old.spice]]
+    tied_core "$text$text" twice.spice
+} -returnCodes error -result {tied core: twice.spice holds 2 subcircuit lines 'envdet_core vdet vss rfin vb out', not one}
+
+test no-output-on-error {a refused netlist writes no output} -body {
+    set output [file join [temporaryDirectory] tied_out.spice]
+    file delete $output
+    list [catch {exec tclsh [file join $root bench tied_core.tcl] [file join $cases redrawn.spice] $output 2>@1}] \
+        [file exists $output]
+} -result {1 0}
+
+cleanupTests
