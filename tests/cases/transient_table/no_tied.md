@@ -1,0 +1,5 @@
+# Study
+
+@ATTEMPT@
+
+@MODEL@

@@ -1,0 +1,7 @@
+# Study
+
+@ATTEMPT@
+
+@TIED@
+
+@MODEL@
