@@ -104,10 +104,34 @@ proc ktran_search::points {vs_mv} {
 
 # Each run is a dict with vb_mv, k_signed and faults. The largest |k| among
 # the runs that pass with a negative k is taken, the lower V_B on a tie.
-proc ktran_search::pick {runs} {
+# The largest |k| among the runs that pass every check with a negative k.
+# With unsettled kept, a corner where no run passes takes its largest |k|
+# among the runs whose only fault is a drift larger than the tone, marked so.
+proc ktran_search::pick {runs {unsettled refuse}} {
+    set best [largest $runs {}]
+    if {$best ne {}} {
+        return [dict replace $best settled 1]
+    }
+    if {$unsettled eq "keep"} {
+        set best [largest $runs {out drifts *}]
+        if {$best ne {}} {
+            return [dict replace $best settled 0]
+        }
+    }
+    error "ktran: no V_B passes the bench with a negative k"
+}
+
+proc ktran_search::largest {runs allowed} {
     set best {}
     foreach run $runs {
-        if {[llength [dict get $run faults]] || !([dict get $run k_signed] < 0.0)} {
+        set faults [dict get $run faults]
+        if {$allowed eq {} && [llength $faults]} {
+            continue
+        }
+        if {$allowed ne {} && (![llength $faults] || [llength [lsearch -all -inline -not -glob $faults $allowed]])} {
+            continue
+        }
+        if {![string is double -strict [dict get $run k_signed]] || !([dict get $run k_signed] < 0.0)} {
             continue
         }
         if {$best eq {}} {
@@ -120,17 +144,24 @@ proc ktran_search::pick {runs} {
             set best $run
         }
     }
-    if {$best eq {}} {
-        error "ktran: no V_B passes the bench with a negative k"
-    }
     return $best
 }
 
-proc ktran_search::table {rows command commit} {
-    set lines [list "# made by '$command' at commit $commit" [join $ktran::table_columns ,]]
+# The V_B table of the bench, or with unsettled kept a study table that
+# says of each corner whether its run settled
+proc ktran_search::table {rows command commit {unsettled refuse}} {
+    set columns $ktran::table_columns
+    if {$unsettled eq "keep"} {
+        lappend columns settled
+    }
+    set lines [list "# made by '$command' at commit $commit" [join $columns ,]]
     foreach row $rows {
-        lappend lines [format "%s,%.1f,%.6g,%.2f" [dict get $row corner] [dict get $row vb_mv] \
+        set line [format "%s,%.1f,%.6g,%.2f" [dict get $row corner] [dict get $row vb_mv] \
             [dict get $row k_signed] [dict get $row vs_mv]]
+        if {$unsettled eq "keep"} {
+            append line ,[dict get $row settled]
+        }
+        lappend lines $line
     }
     return "[join $lines \n]\n"
 }
@@ -161,8 +192,13 @@ proc ktran_search::search {arguments} {
         -netlist build/extracted/envdet_core.spice
         -folder  build/ktran_search
         -table   bench/ktran_vb.csv
+        -unsettled refuse
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
+    set unsettled [dict get $options -unsettled]
+    if {$unsettled ni {refuse keep}} {
+        error "ktran search: -unsettled is '$unsettled', not refuse or keep"
+    }
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set netlist [file normalize [dict get $options -netlist]]
     if {![file readable $netlist]} {
@@ -231,7 +267,7 @@ proc ktran_search::search {arguments} {
             lappend scan [join $line ,]
             puts [join $line ,]
         }
-        if {[catch {pick $runs} best]} {
+        if {[catch {pick $runs $unsettled} best]} {
             lappend missing $name
             continue
         }
@@ -240,14 +276,17 @@ proc ktran_search::search {arguments} {
             puts "ktran search: the best V_B at $name lies on the edge of its range"
         }
         lappend rows [dict create corner $name vb_mv [dict get $best vb_mv] k_signed [dict get $best k_signed] \
-            vs_mv [dict get $vs $name]]
+            vs_mv [dict get $vs $name] settled [dict get $best settled]]
     }
     write [file join $folder scan.csv] "[join $scan \n]\n"
     if {[info exists missing]} {
         error "ktran: no V_B passes with a negative k at [join $missing {, }], so [dict get $options -table] is not written"
     }
     set command "tclsh bench/ktran_search.tcl search -netlist [dict get $options -netlist]"
-    write [dict get $options -table] [table $rows $command $commit]
+    if {$unsettled eq "keep"} {
+        append command " -unsettled keep"
+    }
+    write [dict get $options -table] [table $rows $command $commit $unsettled]
     puts "ktran search: wrote [dict get $options -table]"
 }
 

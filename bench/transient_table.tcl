@@ -79,15 +79,20 @@ proc transient_table::attempt {runs spec corners {log_name command.log}} {
 
 # The tied gates as drawn against the first attempt, corner by corner
 proc transient_table::tied {tied_path runs corners {log_name command.log}} {
-    set tied [read_keyed $tied_path {corner vb_mv k_signed} {vb_mv k_signed}]
-    set text "| Corner | Tied gates, V_B (mV) | Tied gates, k (1/V) | Attempt 1, k (1/V) |\n|---|---|---|---|\n"
+    set tied [read_keyed $tied_path {corner vb_mv k_signed settled} {vb_mv k_signed settled}]
+    set text "| Corner | Tied gates, V_B (mV) | Tied gates, k (1/V) | Tied gates settled | Attempt 1, k (1/V) |\n"
+    append text "|---|---|---|---|---|\n"
     foreach corner $corners {
         if {![dict exists $tied $corner]} {
             error "transient table: $tied_path has no corner $corner"
         }
         set k [dict get [gate_offset::figures [file join $runs $corner $log_name] k_signed decimal] k_signed]
-        append text [format "| `%s` | %.1f | %.1f | %.1f |\n" $corner [dict get $tied $corner vb_mv] \
-            [dict get $tied $corner k_signed] $k]
+        set settled [dict get $tied $corner settled]
+        if {$settled ni {0.0 1.0}} {
+            error "transient table: settled at $corner in $tied_path is '$settled', not 0 or 1"
+        }
+        append text [format "| `%s` | %.1f | %.1f | %s | %.1f |\n" $corner [dict get $tied $corner vb_mv] \
+            [dict get $tied $corner k_signed] [expr {$settled == 1.0 ? "yes" : "no"}] $k]
     }
     return [string trimright $text]
 }

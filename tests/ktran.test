@@ -542,6 +542,33 @@ test pick-none {no passing negative k is an error} -body {
     ktran_search::pick [list [run 171 400] [run 170 -300 {{drift}}]]
 } -returnCodes error -result {ktran: no V_B passes the bench with a negative k}
 
+test pick-unsettled-kept {with unsettled kept, a corner of drifting runs takes its largest |k|, marked} -body {
+    set best [ktran_search::pick [list [run 170 -0.6 {{out drifts 0.3 mV}}] [run 171 -0.8 {{out drifts 0.6 mV}}] \
+        [run 172 -2.0 {{out drifts 1 mV} {gate mean is 2 mV from vb}}]] keep]
+    list [dict get $best vb_mv] [dict get $best settled]
+} -result {171 0}
+
+test pick-unsettled-clean-first {a passing run still wins over a larger drifting one} -body {
+    set best [ktran_search::pick [list [run 171 -0.8 {{out drifts 0.6 mV}}] [run 170 -0.6]] keep]
+    list [dict get $best vb_mv] [dict get $best settled]
+} -result {170 1}
+
+test pick-unsettled-refused {by default a corner of drifting runs is an error} -body {
+    ktran_search::pick [list [run 171 -0.8 {{out drifts 0.6 mV}}]]
+} -returnCodes error -result {ktran: no V_B passes the bench with a negative k}
+
+test pick-unsettled-other-fault {with unsettled kept, a run with another fault is still passed over} -body {
+    ktran_search::pick [list [run 171 -0.8 {{gate mean is 2 mV from vb}}]] keep
+} -returnCodes error -result {ktran: no V_B passes the bench with a negative k}
+
+test table-settled {a study table says of each corner whether it settled} -body {
+    set text [ktran_search::table [list \
+        [dict create corner tt_27 vb_mv 169.9 k_signed -40.2 vs_mv 171.87 settled 1] \
+        [dict create corner ss_m20 vb_mv 179.9 k_signed -0.8 vs_mv 182.88 settled 0]] \
+        "tclsh bench/ktran_search.tcl search -unsettled keep" abc123 keep]
+    lrange [split [string trim $text] \n] 1 end
+} -result {corner,vb_mv,k_signed,vs_mv,settled tt_27,169.9,-40.2,171.87,1 ss_m20,179.9,-0.8,182.88,0}
+
 test points {eleven points from 8 mV below V_S to 2 mV above} -body {
     ktran_search::points 171.87
 } -result {-8 163.9 -7 164.9 -6 165.9 -5 166.9 -4 167.9 -3 168.9 -2 169.9 -1 170.9 0 171.9 1 172.9 2 173.9}

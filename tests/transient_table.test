@@ -44,8 +44,12 @@ test attempt {each corner gets its figures and whether it meets its bound} -body
 
 test tied {the tied gates stand beside the first attempt} -body {
     set text [transient_table::tied [file join $cases tied.csv] $runs {tt_27 ss_m20} command.out]
-    regexp {\| `ss_m20` \| 181.9 \| -3.2 \| -250.0 \|} $text
-} -result 1
+    list [regexp {\| `ss_m20` \| 181.9 \| -3.2 \| no \| -250.0 \|} $text] [regexp {\| `tt_27` \| 170.9 \| -120.5 \| yes \| -500.0 \|} $text]
+} -result {1 1}
+
+test tied-settled {a settled flag other than 0 or 1 is an error} -body {
+    transient_table::tied [file join $cases tied_bad_settled.csv] $runs {tt_27 ss_m20} command.out
+} -returnCodes error -match glob -result {*settled at tt_27 in *tied_bad_settled.csv is '2.0', not 0 or 1}
 
 test tied-missing {a tied table without a corner is an error} -body {
     transient_table::tied [file join $cases tied_short.csv] $runs {tt_27 ss_m20} command.out
