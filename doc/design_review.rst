@@ -21,8 +21,8 @@ The table below gives one line for each finding.
    * - R1
      - Transient k with a 100 MHz carrier, a 1 MHz tone and 5 mV of v_m stays far below the rows at every grid point (best 155 1/V at ``tt_27`` against 500, 57 1/V at ``ss_m20`` against 250), because the output cannot follow the carrier and the N and P curvatures cancel.
      - high
-     - None within an inverter at 0.5 V and 1 uA. Pigtrim will model the carrier-frequency k, and the transient study makes three recorded attempts (split carrier path, well bias, output node). The k_tran rows stay binding. ``envdet_core`` already brings the NMOS and PMOS gates out as separate nets joined by one strap, and the n-well out to its own tap, so that the attempts need no redrawn unit.
-     - Not built yet: the ``ktran`` bench and the study (``pigtrim:study:transient_k``, ``envdet:spec:k_tran_*`` in ``signoff/pending``).
+     - None within an inverter at 0.5 V and 1 uA. Pigtrim models the carrier-frequency k, and the transient study makes three recorded attempts (split carrier path with a follower, gain, n-well bias). The k_tran rows stay binding. ``envdet_core`` already brings the NMOS and PMOS gates out as separate nets joined by one strap, and the n-well out to its own tap, so that the attempts need no redrawn unit.
+     - The ``ktran`` bench at 11 corners on the extracted core, Pigtrim's carrier-frequency k against it at three corners, and the first attempt of the study (Transient study of the detector). The k_tran rows stand unmet in ``signoff/pending`` with their figures, and the second and third attempts are not built yet (``pigtrim:study:transient_k``).
    * - R2
      - A sizing filter that needs every row met with margin keeps no candidate, because k_tran at ``ss_m20`` is near 10 1/V everywhere. Predicting k_tran by equation 20 instead passes every candidate and drives area to short channels.
      - high
@@ -82,7 +82,7 @@ The second reading worked five cases through the plan without simulation. Each c
      - ``ktran`` leaves ``out`` open, so a row met there is missed once a comparator input is connected. A schematic transient of ``envdet_core`` at ``tt_27`` (V_B at the positive lobe, 172.8 mV) gave 78 1/V open and 38 1/V with 20 fF on ``out`` (``bench/load_probe.sp``, ngspice's fourier over the last period).
      - high
      - ``out`` gets a stated maximum load of 20 fF in the port table, and ``ktran`` connects that load from the first attempt of the study.
-     - Not built yet: ``ktran`` (``pigtrim:study:transient_k:out_load_20ff``).
+     - The ``ktran`` bench carries 20 fF on ``out`` at every corner (``bench/ktran.tcl``, ``tests/ktran.test``).
    * - S4
      - Choosing the larger lobe at each corner flips the sign of the detected signal between corners. In the ``core`` bench the positive lobe is the larger one at nine corners and the negative one at ``ss_m20`` and ``ss_85``.
      - high
