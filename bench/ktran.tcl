@@ -90,6 +90,22 @@ proc ktran::read_table {path corner} {
 # Deck
 # ----------------------------------------------------------------------------
 
+# The core with its supplies, V_B and the follower's bias, which the bench
+# and the V_S sweep of the search share
+proc ktran::fixture {header netlist vb} {
+    variable bias
+    return [list \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "" \
+        "xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core" \
+        "vdd     vdd  0 {vdd}" \
+        "vdet    vdet 0 {vdet}" \
+        [format "vb      vb   0 %.6g" $vb] \
+        "xmirror pbias pbias vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1" \
+        [format "ibias   pbias 0 %.6g" $bias]]
+}
+
 # The carrier starts at zero phase, because a carrier that starts at its
 # peak charges C_C, which then discharges only through R_B for hundreds of
 # microseconds. A fourier line is added by the second-simulation check.
@@ -112,15 +128,7 @@ proc ktran::deck {header netlist vb {amplitude {}} {extra {}}} {
         $amplitude $index [expr {2.0 * acos(-1) * $tone_hz}] [expr {2.0 * acos(-1) * $carrier_hz}]]
     set lines [list \
         "* ktran: carrier-frequency k of envdet_core" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        "" \
-        "xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core" \
-        "vdd     vdd  0 {vdd}" \
-        "vdet    vdet 0 {vdet}" \
-        [format "vb      vb   0 %.6g" $vb] \
-        "xmirror pbias pbias vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1" \
-        [format "ibias   pbias 0 %.6g" $bias] \
+        {*}[fixture $header $netlist $vb] \
         [format "cload   out  0 %.6g" $load] \
         "brf     rfin 0 v = $carrier" \
         "" \

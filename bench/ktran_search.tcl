@@ -65,16 +65,8 @@ proc ktran_search::vs_deck {header netlist top} {
     variable sweep_step
     return [join [list \
         "* ktran search: V_S of envdet_core" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        "" \
-        "xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core" \
-        "vdd     vdd  0 {vdd}" \
-        "vdet    vdet 0 {vdet}" \
-        "vb      vb   0 0" \
+        {*}[ktran::fixture $header $netlist 0] \
         "vrf     rfin 0 0" \
-        "xmirror pbias pbias vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1" \
-        [format "ibias   pbias 0 %.6g" $ktran::bias] \
         "" \
         ".control" \
         "set num_threads=1" \
