@@ -137,42 +137,56 @@ FIGURES = [
 ]
 
 
+# The paper's form and the shift form: the stem of their result files and
+# the prefix of their labels
+FORMS = [(CORNER, ""), (f"{CORNER}.shift", "shift ")]
+
+
+@pytest.mark.parametrize("stem, prefix", FORMS)
 @pytest.mark.parametrize("keys, label", FIGURES)
 @pytest.mark.parametrize("factor", [1.0105, 0.9895])
-def test_figure_past_bound_fails(case, capsys, keys, label, factor):
-    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+def test_figure_past_bound_fails(case, capsys, stem, prefix, keys, label, factor):
+    edit_json(case / "solve" / f"{stem}.json", keys, lambda value: value * factor)
     code, out, err = run(case, capsys)
     lines = mismatches(out)
     assert code == 1
-    assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {label},")
+    assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {prefix}{label},")
 
 
+@pytest.mark.parametrize("stem, prefix", FORMS)
 @pytest.mark.parametrize("keys, label", FIGURES)
 @pytest.mark.parametrize("factor", [1.0095, 0.9905])
-def test_figure_inside_bound_passes(case, capsys, keys, label, factor):
-    edit_json(case / "solve" / f"{CORNER}.json", keys, lambda value: value * factor)
+def test_figure_inside_bound_passes(case, capsys, stem, prefix, keys, label, factor):
+    edit_json(case / "solve" / f"{stem}.json", keys, lambda value: value * factor)
     code, out, err = run(case, capsys)
     assert code == 0, out + err
 
 
+# Each curve is edited where it lies inside its peak mask, which differs
+# between the two forms
 CURVES = [
-    ("vin_v", "V_IN curve (mV)", 183.0),
-    ("vout_v", "V_OUT curve (mV)", 183.0),
-    ("av", "A_V curve", 183.0),
-    ("avp", "A'_V curve", 181.0),
-    ("k", "k curve", 181.0),
+    (CORNER, "", "vin_v", "V_IN curve (mV)", 183.0),
+    (CORNER, "", "vout_v", "V_OUT curve (mV)", 183.0),
+    (CORNER, "", "av", "A_V curve", 183.0),
+    (CORNER, "", "avp", "A'_V curve", 181.0),
+    (CORNER, "", "k", "k curve", 181.0),
+    (f"{CORNER}.shift", "shift ", "vin_v", "V_IN curve (mV)", 182.0),
+    (f"{CORNER}.shift", "shift ", "vout_v", "V_OUT curve (mV)", 182.0),
+    (f"{CORNER}.shift", "shift ", "av", "A_V curve", 182.0),
+    (f"{CORNER}.shift", "shift ", "avp", "A'_V curve", 181.0),
+    (f"{CORNER}.shift", "shift ", "k", "k curve", 184.0),
 ]
 
 
-@pytest.mark.parametrize("column, label, at_mv", CURVES)
+@pytest.mark.parametrize("stem, prefix, column, label, at_mv", CURVES)
 @pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
-def test_curve_bound(case, capsys, column, label, at_mv, factor, code):
-    edit_curve(case / "solve" / f"{CORNER}.csv", column, lambda value: value * factor, at_mv=at_mv)
+def test_curve_bound(case, capsys, stem, prefix, column, label, at_mv, factor, code):
+    edit_curve(case / "solve" / f"{stem}.csv", column, lambda value: value * factor, at_mv=at_mv)
     result, out, err = run(case, capsys)
     lines = mismatches(out)
     assert result == code, out + err
     if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {label},")
+        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: {prefix}{label},")
         assert f"(V_B {at_mv:.2f} mV)" in lines[0]
     else:
         assert not lines
@@ -717,7 +731,7 @@ def test_step_not_decimal(case, capsys, text):
 
 
 # ----------------------------------------------------------------------------
-# Shift form: agreement and the 1 percent bound
+# Shift form
 # ----------------------------------------------------------------------------
 
 SHIFT_CURVE   = f"{CORNER}.shift.csv"
@@ -734,47 +748,6 @@ def test_shift_form_reported(case, capsys):
         assert f"  {label} " in out
     assert "shift form offset 0 mV" in out
     assert "paper: V_DD 0.5 V, 25 C, offset 0 mV, 501 points" in out
-
-
-@pytest.mark.parametrize("keys, label", FIGURES)
-@pytest.mark.parametrize("factor", [1.0105, 0.9895])
-def test_shift_figure_past_bound_fails(case, capsys, keys, label, factor):
-    edit_json(case / "solve" / SHIFT_SUMMARY, keys, lambda value: value * factor)
-    code, out, err = run(case, capsys)
-    lines = mismatches(out)
-    assert code == 1
-    assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: shift {label},")
-
-
-@pytest.mark.parametrize("keys, label", FIGURES)
-@pytest.mark.parametrize("factor", [1.0095, 0.9905])
-def test_shift_figure_inside_bound_passes(case, capsys, keys, label, factor):
-    edit_json(case / "solve" / SHIFT_SUMMARY, keys, lambda value: value * factor)
-    code, out, err = run(case, capsys)
-    assert code == 0, out + err
-
-
-SHIFT_CURVES = [
-    ("vin_v", "V_IN curve (mV)", 182.0),
-    ("vout_v", "V_OUT curve (mV)", 182.0),
-    ("av", "A_V curve", 182.0),
-    ("avp", "A'_V curve", 181.0),
-    ("k", "k curve", 184.0),
-]
-
-
-@pytest.mark.parametrize("column, label, at_mv", SHIFT_CURVES)
-@pytest.mark.parametrize("factor, code", [(1.0105, 1), (0.9895, 1), (1.0095, 0), (0.9905, 0)])
-def test_shift_curve_bound(case, capsys, column, label, at_mv, factor, code):
-    edit_curve(case / "solve" / SHIFT_CURVE, column, lambda value: value * factor, at_mv=at_mv)
-    result, out, err = run(case, capsys)
-    lines = mismatches(out)
-    assert result == code, out + err
-    if code:
-        assert len(lines) == 1 and lines[0].startswith(f"crosscheck mismatch {CORNER}: shift {label},")
-        assert f"(V_B {at_mv:.2f} mV)" in lines[0]
-    else:
-        assert not lines
 
 
 # Outside the A'_V peak a point is not held, so a large error there passes
