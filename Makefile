@@ -43,10 +43,23 @@ PARAMS        := $(BUILD)/params/.done
 
 params: $(PARAMS)
 
-# one Table I per corner and channel length, printed and kept in build/params
-$(PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.json
+# one Table I per corner and channel length, printed and kept in build/params,
+# with the PMOS well at the voltage of sizing/well.csv
+$(PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.json sizing/well.csv
 	rm -rf $(BUILD)/params
 	set -o pipefail; tclsh pigtrim/pigtrim.tcl extract $(JOB_OPTION) | tee $(BUILD)/extract.txt
+	touch $@
+
+# The grid study's single inverters keep their well on vdet, so its corners
+# are extracted again with every well at vdet.
+GRID_CORNERS  := tt_27,ss_m20,ff_85
+STUDY_PARAMS  := $(BUILD)/study/params/.done
+
+$(STUDY_PARAMS): pigtrim/*.tcl $(BUILD)/spec.json $(BUILD)/sizing.json sizing/grid.json
+	rm -rf $(@D)
+	mkdir -p $(BUILD)/study
+	tclsh pigtrim/pigtrim.tcl extract -well vdet -corners $(GRID_CORNERS) -out $(@D) \
+	  -work $(BUILD)/study/extract $(JOB_OPTION) > $(BUILD)/study/extract.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -62,9 +75,9 @@ solve: params
 # the predictions against single inverters at every length of the grid
 grid-study: $(BUILD)/study/grid.csv
 
-$(BUILD)/study/grid.csv: $(PARAMS) bench/grid_study.tcl bench/core.sp bench/predict.tcl
+$(BUILD)/study/grid.csv: $(STUDY_PARAMS) bench/grid_study.tcl bench/core.sp bench/core.tcl bench/predict.tcl
 	mkdir -p $(@D)
-	tclsh bench/grid_study.tcl $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
+	tclsh bench/grid_study.tcl -params $(BUILD)/study/params $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
 
 # Pigtrim's carrier-frequency k on the extracted core at three corners,
 # beside the ktran bench's figures of the same V_B
@@ -72,7 +85,7 @@ CARRIER_CORNERS := tt_27,ss_m20,ff_85
 
 carrier-model: $(BUILD)/carrier/carrier.csv
 
-$(BUILD)/carrier/carrier.csv: $(PARAMS) $(LAYOUTS) $(NETLISTS) bench/ktran_vb.csv pigtrim/*.tcl
+$(BUILD)/carrier/carrier.csv: $(PARAMS) $(LAYOUTS) $(NETLISTS) bench/ktran_vb.csv sizing/well.csv pigtrim/*.tcl
 	signoff extract signoff/envdet.toml envdet_core
 	tclsh pigtrim/pigtrim.tcl solve -corners $(CARRIER_CORNERS) -netlist $(BUILD)/extracted/envdet_core.spice \
 	  -vb bench/ktran_vb.csv -out $(@D) -work $(@D)/runs $(JOB_OPTION)
@@ -151,7 +164,7 @@ param-check: params
 	tclsh bench/param_check.tcl $(JOB_OPTION) $(BUILD)/spec.json $(BUILD)/sizing.json $(BUILD)/params $(BUILD)/checks/params
 
 gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
-	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/run.log
+	tclsh bench/gate_offset.tcl -bench $(BUILD)/signoff/envdet/spec/core/sf_m20/core/run.log
 
 # the bench's k against ngspice's fourier and against half the carrier, on
 # the schematic at tt_27

@@ -11,7 +11,11 @@ xdut vdd vdet 0 rfin vb out pbias vnw envdet_core
 
 vdd  vdd  0 {vdd}
 vdet vdet 0 {vdet}
+
+* The well is tied to vdet here, as the grid study runs it. The core and
+* predict benches drive it at the corner's well voltage in place of this line.
 vnw  vnw  vdet 0
+
 vrf  rfin 0 0
 vb   vb   0 0.2
 
@@ -109,12 +113,16 @@ let supply         = -i(vdet)
 let follower       = -i(vdd)
 let offset         = v(xdut.gate) - v(vb)
 let pgate_offset   = v(xdut.pgate) - v(vb)
+let well_current   = -i(vnw)
+let well_forward   = v(vdet) - v(vnw)
 meas dc vs         when v(xdut.det)=v(vb)
 meas dc ivs        find supply when v(xdut.det)=v(vb)
 meas dc voffset    find offset when v(xdut.det)=v(vb)
 meas dc vpoffset   find pgate_offset when v(xdut.det)=v(vb)
 meas dc vout       find v(out) when v(xdut.det)=v(vb)
 meas dc ifollower  find follower when v(xdut.det)=v(vb)
+meas dc iwell      find well_current when v(xdut.det)=v(vb)
+meas dc vforward   find well_forward when v(xdut.det)=v(vb)
 
 let vs_mv              = vs * 1000
 let avmin_vv           = avmin
@@ -131,11 +139,14 @@ let gate_offset_abs_mv = abs(voffset) * 1000
 let pgate_offset_mv    = vpoffset * 1000
 let out_at_vs_mv       = vout * 1000
 let follower_na        = ifollower * 1e9
+let well_na            = iwell * 1e9
+let well_forward_mv    = vforward * 1000
 
 * An extreme on the window edge is no extreme, so its figures are left
 * unprinted and the rows that need them fail as missing.
 print vs_mv ivs_na gate_offset_mv gate_offset_abs_mv
 print pgate_offset_mv out_at_vs_mv follower_na
+print well_na well_forward_mv
 if (edge = 0) & ($wide_edge = 0)
   print avmin_vv avmin_at_mv avp_min avp_min_at_mv avp_max avp_max_at_mv
   print avp_min_change_pct avp_max_change_pct

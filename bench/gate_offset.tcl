@@ -3,7 +3,7 @@
 # gate_offset.tcl : hand check of the R_B gate offset
 # ----------------------------------------------------------------------------
 
-foreach part {spec ngspice} {
+foreach part {spec ngspice well} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim $part.tcl]
 }
 
@@ -87,8 +87,8 @@ proc gate_offset::read_sizing {path} {
 # sources of their own, as the two R_B of the cell hold them. With vb also
 # at V_S the R_B channel carries nothing, so the source on gate takes exactly
 # the gate current of every device on that node. Moving vb down by 1 mV then
-# gives R_B.
-proc gate_offset::deck {corner sizing netlist vs_v} {
+# gives R_B. The PMOS wells sit at the well voltage, or on vdet without one.
+proc gate_offset::deck {corner sizing netlist vs_v {well {}}} {
     set rb [dict get $sizing rb]
     set step 1e-3
     set vdet [dict get $corner params vdet]
@@ -101,8 +101,13 @@ proc gate_offset::deck {corner sizing netlist vs_v} {
         "vhold gate 0 $vs_v" \
         "vholdp pgate 0 $vs_v" \
         "vb vb 0 $vs_v"]
+    set well_node vdet
+    if {$well ne {}} {
+        set well_node vnw
+        lappend lines [format "vnw vnw 0 %.6g" $well]
+    }
     for {set unit 1} {$unit <= [dict get $sizing detector_units]} {incr unit} {
-        lappend lines "xunit$unit gate pgate det vdet vdet 0 envdet_unit"
+        lappend lines "xunit$unit gate pgate det vdet $well_node 0 envdet_unit"
     }
     lappend lines \
         "xrb gate vdet vb 0 sg13_lv_nmos w=[dict get $rb w]u l=[dict get $rb l]u ng=1 m=1" \
@@ -121,9 +126,9 @@ proc gate_offset::deck {corner sizing netlist vs_v} {
     return [join $lines \n]
 }
 
-proc gate_offset::simulate {corner sizing netlist vs_v folder} {
+proc gate_offset::simulate {corner sizing netlist vs_v folder {well {}}} {
     file delete -force $folder
-    pigtrim::ngspice::prepare $folder [deck $corner $sizing [file normalize $netlist] $vs_v]
+    pigtrim::ngspice::prepare $folder [deck $corner $sizing [file normalize $netlist] $vs_v $well]
     pigtrim::ngspice::run_all [list $folder] 1
     return [figures [file join $folder run.log] {leak_pa rb_mohm}]
 }
@@ -169,6 +174,7 @@ proc gate_offset::main {arguments} {
         -sizing  build/sizing.json
         -netlist build/xschem/envdet_core.spice
         -folder  build/checks/gate_offset
+        -well    sizing/well.csv
         -bench   {}
         -hand    {}
     }]
@@ -194,8 +200,9 @@ proc gate_offset::main {arguments} {
         set hand [figures [dict get $options -hand] {leak_pa rb_mohm}]
     } else {
         set sizing [read_sizing [dict get $options -sizing]]
+        set well [pigtrim::well::voltage [pigtrim::well::table [dict get $options -well] $spec] $name]
         set hand [simulate $corner $sizing [dict get $options -netlist] \
-            [expr {$vs_mv * 1e-3}] [dict get $options -folder]]
+            [expr {$vs_mv * 1e-3}] [dict get $options -folder] $well]
     }
     set hand_mv [hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
 

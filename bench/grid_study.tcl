@@ -29,7 +29,9 @@ namespace eval grid_study {
 # One unit inverter stands in for envdet_core, with both gates on vb and out
 # on det, so that the core bench runs on it alike. The bench's follower
 # figures then mean nothing and are not read. Its steps are halved, because the longest
-# channels give lobes too narrow for the core's 0.02 mV.
+# channels give lobes too narrow for the core's 0.02 mV. The well keeps the
+# bench's tie to vdet, because the inverters stand for the grid and not for
+# one corner's well, so the tables must be extracted with every well at vdet.
 proc grid_study::deck {corner width length {bench {}}} {
     global project
     variable steps
@@ -50,7 +52,11 @@ proc grid_study::deck {corner width length {bench {}}} {
         "xn det gate vss vss sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1" \
         "xp det pgate vdet vnw sg13_lv_pmos w=${width}u l=${length}u ng=1 m=1" \
         ".ends"]
+    set ties 0
     foreach line [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end] {
+        if {[regexp -nocase {^\s*vnw\s+vnw\s+vdet\s+0\s*$} $line]} {
+            incr ties
+        }
         foreach {name value} $steps {
             if {[regexp "^set ${name} = " $line]} {
                 set line "set $name = $value"
@@ -63,6 +69,9 @@ proc grid_study::deck {corner width length {bench {}}} {
         if {![dict exists $found $name] || [dict get $found $name] != 1} {
             error "grid study: $bench has no single line 'set $name = ...'"
         }
+    }
+    if {$ties != 1} {
+        error "grid study: $bench holds $ties lines 'vnw vnw vdet 0', not one"
     }
     return [join $lines \n]
 }
@@ -108,7 +117,7 @@ proc grid_study::main {arguments} {
     variable header
     set options [pigtrim::spec::options grid_study.tcl $arguments [dict create \
         -spec [file join $project build spec.json] -sizing [file join $project build sizing.json] \
-        -grid [file join $project sizing grid.json] -params [file join $project build params] \
+        -grid [file join $project sizing grid.json] -params [file join $project build study params] \
         -work [file join $project build study grid] -out [file join $project build study grid.csv] -jobs 0]]
     set jobs [dict get $options -jobs]
     if {$jobs ne "0"} {

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice} {
+foreach part {spec ngspice well} {
     source [file join $project pigtrim $part.tcl]
 }
 
@@ -22,6 +22,7 @@ namespace eval ktran {
     variable columns       {time v(out) v(xdut.gate) v(xdut.pgate) v(vb) v(rfin)}
     variable table_columns {corner vb_mv k_signed vs_mv}
     variable table         [file join $::project bench ktran_vb.csv]
+    variable wells         [file join $::project sizing well.csv]
 
     # bounds of the carrier check
     variable carrier_bounds {
@@ -91,14 +92,19 @@ proc ktran::read_table {path corner} {
 # ----------------------------------------------------------------------------
 
 # The core with its supplies, V_B and the follower's bias, which the bench
-# and the V_S sweep of the search share
-proc ktran::fixture {header netlist vb} {
+# and the V_S sweep of the search share. The well is driven at its voltage,
+# or tied to vdet when none is given.
+proc ktran::fixture {header netlist vb {well {}}} {
     variable bias
+    set well_lines [list "xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core"]
+    if {$well ne {}} {
+        set well_lines [list "xdut    vdd vdet 0 rfin vb out pbias vnw envdet_core" [format "vnw     vnw  0 %.6g" $well]]
+    }
     return [list \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         "" \
-        "xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core" \
+        {*}$well_lines \
         "vdd     vdd  0 {vdd}" \
         "vdet    vdet 0 {vdet}" \
         [format "vb      vb   0 %.6g" $vb] \
@@ -109,7 +115,7 @@ proc ktran::fixture {header netlist vb} {
 # The carrier starts at zero phase, because a carrier that starts at its
 # peak charges C_C, which then discharges only through R_B for hundreds of
 # microseconds. A fourier line is added by the second-simulation check.
-proc ktran::deck {header netlist vb {amplitude {}} {extra {}}} {
+proc ktran::deck {header netlist vb {amplitude {}} {extra {}} {well {}}} {
     variable carrier_hz
     variable tone_hz
     variable vm
@@ -128,7 +134,7 @@ proc ktran::deck {header netlist vb {amplitude {}} {extra {}}} {
         $amplitude $index [expr {2.0 * acos(-1) * $tone_hz}] [expr {2.0 * acos(-1) * $carrier_hz}]]
     set lines [list \
         "* ktran: carrier-frequency k of envdet_core" \
-        {*}[fixture $header $netlist $vb] \
+        {*}[fixture $header $netlist $vb $well] \
         [format "cload   out  0 %.6g" $load] \
         "brf     rfin 0 v = $carrier" \
         "" \
@@ -482,15 +488,17 @@ proc ktran::report {figures} {
 # ----------------------------------------------------------------------------
 
 # One run in its own folder, returning the figures
-proc ktran::simulate {folder header netlist vb {amplitude {}}} {
+proc ktran::simulate {folder header netlist vb {amplitude {}} {well {}}} {
     file delete -force $folder
-    pigtrim::ngspice::prepare $folder [deck $header $netlist $vb $amplitude]
+    pigtrim::ngspice::prepare $folder [deck $header $netlist $vb $amplitude {} $well]
     pigtrim::ngspice::run_all [list $folder] 1
     return [measure [load $folder] $amplitude]
 }
 
 proc ktran::main {arguments} {
+    global project
     variable table
+    variable wells
     if {[llength $arguments]} {
         error "ktran: unexpected argument '[join $arguments]' (the bench takes its settings from signoff)"
     }
@@ -499,8 +507,12 @@ proc ktran::main {arguments} {
             error "ktran: $name is not set (the bench runs under signoff)"
         }
     }
-    set vb [expr {1e-3 * [dict get [read_table $table $::env(SIGNOFF_CORNER)] vb_mv]}]
-    return [report [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vb]]
+    set corner $::env(SIGNOFF_CORNER)
+    set vb [expr {1e-3 * [dict get [read_table $table $corner] vb_mv]}]
+    set spec [pigtrim::spec::load [file join $project build spec.json]]
+    set well [pigtrim::well::voltage [pigtrim::well::read $wells $spec] $corner]
+    return [report [simulate [file join $::env(SIGNOFF_DIR) ktran] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        $vb {} $well]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

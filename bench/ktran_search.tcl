@@ -61,11 +61,11 @@ proc ktran_search::write {path text} {
 
 # rfin is held at 0 V, so the NMOS and PMOS gates both sit at vb, and V_S
 # is the vb at which the inverter output det equals its input.
-proc ktran_search::vs_deck {header netlist top} {
+proc ktran_search::vs_deck {header netlist top {well {}}} {
     variable sweep_step
     return [join [list \
         "* ktran search: V_S of envdet_core" \
-        {*}[ktran::fixture $header $netlist 0] \
+        {*}[ktran::fixture $header $netlist 0 $well] \
         "vrf     rfin 0 0" \
         "" \
         ".control" \
@@ -184,6 +184,7 @@ proc ktran_search::search {arguments} {
         -netlist build/extracted/envdet_core.spice
         -folder  build/ktran_search
         -table   bench/ktran_vb.csv
+        -well    sizing/well.csv
         -unsettled refuse
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
@@ -192,6 +193,7 @@ proc ktran_search::search {arguments} {
         error "ktran search: -unsettled is '$unsettled', not refuse or keep"
     }
     set spec [pigtrim::spec::load [dict get $options -spec]]
+    set wells [pigtrim::well::table [dict get $options -well] $spec]
     set netlist [file normalize [dict get $options -netlist]]
     if {![file readable $netlist]} {
         error "ktran: cannot read the netlist $netlist"
@@ -208,7 +210,8 @@ proc ktran_search::search {arguments} {
         set header [file join $folder $name header.spice]
         write $header [header $corner]
         set run [file join $folder $name vs]
-        pigtrim::ngspice::prepare $run [vs_deck $header $netlist [dict get $corner params vdet]]
+        pigtrim::ngspice::prepare $run [vs_deck $header $netlist [dict get $corner params vdet] \
+            [pigtrim::well::voltage $wells $name]]
         lappend folders $run
     }
     pigtrim::ngspice::run_all $folders $jobs
@@ -221,7 +224,8 @@ proc ktran_search::search {arguments} {
     foreach name $corners {
         foreach {offset vb_mv} [points [dict get $vs $name]] {
             set run [file join $folder $name vb_$offset]
-            pigtrim::ngspice::prepare $run [ktran::deck [file join $folder $name header.spice] $netlist [expr {1e-3 * $vb_mv}]]
+            pigtrim::ngspice::prepare $run [ktran::deck [file join $folder $name header.spice] $netlist \
+                [expr {1e-3 * $vb_mv}] {} {} [pigtrim::well::voltage $wells $name]]
             dict set points $run [list $name $offset $vb_mv]
             lappend folders $run
         }
@@ -274,7 +278,7 @@ proc ktran_search::search {arguments} {
     if {[info exists missing]} {
         error "ktran: no V_B passes with a negative k at [join $missing {, }], so [dict get $options -table] is not written"
     }
-    set command "tclsh bench/ktran_search.tcl search -netlist [dict get $options -netlist]"
+    set command "tclsh bench/ktran_search.tcl search -netlist [dict get $options -netlist] -well [dict get $options -well]"
     if {$unsettled eq "keep"} {
         append command " -unsettled keep"
     }
@@ -371,12 +375,14 @@ proc ktran_search::check {arguments} {
         -spec    build/spec.json
         -netlist build/xschem/envdet_core.spice
         -table   bench/ktran_vb.csv
+        -well    sizing/well.csv
         -folder  build/checks/ktran
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set name [dict get $options -corner]
     set corner [pigtrim::spec::corner $spec $name]
+    set well [pigtrim::well::voltage [pigtrim::well::table [dict get $options -well] $spec] $name]
     set netlist [file normalize [dict get $options -netlist]]
     if {![file readable $netlist]} {
         error "ktran: cannot read the netlist $netlist"
@@ -400,8 +406,8 @@ proc ktran_search::check {arguments} {
         [format "meas tran gate_offset avg offset from=%.6g to=%.6g" $ktran::settle \
             [expr {$ktran::settle + $ktran::window}]] \
         "let gate_mean_mv = gate_offset * 1000" \
-        "print gate_mean_mv"]]
-    pigtrim::ngspice::prepare $half [ktran::deck $header $netlist $vb [expr {0.5 * $amplitude}]]
+        "print gate_mean_mv"] $well]
+    pigtrim::ngspice::prepare $half [ktran::deck $header $netlist $vb [expr {0.5 * $amplitude}] {} $well]
     pigtrim::ngspice::run_all [list $full $half] $jobs
     set full_figures [ktran::measure [ktran::load $full] $amplitude]
     set half_figures [ktran::measure [ktran::load $half] [expr {0.5 * $amplitude}]]

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set pigtrim_home [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim]
-foreach part {model spec ngspice extract} {
+foreach part {model spec ngspice well extract} {
     source [file join $pigtrim_home $part.tcl]
 }
 
@@ -169,7 +169,8 @@ proc param_check::judge {model simulated {limit {}}} {
 # Command
 # ----------------------------------------------------------------------------
 
-proc param_check::deck {corner device table vgs vds} {
+# The PMOS well sits at bulk, vnw less vdet, as in the extraction
+proc param_check::deck {corner device table vgs vds {bulk 0.0}} {
     set sign [expr {$device eq "pmos" ? -1 : 1}]
     return [join [list \
         "* $device point at [dict get $corner name]" \
@@ -177,7 +178,7 @@ proc param_check::deck {corner device table vgs vds} {
         ".temp [dict get $corner temp]" \
         "vg g 0 [expr {$sign * $vgs}]" \
         "vd d 0 [expr {$sign * $vds}]" \
-        "xm d g 0 0 sg13_lv_$device w=[dict get $table width]u l=[dict get $table length]u ng=1 m=1" \
+        {*}[pigtrim::extract::device_lines $device [dict get $table width] [dict get $table length] $bulk] \
         ".control" \
         "set num_threads=1" \
         "op" \
@@ -202,7 +203,7 @@ proc param_check::model_current {point} {
 # Table I at the operating point of each device, and the shift table at
 # V_GS of its own operating current. Every input is read before the first
 # run folder is made.
-proc param_check::main {spec_path sizing_path params work {workers 0}} {
+proc param_check::main {spec_path sizing_path params work {workers 0} {well vdet}} {
     variable corners
     variable vds
     variable tolerance
@@ -239,9 +240,12 @@ proc param_check::main {spec_path sizing_path params work {workers 0}} {
             }
         }
     }
+    set wells [pigtrim::well::table $well $spec]
     foreach point $points {
+        set corner [dict get $point corner]
+        dict set point bulk [expr {[pigtrim::well::voltage $wells [dict get $corner name]] - [dict get $corner params vdet]}]
         pigtrim::ngspice::prepare [dict get $point folder] [deck [dict get $point corner] [dict get $point device] \
-            [dict get $point table] [dict get $point vgs] [dict get $point vds]]
+            [dict get $point table] [dict get $point vgs] [dict get $point vds] [dict get $point bulk]]
     }
     pigtrim::ngspice::run_all [lmap point $points {dict get $point folder}] $workers
 
@@ -276,18 +280,18 @@ proc param_check::main {spec_path sizing_path params work {workers 0}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set usage "usage: param_check.tcl ?-jobs N? SPEC_JSON SIZING_JSON PARAMS_DIR WORK_DIR"
+    set usage "usage: param_check.tcl ?-jobs N? ?-well WELL_CSV|vdet? SPEC_JSON SIZING_JSON PARAMS_DIR WORK_DIR"
     if {[llength $::argv] < 4} {
         puts stderr $usage
         exit 2
     }
     if {[catch {
-        set options [pigtrim::spec::options param_check.tcl [lrange $::argv 0 end-4] {-jobs 0}]
+        set options [pigtrim::spec::options param_check.tcl [lrange $::argv 0 end-4] {-jobs 0 -well sizing/well.csv}]
         set jobs [dict get $options -jobs]
         if {$jobs ne "0"} {
             set jobs [pigtrim::spec::count $jobs "-jobs"]
         }
-        param_check::main {*}[lrange $::argv end-3 end] $jobs
+        param_check::main {*}[lrange $::argv end-3 end] $jobs [dict get $options -well]
     } status]} {
         puts stderr $status
         exit 2

@@ -4,10 +4,11 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {model spec ngspice extract core} {
+foreach part {model spec ngspice well extract core} {
     source [file join $project pigtrim $part.tcl]
 }
 source [file join $project bench gate_offset.tcl]
+source [file join $project bench core.tcl]
 
 namespace eval predict {
     variable figures {vs_mv avmin_vv avp_min avp_max}
@@ -17,19 +18,10 @@ namespace eval predict {
 # Simulation
 # ----------------------------------------------------------------------------
 
-# The deck is the core bench itself, so both benches measure alike. Its own
-# vdet default is dropped, because it would override the corner's.
-proc predict::deck {bench header netlist} {
-    set lines [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end]
-    set kept [list "* predict: core bench on the extracted envdet_core" \
-        ".include \"$header\"" ".include \"$netlist\""]
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.param\s+vdet\s*=} $line]} {
-            continue
-        }
-        lappend kept $line
-    }
-    return [join $kept \n]
+# The deck is the core bench itself, with the well at the same voltage, so
+# both benches measure alike.
+proc predict::deck {bench header netlist {well {}}} {
+    return [core_bench::deck $bench $header $netlist $well "* predict: core bench on the extracted envdet_core"]
 }
 
 proc predict::simulated {log} {
@@ -88,19 +80,21 @@ proc predict::main {arguments} {
     set spec [pigtrim::spec::load [file join $project build spec.json]]
     set corner [pigtrim::spec::corner $spec $corner_name]
     set sizing [gate_offset::read_sizing [file join $project build sizing.json]]
+    set well [pigtrim::well::voltage [pigtrim::well::read $core_bench::wells $spec] $corner_name]
 
     # Simulated figures on signoff's header and netlist. The kit's .spiceinit
     # in the run folder lets the bench run outside signoff, and under signoff
     # it is read in place of signoff's own, so ngspice prints six digits.
     set run [file join $folder predict]
     file delete -force $run
-    pigtrim::ngspice::prepare $run [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    pigtrim::ngspice::prepare $run [deck [file join $project bench core.sp] $::env(SIGNOFF_HEADER) \
+        $::env(SIGNOFF_NETLIST) $well]
     pigtrim::ngspice::run_all [list $run] 1
     set simulated [simulated [file join $run run.log]]
 
     # predicted figures with the gate offset of R_B
     set hand [gate_offset::simulate $corner $sizing [file join $project build xschem envdet_core.spice] \
-        [expr {1e-3 * [dict get $simulated vs_mv]}] [file join $folder hand]]
+        [expr {1e-3 * [dict get $simulated vs_mv]}] [file join $folder hand] $well]
     set offset_mv [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
     lassign [pigtrim::core::devices [file join $project build params] $corner_name $sizing] nmos pmos
     set vdd [dict get $corner params vdet]

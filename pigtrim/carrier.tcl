@@ -37,10 +37,10 @@ proc pigtrim::carrier::netlist_with_det {text path} {
     return [join $lines \n]
 }
 
-# One operating point at V_B, then two AC points: a current into det at the
-# tone for its impedance and the follower's gain, and the carrier on rfin for
-# the coupling ratio of C_C.
-proc pigtrim::carrier::deck {corner netlist vb} {
+# One operating point at V_B with the well at its voltage, then two AC
+# points: a current into det at the tone for its impedance and the
+# follower's gain, and the carrier on rfin for the coupling ratio of C_C.
+proc pigtrim::carrier::deck {corner netlist vb well} {
     variable carrier_hz
     variable tone_hz
     variable load_f
@@ -59,7 +59,7 @@ proc pigtrim::carrier::deck {corner netlist vb} {
         ".include $netlist" \
         "vdd  vdd  0 [dict get $corner vdd]" \
         "vdet vdet 0 [dict get $corner params vdet]" \
-        "vnw  vnw  vdet 0" \
+        [format "vnw  vnw  0 %.6g" $well] \
         "vb   vb   0 $vb" \
         "vrf  rfin 0 dc 0 ac 0" \
         "iinj 0 det dc 0 ac 1" \
@@ -161,7 +161,7 @@ proc pigtrim::carrier::read_vb {path} {
 
 # Every run is made before any figure is computed, so a failed run leaves
 # nothing half done.
-proc pigtrim::carrier::run {spec sizing solved netlist vb_path offset work jobs} {
+proc pigtrim::carrier::run {spec sizing solved netlist vb_path offset work jobs wells} {
     set vb_table [read_vb $vb_path]
     if {![file readable $netlist]} {
         error "pigtrim: cannot read $netlist"
@@ -180,7 +180,8 @@ proc pigtrim::carrier::run {spec sizing solved netlist vb_path offset work jobs}
         }
         set folder [file join $work $name]
         file delete -force $folder
-        pigtrim::ngspice::prepare $folder [deck [pigtrim::spec::corner $spec $name] $copy [dict get $vb_table $name]]
+        pigtrim::ngspice::prepare $folder [deck [pigtrim::spec::corner $spec $name] $copy [dict get $vb_table $name] \
+            [pigtrim::well::voltage $wells $name]]
         lappend folders $folder
     }
     pigtrim::ngspice::run_all $folders $jobs

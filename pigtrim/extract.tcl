@@ -26,16 +26,26 @@ namespace eval pigtrim::extract {
 # Decks
 # ----------------------------------------------------------------------------
 
+proc pigtrim::extract::device_lines {device width length bulk} {
+    variable devices
+    set model [dict get $devices $device]
+    if {$device eq "nmos"} {
+        return [list "xm d g 0 0 $model w=${width}u l=${length}u ng=1 m=1"]
+    }
+    return [list [format "vw w 0 %.6g" $bulk] "xm d g 0 w $model w=${width}u l=${length}u ng=1 m=1"]
+}
+
 # The PMOS is driven with negative gate and drain voltages against a grounded
-# source and well, so both devices give magnitudes with V_BS = 0.
-proc pigtrim::extract::deck {corner device width length} {
+# source, so both devices give magnitudes. The PMOS well sits at bulk, which
+# is the detector's vnw less vdet (negative where the well is forward
+# biased). The NMOS bulk is always its source.
+proc pigtrim::extract::deck {corner device width length {bulk 0.0}} {
     variable threshold_vds
     variable dibl_low
     variable dibl_high
     variable threshold_top
     variable threshold_step
     variable slope_step
-    variable devices
     set vdd [dict get $corner params vdet]
     set sign [expr {$device eq "pmos" ? -1 : 1}]
     set lines [list \
@@ -44,7 +54,7 @@ proc pigtrim::extract::deck {corner device width length} {
         ".temp [dict get $corner temp]" \
         "vg g 0 0" \
         "vd d 0 [expr {$sign * $threshold_vds}]" \
-        "xm d g 0 0 [dict get $devices $device] w=${width}u l=${length}u ng=1 m=1" \
+        {*}[device_lines $device $width $length $bulk] \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
@@ -325,11 +335,10 @@ proc pigtrim::extract::knots {corner} {
 # One V_GS sweep per knot about the operating point. ngspice finds the
 # crossing itself, and on ln I_D rather than I_D, so that its linear
 # interpolation stays within about a microvolt.
-proc pigtrim::extract::shift_deck {corner device width length op level knots} {
+proc pigtrim::extract::shift_deck {corner device width length op level knots {bulk 0.0}} {
     variable shift_below
     variable shift_above
     variable shift_step
-    variable devices
     set sign [expr {$device eq "pmos" ? -1 : 1}]
     set lines [list \
         "* $device shift W=$width L=$length at [dict get $corner name]" \
@@ -337,7 +346,7 @@ proc pigtrim::extract::shift_deck {corner device width length op level knots} {
         ".temp [dict get $corner temp]" \
         "vg g 0 0" \
         "vd d 0 0" \
-        "xm d g 0 0 [dict get $devices $device] w=${width}u l=${length}u ng=1 m=1" \
+        {*}[device_lines $device $width $length $bulk] \
         ".control" \
         "set num_threads=1" \
         "set numdgt=10"]
@@ -415,12 +424,16 @@ proc pigtrim::extract::shift_values {knots crossings reference n lambda vt} {
 
 # The second batch starts from the operating point and the current of Table
 # I as printed, so that the two files agree at V_DD/2. It returns the lines
-# of each corner's shift table.
-proc pigtrim::extract::shift_tables {tables work_dir workers} {
+# of each corner's shift table. Without bulks every well sits at vdet.
+proc pigtrim::extract::shift_tables {tables work_dir workers {bulks {}}} {
     variable slope_step
     set runs {}
     foreach {corner results} $tables {
         set name [dict get $corner name]
+        set bulk 0.0
+        if {[llength $bulks]} {
+            set bulk [dict get $bulks $name]
+        }
         set vdd [dict get $corner params vdet]
         set knots [knots $corner]
         set numeric {w_um l_um n op_mv lambda_ds}
@@ -432,7 +445,7 @@ proc pigtrim::extract::shift_tables {tables work_dir workers} {
             set folder [file join $work_dir $name ${device}_l${length}_shift]
             file delete -force $folder
             pigtrim::ngspice::prepare $folder [shift_deck $corner $device [dict get $row w_um] $length \
-                $op [log_current_at $slope $op] $knots]
+                $op [log_current_at $slope $op] $knots $bulk]
             lappend runs [dict create corner $corner row $row folder $folder knots $knots \
                 where "the $device at L = $length um at $name"]
         }
@@ -753,8 +766,9 @@ proc pigtrim::extract::write_lines {path lines} {
 # ----------------------------------------------------------------------------
 
 # Every input is read and every run is made before any table is written, and
-# a corner whose fit is refused leaves no table behind.
-proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {names {}} {workers 0}} {
+# a corner whose fit is refused leaves no table behind. The well is a well
+# table, or vdet for every well at vdet.
+proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {names {}} {workers 0} {well vdet}} {
     set spec [pigtrim::spec::load $spec_path]
     set sizing [pigtrim::spec::sizing $sizing_path]
     set grid [pigtrim::spec::grid $grid_path]
@@ -766,6 +780,8 @@ proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {na
     foreach corner $corners {
         knots $corner
     }
+    set wells [pigtrim::well::table $well $spec]
+    set bulks [bulks $wells $corners]
     pigtrim::ngspice::kit_setup
 
     set folders {}
@@ -774,14 +790,25 @@ proc pigtrim::extract::run {spec_path sizing_path grid_path out_dir work_dir {na
             foreach device {nmos pmos} {
                 set folder [file join $work_dir $name ${device}_l[format %g $length]]
                 file delete -force $folder
-                pigtrim::ngspice::prepare $folder [deck $corner $device [dict get $widths $device] $length]
+                pigtrim::ngspice::prepare $folder [deck $corner $device [dict get $widths $device] $length \
+                    [dict get $bulks $name]]
                 lappend folders $folder
             }
         }
     }
     pigtrim::ngspice::run_all $folders $workers
     set tables [collect $spec $names [dict get $grid lengths] $widths $work_dir]
-    write_tables $tables [shift_tables $tables $work_dir $workers] $out_dir
+    write_tables $tables [shift_tables $tables $work_dir $workers $bulks] $out_dir
+}
+
+# The PMOS bulk of each corner's decks, vnw less vdet
+proc pigtrim::extract::bulks {wells corners} {
+    set bulks {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set bulks $name [expr {[pigtrim::well::voltage $wells $name] - [dict get $corner params vdet]}]
+    }
+    return $bulks
 }
 
 proc pigtrim::extract::collect {spec names lengths widths work_dir} {

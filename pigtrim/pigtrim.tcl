@@ -4,19 +4,20 @@
 # ----------------------------------------------------------------------------
 
 set pigtrim_home [file dirname [file normalize [info script]]]
-foreach part {model spec ngspice extract core carrier} {
+foreach part {model spec ngspice well extract core carrier} {
     source [file join $pigtrim_home $part.tcl]
 }
 
 namespace eval pigtrim {
     variable defaults {
         extract {-spec build/spec.json -sizing build/sizing.json -grid sizing/grid.json
-                 -out build/params -work build/extract -corners all -jobs cores}
+                 -out build/params -work build/extract -corners all -jobs cores
+                 -well sizing/well.csv}
         tables  {-spec build/spec.json -sizing build/sizing.json -params build/params
                  -template doc/parameters.md.in -out doc/parameters.md}
         solve   {-spec build/spec.json -sizing build/sizing.json -params build/params
                  -corners all -offset_mv 0 -out build/solve -netlist none -vb none
-                 -work build/carrier -jobs cores}
+                 -work build/carrier -jobs cores -well sizing/well.csv}
         paper   {-out build/solve}
     }
 }
@@ -35,7 +36,8 @@ proc pigtrim::usage {} {
         "-corners takes names separated by commas. -jobs N limits extract and solve to" \
         "N ngspice runs at once, and the default of cores runs one on every core. With" \
         "-netlist (the schematic of envdet_core) and -vb (a table of V_B at each corner)," \
-        "solve also gives the carrier-frequency k."
+        "solve also gives the carrier-frequency k. -well names the table of the n-well" \
+        "voltage at each corner, or vdet for every well at vdet."
     return [join $lines \n]
 }
 
@@ -70,7 +72,7 @@ proc pigtrim::extract_command {arguments} {
     }
     set corners [chosen_corners [dict get $value -corners]]
     pigtrim::extract::run [dict get $value -spec] [dict get $value -sizing] [dict get $value -grid] \
-        [dict get $value -out] [dict get $value -work] $corners $jobs
+        [dict get $value -out] [dict get $value -work] $corners $jobs [dict get $value -well]
 }
 
 # The tables of all corners at one channel length, put into a template
@@ -128,8 +130,9 @@ proc pigtrim::solve_command {arguments} {
     # carrier-frequency k, from small-signal runs of the schematic
     set carriers {}
     if {$carrier} {
+        set wells [pigtrim::well::table [dict get $value -well] $spec]
         set carriers [pigtrim::carrier::run $spec $sizing $solved [dict get $value -netlist] \
-            [dict get $value -vb] [expr {1e-3 * $offset}] [dict get $value -work] $jobs]
+            [dict get $value -vb] [expr {1e-3 * $offset}] [dict get $value -work] $jobs $wells]
     }
 
     set out [dict get $value -out]

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases carrier]
-foreach part {model spec ngspice extract core carrier} {
+foreach part {model spec ngspice well extract core carrier} {
     source [file join $root pigtrim $part.tcl]
 }
 
@@ -62,11 +62,12 @@ foreach {name file message} {
 
 test deck {the deck biases the follower and loads out with 20 fF} -body {
     set corner [dict create name ss_m20 process ss temp -20.0 vdd 1.2 cap wcs params [dict create vdet 0.5]]
-    set text [pigtrim::carrier::deck $corner NETLIST 0.18]
+    set text [pigtrim::carrier::deck $corner NETLIST 0.18 0.3]
     list [regexp {\.lib cornerCAP\.lib cap_wcs} $text] [regexp {\.lib cornerMOSlv\.lib mos_ss} $text] \
         [regexp {ibias pbias 0 20e-9} $text] [regexp {cload out 0 20e-15} $text] \
-        [regexp {xdut vdd vdet 0 rfin vb out pbias vnw det envdet_core} $text] [regexp {vb   vb   0 0.18} $text]
-} -result {1 1 1 1 1 1}
+        [regexp {xdut vdd vdet 0 rfin vb out pbias vnw det envdet_core} $text] [regexp {vb   vb   0 0.18} $text] \
+        [regexp -line {^vnw  vnw  0 0.3$} $text] [regexp -line {vdet 0$} $text]
+} -result {1 1 1 1 1 1 1 0}
 
 # ----------------------------------------------------------------------------
 # Model against a hand calculation

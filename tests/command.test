@@ -110,7 +110,7 @@ test solve-sizing-trailing {a sizing with trailing text is refused} -body {
 test solve-stray-word {a stray word before the options is an error, not a reason to drop them} -body {
     set out [fresh solve_stray]
     list [catch {pigtrim::main [list solve stray -params [input params] -out $out]} message] $message [file exists $out]
-} -result [list 1 "pigtrim solve: unexpected argument 'stray' (options are -spec, -sizing, -params, -corners, -offset_mv, -out, -netlist, -vb, -work, -jobs)" 0]
+} -result [list 1 "pigtrim solve: unexpected argument 'stray' (options are -spec, -sizing, -params, -corners, -offset_mv, -out, -netlist, -vb, -work, -jobs, -well)" 0]
 
 foreach {name text} {nan NaN inf inf hex 0x10 empty {} unit 1mV} {
     test solve-offset-$name "an offset of '$text' fails with a clear message" -body {
@@ -209,7 +209,8 @@ test paper-program {a stray word fails pigtrim paper with status 1 and no output
 # ----------------------------------------------------------------------------
 
 proc extract {args} {
-    pigtrim::main [list extract -spec [input spec.json] -sizing [input sizing.json] -grid [input grid.json] {*}$args]
+    pigtrim::main [list extract -spec [input spec.json] -sizing [input sizing.json] -grid [input grid.json] \
+        -well [input well.csv] {*}$args]
 }
 
 foreach {name jobs} {word abc zero 0 negative -1 fraction 1.5 empty {}} {
@@ -277,7 +278,7 @@ test extract-program-no-pdk-root {pigtrim extract without PDK_ROOT stops with st
     set out [fresh extract_program_out]
     set work [fresh extract_program_work]
     lassign [program {env -u PDK_ROOT} extract -spec [input spec.json] -sizing [input sizing.json] \
-        -grid [input grid.json] -out $out -work $work -jobs 1] status message
+        -grid [input grid.json] -well [input well.csv] -out $out -work $work -jobs 1] status message
     list $status $message [file exists $out] [file exists $work]
 } -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0 0}
 

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases extract]
-foreach part {model spec ngspice extract} {
+foreach part {model spec ngspice well extract} {
     source [file join $root pigtrim $part.tcl]
 }
 
@@ -346,7 +346,8 @@ set stored [file join $cases run]
 test whole-run {pigtrim extract at tt_27 and 2 um writes its table and prints Table I} -body {
     set out [file join [makeDirectory whole_run] params]
     pigtrim::main [list extract -spec [file join $cases spec.json] -sizing [file join $cases sizing.json] \
-        -grid [file join $cases grid.json] -out $out -work [makeDirectory whole_run_work] -jobs 2]
+        -grid [file join $cases grid.json] -well [file join $cases well.csv] -out $out \
+        -work [makeDirectory whole_run_work] -jobs 2]
     lsort [glob -tails -directory $out *]
 } -output [pigtrim::spec::read_text [file join $stored stdout.txt]] -result {tt_27.csv tt_27.shift.csv}
 

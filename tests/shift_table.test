@@ -8,7 +8,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases shift]
 set logs [file join $root tests cases shift_logs]
-foreach part {model spec ngspice extract} {
+foreach part {model spec ngspice well extract} {
     source [file join $root pigtrim $part.tcl]
 }
 

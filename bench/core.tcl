@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# core.tcl : core DC bench with the well at its corner's voltage
+# ----------------------------------------------------------------------------
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spec ngspice well} {
+    source [file join $project pigtrim $part.tcl]
+}
+
+namespace eval core_bench {
+    variable bench [file join $::project bench core.sp]
+    variable wells [file join $::project sizing well.csv]
+    variable title "* core: DC characterisation of the extracted envdet_core"
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# The deck of core.sp on signoff's header and netlist. Its tie of vnw to vdet
+# is replaced by a source at the well voltage, and an empty well keeps the
+# tie. A vdet default of the deck is dropped, because it would override the
+# corner's.
+proc core_bench::deck {bench header netlist {well {}} {title {}}} {
+    if {$title eq {}} {
+        set title $core_bench::title
+    }
+    set lines [lrange [split [pigtrim::spec::read_text $bench] \n] 1 end]
+    set kept [list $title ".include \"$header\"" ".include \"$netlist\""]
+    set ties 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s+vdet\s*=} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*vnw\s+vnw\s+vdet\s+0\s*$} $line]} {
+            incr ties
+            if {$well ne {}} {
+                set line [format "vnw  vnw  0 %.6g" $well]
+            }
+        }
+        lappend kept $line
+    }
+    if {$ties != 1} {
+        error "core: $bench holds $ties lines 'vnw vnw vdet 0', not one"
+    }
+    return [join $kept \n]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# The figures of the run log, 'name = number' as ngspice prints them, and
+# the deck's own messages, so that signoff judges what the deck printed
+proc core_bench::printed {log} {
+    set kept {}
+    foreach line [split [pigtrim::spec::read_text $log] \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            lappend kept "$name = $value"
+        } elseif {[string match "core: *" $line]} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+proc core_bench::main {arguments} {
+    global project
+    variable bench
+    variable wells
+    if {[llength $arguments]} {
+        error "core: unexpected argument '[join $arguments]' (the bench takes its settings from signoff)"
+    }
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "core: $name is not set (the bench runs under signoff)"
+        }
+    }
+    set spec [pigtrim::spec::load [file join $project build spec.json]]
+    set well [pigtrim::well::voltage [pigtrim::well::read $wells $spec] $::env(SIGNOFF_CORNER)]
+
+    # one run in its own folder, with the kit's .spiceinit
+    set run [file join $::env(SIGNOFF_DIR) core]
+    file delete -force $run
+    pigtrim::ngspice::prepare $run [deck $bench $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $well]
+    pigtrim::ngspice::run_all [list $run] 1
+    puts [join [printed [file join $run run.log]] \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {core_bench::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
