@@ -89,12 +89,13 @@ proc core_bench::main {arguments} {
     file delete -force $run
     pigtrim::ngspice::prepare $run [deck $bench $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $well]
     pigtrim::ngspice::run_all [list $run] 1
-    puts [join [printed [file join $run run.log]] \n]
+    return [printed [file join $run run.log]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {core_bench::main $::argv} message]} {
-        puts stderr $message
+    if {[catch {core_bench::main $::argv} lines]} {
+        puts stderr $lines
         exit 1
     }
+    puts [join $lines \n]
 }

@@ -23,18 +23,21 @@ namespace eval well_search {
 # ----------------------------------------------------------------------------
 
 # Well voltages in mV from vdet down to vss, and at the corners named for
-# reverse bias on up to vdd, each in steps of step_mv
-proc well_search::wells {corner reverse} {
+# reverse bias on up to vdd, each in steps of step_mv. Wells below the
+# lowest are left out.
+proc well_search::wells {corner reverse {lowest 0}} {
     variable step_mv
     set vdet_mv [expr {round(1e3 * [dict get $corner params vdet])}]
     set vdd_mv [expr {round(1e3 * [dict get $corner vdd])}]
     set wells {}
-    for {set well $vdet_mv} {$well >= 0} {incr well -$step_mv} {
+    for {set well $vdet_mv} {$well >= $lowest} {incr well -$step_mv} {
         lappend wells $well
     }
     if {[dict get $corner name] in $reverse} {
         for {set well [expr {$vdet_mv + $step_mv}]} {$well <= $vdd_mv} {incr well $step_mv} {
-            lappend wells $well
+            if {$well >= $lowest} {
+                lappend wells $well
+            }
         }
     }
     return $wells
@@ -107,7 +110,7 @@ proc well_search::read_currents {path top} {
     }
     set expected [expr {round($top / $sweep_step) + 1}]
     if {[llength $rows] != $expected} {
-        error "well search: $path has [llength $rows] rows, not the $expected of a sweep to $top V"
+        error [format "well search: %s has %d rows, not the %d of a sweep to %g V" $path [llength $rows] $expected $top]
     }
     set index 0
     foreach row $rows {
@@ -377,10 +380,12 @@ proc well_search::search {arguments} {
         -table   sizing/well.csv
         -corners all
         -reverse ff_85
+        -lowest  0
         -first   -4
         -last    -1
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
+    set lowest [pigtrim::spec::count [dict get $options -lowest] "-lowest" 0]
     set first_mv [offset [dict get $options -first] "-first"]
     set last_mv [offset [dict get $options -last] "-last"]
     if {$first_mv > $last_mv} {
@@ -411,7 +416,7 @@ proc well_search::search {arguments} {
         set corner [pigtrim::spec::corner $spec $name]
         set header [file join $folder $name header.spice]
         ktran_search::write $header [ktran_search::header $corner]
-        foreach well_mv [wells $corner $reverse] {
+        foreach well_mv [wells $corner $reverse $lowest] {
             set run [file join $folder $name well_$well_mv sweep]
             pigtrim::ngspice::prepare $run [sweep_deck $header $netlist [dict get $corner params vdet] \
                 [expr {1e-3 * $well_mv}]]
@@ -491,22 +496,46 @@ proc well_search::search {arguments} {
     }
     ktran_search::write [file join $folder points.csv] "[join $point_lines \n]\n"
 
-    set command "tclsh bench/well_search.tcl search -netlist [dict get $options -netlist] -reverse [dict get $options -reverse] -first $first_mv -last $last_mv"
+    set command "tclsh bench/well_search.tcl search -netlist [dict get $options -netlist] -corners [dict get $options -corners] -reverse [dict get $options -reverse] -lowest $lowest -first $first_mv -last $last_mv"
     set lines [list "# made by '$command' at commit $commit" [join $well_search::scan_columns ,]]
     foreach row $rows {
         lappend lines [scan_line $row]
     }
     ktran_search::write [dict get $options -scan] "[join $lines \n]\n"
     puts "well search: wrote [dict get $options -scan]"
-    write_choice [dict get $options -scan] [dict get $options -table] $spec
+    if {[dict get $options -table] ne "none"} {
+        write_choice [dict get $options -scan] [dict get $options -table] $spec
+    }
 }
 
-# The table of the wells chosen from a scan, and the summary of the choice
-proc well_search::write_choice {scan table spec} {
-    set rows [read_scan $scan]
+# The rows of several scans, of which no two may give one corner and well
+proc well_search::read_scans {paths} {
+    set rows {}
+    set seen {}
+    foreach path $paths {
+        foreach row [read_scan $path] {
+            set key [list [dict get $row corner] [dict get $row vnw_mv]]
+            if {$key in $seen} {
+                error "well search: [dict get $row corner] with the well at [dict get $row vnw_mv] mV stands in more than one of [join $paths {, }]"
+            }
+            lappend seen $key
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The table of the wells chosen from the scans, which it names with the run
+# that made each, and the summary of the choice
+proc well_search::write_choice {scans table spec} {
+    set paths [split $scans ,]
+    set rows [read_scans $paths]
     set chosen [choose $rows $spec]
-    set first [string trimleft [lindex [split [pigtrim::spec::read_text $scan] \n] 0] "# "]
-    ktran_search::write $table [table_text $chosen "chosen by 'tclsh bench/well_search.tcl choose' from $scan, $first"]
+    set sources {}
+    foreach path $paths {
+        lappend sources "$path [string trimleft [lindex [split [pigtrim::spec::read_text $path] \n] 0] {# }]"
+    }
+    ktran_search::write $table [table_text $chosen "chosen by 'tclsh bench/well_search.tcl choose' from [join $sources {; }]"]
     pigtrim::well::read $table $spec
     puts "well search: wrote $table"
     puts [summary $rows $chosen $spec]

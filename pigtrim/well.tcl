@@ -13,10 +13,14 @@ namespace eval pigtrim::well {
 # The first line is a comment that names the run and commit that made the
 # table, and the header follows it. Every corner of the specification must
 # stand exactly once, and no other corner. The well must lie between vss
-# and vdd, because the bias cell can drive it nowhere else.
+# and vdd, because the bias cell can drive it nowhere else. A file without
+# its final newline is refused, because a table cut short ends that way.
 proc pigtrim::well::read {path spec} {
     variable header
     set text [pigtrim::spec::read_text $path]
+    if {$text ne {} && [string index $text end] ne "\n"} {
+        error "pigtrim: $path has no final newline, so it was cut short"
+    }
     set lines [split [string trimright $text \n] \n]
     if {![string match #* [lindex $lines 0]]} {
         error "pigtrim: $path does not begin with a comment naming the run that made it"
@@ -53,7 +57,7 @@ proc pigtrim::well::read {path spec} {
             error [format "pigtrim: the well of corner %s in %s is %g mV, above vdd (%g mV)" \
                 $name $path $well_mv $vdd_mv]
         }
-        dict set wells $name [expr {1e-3 * $well_mv}]
+        dict set wells $name [expr {$well_mv / 1e3}]
     }
     foreach name $names {
         if {![dict exists $wells $name]} {

@@ -224,6 +224,50 @@ test missing-corner {a corner that the specification lacks is an error before an
         [makeDirectory missing_corner_runs] {tt_27 ff_27}
 } -returnCodes error -match glob -result {*corner ff_27 is not in the specification *spec.json}
 
+test well-missing-corner {a well table without a corner stops the extraction before any run} -body {
+    set work [file join [makeDirectory well_missing] work]
+    set out [file join [makeDirectory well_missing] out]
+    list [catch {pigtrim::extract::run [file join $cases spec.json] [file join $cases sizing.json] \
+        [file join $cases grid.json] $out $work {} 2 [file join $cases well_no_corner.csv]} message] $message \
+        [file exists $work] [file exists $out]
+} -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_corner.csv} 0 0}
+
+# ----------------------------------------------------------------------------
+# Well of the PMOS decks
+# ----------------------------------------------------------------------------
+
+set pmos_deck [pigtrim::extract::deck $corner pmos 0.3 2 -0.3]
+set nmos_deck [pigtrim::extract::deck $corner nmos 0.3 2 -0.3]
+
+test deck-pmos-well {the PMOS well sits at the bulk voltage, its source at 0 V} -body {
+    list [regexp -line {^vw w 0 -0.3$} $pmos_deck] [regexp -line {^xm d g 0 w sg13_lv_pmos w=0.3u l=2u ng=1 m=1$} $pmos_deck]
+} -result {1 1}
+
+test deck-pmos-vdet {the PMOS well at vdet sits at its source} -body {
+    set text [pigtrim::extract::deck $corner pmos 0.3 2]
+    list [regexp -line {^vw w 0 0$} $text] [regexp -line {^xm d g 0 w sg13_lv_pmos } $text]
+} -result {1 1}
+
+test deck-nmos-bulk {the NMOS bulk stays on its source whatever the well} -body {
+    list [regexp -line {^vw } $nmos_deck] [regexp -line {^xm d g 0 0 sg13_lv_nmos w=0.3u l=2u ng=1 m=1$} $nmos_deck]
+} -result {0 1}
+
+test shift-deck-well {the shift deck of the PMOS has the same well} -body {
+    set text [pigtrim::extract::shift_deck $corner pmos 0.3 2 0.33 -18.0 {20 250 480} -0.3]
+    set nmos [pigtrim::extract::shift_deck $corner nmos 0.3 2 0.17 -18.0 {20 250 480} -0.3]
+    list [regexp -line {^vw w 0 -0.3$} $text] [regexp -line {^xm d g 0 w sg13_lv_pmos } $text] \
+        [regexp -line {^vw } $nmos] [regexp -line {^xm d g 0 0 sg13_lv_nmos } $nmos]
+} -result {1 1 0 1}
+
+test bulks {the bulk of each corner is its well less vdet} -body {
+    set corners [list $corner [dict replace $corner name ss_m20]]
+    dict map {name value} [pigtrim::extract::bulks {tt_27 0.5 ss_m20 0.0} $corners] {format %.3f $value}
+} -result {tt_27 0.000 ss_m20 -0.500}
+
+test bulks-missing {a corner without a well is an error} -body {
+    pigtrim::extract::bulks {tt_27 0.5} [list [dict replace $corner name ss_m20]]
+} -returnCodes error -result {pigtrim: no well voltage for corner ss_m20}
+
 test nokit {a kit other than ihp-sg13g2 is refused} -body {
     pigtrim::spec::load [file join $cases nokit.json]
 } -returnCodes error -match glob -result {*kit nokit in *nokit.json is not supported*}

@@ -203,6 +203,21 @@ test deck-split-gates {the hand deck holds the NMOS and PMOS gates apart at V_S}
         [regexp -line {^let leak = i\(vhold\)$} $text]
 } -result {1 1 4 1 1}
 
+test deck-well {with a well the units' PMOS wells sit on vnw at its voltage} -body {
+    set corner [pigtrim::spec::corner [pigtrim::spec::load [file join $cases spec.json]] sf_m20]
+    set text [gate_offset::deck $corner [gate_offset::read_sizing [file join $root sizing hand.json]] NETLIST 0.21 0.3]
+    list [regexp -line {^vnw vnw 0 0.3$} $text] \
+        [regexp -all -line {^xunit[1-4] gate pgate det vdet vnw 0 envdet_unit$} $text]
+} -result {1 4}
+
+test well-missing-corner {a well table without the corner stops the hand deck before ngspice} -body {
+    set folder [file join $root build tests gate_offset_well]
+    file delete -force $folder
+    list [catch {gate_offset::main [list -bench [file join $cases agree.out] -spec [file join $cases spec.json] \
+        -sizing [file join $root sizing hand.json] -well [file join $cases well_no_corner.csv] \
+        -folder $folder]} message] $message [file exists $folder]
+} -match glob -result {1 {pigtrim: corner sf_m20 is not in *well_no_corner.csv} 0}
+
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------

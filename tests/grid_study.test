@@ -44,6 +44,19 @@ test deck {the deck is the core bench on one unit inverter at halved steps} -bod
         [regexp -line {^xdut vdd vdet 0 rfin vb out pbias vnw envdet_core$} $text] [regexp {\.lib cornerMOSlv.lib mos_tt} $text]
 } -result {1 1 1 1 1 1 1}
 
+test deck-well-vdet {the inverter's well keeps the bench's tie to vdet} -body {
+    set text [grid_study::deck $corner 0.3 4]
+    list [regexp -all -line {^vnw\s+vnw\s} $text] [regexp -line {^vnw  vnw  vdet 0$} $text]
+} -result {1 1}
+
+test deck-no-tie {a bench without its tie of vnw to vdet is refused} -body {
+    grid_study::deck $corner 0.3 4 [file join $cases no_tie.sp]
+} -returnCodes error -match glob -result {grid study: *no_tie.sp holds 0 lines 'vnw vnw vdet 0', not one}
+
+test deck-two-ties {a bench with the tie twice is refused} -body {
+    grid_study::deck $corner 0.3 4 [file join $cases two_ties.sp]
+} -returnCodes error -match glob -result {grid study: *two_ties.sp holds 2 lines 'vnw vnw vdet 0', not one}
+
 test deck-no-step {a bench without its step line is refused} -body {
     grid_study::deck $corner 0.3 4 [file join $cases no_fine_step.sp]
 } -returnCodes error -match glob -result {*no_fine_step.sp has no single line 'set fine_step = ...'}

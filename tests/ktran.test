@@ -421,6 +421,19 @@ test deck-core {the core is placed with its well on vdet and 20 fF on out} -body
         [regexp -line {^vdet\s+vdet 0 \{vdet\}$} $deck]
 } -result {1 1 1 1 1}
 
+test deck-well {with a well the core's vnw is driven at it, and nothing else moves} -body {
+    set driven [ktran::deck HEADER NETLIST 0.1709 {} {} 0.3]
+    list [regexp -line {^xdut\s+vdd vdet 0 rfin vb out pbias vnw envdet_core$} $driven] \
+        [regexp -line {^vnw\s+vnw\s+0 0.3$} $driven] \
+        [string equal [regsub -all -line {^(xdut|vnw) .*\n} $driven {}] [regsub -all -line {^xdut .*\n} $deck {}]]
+} -result {1 1 1}
+
+test fixture-well {the fixture drives vnw with a well and ties it to vdet without one} -body {
+    list [lsearch -inline -glob [ktran::fixture HEADER NETLIST 0.17 0] vnw*] \
+        [lsearch -inline -glob [ktran::fixture HEADER NETLIST 0.17] vnw*] \
+        [lsearch -inline -glob [ktran::fixture HEADER NETLIST 0.17] xdut*]
+} -result {{vnw     vnw  0 0} {} {xdut    vdd vdet 0 rfin vb out pbias vdet envdet_core}}
+
 test deck-mirror {pbias comes from a 0.3 um by 4 um diode at 20 nA} -body {
     list [regexp -line {^xmirror pbias pbias vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1$} $deck] \
         [regexp -line {^ibias\s+pbias 0 2e-08$} $deck]
@@ -480,6 +493,23 @@ test corner-not-in-table {a corner missing from the table stops the bench before
     set ktran::table $saved_table
     signoff_settings $saved
 } -returnCodes error -match glob -result {ktran: corner tt_27 is not in *missing_corner.csv}
+
+test well-missing-corner {a well table without the corner stops the bench before ngspice} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set saved_table $ktran::table
+    set saved_wells $ktran::wells
+    set ktran::table [file join $cases good.csv]
+    set ktran::wells [file join $root tests cases core_bench well_no_tt27.csv]
+    set folder [file join $scratch well_missing]
+    file delete -force $folder
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER HEADER SIGNOFF_NETLIST NETLIST]
+} -body {
+    list [catch {ktran::main {}} message] $message [file exists [file join $folder ktran]]
+} -cleanup {
+    set ktran::table $saved_table
+    set ktran::wells $saved_wells
+    signoff_settings $saved
+} -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_tt27.csv} 0}
 
 # The whole bench at tt_27 on the schematic netlist of the core, with
 # a header of the search's own, at the V_B of the test table.
@@ -618,6 +648,27 @@ test vs-deck {the V_S sweep holds rfin at 0 V and finds det equal to vb} -body {
     list [regexp -line {^vrf\s+rfin 0 0$} $text] [regexp -line {^dc vb 0 0.5 0.0001$} $text] \
         [regexp -line {^meas dc vs when v\(xdut.det\)=v\(vb\)$} $text] [regexp -line {^set num_threads=1$} $text]
 } -result {1 1 1 1}
+
+test vs-deck-well {the V_S sweep drives vnw at the well} -body {
+    set text [ktran_search::vs_deck HEADER NETLIST 0.5 0.1]
+    list [regexp -line {^vnw\s+vnw\s+0 0.1$} $text] [regexp -line {^xdut .* vnw envdet_core$} $text]
+} -result {1 1}
+
+test search-well-missing-corner {a well table without a corner stops the search before any run} -body {
+    set folder [file join $scratch search_well]
+    file delete -force $folder
+    list [catch {ktran_search::main [list search -spec [file join $root build spec.json] \
+        -well [file join $root tests cases core_bench well_no_tt27.csv] -folder $folder]} message] $message \
+        [file exists $folder]
+} -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_tt27.csv} 0}
+
+test check-well-missing-corner {a well table without the corner stops the check before any run} -body {
+    set folder [file join $scratch check_well]
+    file delete -force $folder
+    list [catch {ktran_search::main [list check -spec [file join $root build spec.json] \
+        -well [file join $root tests cases core_bench well_no_tt27.csv] -folder $folder]} message] $message \
+        [file exists $folder]
+} -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_tt27.csv} 0}
 
 test search-run {a failed point is reported and the others are kept} -body {
     set good [file join $scratch run_good]

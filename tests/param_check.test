@@ -351,6 +351,43 @@ test main-disagree {an ff_85 NMOS table with I_o 20 percent high fails the check
         [makeDirectory param_check_disagree]
 } -match glob -output "*\nff_85 nmos: parameter check mismatch: model * is 1.2* times ngspice *\nff_85 nmos shift table at 45 mV: parameter check mismatch: * is 1.2* times *\nff_85 nmos shift table at 455 mV: parameter check mismatch: * is 1.2* times *\n" -result 1
 
+test main-well-missing-corner {a well table without a corner fails param_check.tcl before any run} -body {
+    set work [file join [makeDirectory param_check_well] work]
+    set status [catch {exec tclsh [file join $root bench param_check.tcl] -well [file join $root tests cases well \
+        missing_corner.csv] [file join $input spec.json] [file join $input sizing.json] [file join $input params] \
+        $work 2>@1} message options]
+    list [lindex [dict get $options -errorcode] 2] [string match {*corner ff_85 is not in *missing_corner.csv*} $message] \
+        [file exists $work]
+} -result {2 1 0}
+
+# ----------------------------------------------------------------------------
+# Well of the PMOS point
+# ----------------------------------------------------------------------------
+
+set point_corner [dict create name tt_27 process tt temp 27 vdd 1.2 params [dict create vdet 0.5]]
+set point_table [dict create width 0.3 length 2]
+
+test deck-well {the PMOS point has its well at the bulk voltage, and the NMOS its bulk on the source} -body {
+    set pmos [param_check::deck $point_corner pmos $point_table 0.33 0.45 -0.2]
+    set nmos [param_check::deck $point_corner nmos $point_table 0.17 0.45 -0.2]
+    list [regexp -line {^vw w 0 -0.2$} $pmos] [regexp -line {^xm d g 0 w sg13_lv_pmos w=0.3u l=2u ng=1 m=1$} $pmos] \
+        [regexp -line {^vw } $nmos] [regexp -line {^xm d g 0 0 sg13_lv_nmos w=0.3u l=2u ng=1 m=1$} $nmos]
+} -result {1 1 0 1}
+
+# The sign of the bulk against the kit: a well below the source lowers the
+# PMOS threshold and raises its current, and a well above it lowers it.
+test well-direction {a forward-biased well raises the PMOS current and a reverse-biased one lowers it} -body {
+    set folders {}
+    foreach {name bulk} {reverse 0.2 vdet 0.0 forward -0.2} {
+        set folder [file join [makeDirectory param_check_well_direction] $name]
+        pigtrim::ngspice::prepare $folder [param_check::deck $point_corner pmos $point_table 0.33 0.25 $bulk]
+        lappend folders $folder
+    }
+    pigtrim::ngspice::run_all $folders 1
+    lassign [lmap folder $folders {param_check::simulated_current [file join $folder run.log]}] reverse vdet forward
+    list [expr {$forward > 1.5 * $vdet}] [expr {$reverse < $vdet / 1.5}]
+} -result {1 1}
+
 foreach {name change} [list reversed $reversed twice $twice] {
     test main-$name "an ff_85 shift table planted $name fails the whole check at both points of both devices" -body {
         set out [param_check::main [file join $input spec.json] [file join $input sizing.json] \

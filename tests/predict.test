@@ -72,6 +72,12 @@ test deck-instance {the deck instantiates the core with its eight ports and bias
         [regexp {v\(xdut\.det\)=v\(vb\)} $text] [regexp {v\(out\)=v\(vb\)} $text]
 } -result {1 1 1 1 0}
 
+test deck-well {the deck drives vnw at the well voltage, as the core bench does} -body {
+    set text [predict::deck [file join $root bench core.sp] HEADER NETLIST 0.2]
+    list [regexp -line {^vnw  vnw  0 0.2$} $text] [regexp -line {^vnw\s+vnw\s+vdet} $text] \
+        [lindex [split $text \n] 0]
+} -result {1 0 {* predict: core bench on the extracted envdet_core}}
+
 test mirror-size {the bias diode of the bench has the size of the current source} -body {
     set sizing [pigtrim::spec::read_json [file join $root sizing hand.json]]
     set text [pigtrim::spec::read_text [file join $root bench core.sp]]
@@ -145,6 +151,20 @@ test stray-argument {an argument is refused} -setup {
 test stray-argument-script {the script refuses an argument} -body {
     exec tclsh [file join $root bench predict.tcl] stray 2>@1
 } -returnCodes error -match glob -result {predict: unexpected argument 'stray' (*}
+
+test well-missing-corner {a well table without the corner stops the bench before ngspice} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set saved_wells $core_bench::wells
+    set core_bench::wells [file join $root tests cases core_bench well_no_tt27.csv]
+    set folder [file join $root build tests predict_well_missing]
+    file delete -force $folder
+    signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER HEADER SIGNOFF_NETLIST NETLIST]
+} -body {
+    list [catch {predict::main {}} message] $message [file exists [file join $folder predict]]
+} -cleanup {
+    set core_bench::wells $saved_wells
+    signoff_settings $saved
+} -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_tt27.csv} 0}
 
 # The whole bench at tt_27 on the schematic netlist, outside signoff, with a
 # header of its own. It reads build/spec.json, build/sizing.json,
