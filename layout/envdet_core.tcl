@@ -8,7 +8,18 @@ package require json
 # Sizes
 # ----------------------------------------------------------------------------
 
-set sizing_file [open build/sizing.json]
+# A study builds its variants side by side, each from its own sizing into
+# its own folder, through ENVDET_SIZING and ENVDET_LAYOUT.
+set sizing_path build/sizing.json
+set out_dir     build/layout
+if {[info exists env(ENVDET_SIZING)]} {
+    set sizing_path $env(ENVDET_SIZING)
+}
+if {[info exists env(ENVDET_LAYOUT)]} {
+    set out_dir $env(ENVDET_LAYOUT)
+}
+
+set sizing_file [open $sizing_path]
 set sizing      [json::json2dict [read $sizing_file]]
 close $sizing_file
 
@@ -28,7 +39,7 @@ set follower_l  [dict get $sizing follower l]
 set source_w    [dict get $sizing follower_source w]
 set source_l    [dict get $sizing follower_source l]
 
-set out_dir     [file normalize build/layout]
+set out_dir     [file normalize $out_dir]
 file mkdir $out_dir
 
 # ----------------------------------------------------------------------------
