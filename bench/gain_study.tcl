@@ -22,9 +22,9 @@ namespace eval gain_study {
     variable cc_least_um   2.0
     variable cc_most_um    30.0
 
-    variable columns {variant units length_um cc_um area_um2 wiring_ff det_ff corner vs_mv vb_mv k_signed
+    variable columns {variant units length_um cc_um area_um2 wiring_ff det_ff corner vnw_mv vs_mv vb_mv k_signed
                       settled current_na commit}
-    variable numeric {units length_um cc_um area_um2 wiring_ff det_ff vs_mv vb_mv k_signed current_na}
+    variable numeric {units length_um cc_um area_um2 wiring_ff det_ff vnw_mv vs_mv vb_mv k_signed current_na}
 
     # name and its changes to the base sizing
     variable variants {
@@ -352,10 +352,10 @@ proc gain_study::read_table {path} {
 
 proc gain_study::row_text {row} {
     set sizing [dict get $row sizing]
-    return [format "%s,%d,%g,%g,%.2f,%.3f,%.3f,%s,%.2f,%.1f,%.6g,%d,%.4g,%s" \
+    return [format "%s,%d,%g,%g,%.2f,%.3f,%.3f,%s,%g,%.2f,%.1f,%.6g,%d,%.4g,%s" \
         [dict get $row variant] [dict get $sizing detector_units] [dict get $sizing unit nmos_l] \
         [dict get $sizing cc w] [dict get $row area_um2] [dict get $row wiring_ff] [dict get $row det_ff] \
-        [dict get $row corner] [dict get $row vs_mv] [dict get $row vb_mv] [dict get $row k_signed] \
+        [dict get $row corner] [dict get $row vnw_mv] [dict get $row vs_mv] [dict get $row vb_mv] [dict get $row k_signed] \
         [dict get $row settled] [dict get $row current_na] [dict get $row commit]]
 }
 
@@ -514,12 +514,12 @@ proc gain_study::points {vs_mv} {
     return $points
 }
 
-# Detector current drawn from vdet at a V_B, without carrier. vnw is tied
-# to vdet in the fixture, so the well's leakage is counted with it.
-proc gain_study::current_deck {header netlist vb} {
+# Detector current drawn from vdet at a V_B, without carrier. The well is
+# driven from its own source, so its junction current is not counted here.
+proc gain_study::current_deck {header netlist vb well} {
     return [join [list \
         "* gain study: detector current of envdet_core" \
-        {*}[ktran::fixture $header $netlist $vb] \
+        {*}[ktran::fixture $header $netlist $vb $well] \
         "vrf     rfin 0 0" \
         "" \
         ".control" \
@@ -533,7 +533,7 @@ proc gain_study::current_deck {header netlist vb} {
 
 # Every corner of every variant: V_S, the ktran points from V_S - 6 mV to
 # V_S + 1 mV, the largest passing k, and the current at its V_B
-proc gain_study::search {builds spec corners folder jobs} {
+proc gain_study::search {builds spec corners folder jobs wells} {
     # V_S
     set folders {}
     foreach {name build} $builds {
@@ -542,7 +542,7 @@ proc gain_study::search {builds spec corners folder jobs} {
             set details [pigtrim::spec::corner $spec $corner]
             ktran_search::write [file join $place header.spice] [ktran_search::header $details]
             pigtrim::ngspice::prepare [file join $place vs] [ktran_search::vs_deck [file join $place header.spice] \
-                [dict get $build netlist] [dict get $details params vdet]]
+                [dict get $build netlist] [dict get $details params vdet] [pigtrim::well::voltage $wells $corner]]
             lappend folders [file join $place vs]
         }
     }
@@ -564,7 +564,7 @@ proc gain_study::search {builds spec corners folder jobs} {
             foreach {offset vb_mv} [points [dict get $vs $name $corner]] {
                 set run [file join $place vb_$offset]
                 pigtrim::ngspice::prepare $run [ktran::deck [file join $place header.spice] [dict get $build netlist] \
-                    [expr {1e-3 * $vb_mv}]]
+                    [expr {1e-3 * $vb_mv}] {} {} [pigtrim::well::voltage $wells $corner]]
                 dict set points $run [list $name $corner $offset $vb_mv]
                 lappend folders $run
             }
@@ -620,7 +620,8 @@ proc gain_study::search {builds spec corners folder jobs} {
         foreach corner $corners {
             set place [file join $folder $name $corner]
             pigtrim::ngspice::prepare [file join $place current] [current_deck [file join $place header.spice] \
-                [dict get $build netlist] [expr {1e-3 * [dict get $picks $name $corner vb_mv]}]]
+                [dict get $build netlist] [expr {1e-3 * [dict get $picks $name $corner vb_mv]}] \
+                [pigtrim::well::voltage $wells $corner]]]
             lappend folders [file join $place current]
         }
     }
@@ -681,6 +682,7 @@ proc gain_study::run {arguments} {
         -netlist  build/xschem/envdet_core.spice
         -folder   build/gain
         -table    bench/gain_study.csv
+        -well     sizing/well.csv
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
     set spec [pigtrim::spec::load [dict get $options -spec]]
@@ -705,7 +707,8 @@ proc gain_study::run {arguments} {
         puts "gain study: building $name"
         dict set builds $name [build $name [dict get $sizings $name] $schematic [file join $folder $name]]
     }
-    set picks [search $builds $spec $corners $folder $jobs]
+    set wells [pigtrim::well::table [dict get $options -well] $spec]
+    set picks [search $builds $spec $corners $folder $jobs $wells]
 
     set rows {}
     foreach name $names {
@@ -713,6 +716,7 @@ proc gain_study::run {arguments} {
             set row [dict merge [dict get $builds $name] [dict get $picks $name $corner]]
             dict set row variant $name
             dict set row corner $corner
+            dict set row vnw_mv [expr {1e3 * [pigtrim::well::voltage $wells $corner]}]
             dict set row sizing [dict get $sizings $name]
             dict set row commit $commit
             lappend rows $row
@@ -720,7 +724,7 @@ proc gain_study::run {arguments} {
         }
     }
     set table [dict get $options -table]
-    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners]"
+    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -well [dict get $options -well]"
     set header [expr {![file exists $table]}]
     if {!$header} {
         read_table $table

@@ -286,7 +286,7 @@ test table-settled {a settled flag other than 0 or 1 is refused} -body {
 
 test table-short {a row without its commit is refused} -body {
     gain_study::read_table [case table_short.csv]
-} -returnCodes error -match glob -result {gain study: line 8 of *table_short.csv has 13 fields, not 14}
+} -returnCodes error -match glob -result {gain study: line 8 of *table_short.csv has 14 fields, not 15}
 
 test table-name {a variant name with a space is refused} -body {
     gain_study::read_table [case table_name.csv]
@@ -302,14 +302,14 @@ test table-missing {a missing table is refused} -body {
 
 test table-block {a run's block reads back as written} -body {
     set row [dict create variant u1 sizing [gain_study::variant $base {units 1} $lengths] area_um2 406.4 \
-        wiring_ff 18.822 det_ff 0.964 corner ff_85 vs_mv 157.123 vb_mv 155.1 k_signed -250.25 settled 1 \
+        wiring_ff 18.822 det_ff 0.964 corner ff_85 vnw_mv 1000 vs_mv 157.123 vb_mv 155.1 k_signed -250.25 settled 1 \
         current_na 98.123 commit 0123456789ab]
     set path [file join $scratch block.csv]
     ktran_search::write $path [gain_study::block [list $row] "tclsh bench/gain_study.tcl run" 0123456789ab 1]
     set read [lindex [gain_study::read_table $path] 0]
     list [lindex [split [pigtrim::spec::read_text $path] \n] 0] [dict get $read units] [dict get $read vs_mv] \
-        [dict get $read k_signed] [dict get $read current_na]
-} -result {{# made by 'tclsh bench/gain_study.tcl run' at commit 0123456789ab} 1.0 157.12 -250.25 98.12}
+        [dict get $read k_signed] [dict get $read current_na] [dict get $read vnw_mv]
+} -result {{# made by 'tclsh bench/gain_study.tcl run' at commit 0123456789ab} 1.0 157.12 -250.25 98.12 1000.0}
 
 # ----------------------------------------------------------------------------
 # Choice of a variant
