@@ -208,11 +208,17 @@ $(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json 
 	tclsh bench/core_table.tcl $(BUILD)/signoff/envdet/spec/values.csv $(BUILD)/spec.json \
 	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice doc/core_characterisation.md.in $@
 
+# the records of the three attempts, each made by a search outside CI
+STUDY_TABLES  := bench/ktran_tied.csv bench/ktran_attempt1.csv bench/gain_study.csv \
+                 bench/well_scan_base.csv bench/well_scan_base_reverse.csv bench/well_scan.csv
+
 $(BUILD)/docs/transient_study.md: $(BUILD)/spec.json doc/transient_study.md.in $(BUILD)/signoff.txt \
-                                  $(BUILD)/carrier/carrier.csv bench/ktran_tied.csv
+                                  $(BUILD)/carrier/carrier.csv $(STUDY_TABLES)
 	mkdir -p $(@D)
-	tclsh bench/transient_table.tcl $(BUILD)/signoff/envdet/spec/ktran $(BUILD)/spec.json bench/ktran_tied.csv \
-	  $(BUILD)/carrier/carrier.csv doc/transient_study.md.in $@
+	tclsh bench/transient_table.tcl -runs $(BUILD)/signoff/envdet/spec/ktran -spec $(BUILD)/spec.json \
+	  -tied bench/ktran_tied.csv -first bench/ktran_attempt1.csv -gain bench/gain_study.csv \
+	  -base-scans bench/well_scan_base.csv,bench/well_scan_base_reverse.csv -scans bench/well_scan.csv \
+	  -carrier $(BUILD)/carrier/carrier.csv -template doc/transient_study.md.in -output $@
 
 doc-check: $(BUILT_DOCS)
 	status=0; for name in $(DOCUMENTS); do \

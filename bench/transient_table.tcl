@@ -5,6 +5,7 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project bench gate_offset.tcl]
+source [file join $project bench well_search.tcl]
 source [file join $project pigtrim extract.tcl]
 
 namespace eval transient_table {
@@ -77,8 +78,29 @@ proc transient_table::attempt {runs spec corners {log_name command.log}} {
     return [string trimright $text]
 }
 
+# The first attempt's search, one row per corner
+proc transient_table::read_first {path} {
+    return [read_keyed $path {corner vb_mv k_signed vs_mv} {vb_mv k_signed vs_mv}]
+}
+
+proc transient_table::first_attempt {first spec corners path} {
+    set text "| Corner | V_S (mV) | V_B (mV) | k (1/V) | Bound (1/V) | Met |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        if {![dict exists $first $corner]} {
+            error "transient table: $path has no corner $corner"
+        }
+        set row [dict get $first $corner]
+        set bound [bound $spec $corner]
+        append text [format "| `%s` | %.2f | %.1f | %.1f | %g | %s |\n" $corner [dict get $row vs_mv] \
+            [dict get $row vb_mv] [dict get $row k_signed] $bound \
+            [expr {abs([dict get $row k_signed]) >= $bound ? "yes" : "no"}]]
+    }
+    return [string trimright $text]
+}
+
 # The tied gates as drawn against the first attempt, corner by corner
-proc transient_table::tied {tied_path runs corners {log_name command.log}} {
+proc transient_table::tied {tied_path first corners first_path} {
     set tied [read_keyed $tied_path {corner vb_mv k_signed settled} {vb_mv k_signed settled}]
     set text "| Corner | Tied gates, V_B (mV) | Tied gates, k (1/V) | Tied gates settled | Attempt 1, k (1/V) |\n"
     append text "|---|---|---|---|---|\n"
@@ -86,14 +108,166 @@ proc transient_table::tied {tied_path runs corners {log_name command.log}} {
         if {![dict exists $tied $corner]} {
             error "transient table: $tied_path has no corner $corner"
         }
-        set k [dict get [gate_offset::figures [file join $runs $corner $log_name] k_signed decimal] k_signed]
+        if {![dict exists $first $corner]} {
+            error "transient table: $first_path has no corner $corner"
+        }
         set settled [dict get $tied $corner settled]
         if {$settled ni {0.0 1.0}} {
             error "transient table: settled at $corner in $tied_path is '$settled', not 0 or 1"
         }
         append text [format "| `%s` | %.1f | %.1f | %s | %.1f |\n" $corner [dict get $tied $corner vb_mv] \
-            [dict get $tied $corner k_signed] [expr {$settled == 1.0 ? "yes" : "no"}] $k]
+            [dict get $tied $corner k_signed] [expr {$settled == 1.0 ? "yes" : "no"}] \
+            [dict get $first $corner k_signed]]
     }
+    return [string trimright $text]
+}
+
+# ----------------------------------------------------------------------------
+# Attempt 2
+# ----------------------------------------------------------------------------
+
+# Variants of the gain study in the order of the table, each known by its
+# name and commit. A name that stands at more than one commit is shown with
+# its commit.
+proc transient_table::gain_groups {rows} {
+    set groups [dict create]
+    set names {}
+    foreach row $rows {
+        set key "[dict get $row variant]@[dict get $row commit]"
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create variant [dict get $row variant] commit [dict get $row commit] \
+                units [dict get $row units] length_um [dict get $row length_um] cc_um [dict get $row cc_um] \
+                area_um2 [dict get $row area_um2] det_ff [dict get $row det_ff] corners {}]
+            lappend names [dict get $row variant]
+        }
+        dict set groups $key corners [dict get $row corner] $row
+    }
+    dict for {key group} $groups {
+        set label [dict get $group variant]
+        if {[llength [lsearch -all -exact $names $label]] > 1} {
+            set label "$label@[dict get $group commit]"
+        }
+        dict set groups $key label $label
+    }
+    return $groups
+}
+
+proc transient_table::gain_variants {groups spec} {
+    set text "| Variant | Commit | Units | L (um) | C_C side (um) | Area (um2) | Wiring on det (fF) | Current at ff_85 (nA) | Worst k over bound |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
+    dict for {key group} $groups {
+        set corners [dict get $group corners]
+        set current -
+        if {[dict exists $corners ff_85]} {
+            set current [format %.4g [dict get $corners ff_85 current_na]]
+        }
+        set worst {}
+        dict for {corner row} $corners {
+            set ratio [expr {abs([dict get $row k_signed]) / [bound $spec $corner]}]
+            if {$worst eq {} || $ratio < $worst} {
+                set worst $ratio
+            }
+        }
+        append text [format "| %s | %s | %d | %g | %g | %.2f | %.3f | %s | %.3f |\n" [dict get $group label] \
+            [dict get $group commit] [expr {int([dict get $group units])}] [dict get $group length_um] \
+            [dict get $group cc_um] [dict get $group area_um2] [dict get $group det_ff] $current $worst]
+    }
+    return [string trimright $text]
+}
+
+# k of every variant at every corner, a dash where the variant was not run
+proc transient_table::gain_k {groups spec corners} {
+    set labels [lmap key [dict keys $groups] {dict get $groups $key label}]
+    set text "| Corner | Bound (1/V) | [join $labels { | }] |\n"
+    append text "|---|---|[string repeat ---| [llength $labels]]\n"
+    foreach corner $corners {
+        set line [format "| `%s` | %g |" $corner [bound $spec $corner]]
+        dict for {key group} $groups {
+            if {[dict exists $group corners $corner]} {
+                set row [dict get $group corners $corner]
+                append line [format " %.1f%s |" [dict get $row k_signed] [expr {[dict get $row settled] ? "" : " (not settled)"}]]
+            } else {
+                append line " - |"
+            }
+        }
+        append text "$line\n"
+    }
+    return [string trimright $text]
+}
+
+# ----------------------------------------------------------------------------
+# Attempt 3 and the drawn core's wells
+# ----------------------------------------------------------------------------
+
+# The chosen well at every corner beside the same core with its well at vdet
+proc transient_table::wells {rows spec corners paths} {
+    set chosen [well_search::choose $rows $spec]
+    set text "| Corner | k, well at vdet (1/V) | Current, well at vdet (nA) | Well (mV) | Forward (mV) | k (1/V) | Bound (1/V) | Current (nA) | Well current (nA) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        set vdet_mv [expr {1e3 * [dict get [pigtrim::spec::corner $spec $corner] params vdet]}]
+        set plain {}
+        foreach row $rows {
+            if {[dict get $row corner] eq $corner && [dict get $row vnw_mv] == $vdet_mv && [dict get $row faults] eq {}} {
+                set plain $row
+            }
+        }
+        if {$plain eq {}} {
+            error "transient table: [join $paths {, }] give no passing row at $corner with the well at vdet"
+        }
+        set row [dict get $chosen $corner]
+        append text [format "| `%s` | %.1f | %.4g | %g | %g | %.1f | %g | %.4g | %.2g |\n" $corner \
+            [dict get $plain k_signed] [dict get $plain detector_na] [dict get $row vnw_mv] \
+            [dict get $row forward_mv] [dict get $row k_signed] [bound $spec $corner] \
+            [dict get $row detector_na] [dict get $row well_na]]
+    }
+    return [string trimright $text]
+}
+
+# What the bias cell's loop must hold. Where the best well lies inside the
+# range the detector current there is the target, so its least and greatest
+# values are the floor and the ceiling. Where the best well sits on vss or
+# vdd the loop is at its limit, and k there asks for more range than the
+# supplies give.
+proc transient_table::loop {rows spec corners} {
+    set chosen [well_search::choose $rows $spec]
+    set inside {}
+    set limited {}
+    set wells {}
+    foreach corner $corners {
+        set row [dict get $chosen $corner]
+        set vdd_mv [expr {1e3 * [dict get [pigtrim::spec::corner $spec $corner] vdd]}]
+        lappend wells [dict get $row vnw_mv]
+        if {[dict get $row vnw_mv] <= 0.0 || [dict get $row vnw_mv] >= $vdd_mv} {
+            lappend limited $corner [dict get $row detector_na]
+        } else {
+            lappend inside $corner [dict get $row detector_na]
+        }
+    }
+    if {![llength $inside]} {
+        error "transient table: the best well lies on vss or vdd at every corner, so the scans set no current target"
+    }
+    set currents [dict values $inside]
+    set least [tcl::mathfunc::min {*}$currents]
+    set most [tcl::mathfunc::max {*}$currents]
+    set at_least {}
+    set at_most {}
+    dict for {corner value} $inside {
+        if {$value == $least} {
+            lappend at_least `$corner`
+        }
+        if {$value == $most} {
+            lappend at_most `$corner`
+        }
+    }
+    set names [lmap corner [dict keys $limited] {format `%s` $corner}]
+    set text "| Quantity | Value | Corners |\n|---|---|---|\n"
+    append text [format "| Current floor (nA) | %.4g | %s |\n" $least [join $at_least {, }]]
+    append text [format "| Current ceiling (nA) | %.4g | %s |\n" $most [join $at_most {, }]]
+    append text [format "| Well range (mV) | %g to %g | every corner |\n" [tcl::mathfunc::min {*}$wells] \
+        [tcl::mathfunc::max {*}$wells]]
+    append text [format "| Best well on vss or vdd | %d of %d | %s |\n" [dict size $limited] [llength $corners] \
+        [expr {[llength $names] ? [join $names {, }] : "none"}]]
     return [string trimright $text]
 }
 
@@ -125,24 +299,61 @@ proc transient_table::model {carrier_path runs {log_name command.log}} {
 # Command
 # ----------------------------------------------------------------------------
 
-proc transient_table::main {arguments} {
-    if {[llength $arguments] != 6} {
-        error "usage: transient_table.tcl RUNS_DIR SPEC_JSON TIED_CSV CARRIER_CSV TEMPLATE OUTPUT"
+# The gain study's reader, loaded here because gain_study.tcl itself
+# sources this file for its bounds
+proc transient_table::load_readers {} {
+    if {[info procs ::gain_study::read_table] eq {}} {
+        uplevel #0 [list source [file join $::project bench gain_study.tcl]]
     }
-    lassign $arguments runs spec_path tied_path carrier_path template_path output_path
-    set spec [pigtrim::spec::load $spec_path]
+}
+
+proc transient_table::main {arguments} {
+    load_readers
+    set options [pigtrim::spec::options "transient table" $arguments {
+        -runs       {}
+        -spec       {}
+        -tied       {}
+        -carrier    {}
+        -first      {}
+        -gain       {}
+        -base-scans {}
+        -scans      {}
+        -template   {}
+        -output     {}
+    }]
+    dict for {name value} $options {
+        if {$value eq {}} {
+            error "transient table: $name is not given"
+        }
+    }
+    set runs [dict get $options -runs]
+    set spec [pigtrim::spec::load [dict get $options -spec]]
     set corners [pigtrim::spec::corner_names $spec]
+    set first_path [dict get $options -first]
+    set first [read_first $first_path]
+    set groups [gain_groups [gain_study::read_table [dict get $options -gain]]]
+    set base_paths [split [dict get $options -base-scans] ,]
+    set base_rows [well_search::read_scans $base_paths]
+    set paths [split [dict get $options -scans] ,]
+    set rows [well_search::read_scans $paths]
     set marks [dict create \
-        @ATTEMPT@ [attempt $runs $spec $corners] \
-        @TIED@    [tied $tied_path $runs $corners] \
-        @MODEL@   [model $carrier_path $runs]]
+        @ATTEMPT@    [attempt $runs $spec $corners] \
+        @FIRST@      [first_attempt $first $spec $corners $first_path] \
+        @TIED@       [tied [dict get $options -tied] $first $corners $first_path] \
+        @GAIN@       [gain_variants $groups $spec] \
+        @GAIN_K@     [gain_k $groups $spec $corners] \
+        @BASE_WELLS@ [wells $base_rows $spec $corners $base_paths] \
+        @WELLS@      [wells $rows $spec $corners $paths] \
+        @LOOP@       [loop $rows $spec $corners] \
+        @MODEL@      [model [dict get $options -carrier] $runs]]
+    set template_path [dict get $options -template]
     set template [pigtrim::spec::read_text $template_path]
     foreach mark [dict keys $marks] {
         if {[string first $mark $template] < 0} {
             error "transient table: $template_path has no $mark line"
         }
     }
-    set channel [open $output_path w]
+    set channel [open [dict get $options -output] w]
     puts -nonewline $channel [string map $marks $template]
     close $channel
 }

@@ -2,6 +2,18 @@
 
 @ATTEMPT@
 
+@FIRST@
+
 @TIED@
+
+@GAIN@
+
+@GAIN_K@
+
+@BASE_WELLS@
+
+@WELLS@
+
+@LOOP@
 
 @MODEL@
