@@ -683,8 +683,12 @@ proc gain_study::run {arguments} {
         -folder   build/gain
         -table    bench/gain_study.csv
         -well     sizing/well.csv
+        -below    6
+        -above    1
     }]
     set jobs [pigtrim::spec::count [dict get $options -jobs] "-jobs"]
+    variable below_mv [pigtrim::spec::count [dict get $options -below] "-below" 0]
+    variable above_mv [pigtrim::spec::count [dict get $options -above] "-above" 0]
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set names [selected [dict get $options -variants]]
     set corners [corner_list [dict get $options -corners] $spec]
@@ -724,7 +728,7 @@ proc gain_study::run {arguments} {
         }
     }
     set table [dict get $options -table]
-    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -well [dict get $options -well]"
+    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -well [dict get $options -well] -below $below_mv -above $above_mv"
     set header [expr {![file exists $table]}]
     if {!$header} {
         read_table $table
