@@ -60,9 +60,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {cell name x y} {
+# Orientation 270 maps a point (x, y) of the child to (-y, x).
+proc place {cell name x y {orientation {}}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
     identify $name
 }
 
@@ -231,7 +232,6 @@ popstack
 set row_width   [expr {$unit_count * $unit_pitch}]
 set stack_x     [expr {$row_width + 0.70}]
 set pgate_x     [expr {$stack_x + 0.70}]
-set spine_x     -0.45
 set last_x      [expr {($unit_count - 1) * $unit_pitch}]
 set well_gap    1.85
 set mim_edge    0.60
@@ -249,10 +249,28 @@ set rb_g_y       [expr {$rb_origin_y + [lindex $rb_g 1]}]
 set rb2_g_y      [expr {$rb2_origin_y + [lindex $rb_g 1]}]
 set floor_y      [expr {$rb2_g_y - 0.40}]
 
-# C_C to the right of the gate stack, its bottom plate on the floor line
-set cc_left     [expr {$stack_x + 1.00}]
-set cc_centre_x [expr {$cc_left + $mim_edge + $cc_w / 2.0}]
-set cc_centre_y [expr {$floor_y + $mim_edge + $cc_l / 2.0}]
+# The follower is placed left of the first unit, whose drain ends the det
+# bus, and is turned so that its gate contact faces the bus on out_track.
+# Its source is on top with the out tap to the left, its drain below
+# drops to the vss rail.
+set follower_reach    [expr {[lindex $follower_s 0] + 0.15 + 0.31}]
+set follower_side     [expr {$follower_w / 2.0 + 0.31 - [lindex $follower_s 1]}]
+set unit_well_left    [expr {min(0.0, $pmos_origin_x - [lindex $pmos_s 0] - 0.15 - 0.31)}]
+set follower_origin_x [snap [expr {$unit_well_left - $well_gap - $follower_side}]]
+set follower_origin_y $out_track
+set det_x             [expr {$follower_origin_x - [lindex $follower_g 1]}]
+set follower_x        [expr {$follower_origin_x - [lindex $follower_s 1]}]
+set follower_top      [expr {$follower_origin_y + [lindex $follower_s 0]}]
+set follower_bottom   [expr {$follower_origin_y + [lindex $follower_d 0]}]
+set out_x             [expr {$follower_x - 0.65}]
+set follower_well     [list [expr {$out_x - 0.20 - 0.31}] [expr {$follower_origin_y - $follower_reach}] \
+                            [expr {$follower_origin_x + $follower_side}] \
+                            [expr {max($follower_origin_y + $follower_reach, $follower_top + 0.20 + 0.31)}]]
+
+# The vdet spine runs down left of the out column
+set spine_x     [expr {$out_x - 0.50}]
+
+# cell top from C_C, whose bottom plate sits on the floor line
 set top_y       [expr {$floor_y + 2.0 * $mim_edge + $cc_l}]
 
 # The decoupling capacitor fills the top left corner. It must stay clear of
@@ -265,15 +283,23 @@ if {$decap_bottom < $unit_height} {
     error "envdet_core: a decoupling capacitor $decap_l um long would cover the detector units"
 }
 
-# pgate reaches metal6 beside the current source, low enough for its strap
-# to enter the decoupling capacitor inside the MIM
+# pgate reaches metal6 just right of the decoupling capacitor, low enough
+# for its strap to enter the capacitor inside the MIM. The metal5 pad of the
+# stack keeps 0.21 um from the capacitor's bottom plate (M5.b).
+set pgate_stack_x  [snap [expr {$decap_right + 0.55}]]
 set pgate_stack_y  [snap [expr {$decap_mim_low + 0.82 + 0.08}]]
 
-# Current source right of the decoupling capacitor, its vdd tap row on top.
-# Its gate pad keeps metal1 spacing to the pgate stack below it.
+# C_C keeps the bottom plate spacing to the decoupling capacitor and the
+# 1.64 um TopMetal1 spacing to the pgate stack.
+set cc_left     [expr {max($stack_x + 1.00, $pgate_stack_x + 0.82 + 1.64 - $mim_edge, $decap_right + 0.30)}]
+set cc_centre_x [expr {$cc_left + $mim_edge + $cc_w / 2.0}]
+set cc_centre_y [expr {$floor_y + $mim_edge + $cc_l / 2.0}]
+
+# Current source above the follower with its drain on the out column and
+# its vdd tap row on top. Its well keeps the well gap to every other well.
 set source_reach    [expr {[lindex $source_s 0] + 0.15 + 0.31}]
-set source_origin_x [expr {$pgate_x + 0.10 - $source_reach}]
-set source_origin_y [snap [expr {max($pgate_stack_y + 0.75, $unit_height + $well_gap + 0.365)}]]
+set source_origin_x [expr {$out_x - [lindex $source_d 0]}]
+set source_origin_y [snap [expr {max($unit_height, [lindex $follower_well 3]) + $well_gap + 0.365}]]
 set source_c        [expr {$source_origin_y + [lindex $source_s 1]}]
 set source_gate_y   [expr {$source_origin_y + [lindex $source_g 1]}]
 set source_d_x      [expr {$source_origin_x + [lindex $source_d 0]}]
@@ -282,29 +308,8 @@ set source_tap_low  [expr {$source_c + $source_w / 2.0 + 0.35}]
 set source_tap_high [expr {$source_tap_low + $rail}]
 set source_well     [list [expr {$source_origin_x - $source_reach}] [expr {$source_origin_y - 0.365}] \
                           [expr {$source_origin_x + $source_reach}] [expr {$source_tap_high + 0.31}]]
-
-# Follower above the current source, in its own well with the out tap on
-# its left. Its gate sits on the det column.
-set out_x             [expr {$source_d_x - 0.45}]
-set follower_reach    [expr {[lindex $follower_s 0] + 0.15 + 0.31}]
-set follower_origin_x [expr {$out_x + 0.65 - [lindex $follower_d 0]}]
-set follower_origin_y [snap [expr {[lindex $source_well 3] + $well_gap + 0.365}]]
-set follower_c        [expr {$follower_origin_y + [lindex $follower_s 1]}]
-set follower_gate_y   [expr {$follower_origin_y + [lindex $follower_g 1]}]
-set follower_d_x      [expr {$follower_origin_x + [lindex $follower_d 0]}]
-set follower_s_x      [expr {$follower_origin_x + [lindex $follower_s 0]}]
-set follower_well     [list [expr {$out_x - 0.20 - 0.31}] [expr {$follower_origin_y - 0.365}] \
-                            [expr {$follower_origin_x + $follower_reach}] [expr {$follower_origin_y + 0.555}]]
-set det_x             $follower_origin_x
-set vss_stack_x       [expr {$follower_s_x + 0.70}]
-if {[lindex $follower_well 3] > $top_y} {
-    error "envdet_core: the follower well reaches [lindex $follower_well 3] um, above the cell top at $top_y um"
-}
-
-# The pgate strap keeps the 1.64 um TopMetal1 spacing to the plate of C_C
-set pgate_stack_x [expr {$det_x + 1.90}]
-if {$pgate_stack_x + 0.82 + 1.64 > $cc_left + $mim_edge} {
-    error "envdet_core: the pgate strap at $pgate_stack_x um comes too close to C_C"
+if {[lindex $source_well 3] > $top_y} {
+    error "envdet_core: the current source well reaches [lindex $source_well 3] um, above the cell top at $top_y um"
 }
 
 # ----------------------------------------------------------------------------
@@ -321,15 +326,20 @@ place $rb_cell       xm4 $rb_origin_x $rb2_origin_y
 place $cc_cell       xc1 $cc_centre_x $cc_centre_y
 place $decap_cell    xc2 [expr {($decap_left + $decap_right) / 2.0}] [expr {($decap_bottom + $top_y) / 2.0}]
 place $source_cell   xm3 $source_origin_x $source_origin_y
-place $follower_cell xm2 $follower_origin_x $follower_origin_y
+place $follower_cell xm2 $follower_origin_x $follower_origin_y 270
 
 # gn and gp buses
 rect m1 [expr {$gn_x - 0.40}] [expr {$gn_y - 0.08}] [expr {$stack_x + 0.10}] [expr {$gn_y + 0.08}]
 rect m1 [expr {$gp_x - 0.40}] [expr {$gp_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$gp_y + 0.08}]
 
-# det bus
-rect m2 [expr {min($dn_x, $dp_x) - 0.12}] [expr {$out_track - 0.12}] \
+# det bus from the follower gate to the last drain
+rect m2 [expr {$det_x - 0.12}] [expr {$out_track - 0.12}] \
         [expr {$last_x + max($dn_x, $dp_x) + 0.12}] [expr {$out_track + 0.12}]
+via metal1 metal2 $det_x $out_track
+
+# The gate pad grows toward the bus, away from the source and drain pads,
+# to reach the metal1 area (M1.d).
+rect m1 [expr {$det_x - 0.145}] [expr {$out_track - 0.105}] [expr {$det_x + 0.31}] [expr {$out_track + 0.105}]
 
 # gate net to R_B and up to the top plate of C_C
 rect m1 [expr {$stack_x - 0.13}] [expr {$rb_centre - 0.08}] [expr {$stack_x + 0.13}] $gn_y
@@ -340,7 +350,8 @@ rect m6 [expr {$stack_x - 0.82}] [expr {$gn_y - 0.82}] \
 # pgate net from the second R_B up its column to the gp bus and the stack
 rect m1 [expr {$stack_x - 0.13}] [expr {$rb2_centre - 0.08}] [expr {$pgate_x + 0.13}] [expr {$rb2_centre + 0.08}]
 rect m1 [expr {$pgate_x - 0.13}] [expr {$rb2_centre - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_stack_y + 0.08}]
-rect m1 $pgate_stack_x [expr {$pgate_stack_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_stack_y + 0.08}]
+rect m1 [expr {min($pgate_stack_x, $pgate_x) - 0.13}] [expr {$pgate_stack_y - 0.08}] \
+        [expr {max($pgate_stack_x, $pgate_x) + 0.13}] [expr {$pgate_stack_y + 0.08}]
 via metal1 metal6 $pgate_stack_x $pgate_stack_y
 rect m6 [expr {$decap_right - $mim_edge - 1.20}] [expr {$pgate_stack_y - 0.82}] \
         [expr {$pgate_stack_x + 0.82}] [expr {$pgate_stack_y + 0.82}]
@@ -363,12 +374,25 @@ via metal1 metal2 $rb_g_x $rb_g_y
 via metal1 metal2 $rb_g_x $rb2_g_y
 
 # vss from the tie row up to the bottom plate of the decoupling capacitor
-set vss_up_x $sn_x
-set vss_up_y [expr {$decap_bottom - 0.30}]
+# The column rises at the source of the last unit, right of the det bus,
+# and a metal5 strap reaches the plate where the row is wider than it.
+set vss_up_x [expr {$last_x + $sn_x}]
+set vss_up_y [expr {$decap_bottom + 0.30}]
 via metal1 metal3 $vss_up_x 0.15
 rect m3 [expr {$vss_up_x - 0.15}] 0.15 [expr {$vss_up_x + 0.15}] $vss_up_y
 via metal3 metal5 $vss_up_x $vss_up_y
-rect m5 [expr {$vss_up_x - 0.25}] [expr {$vss_up_y - 0.25}] [expr {$vss_up_x + 0.25}] [expr {$decap_bottom + 0.30}]
+rect m5 [expr {min($vss_up_x - 0.25, $decap_right - 0.50)}] [expr {$vss_up_y - 0.25}] \
+        [expr {$vss_up_x + 0.25}] [expr {$vss_up_y + 0.25}]
+
+# follower well and its out tap
+rect nwell {*}$follower_well
+rect nsd [expr {$out_x - 0.20}] [expr {$follower_top - 0.20}] [expr {$out_x + 0.20}] [expr {$follower_top + 0.20}]
+rect nsc [expr {$out_x - 0.08}] [expr {$follower_top - 0.08}] [expr {$out_x + 0.08}] [expr {$follower_top + 0.08}]
+
+# follower source to the tap, drain down to the vss rail
+rect m1 [expr {$out_x - 0.13}] [expr {$follower_top - 0.08}] [expr {$follower_x + 0.08}] [expr {$follower_top + 0.08}]
+rect m1 [expr {$follower_x - 0.10}] 0 [expr {$follower_x + 0.10}] [expr {$follower_bottom + 0.13}]
+rect m1 [expr {$follower_x - 0.10}] 0 0 $rail
 
 # current source well and vdd tap row
 rect nwell {*}$source_well
@@ -383,36 +407,17 @@ rect m1 [expr {$source_s_x - 0.13}] [expr {$source_c - 0.08}] [expr {$source_s_x
 rect m1 [expr {$source_origin_x - 0.40}] [expr {$source_gate_y - 0.08}] \
         [expr {$source_origin_x + 0.40}] [expr {$source_gate_y + 0.08}]
 
-# follower well and its out tap
-rect nwell {*}$follower_well
-rect nsd [expr {$out_x - 0.20}] [expr {$follower_c - 0.20}] [expr {$out_x + 0.20}] [expr {$follower_c + 0.20}]
-rect nsc [expr {$out_x - 0.08}] [expr {$follower_c - 0.08}] [expr {$out_x + 0.08}] [expr {$follower_c + 0.08}]
-
-# out column from the current source drain to the follower source and tap
-rect m1 [expr {$out_x - 0.13}] [expr {$source_c - 0.08}] [expr {$source_d_x + 0.13}] [expr {$source_c + 0.08}]
-rect m1 [expr {$out_x - 0.13}] [expr {$follower_c - 0.08}] [expr {$follower_d_x + 0.13}] [expr {$follower_c + 0.08}]
+# out column from the follower tap up to the current source drain
+via metal1 metal2 $out_x $follower_top
 via metal1 metal2 $out_x $source_c
-via metal1 metal2 $out_x $follower_c
-rect m2 [expr {$out_x - 0.12}] $source_c [expr {$out_x + 0.12}] $follower_c
-
-# det column from the bus to the follower gate
-set det_via_y [expr {$follower_gate_y - 0.15}]
-via metal2 metal3 $det_x $out_track
-rect m3 [expr {$det_x - 0.15}] $out_track [expr {$det_x + 0.15}] $det_via_y
-via metal1 metal3 $det_x $det_via_y
-rect m1 [expr {$det_x - 0.13}] [expr {$det_via_y - 0.10}] [expr {$det_x + 0.13}] [expr {$follower_gate_y + 0.08}]
-
-# follower drain to the bottom plate of the decoupling capacitor
-rect m1 [expr {$follower_s_x - 0.13}] [expr {$follower_c - 0.08}] [expr {$vss_stack_x + 0.13}] [expr {$follower_c + 0.08}]
-via metal1 metal5 $vss_stack_x $follower_c
-rect m5 [expr {$decap_right - $mim_edge}] [expr {$follower_c - 0.25}] \
-        [expr {$vss_stack_x + 0.25}] [expr {$follower_c + 0.25}]
+rect m1 [expr {$out_x - 0.145}] [expr {$source_c - 0.16}] [expr {$out_x + 0.145}] [expr {$source_c + 0.16}]
+rect m2 [expr {$out_x - 0.12}] $follower_top [expr {$out_x + 0.12}] $source_c
 
 # inner nets that the benches probe
 foreach {text layer x y} [list \
         gate  m1 $stack_x [expr {$rb_centre + 0.40}] \
         pgate m1 $pgate_x [expr {$rb_centre + 0.40}] \
-        det   m2 [expr {$dn_x + 0.50}] $out_track] {
+        det   m2 [expr {$dn_x - 0.50}] $out_track] {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $text c $layer
 }
@@ -420,7 +425,7 @@ foreach {text layer x y} [list \
 # ports
 set vdd_pin_y  [expr {($source_c + $source_w / 2.0 + $source_tap_low) / 2.0}]
 set vdet_pin_y [expr {($rb_g_y + $vdet_y) / 2.0}]
-set out_pin_y  [expr {($source_c + $follower_c) / 2.0}]
+set out_pin_y  [expr {($follower_top + $source_c) / 2.0}]
 rect m1 0.20 0.05 0.60 0.25
 rect m1 0.20 [expr {$vnw_rail + 0.05}] 0.60 [expr {$vnw_rail + 0.25}]
 rect m5 [expr {$cc_left + 0.10}] [expr {$cc_centre_y - 0.30}] [expr {$cc_left + 0.50}] [expr {$cc_centre_y + 0.30}]
