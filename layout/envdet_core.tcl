@@ -285,9 +285,14 @@ if {$decap_bottom < $unit_height} {
 
 # pgate reaches metal6 just right of the decoupling capacitor, low enough
 # for its strap to enter the capacitor inside the MIM. The metal5 pad of the
-# stack keeps 0.21 um from the capacitor's bottom plate (M5.b).
+# stack keeps 0.21 um from the capacitor's bottom plate (M5.b). A stack less
+# than 0.6 um from the pgate column would leave a metal1 notch beside it
+# (M1.b), so it moves onto the column or 0.6 um right of it.
 set pgate_stack_x  [snap [expr {$decap_right + 0.55}]]
 set pgate_stack_y  [snap [expr {$decap_mim_low + 0.82 + 0.08}]]
+if {abs($pgate_stack_x - $pgate_x) < 0.60} {
+    set pgate_stack_x [expr {$pgate_x >= $pgate_stack_x ? $pgate_x : $pgate_x + 0.60}]
+}
 
 # C_C keeps the bottom plate spacing to the decoupling capacitor and the
 # 1.64 um TopMetal1 spacing to the pgate stack.

@@ -38,7 +38,7 @@ The cell has the pins listed below, in the order of the subcircuit, each labelle
 
 The benches also probe the inner nets `gate`, `pgate` and `det`, which are labelled in the top cell, so that extraction keeps their names.
 
-The layout is 27.0 um wide and 12.7 um high. The detector row lies at the bottom left with both R_B under it, C_C takes the right half, and the decoupling capacitor lies at the top left, clear of the detector units that the replica in the bias cell has to match. The current source and the follower lie between the two capacitors, each in its own n-well.
+The layout is 30.2 um wide and 12.7 um high. The detector row lies at the bottom with both R_B under it, C_C takes the right half, and the decoupling capacitor lies at the top left, clear of the detector units that the replica in the bias cell has to match. The follower lies left of the row, where the `det` bus ends on its gate in metal2 about 2.4 um past the first drain and crosses no other net on the way. The current source lies above the follower, under the decoupling capacitor, and each has its own n-well.
 
 ## 3. Figures at the corners
 
