@@ -728,7 +728,7 @@ proc gain_study::run {arguments} {
         }
     }
     set table [dict get $options -table]
-    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -well [dict get $options -well] -below $below_mv -above $above_mv"
+    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -base [dict get $options -base] -well [dict get $options -well] -below $below_mv -above $above_mv"
     set header [expr {![file exists $table]}]
     if {!$header} {
         read_table $table

@@ -37,7 +37,7 @@ The table below gives one line for each finding.
      - A quarter-width replica sits 12.6 mV below the detector's V_S at ``fs_85``, so the chosen code lands where k is about 100 1/V.
      - high
      - The detector is four repeated instances of one unit inverter (``envdet_unit``), and the replica will be one more. The replica has its own width parameter, so the ``pmos_width_x3`` patch moves only the detector. A project check will hold the replica to detector difference within 2 mV at all 11 corners.
-     - Unit and four repeated instances: ``xschem/envdet_core.sch``, held to the layout by LVS. Replica check: not built yet (``pigtrim:cell:envdet_bias``).
+     - Unit and its repeated instances (one in the present sizing): ``xschem/envdet_core.sch``, held to the layout by LVS. Replica check: not built yet (``pigtrim:cell:envdet_bias``).
    * - R5
      - At ``ff_85`` a fit window 50 mV to 150 mV below the inverter's V_GS finds the PMOS in moderate inversion, so min A_V is 30 percent and A'_V 57 percent off.
      - high

@@ -409,4 +409,9 @@ test sizing-command {the sizing command writes a variant's file} -body {
     list [dict get $sizing detector_units] [dict get $sizing unit pmos_l]
 } -result {1 4.0}
 
+test current-deck {the current deck drives the well and ends on .end} -body {
+    set lines [split [gain_study::current_deck header.spice core.spice 0.17 0.3] \n]
+    list [lsearch -inline -glob $lines {vnw *}] [lindex $lines end] [llength [lsearch -all -glob $lines {*envdet_core}]]
+} -result {{vnw     vnw  0 0.3} .end 2}
+
 cleanupTests

@@ -24,27 +24,6 @@ C {lab_pin.sym} 180 100 0 1 {name=l0c lab=det}
 C {lab_pin.sym} 100 30 3 0 {name=l0d lab=vdet}
 C {lab_pin.sym} 130 30 3 0 {name=l0e lab=vnw}
 C {lab_pin.sym} 100 170 1 0 {name=l0f lab=vss}
-C {envdet_unit.sym} 300 100 0 0 {name=x2}
-C {lab_pin.sym} 220 80 0 0 {name=l1a lab=pgate}
-C {lab_pin.sym} 220 120 0 0 {name=l1b lab=gate}
-C {lab_pin.sym} 380 100 0 1 {name=l1c lab=det}
-C {lab_pin.sym} 300 30 3 0 {name=l1d lab=vdet}
-C {lab_pin.sym} 330 30 3 0 {name=l1e lab=vnw}
-C {lab_pin.sym} 300 170 1 0 {name=l1f lab=vss}
-C {envdet_unit.sym} 500 100 0 0 {name=x3}
-C {lab_pin.sym} 420 80 0 0 {name=l2a lab=pgate}
-C {lab_pin.sym} 420 120 0 0 {name=l2b lab=gate}
-C {lab_pin.sym} 580 100 0 1 {name=l2c lab=det}
-C {lab_pin.sym} 500 30 3 0 {name=l2d lab=vdet}
-C {lab_pin.sym} 530 30 3 0 {name=l2e lab=vnw}
-C {lab_pin.sym} 500 170 1 0 {name=l2f lab=vss}
-C {envdet_unit.sym} 700 100 0 0 {name=x4}
-C {lab_pin.sym} 620 80 0 0 {name=l3a lab=pgate}
-C {lab_pin.sym} 620 120 0 0 {name=l3b lab=gate}
-C {lab_pin.sym} 780 100 0 1 {name=l3c lab=det}
-C {lab_pin.sym} 700 30 3 0 {name=l3d lab=vdet}
-C {lab_pin.sym} 730 30 3 0 {name=l3e lab=vnw}
-C {lab_pin.sym} 700 170 1 0 {name=l3f lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1
 l=10u
 w=0.15u
