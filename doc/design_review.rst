@@ -22,7 +22,7 @@ The table below gives one line for each finding.
      - Transient k with a 100 MHz carrier, a 1 MHz tone and 5 mV of v_m stays far below the rows at every grid point (best 155 1/V at ``tt_27`` against 500, 57 1/V at ``ss_m20`` against 250), because the output cannot follow the carrier and the N and P curvatures cancel.
      - high
      - None within an inverter at 0.5 V and 1 uA. Pigtrim models the carrier-frequency k, and the transient study makes three recorded attempts (split carrier path with a follower, gain, n-well bias). The k_tran rows stay binding. ``envdet_core`` already brings the NMOS and PMOS gates out as separate nets joined by one strap, and the n-well out to its own tap, so that the attempts need no redrawn unit.
-     - The ``ktran`` bench at 11 corners on the extracted core, Pigtrim's carrier-frequency k against it at three corners, and the first attempt of the study (Transient study of the detector). The k_tran rows stand unmet in ``signoff/pending`` with their figures, and the second and third attempts are not built yet (``pigtrim:study:transient_k``).
+     - The ``ktran`` bench at 11 corners on the extracted core, Pigtrim's carrier-frequency k against it at three corners, and the three recorded attempts of the study (Transient study of the detector). The k_tran rows that stay unmet stand in ``signoff/pending`` with their best figures.
    * - R2
      - A sizing filter that needs every row met with margin keeps no candidate, because k_tran at ``ss_m20`` is near 10 1/V everywhere. Predicting k_tran by equation 20 instead passes every candidate and drives area to short channels.
      - high
@@ -112,12 +112,12 @@ The plan was revised after the built core had been measured: the carrier reaches
      - Forward well bias does not lift ``tt_27``. With the follower, k there equals the open-node figure, so the node pole lies above 1 MHz and k is set by the gain. Doubling the current also doubles the output conductance, so the well step from 45 nA to 97 nA gives 340 to 445 1/V, not 600.
      - high
      - The attempts are reordered: the follower in its own n-well first, then the gain from channel length and the coupling ratio of C_C, and the n-well bias last, acting only where the node pole lies below 1 MHz.
-     - The first attempt is the redrawn ``envdet_core`` with its ``ktran`` bench at 11 corners (Transient study of the detector, Section 3). The gain and well attempts are the second part of the study, not built yet (``pigtrim:study:transient_k``).
+     - The three attempts of the Transient study of the detector, Sections 4 to 7. The well scans show the fault: at ``tt_27`` the best forward-biased well gave -263.5 1/V against -256.8 1/V at ``vdet`` on the four-unit core (``bench/well_scan_base.csv``, ``bench/well_search.tcl search`` at commit 91b095e), and -389.6 1/V against -376.3 1/V on the one-unit core (``bench/well_scan.csv``, at commit c9ba5ad), while the cold corners gained several times over.
    * - R9
      - Tables extracted at V_BS of zero do not describe a forward-biased detector. At ``ss_m20`` the well at 0 V moves V_S from 182.9 mV to 232.8 mV, so the ``kdc`` bench would apply a V_B past both lobes and ``predict`` would miss V_S by 50 mV.
      - high
      - The PMOS tables and the shift table are extracted at the well voltage that the bias applies at each corner, and the core's well pin is driven at that voltage in ``predict``, ``kdc``, ``ladder`` and ``ktran``.
-     - The well pin ``vnw`` of the redrawn core, tied to ``vdet`` in every bench of this step. Extraction at the applied well voltage comes with the well bias of the second part of the study (``pigtrim:study:transient_k``).
+     - ``pigtrim extract`` takes the PMOS and shift tables at the well voltage of ``sizing/well.csv``, and ``core``, ``predict`` and ``ktran`` drive ``vnw`` at it. ``predict`` under ``signoff run`` (``make test``) holds V_S within 10 mV at every corner with the well driven (Prediction of the detector). With the tables taken at ``vdet`` instead (``pigtrim extract -well vdet``, then ``signoff run signoff/envdet.toml --only spec`` at commit 49d58f0, the four-unit core with the wells chosen from its scan), ``predict`` missed V_S at 9 of 11 corners, by up to 49.9 mV at ``ss_m20``, while the tables at the driven well kept every corner within 0.033 mV. The ``kdc`` and ``ladder`` benches are not built yet.
    * - R10
      - A code chosen on transient k alone can land where the DC k is zero or positive. The transient k peaks near V_S, where A'_V changes sign, and at ``ff_85`` the DC k falls below 250 1/V within about 0.6 mV of V_S.
      - high
