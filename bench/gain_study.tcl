@@ -5,7 +5,11 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project bench ktran_search.tcl]
-source [file join $project bench transient_table.tcl]
+# transient_table.tcl loads this file for its reader, so it is sourced only
+# when it is not loaded yet
+if {[info procs ::transient_table::bound] eq {}} {
+    source [file join $project bench transient_table.tcl]
+}
 
 namespace eval gain_study {
     variable below_mv      6
@@ -621,7 +625,7 @@ proc gain_study::search {builds spec corners folder jobs wells} {
             set place [file join $folder $name $corner]
             pigtrim::ngspice::prepare [file join $place current] [current_deck [file join $place header.spice] \
                 [dict get $build netlist] [expr {1e-3 * [dict get $picks $name $corner vb_mv]}] \
-                [pigtrim::well::voltage $wells $corner]]]
+                [pigtrim::well::voltage $wells $corner]]
             lappend folders [file join $place current]
         }
     }

@@ -201,14 +201,14 @@ test deck-split-gates {the hand deck holds the NMOS and PMOS gates apart at V_S}
         [regexp -all -line {^xunit[1-4] gate pgate det vdet vdet 0 envdet_unit$} $text] \
         [regexp -line {^xrb gate vdet vb 0 sg13_lv_nmos w=0.15u l=10.0u } $text] \
         [regexp -line {^let leak = i\(vhold\)$} $text]
-} -result {1 1 4 1 1}
+} -result {1 1 1 1 1}
 
 test deck-well {with a well the units' PMOS wells sit on vnw at its voltage} -body {
     set corner [pigtrim::spec::corner [pigtrim::spec::load [file join $cases spec.json]] sf_m20]
     set text [gate_offset::deck $corner [gate_offset::read_sizing [file join $root sizing hand.json]] NETLIST 0.21 0.3]
     list [regexp -line {^vnw vnw 0 0.3$} $text] \
         [regexp -all -line {^xunit[1-4] gate pgate det vdet vnw 0 envdet_unit$} $text]
-} -result {1 4}
+} -result {1 1}
 
 test well-missing-corner {a well table without the corner stops the hand deck before ngspice} -body {
     set folder [file join $root build tests gate_offset_well]
@@ -224,7 +224,7 @@ test well-missing-corner {a well table without the corner stops the hand deck be
 
 test sizing {the hand sizing of the project is taken} -body {
     dict get [gate_offset::read_sizing [file join $root sizing hand.json]] detector_units
-} -result 4
+} -result 1
 
 test sizing-units-text {text as the unit count is an error, never an endless deck} -body {
     gate_offset::read_sizing [file join $cases units_text.json]

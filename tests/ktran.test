@@ -513,10 +513,12 @@ test well-missing-corner {a well table without the corner stops the bench before
 
 # The whole bench at tt_27 on the schematic netlist of the core, with
 # a header of the search's own, at the V_B of the test table.
-test main-tt27 {the bench measures a negative k near 400 1/V on the schematic at tt_27} -setup {
+test main-tt27 {the bench measures a negative k near 490 1/V on the one-unit schematic at tt_27 with the well at vdet} -setup {
     set saved [array get ::env SIGNOFF_*]
     set saved_table $ktran::table
+    set saved_wells $ktran::wells
     set ktran::table [file join $cases good.csv]
+    set ktran::wells [file join $cases well_vdet.csv]
     set folder [file join $scratch main_tt_27]
     file delete -force $folder
     set spec [pigtrim::spec::load [file join $root build spec.json]]
@@ -526,11 +528,12 @@ test main-tt27 {the bench measures a negative k near 400 1/V on the schematic at
         SIGNOFF_NETLIST [file join $root build xschem envdet_core.spice]]
 } -body {
     set values [ktran::main {}]
-    list [dict keys $values] [expr {[dict get $values k_signed] > -450.0 && [dict get $values k_signed] < -350.0}] \
+    list [dict keys $values] [expr {[dict get $values k_signed] > -540.0 && [dict get $values k_signed] < -440.0}] \
         [expr {abs([dict get $values gate_mean_mv]) < 1.0}] [expr {[dict get $values pgate_ratio] < 0.1}] \
         [file exists [file join $folder ktran .spiceinit]]
 } -cleanup {
     set ktran::table $saved_table
+    set ktran::wells $saved_wells
     signoff_settings $saved
 } -match regexp -output {^k_abs = [0-9.]+\nk_signed = -[0-9.]+\n(\w+ = [-0-9.e+]+\n){19}$} \
     -result {^\{k_abs k_signed tone_mv tone_phase_deg tone2_mv drift_mv out_mean_mv shift_mv gate_mean_mv vb_mv coupling_ratio pgate_ratio carrier_peak_mv carrier_peak_error_pct carrier_mv carrier_error_pct carrier_index carrier_index_error_pct carrier_phase_deg envelope_phase_deg carrier_residual_pct\} 1 1 1 1$}
