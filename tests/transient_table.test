@@ -104,6 +104,12 @@ test gain-variants {each variant gives its sizes and its worst k over the bound}
         [regexp {\| l4 \| 89abcdef0123 \| 4 \| 4 \| 11.5 \| 529.59 \| 3.943 \| - \| 0.373 \|} $text]
 } -result {6 1 1 1}
 
+test gain-variants-order {the worst k over the bound does not depend on the order of the corners} -body {
+    set rows [lreverse [gain_study::read_table [file join $cases gain.csv]]]
+    set text [transient_table::gain_variants [transient_table::gain_groups $rows] $spec]
+    regexp {\| base \| 0123456789ab \| 4 \| 2 \| 11.5 \| 342.84 \| 3.758 \| - \| 0.103 \|} $text
+} -result 1
+
 test gain-k {every variant's k at every corner, a dash where it was not run} -body {
     set text [transient_table::gain_k $groups $spec {tt_27 ss_m20}]
     list [lindex [split $text \n] 0] \
@@ -162,6 +168,19 @@ test loop-order {the floor is the least and the ceiling the greatest in either c
     list [lrange [split [transient_table::loop $rows $spec {tt_27 ss_m20}] \n] 2 3] \
         [lrange [split [transient_table::loop $rows $spec {ss_m20 tt_27}] \n] 2 3]
 } -result {{{| Current floor (nA) | 9.62 | `ss_m20` |} {| Current ceiling (nA) | 58.05 | `tt_27` |}} {{| Current floor (nA) | 9.62 | `ss_m20` |} {| Current ceiling (nA) | 58.05 | `tt_27` |}}}
+
+# 1 mV inside vss and vdd counts as inside the range
+test loop-edges {a well 1 mV inside either supply is inside the range} -body {
+    set rows [well_search::read_scans [list [file join $cases scan_limited.csv]]]
+    set rows [lmap row $rows {
+        switch -- [dict get $row vnw_mv] {
+            1200.0 - 1200 { dict set row vnw_mv 1199 }
+            0.0 - 0 { dict set row vnw_mv 1 }
+        }
+        set row
+    }]
+    lindex [split [transient_table::loop $rows $spec {tt_27 ss_m20}] \n] end
+} -result {| Best well on vss or vdd | 0 of 2 | none |}
 
 test loop-limited {scans whose best wells all sit on vss or vdd set no target} -body {
     transient_table::loop [well_search::read_scans [list [file join $cases scan_limited.csv]]] $spec {tt_27 ss_m20}
