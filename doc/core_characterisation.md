@@ -4,14 +4,14 @@
 
 `envdet_core` is the detector of the `envdet` block. Its input `rfin` reaches the NMOS gates of the inverter (net `gate`) through the coupling capacitor C_C, and the pseudo-resistor R_B ties them to `vb`, so the DC input sits at `vb` apart from a small offset left by gate current. The PMOS gates (net `pgate`) have a second R_B to `vb` and a decoupling capacitor to `vss`, so at DC both gates sit at `vb` while the carrier reaches the NMOS gates alone. The decoupling capacitor is sized so that the carrier on `pgate` stays below a tenth of that on `gate`, and the `ktran` bench prints the ratio.
 
-The inverter is four repeated instances of the unit `envdet_unit`, whose NMOS and PMOS gates and PMOS n-well are separate ports. Their outputs are joined on the net `det`, which drives a PMOS source follower. The follower sits in its own n-well tied to its source `out`, and a PMOS current source from `vdd` supplies it with the gate on `pbias`, which the bias cell will drive. The n-well of the detector PMOS is the pin `vnw`. The sizes below are hand-chosen starting values from `sizing/hand.json`, and the sizing step of Pigtrim will replace them.
+The inverter is built of repeated instances of the unit `envdet_unit`, whose NMOS and PMOS gates and PMOS n-well are separate ports. The present sizing has one instance, the count that the gain study of the transient study led to. The outputs are joined on the net `det`, which drives a PMOS source follower. The follower sits in its own n-well tied to its source `out`, and a PMOS current source from `vdd` supplies it with the gate on `pbias`, which the bias cell will drive. The n-well of the detector PMOS is the pin `vnw`, which every bench drives at the voltage of `sizing/well.csv` for its corner until the bias cell drives it. The sizes below are hand-chosen starting values from `sizing/hand.json`, and the sizing step of Pigtrim will replace them.
 
 The devices of the cell are listed below.
 
 | Device | Kit device | Size | Connection |
 |---|---|---|---|
-| unit NMOS, four times | `sg13_lv_nmos` | W 0.3 um, L 2 um | gate on `gate`, drain on `det`, source on `vss` |
-| unit PMOS, four times | `sg13_lv_pmos` | W 0.3 um, L 2 um | gate on `pgate`, drain on `det`, source on `vdet`, n-well on `vnw` |
+| unit NMOS, one in each unit | `sg13_lv_nmos` | W 0.3 um, L 2 um | gate on `gate`, drain on `det`, source on `vss` |
+| unit PMOS, one in each unit | `sg13_lv_pmos` | W 0.3 um, L 2 um | gate on `pgate`, drain on `det`, source on `vdet`, n-well on `vnw` |
 | R_B of the NMOS gates | `sg13_lv_nmos` | W 0.15 um, L 10 um | between `gate` and `vb`, gate on `vdet` |
 | R_B of the PMOS gates | `sg13_lv_nmos` | W 0.15 um, L 10 um | between `pgate` and `vb`, gate on `vdet` |
 | C_C | `cap_cmim` | 11.5 um by 11.5 um, 200 fF typical | top plate on `gate`, bottom plate on `rfin` |
@@ -34,47 +34,47 @@ The cell has the pins listed below, in the order of the subcircuit, each labelle
 | `vb` | input | about 0.13 V to 0.21 V | DC bias of both gate nets |
 | `out` | output | Section 3 | follower output, at most 20 fF of load |
 | `pbias` | input | bias | gate of the follower's current source |
-| `vnw` | input | `vdet` in every bench so far | n-well of the detector PMOS |
+| `vnw` | input | the voltage of `sizing/well.csv` at each corner, from a bench source | n-well of the detector PMOS |
 
 The benches also probe the inner nets `gate`, `pgate` and `det`, which are labelled in the top cell, so that extraction keeps their names.
 
-The layout is 30.2 um wide and 12.7 um high. The detector row lies at the bottom with both R_B under it, C_C takes the right half, and the decoupling capacitor lies at the top left, clear of the detector units that the replica in the bias cell has to match. The follower lies left of the row, where the `det` bus ends on its gate in metal2 about 2.4 um past the first drain and crosses no other net on the way. The current source lies above the follower, under the decoupling capacitor, and each has its own n-well.
+The layout is 26.9 um wide and 12.7 um high with one unit. The detector row lies at the bottom with both R_B under it, C_C takes the right half, and the decoupling capacitor lies at the top left, clear of the detector units that the replica in the bias cell has to match. The follower lies left of the row, where the `det` bus ends on its gate in metal2 about 2.4 um past the first drain and crosses no other net on the way. The current source lies above the follower, under the decoupling capacitor, and each has its own n-well.
 
 ## 3. Figures at the corners
 
-The `core` bench (`bench/core.sp`) runs on the netlist that signoff extracts from the layout with wiring resistance and capacitance, at each of the 11 corners of the specification, with ngspice's default tolerances. `vnw` is tied to `vdet`, and `pbias` comes from a diode-connected PMOS of the current source's size carrying 20 nA from an ideal source, on a supply of its own. A coarse sweep of `vb` over the whole supply finds V_S, the value of `vb` at which `det` equals `vb`. A window of 20 mV on either side of V_S is then swept in steps of 0.02 mV. A_V and A'_V are the first and second numerical derivatives of `det` with respect to `vb` on that window, and each extreme is the vertex of the parabola through its three nearest points, given with the `vb` at which it lies. The solver's stopping error leaves spikes in the second derivative at coarser steps, so the window is also swept at 0.04 mV, and the change of each A'_V extreme between the two sweeps is given as a figure of its own. An extreme found on the edge of the window leaves its figures unprinted, so the rows fail. The current is drawn from `vdet` at V_S. The gate offset is the `gate` voltage minus `vb` at V_S.
+The `core` bench (`bench/core.sp`) runs on the netlist that signoff extracts from the layout with wiring resistance and capacitance, at each of the 11 corners of the specification, with ngspice's default tolerances. `vnw` is driven from a source of its own at the corner's voltage of `sizing/well.csv`, and `pbias` comes from a diode-connected PMOS of the current source's size carrying 20 nA from an ideal source, on a supply of its own. A coarse sweep of `vb` over the whole supply finds V_S, the value of `vb` at which `det` equals `vb`. A window of 20 mV on either side of V_S is then swept in steps of 0.02 mV. A_V and A'_V are the first and second numerical derivatives of `det` with respect to `vb` on that window, and each extreme is the vertex of the parabola through its three nearest points, given with the `vb` at which it lies. The solver's stopping error leaves spikes in the second derivative at coarser steps, so the window is also swept at 0.04 mV, and the change of each A'_V extreme between the two sweeps is given as a figure of its own. An extreme found on the edge of the window leaves its figures unprinted, so the rows fail. The current is drawn from `vdet` at V_S. The gate offset is the `gate` voltage minus `vb` at V_S.
 
 The table below gives the detector figures at every corner.
 
 | Corner | V_S (mV) | min A_V | at (mV) | min A'_V (1/V) | at (mV) | change (%) | max A'_V (1/V) | at (mV) | change (%) | I at V_S (nA) | gate offset (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_27` | 171.87 | -78.74 | 170.1 | -51266 | 169.0 | 0.12 | 55770 | 172.8 | 0.17 | 43.3 | 4.34 |
-| `tt_m20` | 179.49 | -102.29 | 177.9 | -104760 | 177.2 | 0.28 | 110845 | 180.5 | 0.42 | 12.2 | 3.26 |
-| `tt_85` | 162.01 | -60.60 | 160.3 | -24699 | 158.7 | 0.04 | 28618 | 162.6 | 0.07 | 132 | 6.70 |
-| `ss_m20` | 182.88 | -109.49 | 181.3 | -126761 | 180.7 | 0.38 | 120922 | 183.9 | 0.50 | 1.36 | 1.82 |
-| `ss_85` | 168.65 | -68.28 | 166.8 | -34442 | 165.6 | 0.06 | 34656 | 169.4 | 0.10 | 36.1 | 2.36 |
-| `ff_m20` | 177.93 | -79.93 | 176.5 | -53677 | 175.1 | 0.13 | 71122 | 179.0 | 0.26 | 91.6 | 6.90 |
-| `ff_85` | 157.12 | -52.67 | 155.6 | -16650 | 153.7 | 0.03 | 22189 | 157.3 | 0.06 | 385 | 19.40 |
-| `sf_m20` | 210.25 | -100.05 | 208.9 | -100362 | 208.2 | 0.28 | 106145 | 211.6 | 0.41 | 12.5 | 2.46 |
-| `sf_85` | 193.03 | -59.58 | 191.9 | -23903 | 190.2 | 0.05 | 27639 | 194.2 | 0.08 | 134 | 3.42 |
-| `fs_m20` | 151.10 | -104.18 | 149.2 | -108241 | 148.5 | 0.31 | 115435 | 151.7 | 0.43 | 12.5 | 5.06 |
-| `fs_85` | 133.28 | -61.40 | 131.1 | -25256 | 129.4 | 0.05 | 29471 | 133.2 | 0.08 | 132 | 13.12 |
+| `tt_27` | 180.34 | -76.13 | 178.7 | -47164 | 177.5 | 0.11 | 52413 | 181.4 | 0.18 | 14 | 4.36 |
+| `tt_m20` | 226.60 | -82.02 | 225.5 | -60635 | 224.4 | 0.16 | 73459 | 228.3 | 0.25 | 16.7 | 3.29 |
+| `tt_85` | 131.09 | -66.75 | 128.8 | -31508 | 127.4 | 0.06 | 34127 | 131.1 | 0.09 | 15.9 | 7.84 |
+| `ss_m20` | 232.75 | -98.82 | 231.6 | -100717 | 230.9 | 0.25 | 100954 | 234.4 | 0.43 | 2.34 | 2.45 |
+| `ss_85` | 197.93 | -62.59 | 196.6 | -27879 | 195.2 | 0.05 | 29758 | 199.2 | 0.08 | 18.8 | 2.27 |
+| `ff_m20` | 163.37 | -86.64 | 161.7 | -66024 | 160.5 | 0.17 | 84245 | 164.2 | 0.30 | 14.1 | 7.48 |
+| `ff_85` | 108.81 | -61.29 | 105.9 | -24518 | 104.2 | 0.05 | 29744 | 107.9 | 0.08 | 36.3 | 25.66 |
+| `sf_m20` | 257.75 | -80.39 | 257.1 | -58372 | 255.9 | 0.14 | 70526 | 259.9 | 0.24 | 17.4 | 2.58 |
+| `sf_85` | 161.92 | -65.42 | 160.1 | -30290 | 158.7 | 0.06 | 32740 | 162.5 | 0.09 | 16.3 | 4.11 |
+| `fs_m20` | 197.80 | -83.09 | 196.4 | -61785 | 195.3 | 0.16 | 75599 | 199.2 | 0.27 | 16.9 | 4.64 |
+| `fs_85` | 109.97 | -66.27 | 107.1 | -30618 | 105.6 | 0.06 | 33931 | 109.3 | 0.10 | 19.1 | 14.80 |
 
 The table below gives the follower and the PMOS gates at V_S: the level of `out`, the current drawn from `vdd`, and the offset of each gate net from `vb`.
 
 | Corner | V_S (mV) | out at V_S (mV) | I from vdd (nA) | gate offset (uV) | pgate offset (uV) |
 |---|---|---|---|---|---|
-| `tt_27` | 171.87 | 492.5 | 20.16 | 4.34 | 4.83 |
-| `tt_m20` | 179.49 | 536.4 | 20.15 | 3.26 | 3.50 |
-| `tt_85` | 162.01 | 430.5 | 20.17 | 6.70 | 7.77 |
-| `ss_m20` | 182.88 | 594.1 | 20.09 | 1.82 | 1.94 |
-| `ss_85` | 168.65 | 493.8 | 20.12 | 2.36 | 2.67 |
-| `ff_m20` | 177.93 | 472.5 | 20.23 | 6.90 | 7.74 |
-| `ff_85` | 157.12 | 361.1 | 20.24 | 19.40 | 22.90 |
-| `sf_m20` | 210.25 | 535.9 | 20.18 | 2.46 | 3.36 |
-| `sf_85` | 193.03 | 429.2 | 20.19 | 3.42 | 5.51 |
-| `fs_m20` | 151.10 | 535.3 | 20.13 | 5.06 | 5.17 |
-| `fs_85` | 133.28 | 430.2 | 20.16 | 13.12 | 13.83 |
+| `tt_27` | 180.34 | 500.9 | 20.16 | 4.36 | 4.50 |
+| `tt_m20` | 226.60 | 583.4 | 20.13 | 3.29 | 3.53 |
+| `tt_85` | 131.09 | 399.7 | 20.18 | 7.84 | 8.02 |
+| `ss_m20` | 232.75 | 643.9 | 20.06 | 2.45 | 2.64 |
+| `ss_85` | 197.93 | 523.0 | 20.11 | 2.27 | 2.40 |
+| `ff_m20` | 163.37 | 458.0 | 20.24 | 7.48 | 7.63 |
+| `ff_85` | 108.81 | 313.0 | 20.25 | 25.66 | 26.21 |
+| `sf_m20` | 257.75 | 583.3 | 20.16 | 2.58 | 3.83 |
+| `sf_85` | 161.92 | 398.2 | 20.20 | 4.11 | 4.47 |
+| `fs_m20` | 197.80 | 581.9 | 20.11 | 4.64 | 4.75 |
+| `fs_85` | 109.97 | 407.0 | 20.16 | 14.80 | 14.92 |
 
 These are characterisation figures, not rows of the specification. The project bounds three of them in every sign-off run: the gate offset below 1 mV (`core_gate_offset`), and the change of each A'_V extreme below 1 percent (`core_avp_min_convergence` and `core_avp_max_convergence`). The k rows need the trim code that Pigtrim will choose, so they stand in `signoff/pending`.
 
@@ -84,17 +84,17 @@ The table below gives R_B and the gate current into `gate` at each corner, from 
 
 | Corner | R_B (MOhm) | gate current (pA) | hand offset (uV) | bench offset (uV) |
 |---|---|---|---|---|
-| `tt_27` | 1.49 | 2.908 | 4.32 | 4.34 |
-| `tt_m20` | 1.73 | 1.866 | 3.24 | 3.26 |
-| `tt_85` | 1.38 | 4.850 | 6.68 | 6.70 |
-| `ss_m20` | 5.10 | 0.354 | 1.80 | 1.82 |
-| `ss_85` | 2.37 | 0.988 | 2.35 | 2.36 |
-| `ff_m20` | 0.91 | 7.545 | 6.87 | 6.90 |
-| `ff_85` | 0.93 | 20.783 | 19.36 | 19.40 |
-| `sf_m20` | 4.63 | 0.526 | 2.44 | 2.46 |
-| `sf_85` | 2.21 | 1.546 | 3.41 | 3.42 |
-| `fs_m20` | 0.96 | 5.252 | 5.04 | 5.06 |
-| `fs_85` | 0.98 | 13.368 | 13.09 | 13.12 |
+| `tt_27` | 1.60 | 2.697 | 4.32 | 4.36 |
+| `tt_m20` | 3.43 | 0.913 | 3.13 | 3.29 |
+| `tt_85` | 1.15 | 6.803 | 7.83 | 7.84 |
+| `ss_m20` | 20.50 | 0.114 | 2.33 | 2.45 |
+| `ss_85` | 3.18 | 0.697 | 2.21 | 2.27 |
+| `ff_m20` | 0.82 | 9.128 | 7.46 | 7.48 |
+| `ff_85` | 0.76 | 33.804 | 25.67 | 25.66 |
+| `sf_m20` | 16.40 | 0.126 | 2.06 | 2.58 |
+| `sf_85` | 1.72 | 2.385 | 4.11 | 4.11 |
+| `fs_m20` | 1.47 | 3.083 | 4.55 | 4.64 |
+| `fs_85` | 0.88 | 16.802 | 14.79 | 14.80 |
 
 The project row `core_gate_offset` holds the offset below 1 mV in every sign-off run. At `sf_m20` the bench figure is compared with the hand figure in CI (`make gate-offset`), and must agree in sign and within 20 percent. The R_B and C_C corner must stay at least 10 times below the 100 MHz carrier at `ff_85`, where R_B is least. With the R_B of the table and the best-case C_C it lies near 1 MHz.
 
