@@ -127,27 +127,17 @@ proc transient_table::tied {tied_path first corners first_path} {
 # ----------------------------------------------------------------------------
 
 # Variants of the gain study in the order of the table, each known by its
-# name and commit. A name that stands at more than one commit is shown with
-# its commit.
+# name and commit
 proc transient_table::gain_groups {rows} {
     set groups [dict create]
-    set names {}
     foreach row $rows {
         set key "[dict get $row variant]@[dict get $row commit]"
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create variant [dict get $row variant] commit [dict get $row commit] \
                 units [dict get $row units] length_um [dict get $row length_um] cc_um [dict get $row cc_um] \
                 area_um2 [dict get $row area_um2] det_ff [dict get $row det_ff] corners {}]
-            lappend names [dict get $row variant]
         }
         dict set groups $key corners [dict get $row corner] $row
-    }
-    dict for {key group} $groups {
-        set label [dict get $group variant]
-        if {[llength [lsearch -all -exact $names $label]] > 1} {
-            set label "$label@[dict get $group commit]"
-        }
-        dict set groups $key label $label
     }
     return $groups
 }
@@ -168,31 +158,56 @@ proc transient_table::gain_variants {groups spec} {
                 set worst $ratio
             }
         }
-        append text [format "| %s | %s | %d | %g | %g | %.2f | %.3f | %s | %.3f |\n" [dict get $group label] \
+        append text [format "| %s | %s | %d | %g | %g | %.2f | %.3f | %s | %.3f |\n" [dict get $group variant] \
             [dict get $group commit] [expr {int([dict get $group units])}] [dict get $group length_um] \
             [dict get $group cc_um] [dict get $group area_um2] [dict get $group det_ff] $current $worst]
     }
     return [string trimright $text]
 }
 
-# k of every variant at every corner, a dash where the variant was not run
+# k of every variant at every corner, one table for each commit, a dash
+# where a variant was not run at a corner
 proc transient_table::gain_k {groups spec corners} {
-    set labels [lmap key [dict keys $groups] {dict get $groups $key label}]
-    set text "| Corner | Bound (1/V) | [join $labels { | }] |\n"
-    append text "|---|---|[string repeat ---| [llength $labels]]\n"
-    foreach corner $corners {
-        set line [format "| `%s` | %g |" $corner [bound $spec $corner]]
-        dict for {key group} $groups {
-            if {[dict exists $group corners $corner]} {
-                set row [dict get $group corners $corner]
-                append line [format " %.1f%s |" [dict get $row k_signed] [expr {[dict get $row settled] ? "" : " (not settled)"}]]
-            } else {
-                append line " - |"
+    set commits {}
+    dict for {key group} $groups {
+        dict lappend commits [dict get $group commit] $key
+    }
+    set blocks {}
+    dict for {commit keys} $commits {
+        set wells {}
+        foreach key $keys {
+            dict for {corner row} [dict get $groups $key corners] {
+                lappend wells [dict get $row vnw_mv]
             }
         }
-        append text "$line\n"
+        set least [tcl::mathfunc::min {*}$wells]
+        set most [tcl::mathfunc::max {*}$wells]
+        if {$least == $most} {
+            set text [format "The run at commit %s, with the well at %g mV at every corner:\n\n" $commit $least]
+        } else {
+            set text [format "The run at commit %s, with the well from %g mV to %g mV as set for each corner:\n\n" \
+                $commit $least $most]
+        }
+        set names [lmap key $keys {dict get $groups $key variant}]
+        append text "| Corner | Bound (1/V) | [join $names { | }] |\n"
+        append text "|---|---|[string repeat ---| [llength $names]]\n"
+        foreach corner $corners {
+            set line [format "| `%s` | %g |" $corner [bound $spec $corner]]
+            foreach key $keys {
+                set group [dict get $groups $key]
+                if {[dict exists $group corners $corner]} {
+                    set row [dict get $group corners $corner]
+                    append line [format " %.1f%s |" [dict get $row k_signed] \
+                        [expr {[dict get $row settled] ? "" : " (not settled)"}]]
+                } else {
+                    append line " - |"
+                }
+            }
+            append text "$line\n"
+        }
+        lappend blocks [string trimright $text]
     }
-    return [string trimright $text]
+    return [join $blocks "\n\n"]
 }
 
 # ----------------------------------------------------------------------------

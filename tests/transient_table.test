@@ -89,9 +89,9 @@ test tied-first-missing {a first attempt without a corner of the tied table is a
 transient_table::load_readers
 set groups [transient_table::gain_groups [gain_study::read_table [file join $cases gain.csv]]]
 
-test gain-groups {a variant run at two commits is shown with each commit} -body {
-    lmap key [dict keys $groups] {dict get $groups $key label}
-} -result {base u1@0123456789ab u1@89abcdef0123 l4}
+test gain-groups {a variant run at two commits stands once for each commit} -body {
+    dict keys $groups
+} -result {base@0123456789ab u1@0123456789ab u1@89abcdef0123 l4@89abcdef0123}
 
 # base: 256.8 / 500 and 25.7 / 250, so 0.103 at ss_m20; u1 at the first
 # commit: 342.4 / 500 = 0.685 and 26.0 / 250 = 0.104, the least again at
@@ -100,7 +100,7 @@ test gain-variants {each variant gives its sizes and its worst k over the bound}
     set text [transient_table::gain_variants $groups $spec]
     list [llength [split $text \n]] \
         [regexp {\| base \| 0123456789ab \| 4 \| 2 \| 11.5 \| 342.84 \| 3.758 \| - \| 0.103 \|} $text] \
-        [regexp {\| u1@0123456789ab \| 0123456789ab \| 1 \| 2 \| 11.5 \| 300.00 \| 0.960 \| - \| 0.104 \|} $text] \
+        [regexp {\| u1 \| 0123456789ab \| 1 \| 2 \| 11.5 \| 300.00 \| 0.960 \| - \| 0.104 \|} $text] \
         [regexp {\| l4 \| 89abcdef0123 \| 4 \| 4 \| 11.5 \| 529.59 \| 3.943 \| - \| 0.373 \|} $text]
 } -result {6 1 1 1}
 
@@ -110,12 +110,25 @@ test gain-variants-order {the worst k over the bound does not depend on the orde
     regexp {\| base \| 0123456789ab \| 4 \| 2 \| 11.5 \| 342.84 \| 3.758 \| - \| 0.103 \|} $text
 } -result 1
 
-test gain-k {every variant's k at every corner, a dash where it was not run} -body {
+test gain-k {one table of k for each commit, a dash where a variant was not run} -body {
     set text [transient_table::gain_k $groups $spec {tt_27 ss_m20}]
-    list [lindex [split $text \n] 0] \
-        [regexp {\| `ss_m20` \| 250 \| -25.7 \| -26.0 \(not settled\) \| - \| - \|} $text] \
-        [regexp {\| `tt_27` \| 500 \| -256.8 \| -342.4 \| -400.1 \| -186.6 \|} $text]
-} -result {{| Corner | Bound (1/V) | base | u1@0123456789ab | u1@89abcdef0123 | l4 |} 1 1}
+    set lines [split $text \n]
+    list [lindex $lines 0] [lindex $lines 2] \
+        [regexp {\| `ss_m20` \| 250 \| -25.7 \| -26.0 \(not settled\) \|} $text] \
+        [regexp {The run at commit 89abcdef0123, with the well at 500 mV at every corner:\n\n\| Corner \| Bound \(1/V\) \| u1 \| l4 \|} $text] \
+        [regexp {\| `ss_m20` \| 250 \| - \| - \|} $text]
+} -result {{The run at commit 0123456789ab, with the well at 500 mV at every corner:} {| Corner | Bound (1/V) | base | u1 |} 1 1 1}
+
+test gain-k-wells {a run with wells set per corner gives their range} -body {
+    set rows [gain_study::read_table [file join $cases gain.csv]]
+    set rows [lmap row $rows {
+        if {[dict get $row corner] eq "ss_m20"} {
+            dict set row vnw_mv 0.0
+        }
+        set row
+    }]
+    lindex [split [transient_table::gain_k [transient_table::gain_groups $rows] $spec {tt_27 ss_m20}] \n] 0
+} -result {The run at commit 0123456789ab, with the well from 0 mV to 500 mV as set for each corner:}
 
 test gain-current {the current at ff_85 is given where the variant ran there} -body {
     set rows [gain_study::read_table [file join $cases gain.csv]]

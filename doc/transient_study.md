@@ -73,7 +73,7 @@ The next table sets it beside the core as first drawn, with its NMOS and PMOS ga
 
 ## 5. Attempt 2: the gain
 
-The second attempt changes the number of units, the channel length, the side of C_C and the wiring on `det`. `bench/gain_study.tcl run` builds each variant from a change to the four-unit sizing of attempt 1 (`sizing/attempt1.json`) in its own folder, runs signoff's DRC, LVS and extraction on it, and searches V_B in 1 mV steps from 4 mV below V_S to V_S with the `ktran` bench. Each run appends a block to `bench/gain_study.csv`, which names its command, its well table and its commit. The variants were drawn with the follower at the end of the unit row, which cut the wiring on `det` of four units from 3.76 fF to 2.98 fF. The table holds one run of seven variants with the wells of `sizing/well.csv` that the search of Section 7 chose for the one-unit core. Each variant is a change to the four-unit sizing, so `base` is the four-unit core. The current at `ff_85` is the detector's own, against its share of 450 nA, and the last column is the least ratio of |k| to its bound over the corners.
+The second attempt changes the number of units, the channel length, the side of C_C and the wiring on `det`. `bench/gain_study.tcl run` builds each variant from a change to the four-unit sizing of attempt 1 (`sizing/attempt1.json`) in its own folder, runs signoff's DRC, LVS and extraction on it, and searches V_B in 1 mV steps from 4 mV below V_S to V_S with the `ktran` bench. Each run appends a block to `bench/gain_study.csv`, which names its command, its well table and its commit. The variants were drawn with the follower at the end of the unit row, which cut the wiring on `det` of four units from 3.76 fF to 2.98 fF. The table holds two runs of the same seven variants: the first with the wells of `sizing/well.csv` that the search of Section 7 chose for the one-unit core, and the second with every well at `vdet`. The runs are told apart by their commits. The current at `ff_85` is the detector's own, against its share of 450 nA, and the last column is the least ratio of |k| to its bound over the corners.
 
 | Variant | Commit | Units | L (um) | C_C side (um) | Area (um2) | Wiring on det (fF) | Current at ff_85 (nA) | Worst k over bound |
 |---|---|---|---|---|---|---|---|---|
@@ -84,8 +84,17 @@ The second attempt changes the number of units, the channel length, the side of 
 | u1_l4 | b0dcd2679328-dirty | 1 | 4 | 11.5 | 316.17 | 0.748 | 22.36 | 0.530 |
 | u1_l1 | b0dcd2679328-dirty | 1 | 1 | 11.5 | 354.27 | 0.777 | 57.27 | 0.760 |
 | u1_cc20 | b0dcd2679328-dirty | 1 | 2 | 20 | 750.48 | 0.731 | 37.91 | 0.779 |
+| base | 4539d1e7f075 | 4 | 2 | 11.5 | 382.97 | 2.978 | 392.3 | 0.118 |
+| u2 | 4539d1e7f075 | 2 | 2 | 11.5 | 314.20 | 1.506 | 196.2 | 0.121 |
+| u1 | 4539d1e7f075 | 1 | 2 | 11.5 | 341.63 | 0.758 | 98.16 | 0.123 |
+| l4 | 4539d1e7f075 | 4 | 4 | 11.5 | 484.57 | 3.632 | 220.8 | 0.075 |
+| u1_l4 | 4539d1e7f075 | 1 | 4 | 11.5 | 316.17 | 0.748 | 55.29 | 0.093 |
+| u1_l1 | 4539d1e7f075 | 1 | 1 | 11.5 | 354.27 | 0.777 | 157.7 | 0.129 |
+| u1_cc20 | 4539d1e7f075 | 1 | 2 | 20 | 750.48 | 0.731 | 98.16 | 0.130 |
 
-The next table gives each variant's k at every corner.
+The next tables give each variant's k at every corner, one for each run. The first run was made from a working tree that differed from its commit only in the fix of the gain study's current deck, its test and the documents, so its commit carries the mark `-dirty`.
+
+The run at commit b0dcd2679328-dirty, with the well from 0 mV to 1200 mV as set for each corner:
 
 | Corner | Bound (1/V) | base | u2 | u1 | l4 | u1_l4 | u1_l1 | u1_cc20 |
 |---|---|---|---|---|---|---|---|---|
@@ -101,7 +110,25 @@ The next table gives each variant's k at every corner.
 | `fs_m20` | 250 | -368.4 | -459.0 | -523.0 | -281.0 | -460.2 | -504.3 | -539.2 |
 | `fs_85` | 250 | -235.1 | -277.2 | -307.0 | -174.5 | -282.0 | -279.5 | -314.7 |
 
+The run at commit 4539d1e7f075, with the well at 500 mV at every corner:
+
+| Corner | Bound (1/V) | base | u2 | u1 | l4 | u1_l4 | u1_l1 | u1_cc20 |
+|---|---|---|---|---|---|---|---|---|
+| `tt_27` | 500 | -275.7 | -334.5 | -376.3 | -191.0 | -297.2 | -380.1 | -390.7 |
+| `tt_m20` | 250 | -206.3 | -230.9 | -244.3 | -129.4 | -174.8 | -277.2 | -254.8 |
+| `tt_85` | 250 | -202.2 | -244.3 | -269.9 | -169.1 | -275.0 | -241.9 | -276.5 |
+| `ss_m20` | 250 | -29.4 | -30.4 | -30.7 | -18.8 | -23.2 | -32.3 | -32.4 |
+| `ss_85` | 250 | -185.5 | -219.1 | -242.2 | -126.3 | -181.5 | -257.8 | -255.5 |
+| `ff_m20` | 250 | -395.2 | -481.8 | -537.5 | -306.9 | -511.6 | -499.9 | -541.2 |
+| `ff_85` | 250 | -179.9 | -204.5 | -212.1 | -157.3 | -236.8 | -212.4 | -211.7 |
+| `sf_m20` | 250 | -202.9 | -228.4 | -242.6 | -130.7 | -174.6 | -270.8 | -257.8 |
+| `sf_85` | 250 | -183.4 | -225.6 | -254.0 | -158.5 | -257.7 | -230.5 | -265.0 |
+| `fs_m20` | 250 | -222.5 | -245.8 | -258.1 | -135.6 | -184.4 | -300.3 | -265.6 |
+| `fs_85` | 250 | -217.2 | -257.3 | -280.2 | -181.1 | -293.3 | -249.5 | -284.5 |
+
 With the wells of the drawn core, one unit gives a larger k than two or four at every corner, at a quarter of the current of four (37.91 nA against 151.2 nA at `ff_85`), because the capacitance of `det` falls with the unit count while the gain of the node stays. At `ss_m20` the gain is small (185.7 against 168.5 1/V), because there k follows the current density, which the unit count leaves unchanged. A channel of 4 um gains at `ff_85` (305.3 against 280.4 1/V) and loses at `tt_27` and at every cold corner, where its lower current density counts. A channel of 1 um lifts `ss_m20` to 209.6 1/V but drops `ff_85` to 247.2 1/V, below its bound. A C_C of 20 um by 20 um raises k by 2 to 7 percent at every corner through the coupling ratio, but it reaches neither unmet bound (404.6 1/V at `tt_27`, 194.7 1/V at `ss_m20`), it more than doubles the area of the core (750.48 against 341.63 um2), and it triples the capacitance that `rfin` must drive. The drawn core is therefore the one-unit variant with a C_C of 11.5 um by 11.5 um (`u1`).
+
+With every well at `vdet`, the one-unit variants of 1 um and 2 um lead again at `tt_27`, between 376.3 and 390.7 1/V. No variant reaches 250 1/V at `ff_85` (at most 236.8 1/V, one unit of 4 um) or more than 32.4 1/V at `ss_m20`, so the gain alone leaves both corners far from their bounds. The wells of Section 7 add more than any geometry, from 30.7 to 185.7 1/V at `ss_m20` and from 212.1 to 280.4 1/V at `ff_85` for the one-unit core. Every variant draws less than its share of 450 nA at `ff_85` in both runs, at most 392.3 nA (four units, well at `vdet`).
 
 ## 6. Attempt 3: the n-well bias
 
