@@ -128,7 +128,7 @@ The run at commit 4539d1e7f075, with the well at 500 mV at every corner:
 
 With the wells of the drawn core, one unit gives a larger k than two or four at every corner, at a quarter of the current of four (37.91 nA against 151.2 nA at `ff_85`), because the capacitance of `det` falls with the unit count while the gain of the node stays. At `ss_m20` the gain is small (185.7 against 168.5 1/V), because there k follows the current density, which the unit count leaves unchanged. A channel of 4 um gains at `ff_85` (305.3 against 280.4 1/V) and loses at `tt_27` and at every cold corner, where its lower current density counts. A channel of 1 um lifts `ss_m20` to 209.6 1/V but drops `ff_85` to 247.2 1/V, below its bound. A C_C of 20 um by 20 um raises k by 2 to 7 percent at every corner through the coupling ratio, but it reaches neither unmet bound (404.6 1/V at `tt_27`, 194.7 1/V at `ss_m20`), it more than doubles the area of the core (750.48 against 341.63 um2), and it triples the capacitance that `rfin` must drive. The drawn core is therefore the one-unit variant with a C_C of 11.5 um by 11.5 um (`u1`).
 
-With every well at `vdet`, the one-unit variants of 1 um and 2 um lead again at `tt_27`, between 376.3 and 390.7 1/V. No variant reaches 250 1/V at `ff_85` (at most 236.8 1/V, one unit of 4 um) or more than 32.4 1/V at `ss_m20`, so the gain alone leaves both corners far from their bounds. The wells of Section 7 add more than any geometry, from 30.7 to 185.7 1/V at `ss_m20` and from 212.1 to 280.4 1/V at `ff_85` for the one-unit core. Every variant draws less than its share of 450 nA at `ff_85` in both runs, at most 392.3 nA (four units, well at `vdet`).
+With every well at `vdet`, the one-unit variants of 1 um and 2 um lead again at `tt_27`, between 376.3 and 390.7 1/V. No variant reaches 250 1/V at `ff_85` (at most 236.8 1/V, one unit of 4 um) or more than 32.4 1/V at `ss_m20`, so the gain alone leaves both corners far from their bounds. The wells of Section 7 add more than any geometry, from 30.7 to 185.7 1/V at `ss_m20` and from 212.1 to 280.4 1/V at `ff_85` for the one-unit core. Every variant draws less than its share of 450 nA at `ff_85` in both runs, at most 392.3 nA (four units, well at `vdet`). In both runs the best V_B of `u1_l1` at `ss_m20` lay on the edge of the searched range, so its k there may be somewhat larger than the table gives.
 
 ## 6. Attempt 3: the n-well bias
 
