@@ -210,14 +210,14 @@ $(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json 
 
 # the records of the three attempts, each made by a search outside CI
 STUDY_TABLES  := bench/ktran_tied.csv bench/ktran_attempt1.csv bench/gain_study.csv \
-                 bench/well_scan_base.csv bench/well_scan_base_reverse.csv bench/well_scan.csv
+                 bench/well_scan_base.csv bench/well_scan_base_reverse.csv bench/well_scan.csv sizing/well.csv
 
 $(BUILD)/docs/transient_study.md: $(BUILD)/spec.json doc/transient_study.md.in $(BUILD)/signoff.txt \
                                   $(BUILD)/carrier/carrier.csv $(STUDY_TABLES)
 	mkdir -p $(@D)
 	tclsh bench/transient_table.tcl -runs $(BUILD)/signoff/envdet/spec/ktran -spec $(BUILD)/spec.json \
 	  -tied bench/ktran_tied.csv -first bench/ktran_attempt1.csv -gain bench/gain_study.csv \
-	  -base-scans bench/well_scan_base.csv,bench/well_scan_base_reverse.csv -scans bench/well_scan.csv \
+	  -base-scans bench/well_scan_base.csv,bench/well_scan_base_reverse.csv -scans bench/well_scan.csv -well sizing/well.csv \
 	  -carrier $(BUILD)/carrier/carrier.csv -template doc/transient_study.md.in -output $@
 
 doc-check: $(BUILT_DOCS)

@@ -214,9 +214,31 @@ proc transient_table::gain_k {groups spec corners} {
 # Attempt 3 and the drawn core's wells
 # ----------------------------------------------------------------------------
 
+# The scan's row at every corner's well of a well table, which must be one
+# that passed
+proc transient_table::applied {rows wells corners paths well_path} {
+    set chosen {}
+    foreach corner $corners {
+        set well_mv [expr {1e3 * [pigtrim::well::voltage $wells $corner]}]
+        foreach row $rows {
+            if {[dict get $row corner] eq $corner && [dict get $row vnw_mv] == $well_mv} {
+                dict set chosen $corner $row
+            }
+        }
+        if {![dict exists $chosen $corner]} {
+            error [format "transient table: %s give no row at %s with the well of %s at %g mV" \
+                [join $paths {, }] $corner $well_path $well_mv]
+        }
+        if {[dict get $chosen $corner faults] ne {}} {
+            error [format "transient table: the well of %s at %s (%g mV) passed no V_B in %s" \
+                $well_path $corner $well_mv [join $paths {, }]]
+        }
+    }
+    return $chosen
+}
+
 # The chosen well at every corner beside the same core with its well at vdet
-proc transient_table::wells {rows spec corners paths} {
-    set chosen [well_search::choose $rows $spec]
+proc transient_table::wells {rows chosen spec corners paths} {
     set text "| Corner | k, well at vdet (1/V) | Current, well at vdet (nA) | Well (mV) | Forward (mV) | k (1/V) | Bound (1/V) | Current (nA) | Well current (nA) |\n"
     append text "|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {
@@ -244,8 +266,7 @@ proc transient_table::wells {rows spec corners paths} {
 # values are the floor and the ceiling. Where the best well sits on vss or
 # vdd the loop is at its limit, and k there asks for more range than the
 # supplies give.
-proc transient_table::loop {rows spec corners} {
-    set chosen [well_search::choose $rows $spec]
+proc transient_table::loop {chosen spec corners} {
     set inside {}
     set limited {}
     set wells {}
@@ -333,6 +354,7 @@ proc transient_table::main {arguments} {
         -gain       {}
         -base-scans {}
         -scans      {}
+        -well       {}
         -template   {}
         -output     {}
     }]
@@ -351,15 +373,17 @@ proc transient_table::main {arguments} {
     set base_rows [well_search::read_scans $base_paths]
     set paths [split [dict get $options -scans] ,]
     set rows [well_search::read_scans $paths]
+    set well_path [dict get $options -well]
+    set chosen [applied $rows [pigtrim::well::read $well_path $spec] $corners $paths $well_path]
     set marks [dict create \
         @ATTEMPT@    [attempt $runs $spec $corners] \
         @FIRST@      [first_attempt $first $spec $corners $first_path] \
         @TIED@       [tied [dict get $options -tied] $first $corners $first_path] \
         @GAIN@       [gain_variants $groups $spec] \
         @GAIN_K@     [gain_k $groups $spec $corners] \
-        @BASE_WELLS@ [wells $base_rows $spec $corners $base_paths] \
-        @WELLS@      [wells $rows $spec $corners $paths] \
-        @LOOP@       [loop $rows $spec $corners] \
+        @BASE_WELLS@ [wells $base_rows [well_search::choose $base_rows $spec] $spec $corners $base_paths] \
+        @WELLS@      [wells $rows $chosen $spec $corners $paths] \
+        @LOOP@       [loop $chosen $spec $corners] \
         @MODEL@      [model [dict get $options -carrier] $runs]]
     set template_path [dict get $options -template]
     set template [pigtrim::spec::read_text $template_path]

@@ -145,22 +145,44 @@ set scan_paths [list [file join $cases scan.csv] [file join $cases scan_reverse.
 set scan_rows [well_search::read_scans $scan_paths]
 
 test wells {the chosen well stands beside the well at vdet} -body {
-    set text [transient_table::wells $scan_rows $spec {tt_27 ss_m20} $scan_paths]
+    set text [transient_table::wells $scan_rows [well_search::choose $scan_rows $spec] $spec {tt_27 ss_m20} $scan_paths]
     list [regexp {\| `tt_27` \| -256.8 \| 45.2 \| 400 \| 100 \| -263.5 \| 500 \| 58.05 \| 4.5e-05 \|} $text] \
         [regexp {\| `ss_m20` \| -25.7 \| 1.444 \| 0 \| 500 \| -148.9 \| 250 \| 9.62 \| -0.00038 \|} $text]
 } -result {1 1}
 
 test wells-no-vdet {a corner without a passing row at vdet is an error} -body {
     set path [file join $cases scan_no_vdet.csv]
-    transient_table::wells [well_search::read_scans [list $path]] $spec {tt_27 ss_m20} [list $path]
+    set rows [well_search::read_scans [list $path]]
+    transient_table::wells $rows [well_search::choose $rows $spec] $spec {tt_27 ss_m20} [list $path]
 } -returnCodes error -match glob -result {transient table: *scan_no_vdet.csv give no passing row at ss_m20 with the well at vdet}
 
 test wells-garbled {a garbled scan is an error that names the file} -body {
     well_search::read_scans [list [file join $root tests cases well_search nan.csv]]
 } -returnCodes error -match glob -result {*nan.csv*}
 
+proc applied {name} {
+    global cases spec scan_rows scan_paths
+    set path [file join $cases $name]
+    transient_table::applied $scan_rows [pigtrim::well::read $path $spec] {tt_27 ss_m20} $scan_paths $path
+}
+
+test applied {the well table picks its row of the scan at every corner} -body {
+    set chosen [applied well.csv]
+    list [dict get $chosen tt_27 vnw_mv] [dict get $chosen tt_27 k_signed] [dict get $chosen ss_m20 vnw_mv]
+} -result {400.0 -263.5 0.0}
+
+test applied-unscanned {a well that the scan never ran is an error} -body {
+    applied well_unscanned.csv
+} -returnCodes error -match glob -result {transient table: *scan.csv, *scan_reverse.csv give no row at ss_m20 with the well of *well_unscanned.csv at 100 mV}
+
+test applied-failed {a well whose row passed no V_B is an error} -body {
+    set path [file join $cases well_failed.csv]
+    set paths [list [file join $cases scan_no_vdet.csv]]
+    transient_table::applied [well_search::read_scans $paths] [pigtrim::well::read $path $spec] {tt_27 ss_m20} $paths $path
+} -returnCodes error -match glob -result {transient table: the well of *well_failed.csv at ss_m20 (500 mV) passed no V_B in *scan_no_vdet.csv}
+
 test loop {the best well inside the range sets the floor and the ceiling} -body {
-    transient_table::loop $scan_rows $spec {tt_27 ss_m20}
+    transient_table::loop [well_search::choose $scan_rows $spec] $spec {tt_27 ss_m20}
 } -result {| Quantity | Value | Corners |
 |---|---|---|
 | Current floor (nA) | 58.05 | `tt_27` |
@@ -178,8 +200,9 @@ test loop-order {the floor is the least and the ceiling the greatest in either c
         }
         set row
     }]
-    list [lrange [split [transient_table::loop $rows $spec {tt_27 ss_m20}] \n] 2 3] \
-        [lrange [split [transient_table::loop $rows $spec {ss_m20 tt_27}] \n] 2 3]
+    set chosen [well_search::choose $rows $spec]
+    list [lrange [split [transient_table::loop $chosen $spec {tt_27 ss_m20}] \n] 2 3] \
+        [lrange [split [transient_table::loop $chosen $spec {ss_m20 tt_27}] \n] 2 3]
 } -result {{{| Current floor (nA) | 9.62 | `ss_m20` |} {| Current ceiling (nA) | 58.05 | `tt_27` |}} {{| Current floor (nA) | 9.62 | `ss_m20` |} {| Current ceiling (nA) | 58.05 | `tt_27` |}}}
 
 # 1 mV inside vss and vdd counts as inside the range
@@ -192,11 +215,12 @@ test loop-edges {a well 1 mV inside either supply is inside the range} -body {
         }
         set row
     }]
-    lindex [split [transient_table::loop $rows $spec {tt_27 ss_m20}] \n] end
+    lindex [split [transient_table::loop [well_search::choose $rows $spec] $spec {tt_27 ss_m20}] \n] end
 } -result {| Best well on vss or vdd | 0 of 2 | none |}
 
 test loop-limited {scans whose best wells all sit on vss or vdd set no target} -body {
-    transient_table::loop [well_search::read_scans [list [file join $cases scan_limited.csv]]] $spec {tt_27 ss_m20}
+    set rows [well_search::read_scans [list [file join $cases scan_limited.csv]]]
+    transient_table::loop [well_search::choose $rows $spec] $spec {tt_27 ss_m20}
 } -returnCodes error -result {transient table: the best well lies on vss or vdd at every corner, so the scans set no current target}
 
 test model {Pigtrim's k stands beside the bench's with their ratio} -body {
@@ -248,7 +272,7 @@ proc write_document {template} {
     file delete $output
     set status [catch {transient_table::main [list -runs [logged_runs] -spec [file join $cases spec.json] \
         -tied [file join $cases tied.csv] -carrier [file join $cases carrier.csv] -first [file join $cases first.csv] \
-        -gain [file join $cases gain.csv] -base-scans [join $::scan_paths ,] -scans [file join $cases scan.csv] \
+        -gain [file join $cases gain.csv] -base-scans [join $::scan_paths ,] -scans [file join $cases scan.csv] -well [file join $cases well.csv] \
         -template [file join $cases $template] -output $output]} message]
     list $status $message [file exists $output] $output
 }

@@ -152,7 +152,7 @@ Forward bias lifts the cold corners several times over, because there k follows 
 
 ## 7. The drawn core's wells and the loop targets
 
-The drawn core of Section 3 was searched in the same way, with the reverse-biased well at the five hot corners and at `ff_m20` (`bench/well_scan.csv`, made by `tclsh bench/well_search.tcl search -netlist build/gain/u1/extracted/envdet_core.spice -reverse tt_85,ss_85,ff_85,sf_85,fs_85,ff_m20 -first -4 -last -1 -scan bench/well_scan.csv -table none` on the one-unit core, whose netlist is the one that `signoff extract` writes for the drawn layout). `tclsh bench/well_search.tcl choose` wrote `sizing/well.csv` from it. The table below gives the chosen well at every corner.
+The drawn core of Section 3 was searched in the same way, with the reverse-biased well at the five hot corners and at `ff_m20` (`bench/well_scan.csv`, made by `tclsh bench/well_search.tcl search -netlist build/gain/u1/extracted/envdet_core.spice -reverse tt_85,ss_85,ff_85,sf_85,fs_85,ff_m20 -first -4 -last -1 -scan bench/well_scan.csv -table none` on the one-unit core, whose netlist is the one that `signoff extract` writes for the drawn layout). `tclsh bench/well_search.tcl choose` wrote `sizing/well.csv` from it. The table below gives the scan's figures at the wells of `sizing/well.csv`, beside the same core with its well at `vdet`.
 
 | Corner | k, well at vdet (1/V) | Current, well at vdet (nA) | Well (mV) | Forward (mV) | k (1/V) | Bound (1/V) | Current (nA) | Well current (nA) |
 |---|---|---|---|---|---|---|---|---|
