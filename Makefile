@@ -75,9 +75,9 @@ solve: params
 # the predictions against single inverters at every length of the grid
 grid-study: $(BUILD)/study/grid.csv
 
-$(BUILD)/study/grid.csv: $(STUDY_PARAMS) bench/grid_study.tcl bench/core.sp bench/core.tcl bench/predict.tcl
+$(BUILD)/study/grid.csv: $(STUDY_PARAMS) study/grid_study.tcl bench/core.sp bench/core.tcl bench/predict.tcl
 	mkdir -p $(@D)
-	tclsh bench/grid_study.tcl -params $(BUILD)/study/params $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
+	tclsh study/grid_study.tcl -params $(BUILD)/study/params $(JOB_OPTION) > $(@D)/grid.log || { cat $(@D)/grid.log; exit 1; }
 
 # Pigtrim's carrier-frequency k on the extracted core at three corners,
 # beside the ktran bench's figures of the same V_B
@@ -169,7 +169,7 @@ gate-offset: $(BUILD)/spec.json $(BUILD)/sizing.json
 # the bench's k against ngspice's fourier and against half the carrier, on
 # the schematic at tt_27
 ktran-check: netlists $(BUILD)/spec.json
-	tclsh bench/ktran_search.tcl check
+	tclsh bench/ktran_check.tcl
 
 test: venv
 	$(MAKE) unit-tests
@@ -209,15 +209,15 @@ $(BUILD)/docs/core_characterisation.md: $(BUILD)/spec.json $(BUILD)/sizing.json 
 	  $(BUILD)/sizing.json $(BUILD)/xschem/envdet_core.spice doc/core_characterisation.md.in $@
 
 # the records of the three attempts, each made by a search outside CI
-STUDY_TABLES  := bench/ktran_tied.csv bench/ktran_attempt1.csv bench/gain_study.csv \
-                 bench/well_scan_base.csv bench/well_scan_base_reverse.csv bench/well_scan.csv sizing/well.csv
+STUDY_TABLES  := study/ktran_tied.csv study/ktran_attempt1.csv study/gain_study.csv \
+                 study/well_scan_base.csv study/well_scan_base_reverse.csv study/well_scan.csv sizing/well.csv
 
 $(BUILD)/docs/transient_study.md: $(BUILD)/spec.json doc/transient_study.md.in $(BUILD)/signoff.txt \
                                   $(BUILD)/carrier/carrier.csv $(STUDY_TABLES)
 	mkdir -p $(@D)
-	tclsh bench/transient_table.tcl -runs $(BUILD)/signoff/envdet/spec/ktran -spec $(BUILD)/spec.json \
-	  -tied bench/ktran_tied.csv -first bench/ktran_attempt1.csv -gain bench/gain_study.csv \
-	  -base-scans bench/well_scan_base.csv,bench/well_scan_base_reverse.csv -scans bench/well_scan.csv -well sizing/well.csv \
+	tclsh study/transient_table.tcl -runs $(BUILD)/signoff/envdet/spec/ktran -spec $(BUILD)/spec.json \
+	  -tied study/ktran_tied.csv -first study/ktran_attempt1.csv -gain study/gain_study.csv \
+	  -base-scans study/well_scan_base.csv,study/well_scan_base_reverse.csv -scans study/well_scan.csv -well sizing/well.csv \
 	  -carrier $(BUILD)/carrier/carrier.csv -template doc/transient_study.md.in -output $@
 
 doc-check: $(BUILT_DOCS)

@@ -79,7 +79,7 @@ The second reading worked five cases through the plan without simulation. Each c
      - The bench also starts from the forced zero-current state (PMOS gate at ``vdd``, NMOS gate at 0 V) with the supply already up, and with a 100 ms ramp, and reports the worst ``iref_na``.
      - Not built yet: ``envdet_bias`` and its ``reference`` bench (``pigtrim:cell:envdet_bias:startup_from_zero_current``).
    * - S3
-     - ``ktran`` leaves ``out`` open, so a row met there is missed once a comparator input is connected. A schematic transient of ``envdet_core`` at ``tt_27`` (V_B at the positive lobe, 172.8 mV) gave 78 1/V open and 38 1/V with 20 fF on ``out`` (``bench/load_probe.sp``, ngspice's fourier over the last period).
+     - ``ktran`` leaves ``out`` open, so a row met there is missed once a comparator input is connected. A schematic transient of ``envdet_core`` at ``tt_27`` (V_B at the positive lobe, 172.8 mV) gave 78 1/V open and 38 1/V with 20 fF on ``out`` (``study/load_probe.sp``, ngspice's fourier over the last period).
      - high
      - ``out`` gets a stated maximum load of 20 fF in the port table, and ``ktran`` connects that load from the first attempt of the study.
      - The ``ktran`` bench carries 20 fF on ``out`` at every corner (``bench/ktran.tcl``, ``tests/ktran.test``).
@@ -112,7 +112,7 @@ The plan was revised after the built core had been measured: the carrier reaches
      - Forward well bias does not lift ``tt_27``. With the follower, k there equals the open-node figure, so the node pole lies above 1 MHz and k is set by the gain. Doubling the current also doubles the output conductance, so the well step from 45 nA to 97 nA gives 340 to 445 1/V, not 600.
      - high
      - The attempts are reordered: the follower in its own n-well first, then the gain from channel length and the coupling ratio of C_C, and the n-well bias last, acting only where the node pole lies below 1 MHz.
-     - The three attempts of the Transient study of the detector, Sections 4 to 7. The well scans show the fault: at ``tt_27`` the best forward-biased well gave -263.5 1/V against -256.8 1/V at ``vdet`` on the four-unit core (``bench/well_scan_base.csv``, ``bench/well_search.tcl search`` at commit 91b095e), and -389.6 1/V against -376.3 1/V on the one-unit core (``bench/well_scan.csv``, at commit c9ba5ad), while the cold corners gained several times over.
+     - The three attempts of the Transient study of the detector, Sections 4 to 7. The well scans show the fault: at ``tt_27`` the best forward-biased well gave -263.5 1/V against -256.8 1/V at ``vdet`` on the four-unit core (``study/well_scan_base.csv``, ``study/well_search.tcl search`` at commit 91b095e), and -389.6 1/V against -376.3 1/V on the one-unit core (``study/well_scan.csv``, at commit c9ba5ad), while the cold corners gained several times over.
    * - R9
      - Tables extracted at V_BS of zero do not describe a forward-biased detector. At ``ss_m20`` the well at 0 V moves V_S from 182.9 mV to 232.8 mV, so the ``kdc`` bench would apply a V_B past both lobes and ``predict`` would miss V_S by 50 mV.
      - high

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases gain_study]
-source [file join $root bench gain_study.tcl]
+source [file join $root study gain_study.tcl]
 
 set scratch [file join $root build tests gain_study]
 file delete -force $scratch
@@ -67,7 +67,7 @@ test sizing-same-text {the base sizing is written back as the hand-chosen file} 
 
 test sizing-round-trip {a variant's sizing reads back with its changes} -body {
     set path [file join $scratch variant.json]
-    ktran_search::write $path [gain_study::sizing_text [gain_study::variant $base {units 1 length 4 cc 20} $lengths]]
+    ktran_check::write $path [gain_study::sizing_text [gain_study::variant $base {units 1 length 4 cc 20} $lengths]]
     set sizing [gain_study::read_sizing $path]
     list [dict get $sizing detector_units] [dict get $sizing unit nmos_l] [dict get $sizing unit pmos_l] \
         [dict get $sizing unit nmos_w] [dict get $sizing cc w] [dict get $sizing cc l] [dict get $sizing decap l]
@@ -305,7 +305,7 @@ test table-block {a run's block reads back as written} -body {
         wiring_ff 18.822 det_ff 0.964 corner ff_85 vnw_mv 1000 vs_mv 157.123 vb_mv 155.1 k_signed -250.25 settled 1 \
         current_na 98.123 commit 0123456789ab]
     set path [file join $scratch block.csv]
-    ktran_search::write $path [gain_study::block [list $row] "tclsh bench/gain_study.tcl run" 0123456789ab 1]
+    ktran_check::write $path [gain_study::block [list $row] "tclsh bench/gain_study.tcl run" 0123456789ab 1]
     set read [lindex [gain_study::read_table $path] 0]
     list [lindex [split [pigtrim::spec::read_text $path] \n] 0] [dict get $read units] [dict get $read vs_mv] \
         [dict get $read k_signed] [dict get $read current_na] [dict get $read vnw_mv]

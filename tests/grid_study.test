@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases grid_study]
-source [file join $root bench grid_study.tcl]
+source [file join $root study grid_study.tcl]
 
 set corner [dict create name tt_27 process tt temp 27.0 vdd 1.2 params [dict create vdet 0.5]]
 

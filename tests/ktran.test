@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases ktran]
-source [file join $root bench ktran_search.tcl]
+source [file join $root study ktran_search.tcl]
 
 set scratch [file join $root build tests ktran]
 file delete -force $scratch
@@ -523,7 +523,7 @@ test main-tt27 {the bench measures a negative k near 490 1/V on the one-unit sch
     file delete -force $folder
     set spec [pigtrim::spec::load [file join $root build spec.json]]
     set header [file join $folder header.spice]
-    ktran_search::write $header [ktran_search::header [pigtrim::spec::corner $spec tt_27]]
+    ktran_check::write $header [ktran_check::header [pigtrim::spec::corner $spec tt_27]]
     signoff_settings [list SIGNOFF_CORNER tt_27 SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
         SIGNOFF_NETLIST [file join $root build xschem envdet_core.spice]]
 } -body {
@@ -619,7 +619,7 @@ test header-ss {the corner header is signoff's, with worst-case passives} -setup
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) /kit
 } -body {
-    ktran_search::header [dict create name ss_m20 process ss temp -20.0 vdd 1.2 res wcs cap wcs params {vdet 0.5}]
+    ktran_check::header [dict create name ss_m20 process ss temp -20.0 vdd 1.2 res wcs cap wcs params {vdet 0.5}]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
 } -result {* ss_m20
@@ -640,7 +640,7 @@ test header-sf {a skewed corner takes typical passives and diodes} -setup {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) /kit
 } -body {
-    set text [ktran_search::header [dict create name sf_85 process sf temp 85.0 vdd 1.2 params {vdet 0.5}]]
+    set text [ktran_check::header [dict create name sf_85 process sf temp 85.0 vdd 1.2 params {vdet 0.5}]]
     lmap line [split [string trimright $text \n] \n] {lindex [regexp -all -inline {\S+} $line] end}
 } -cleanup {
     set ::env(PDK_ROOT) $saved
@@ -668,7 +668,7 @@ test search-well-missing-corner {a well table without a corner stops the search 
 test check-well-missing-corner {a well table without the corner stops the check before any run} -body {
     set folder [file join $scratch check_well]
     file delete -force $folder
-    list [catch {ktran_search::main [list check -spec [file join $root build spec.json] \
+    list [catch {ktran_check::check [list -spec [file join $root build spec.json] \
         -well [file join $root tests cases core_bench well_no_tt27.csv] -folder $folder]} message] $message \
         [file exists $folder]
 } -match glob -result {1 {pigtrim: corner tt_27 is not in *well_no_tt27.csv} 0}
@@ -685,7 +685,7 @@ test search-run {a failed point is reported and the others are kept} -body {
 
 test search-command {an unknown command is an error} -body {
     ktran_search::main {find}
-} -returnCodes error -result {ktran: the command is search or check, not 'find'}
+} -returnCodes error -result {ktran: the command is search, not 'find' (the check is bench/ktran_check.tcl)}
 
 test search-option {an unknown option is an error} -body {
     ktran_search::main {search -step 2}
@@ -697,53 +697,53 @@ test search-option {an unknown option is an error} -body {
 
 test fourier-good {the fundamentals of out, the envelope and both gates are read} -body {
     set log [file join $cases fourier_good.out]
-    list [ktran_search::fourier $log v(out) 1e6] [ktran_search::fourier $log envelope 1e6] \
-        [ktran_search::fourier $log v(xdut.gate) 1e8] [ktran_search::fourier $log v(xdut.pgate) 1e8]
+    list [ktran_check::fourier $log v(out) 1e6] [ktran_check::fourier $log envelope 1e6] \
+        [ktran_check::fourier $log v(xdut.gate) 1e8] [ktran_check::fourier $log v(xdut.pgate) 1e8]
 } -result {{0.00997447 131.662} {1.0 2.69727e-11} {0.00455835 0.138369} {2.57952e-5 55.8693}}
 
 test fourier-frequency {a fundamental at another frequency is an error} -body {
-    ktran_search::fourier [file join $cases fourier_good.out] v(out) 2e6
+    ktran_check::fourier [file join $cases fourier_good.out] v(out) 2e6
 } -returnCodes error -match glob -result {ktran: the fundamental of v(out) in *fourier_good.out lies at 1000000.0 Hz, not 2e6 Hz}
 
 test ngspice-figures {k, the gate mean and the gate ratio from ngspice's own output} -body {
-    set figures [ktran_search::ngspice_figures [file join $cases fourier_good.out] 5e-3]
+    set figures [ktran_check::ngspice_figures [file join $cases fourier_good.out] 5e-3]
     dict map {name value} $figures {format %.6g $value}
 } -result {k -398.979 pgate_ratio 0.00565889 gate_mean_mv 0.0802665}
 
 test ngspice-figures-positive {out in phase with the envelope gives a positive k} -body {
-    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_positive.out] 5e-3] k]
+    format %.2f [dict get [ktran_check::ngspice_figures [file join $cases fourier_positive.out] 5e-3] k]
 } -result 398.98
 
 test ngspice-figures-half {the same tone over half the carrier is four times k} -body {
-    format %.2f [dict get [ktran_search::ngspice_figures [file join $cases fourier_good.out] 2.5e-3] k]
+    format %.2f [dict get [ktran_check::ngspice_figures [file join $cases fourier_good.out] 2.5e-3] k]
 } -result -1595.92
 
 test fourier-missing-log {a missing log is an error} -body {
-    ktran_search::ngspice_figures [file join $cases absent.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases absent.out] 5e-3
 } -returnCodes error -match glob -result {pigtrim: cannot read *absent.out}
 
 test fourier-no-envelope {a log without the envelope's fourier is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_envelope.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_no_envelope.out] 5e-3
 } -returnCodes error -match glob -result {ktran: *fourier_no_envelope.out has no fourier analysis for envelope}
 
 test fourier-garbled {a garbled magnitude is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_garbled.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_garbled.out] 5e-3
 } -returnCodes error -match glob -result {pigtrim: fourier magnitude of v(out) in *fourier_garbled.out is '0.O0997447', not *}
 
 test fourier-no-fundamental {a fourier block without its fundamental is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_fundamental.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_no_fundamental.out] 5e-3
 } -returnCodes error -match glob -result {ktran: *fourier_no_fundamental.out has no fundamental in the fourier analysis of v(out)}
 
 test fourier-no-gate-mean {a log without the measured gate mean is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_no_gate_mean.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_no_gate_mean.out] 5e-3
 } -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_no_gate_mean.out, found 0}
 
 test fourier-garbled-gate-mean {a garbled gate mean is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_garbled_gate_mean.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_garbled_gate_mean.out] 5e-3
 } -returnCodes error -match glob -result {pigtrim: gate_mean_mv in *fourier_garbled_gate_mean.out is '8.02O645e-02', not a complete ngspice figure}
 
 test fourier-cut-short {a log cut short is an error} -body {
-    ktran_search::ngspice_figures [file join $cases fourier_cut_short.out] 5e-3
+    ktran_check::ngspice_figures [file join $cases fourier_cut_short.out] 5e-3
 } -returnCodes error -match glob -result {pigtrim: expected one line 'gate_mean_mv = number' in *fourier_cut_short.out, found 0}
 
 set full [dict replace $passing k_signed -400.0 k_abs 400.0 tone_mv 10.0 gate_mean_mv 0.08 pgate_ratio 0.0056]
@@ -751,43 +751,43 @@ set half [dict replace $full tone_mv 2.5]
 set second [dict create k -400.0 gate_mean_mv 0.08 pgate_ratio 0.0056]
 
 test check-agree {the same figures both ways have no fault} -body {
-    ktran_search::judge $full $half $second
+    ktran_check::judge $full $half $second
 } -result {}
 
 test check-inside {9.9 percent either way passes} -body {
-    list [ktran_search::judge $full [dict replace $half k_signed -360.4] \
+    list [ktran_check::judge $full [dict replace $half k_signed -360.4] \
             [dict create k -439.6 gate_mean_mv 0.08792 pgate_ratio 0.0050456]] \
-        [ktran_search::judge $full [dict replace $half k_signed -439.6] \
+        [ktran_check::judge $full [dict replace $half k_signed -439.6] \
             [dict create k -360.4 gate_mean_mv 0.07208 pgate_ratio 0.0061544]]
 } -result {{} {}}
 
 test check-past-above {10.1 percent above fails, figure by figure} -body {
-    ktran_search::judge $full [dict replace $half k_signed -440.4] \
+    ktran_check::judge $full [dict replace $half k_signed -440.4] \
         [dict create k -440.4 gate_mean_mv 0.08808 pgate_ratio 0.0061656]
 } -result {{k by fourier against the fit: -440.4 is 1.101 times -400} {k at half the carrier against the full: -440.4 is 1.101 times -400} {gate mean by meas against the bench: 0.08808 is 1.101 times 0.08} {pgate ratio by fourier against the fit: 0.006166 is 1.101 times 0.0056}}
 
 test check-past-below {10.1 percent below fails, figure by figure} -body {
-    ktran_search::judge $full [dict replace $half k_signed -359.6] \
+    ktran_check::judge $full [dict replace $half k_signed -359.6] \
         [dict create k -359.6 gate_mean_mv 0.07192 pgate_ratio 0.0050344]
 } -result {{k by fourier against the fit: -359.6 is 0.899 times -400} {k at half the carrier against the full: -359.6 is 0.899 times -400} {gate mean by meas against the bench: 0.07192 is 0.899 times 0.08} {pgate ratio by fourier against the fit: 0.005034 is 0.899 times 0.0056}}
 
 test check-double {a factor of two either way fails} -body {
-    list [llength [ktran_search::judge $full $half [dict replace $second k -800.0]]] \
-        [llength [ktran_search::judge $full $half [dict replace $second k -200.0]]] \
-        [llength [ktran_search::judge $full [dict replace $half k_signed -800.0] $second]] \
-        [llength [ktran_search::judge $full [dict replace $half k_signed -200.0] $second]]
+    list [llength [ktran_check::judge $full $half [dict replace $second k -800.0]]] \
+        [llength [ktran_check::judge $full $half [dict replace $second k -200.0]]] \
+        [llength [ktran_check::judge $full [dict replace $half k_signed -800.0] $second]] \
+        [llength [ktran_check::judge $full [dict replace $half k_signed -200.0] $second]]
 } -result {1 1 1 1}
 
 test check-sign {a k or gate mean of the other sign fails} -body {
-    ktran_search::judge $full $half [dict replace $second k 400.0 gate_mean_mv -0.08]
+    ktran_check::judge $full $half [dict replace $second k 400.0 gate_mean_mv -0.08]
 } -result {{k by fourier against the fit: -400 and 400 differ in sign} {gate mean by meas against the bench: 0.08 and -0.08 differ in sign}}
 
 test check-zero {a zero reference fails} -body {
-    ktran_search::agree test 0.0 0.0
+    ktran_check::agree test 0.0 0.0
 } -result {{test: 0 and 0 differ in sign}}
 
 test check-bench-fault {a fault of the bench in the half run fails the check} -body {
-    ktran_search::judge $full [dict replace $half gate_mean_mv 1.5] [dict replace $second gate_mean_mv 0.08]
+    ktran_check::judge $full [dict replace $half gate_mean_mv 1.5] [dict replace $second gate_mean_mv 0.08]
 } -result {{half carrier: gate mean is 1.5 mV from vb, beyond 1 mV}}
 
 # the waveform cases are some megabytes each

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases tied_core]
-source [file join $root bench tied_core.tcl]
+source [file join $root study tied_core.tcl]
 
 test ports {the old core gets the redrawn ports and its two aliases} -body {
     set text [tied_core [pigtrim::spec::read_text [file join $cases old.spice]] old.spice]
@@ -26,7 +26,7 @@ test twice {two old subcircuit lines are refused} -body {
 test no-output-on-error {a refused netlist writes no output} -body {
     set output [file join [temporaryDirectory] tied_out.spice]
     file delete $output
-    list [catch {exec tclsh [file join $root bench tied_core.tcl] [file join $cases redrawn.spice] $output 2>@1}] \
+    list [catch {exec tclsh [file join $root study tied_core.tcl] [file join $cases redrawn.spice] $output 2>@1}] \
         [file exists $output]
 } -result {1 0}
 

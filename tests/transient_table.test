@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases transient_table]
-source [file join $root bench transient_table.tcl]
+source [file join $root study transient_table.tcl]
 
 set runs [file join $cases runs]
 set spec [pigtrim::spec::load [file join $cases spec.json]]

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases well_search]
-source [file join $root bench well_search.tcl]
+source [file join $root study well_search.tcl]
 
 set spec [pigtrim::spec::load [file join $root tests cases input spec.json]]
 set corner [dict create name tt_27 process tt temp 27 vdd 1.2 params [dict create vdet 0.5]]
@@ -239,7 +239,7 @@ test scan-round-trip {rows written as scan lines read back the same} -body {
         [dict merge [row ff_85 0 {}] {vb_mv {} detector_na {} well_na {} faults {out drifts, slowly}}]]
     set path [file join [makeDirectory well_search_round] scan.csv]
     set lines [list "# test" [join $well_search::scan_columns ,] {*}[lmap row $rows {well_search::scan_line $row}]]
-    ktran_search::write $path "[join $lines \n]\n"
+    ktran_check::write $path "[join $lines \n]\n"
     set read [well_search::read_scan $path]
     list [dict get [lindex $read 0] k_signed] [dict get [lindex $read 0] forward_mv] [dict get [lindex $read 1] faults]
 } -result {-256.8 0.0 {out drifts; slowly}}
@@ -247,7 +247,7 @@ test scan-round-trip {rows written as scan lines read back the same} -body {
 test table-round-trip {the table of a choice reads back through the well reader} -body {
     set rows [list [row tt_27 300 -300.0] [row ff_85 500 -170.0]]
     set path [file join [makeDirectory well_search_table] well.csv]
-    ktran_search::write $path [well_search::table_text [well_search::choose $rows $spec] "made by a test"]
+    ktran_check::write $path [well_search::table_text [well_search::choose $rows $spec] "made by a test"]
     list [pigtrim::well::read $path $spec] [lindex [split [pigtrim::spec::read_text $path] \n] 0]
 } -result {{tt_27 0.3 ff_85 0.5} {# made by a test}}
 
@@ -256,7 +256,7 @@ test choose-command {choose writes the table of a scan and names the scan's run}
     well_search::main [list choose -spec [file join $root tests cases input spec.json] \
         -scan [file join $cases good.csv] -table $path]
     list [pigtrim::well::read $path $spec] \
-        [string match "# chosen by 'tclsh bench/well_search.tcl choose' from *good.csv test input of the well scan reader" \
+        [string match "# chosen by 'tclsh study/well_search.tcl choose' from *good.csv test input of the well scan reader" \
             [lindex [split [pigtrim::spec::read_text $path] \n] 0]]
 } -match glob -output {*wrote *well.csv*worst corner ff_85, k -173.7 1/V*} -result {{tt_27 0.5 ff_85 0.5} 1}
 

@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 * Run from build/ after make netlists, with the kit's .spiceinit copied there:
-*   cd build && PDK=ihp-sg13g2 ngspice -b ../bench/load_probe.sp
+*   cd build && PDK=ihp-sg13g2 ngspice -b ../study/load_probe.sp
 * k is the 1 MHz magnitude that fourier prints for out, over vm squared
 * (25e-6 V^2).
 

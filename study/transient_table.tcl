@@ -5,7 +5,7 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project bench gate_offset.tcl]
-source [file join $project bench well_search.tcl]
+source [file join $project study well_search.tcl]
 source [file join $project pigtrim extract.tcl]
 
 namespace eval transient_table {
@@ -339,7 +339,7 @@ proc transient_table::model {carrier_path runs {log_name command.log}} {
 # sources this file for its bounds
 proc transient_table::load_readers {} {
     if {[info procs ::gain_study::read_table] eq {}} {
-        uplevel #0 [list source [file join $::project bench gain_study.tcl]]
+        uplevel #0 [list source [file join $::project study gain_study.tcl]]
     }
 }
 

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project bench ktran_search.tcl]
+source [file join $project study ktran_search.tcl]
 
 namespace eval well_search {
     variable step_mv        100
@@ -376,7 +376,7 @@ proc well_search::search {arguments} {
         -spec    build/spec.json
         -netlist build/extracted/envdet_core.spice
         -folder  build/well_search
-        -scan    bench/well_scan.csv
+        -scan    study/well_scan.csv
         -table   sizing/well.csv
         -corners all
         -reverse ff_85
@@ -415,7 +415,7 @@ proc well_search::search {arguments} {
     foreach name $names {
         set corner [pigtrim::spec::corner $spec $name]
         set header [file join $folder $name header.spice]
-        ktran_search::write $header [ktran_search::header $corner]
+        ktran_check::write $header [ktran_check::header $corner]
         foreach well_mv [wells $corner $reverse $lowest] {
             set run [file join $folder $name well_$well_mv sweep]
             pigtrim::ngspice::prepare $run [sweep_deck $header $netlist [dict get $corner params vdet] \
@@ -494,14 +494,14 @@ proc well_search::search {arguments} {
         }
         lappend rows $row
     }
-    ktran_search::write [file join $folder points.csv] "[join $point_lines \n]\n"
+    ktran_check::write [file join $folder points.csv] "[join $point_lines \n]\n"
 
-    set command "tclsh bench/well_search.tcl search -netlist [dict get $options -netlist] -corners [dict get $options -corners] -reverse [dict get $options -reverse] -lowest $lowest -first $first_mv -last $last_mv"
+    set command "tclsh study/well_search.tcl search -netlist [dict get $options -netlist] -corners [dict get $options -corners] -reverse [dict get $options -reverse] -lowest $lowest -first $first_mv -last $last_mv"
     set lines [list "# made by '$command' at commit $commit" [join $well_search::scan_columns ,]]
     foreach row $rows {
         lappend lines [scan_line $row]
     }
-    ktran_search::write [dict get $options -scan] "[join $lines \n]\n"
+    ktran_check::write [dict get $options -scan] "[join $lines \n]\n"
     puts "well search: wrote [dict get $options -scan]"
     if {[dict get $options -table] ne "none"} {
         write_choice [dict get $options -scan] [dict get $options -table] $spec
@@ -535,7 +535,7 @@ proc well_search::write_choice {scans table spec} {
     foreach path $paths {
         lappend sources "$path [string trimleft [lindex [split [pigtrim::spec::read_text $path] \n] 0] {# }]"
     }
-    ktran_search::write $table [table_text $chosen "chosen by 'tclsh bench/well_search.tcl choose' from [join $sources {; }]"]
+    ktran_check::write $table [table_text $chosen "chosen by 'tclsh study/well_search.tcl choose' from [join $sources {; }]"]
     pigtrim::well::read $table $spec
     puts "well search: wrote $table"
     puts [summary $rows $chosen $spec]
@@ -544,7 +544,7 @@ proc well_search::write_choice {scans table spec} {
 proc well_search::choose_command {arguments} {
     set options [pigtrim::spec::options "well choose" $arguments {
         -spec  build/spec.json
-        -scan  bench/well_scan.csv
+        -scan  study/well_scan.csv
         -table sizing/well.csv
     }]
     write_choice [dict get $options -scan] [dict get $options -table] [pigtrim::spec::load [dict get $options -spec]]

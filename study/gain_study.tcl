@@ -4,11 +4,11 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project bench ktran_search.tcl]
+source [file join $project study ktran_search.tcl]
 # transient_table.tcl loads this file for its reader, so it is sourced only
 # when it is not loaded yet
 if {[info procs ::transient_table::bound] eq {}} {
-    source [file join $project bench transient_table.tcl]
+    source [file join $project study transient_table.tcl]
 }
 
 namespace eval gain_study {
@@ -469,8 +469,8 @@ proc gain_study::build {name sizing schematic folder} {
     global project
     file delete -force $folder
     file mkdir [file join $folder xschem]
-    ktran_search::write [file join $folder sizing.json] [sizing_text $sizing]
-    ktran_search::write [file join $folder xschem envdet_core.spice] \
+    ktran_check::write [file join $folder sizing.json] [sizing_text $sizing]
+    ktran_check::write [file join $folder xschem envdet_core.spice] \
         [netlist [pigtrim::spec::read_text $schematic] $sizing $schematic]
 
     # layout
@@ -488,7 +488,7 @@ proc gain_study::build {name sizing schematic folder} {
 
     # drawn checks, then the netlist that the bench characterises
     set configuration [file join $folder gain.toml]
-    ktran_search::write $configuration [configuration $name $folder]
+    ktran_check::write $configuration [configuration $name $folder]
     set relative [relative $configuration]
     catch {exec signoff run $relative --only drc,lvs,pex > [file join $folder signoff.txt] 2>@1}
     set figures [report_figures [file join $project build signoff gain-$name report.json] envdet_core]
@@ -544,7 +544,7 @@ proc gain_study::search {builds spec corners folder jobs wells} {
         foreach corner $corners {
             set place [file join $folder $name $corner]
             set details [pigtrim::spec::corner $spec $corner]
-            ktran_search::write [file join $place header.spice] [ktran_search::header $details]
+            ktran_check::write [file join $place header.spice] [ktran_check::header $details]
             pigtrim::ngspice::prepare [file join $place vs] [ktran_search::vs_deck [file join $place header.spice] \
                 [dict get $build netlist] [dict get $details params vdet] [pigtrim::well::voltage $wells $corner]]
             lappend folders [file join $place vs]
@@ -615,7 +615,7 @@ proc gain_study::search {builds spec corners folder jobs wells} {
             }
             dict set picks $name $corner [dict merge $best [dict create vs_mv [dict get $vs $name $corner]]]
         }
-        ktran_search::write [file join $folder $name scan.csv] "[join $scan \n]\n"
+        ktran_check::write [file join $folder $name scan.csv] "[join $scan \n]\n"
     }
 
     # detector current at each chosen V_B
@@ -685,7 +685,7 @@ proc gain_study::run {arguments} {
         -spec     build/spec.json
         -netlist  build/xschem/envdet_core.spice
         -folder   build/gain
-        -table    bench/gain_study.csv
+        -table    study/gain_study.csv
         -well     sizing/well.csv
         -below    6
         -above    1
@@ -732,7 +732,7 @@ proc gain_study::run {arguments} {
         }
     }
     set table [dict get $options -table]
-    set command "tclsh bench/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -base [dict get $options -base] -well [dict get $options -well] -below $below_mv -above $above_mv"
+    set command "tclsh study/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -base [dict get $options -base] -well [dict get $options -well] -below $below_mv -above $above_mv"
     set header [expr {![file exists $table]}]
     if {!$header} {
         read_table $table
@@ -768,7 +768,7 @@ proc gain_study::pick {arguments} {
     variable rank_corners
     set options [pigtrim::spec::options "gain study" $arguments {
         -spec  build/spec.json
-        -table bench/gain_study.csv
+        -table study/gain_study.csv
     }]
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set groups [candidates [read_table [dict get $options -table]]]
@@ -791,7 +791,7 @@ proc gain_study::sizing {arguments} {
     if {[dict get $options -out] eq {}} {
         puts -nonewline $text
     } else {
-        ktran_search::write [dict get $options -out] $text
+        ktran_check::write [dict get $options -out] $text
     }
 }
 

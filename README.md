@@ -4,7 +4,7 @@ Pigtrim sizes the front end of a wake-up receiver on IHP SG13G2 and proves the r
 
 ## 1. Status
 
-Pigtrim fits the subthreshold parameters of the kit's devices at all 11 corners, with a table of the shift of V_GS against V_DS beside each Table I (`pigtrim extract`, tables in `build/params`). It solves equation 12 with that shift and gives the paper's equations 12 to 20 beside it (`pigtrim solve`, with `pigtrim paper` on the paper's own Table I). A Python program solves both forms independently (`make crosscheck`). The `predict` bench holds Pigtrim's V_S, gain and curvature against the extracted core at every corner, and `make grid-study` holds them against single inverters at every channel length of the sizing grid. The detector core `envdet_core` is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. It holds one unit inverter (the count is a sizing parameter), the coupling capacitor C_C on the NMOS gates with its pseudo-resistor R_B, a second R_B and a decoupling capacitor on the PMOS gates, and a PMOS source follower that drives `out`. Its sizes are hand-chosen values that the transient study led to (sizing/hand.json). The n-well of the detector PMOS is driven at each corner from a bench source at the voltage of `sizing/well.csv`, which the study chose, until the bias cell drives it. The transient study of the detector records the three attempts at the carrier-frequency k, the gain study (`bench/gain_study.tcl`) and the n-well search (`bench/well_search.tcl`), each run outside CI with its table committed. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+Pigtrim fits the subthreshold parameters of the kit's devices at all 11 corners, with a table of the shift of V_GS against V_DS beside each Table I (`pigtrim extract`, tables in `build/params`). It solves equation 12 with that shift and gives the paper's equations 12 to 20 beside it (`pigtrim solve`, with `pigtrim paper` on the paper's own Table I). A Python program solves both forms independently (`make crosscheck`). The `predict` bench holds Pigtrim's V_S, gain and curvature against the extracted core at every corner, and `make grid-study` holds them against single inverters at every channel length of the sizing grid. The detector core `envdet_core` is drawn, and runs through DRC, LVS, extraction and its characterisation bench at all 11 corners. It holds one unit inverter (the count is a sizing parameter), the coupling capacitor C_C on the NMOS gates with its pseudo-resistor R_B, a second R_B and a decoupling capacitor on the PMOS gates, and a PMOS source follower that drives `out`. Its sizes are hand-chosen values that the transient study led to (sizing/hand.json). The n-well of the detector PMOS is driven at each corner from a bench source at the voltage of `sizing/well.csv`, which the study chose, until the bias cell drives it. The transient study of the detector records the three attempts at the carrier-frequency k, the gain study (`study/gain_study.tcl`) and the n-well search (`study/well_search.tcl`), each run outside CI with its table committed. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
 ## 2. Tools
 
@@ -50,7 +50,8 @@ The project is organised as follows.
 | `pigtrim/` | Tcl sources of Pigtrim |
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl generators |
-| `bench/` | ngspice benches and the own checks that read them |
+| `bench/` | ngspice benches that `make test` and `signoff run` run, and the own checks that read them |
+| `study/` | searches and studies with their committed tables, and the generators that turn them into documents (of these, `make test` runs only the grid study and the generators) |
 | `check/` | Python cross-check and its tests |
 | `sizing/` | hand-chosen starting sizes and the sizing grid |
 | `signoff/` | sign-off configuration, the locked specification and `pending` |

@@ -54,7 +54,7 @@ The third table sets the errors of the two forms side by side. The last column i
 
 ## 3. Grid study
 
-The sizing search will rely on these predictions over the whole grid, so `bench/grid_study.tcl` holds them against single inverters of the unit width at every channel length of the grid, at `tt_27`, `ss_m20` and `ff_85`. Each inverter stands in for `envdet_core` in the deck of the `core` bench, with its gate on `vb` and no R_B, so it is measured exactly as the core is, on the schematic and at the converged step. The study rejects a sweep whose A'_V extremes move by more than 1 percent at twice the step. Three forms are compared: the shift form with its natural cubic spline, the same shift table through a monotone cubic (the Fritsch and Butland form of scipy's `PchipInterpolator`), and the paper's form. The last column holds each form against the bounds of the specification's prediction rows. These figures bound no row, and a size of the shift form that misses them is listed in `signoff/pending`.
+The sizing search will rely on these predictions over the whole grid, so `study/grid_study.tcl` holds them against single inverters of the unit width at every channel length of the grid, at `tt_27`, `ss_m20` and `ff_85`. Each inverter stands in for `envdet_core` in the deck of the `core` bench, with its gate on `vb` and no R_B, so it is measured exactly as the core is, on the schematic and at the converged step. The study rejects a sweep whose A'_V extremes move by more than 1 percent at twice the step. Three forms are compared: the shift form with its natural cubic spline, the same shift table through a monotone cubic (the Fritsch and Butland form of scipy's `PchipInterpolator`), and the paper's form. The last column holds each form against the bounds of the specification's prediction rows. These figures bound no row, and a size of the shift form that misses them is listed in `signoff/pending`.
 
 | Corner | L (um) | Form | V_S error (mV) | min A_V error (%) | min A'_V error (%) | max A'_V error (%) | Within the rows |
 |---|---|---|---|---|---|---|---|

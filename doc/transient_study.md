@@ -15,7 +15,7 @@ The cell and its DC figures are given in the envdet_core characterisation.
 
 The `ktran` bench (`bench/ktran.tcl`) runs under `signoff run` on the extracted `envdet_core` at each of the 11 corners. A B-source gives the carrier v_m (1 + m sin(2 pi 1 MHz t)) sin(2 pi 100 MHz t) with v_m of 5 mV and m of 1, starting at zero phase so that C_C takes no charge at the start. The follower is biased with 20 nA through a diode of the current source's size, and `out` carries 20 fF. The transient runs 6 us at a 50 ps step, of which the last 2 us are measured. Out is fitted by least squares to a constant, a linear trend and the 1 MHz tone with its second and third harmonics. k is the tone's amplitude over v_m squared. Its sign is that of the shift of out's mean from its level without carrier, which is the detector's polarity at low frequency. The tone's own phase is no guide, because where the node pole lies below 1 MHz the tone lags the envelope by about 90 degrees.
 
-The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `bench/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit.
+The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `study/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit.
 
 `make ktran-check` holds the bench against a second simulation at `tt_27` on the schematic in every CI run: the fitted k must agree with ngspice's own `fourier` of the last period, the gate mean with ngspice's `meas`, and a run at half the carrier must give a quarter of the tone, each within 10 percent and in sign.
 
@@ -39,7 +39,7 @@ The table below gives the figures of the `ktran` bench on the drawn core at ever
 
 ## 4. Attempt 1: split carrier path with the follower
 
-The first attempt was the core of commit df1952f: four units of 0.3 um by 2 um, the split carrier path and the follower, with the well at `vdet`. The table below gives its best k from the search of `bench/ktran_search.tcl` that wrote `bench/ktran_vb.csv` at that commit, kept as `bench/ktran_attempt1.csv`.
+The first attempt was the core of commit df1952f: four units of 0.3 um by 2 um, the split carrier path and the follower, with the well at `vdet`. The table below gives its best k from the search of `study/ktran_search.tcl` that wrote `bench/ktran_vb.csv` at that commit, kept as `study/ktran_attempt1.csv`.
 
 | Corner | V_S (mV) | V_B (mV) | k (1/V) | Bound (1/V) | Met |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The first attempt was the core of commit df1952f: four units of 0.3 um by 2 um, 
 | `fs_m20` | 151.10 | 149.1 | -196.9 | 250 | no |
 | `fs_85` | 133.28 | 131.3 | -216.0 | 250 | no |
 
-The next table sets it beside the core as first drawn, with its NMOS and PMOS gates tied and its inverter driving the 20 fF of `out` directly. The core of commit 42b5b10 was built and extracted (`make all`, `signoff extract signoff/envdet.toml envdet_core`), its netlist was given the redrawn ports by `bench/tied_core.tcl`, and `bench/ktran_search.tcl search -netlist build/tied_core.spice -table bench/ktran_tied.csv -unsettled keep` ran the same bench over the same V_B range. A corner where no V_B settles within the 4 us keeps its largest k among the runs whose only fault is the drift, marked as not settled, because the 20 fF on the node leave its output too slow there.
+The next table sets it beside the core as first drawn, with its NMOS and PMOS gates tied and its inverter driving the 20 fF of `out` directly. The core of commit 42b5b10 was built and extracted (`make all`, `signoff extract signoff/envdet.toml envdet_core`), its netlist was given the redrawn ports by `study/tied_core.tcl`, and `study/ktran_search.tcl search -netlist build/tied_core.spice -table study/ktran_tied.csv -unsettled keep` ran the same bench over the same V_B range. A corner where no V_B settles within the 4 us keeps its largest k among the runs whose only fault is the drift, marked as not settled, because the 20 fF on the node leave its output too slow there.
 
 | Corner | Tied gates, V_B (mV) | Tied gates, k (1/V) | Tied gates settled | Attempt 1, k (1/V) |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The next table sets it beside the core as first drawn, with its NMOS and PMOS ga
 
 ## 5. Attempt 2: the gain
 
-The second attempt changes the number of units, the channel length, the side of C_C and the wiring on `det`. `bench/gain_study.tcl run` builds each variant from a change to the four-unit sizing of attempt 1 (`sizing/attempt1.json`) in its own folder, runs signoff's DRC, LVS and extraction on it, and searches V_B in 1 mV steps from 4 mV below V_S to V_S with the `ktran` bench. Each run appends a block to `bench/gain_study.csv`, which names its command, its well table and its commit. The variants were drawn with the follower at the end of the unit row, which cut the wiring on `det` of four units from 3.76 fF to 2.98 fF. The table holds two runs of the same seven variants: the first with the wells of `sizing/well.csv` that the search of Section 7 chose for the one-unit core, and the second with every well at `vdet`. The runs are told apart by their commits. The current at `ff_85` is the detector's own, against its share of 450 nA, and the last column is the least ratio of |k| to its bound over the corners.
+The second attempt changes the number of units, the channel length, the side of C_C and the wiring on `det`. `study/gain_study.tcl run` builds each variant from a change to the four-unit sizing of attempt 1 (`sizing/attempt1.json`) in its own folder, runs signoff's DRC, LVS and extraction on it, and searches V_B in 1 mV steps from 4 mV below V_S to V_S with the `ktran` bench. Each run appends a block to `study/gain_study.csv`, which names its command, its well table and its commit. The variants were drawn with the follower at the end of the unit row, which cut the wiring on `det` of four units from 3.76 fF to 2.98 fF. The table holds two runs of the same seven variants: the first with the wells of `sizing/well.csv` that the search of Section 7 chose for the one-unit core, and the second with every well at `vdet`. The runs are told apart by their commits. The current at `ff_85` is the detector's own, against its share of 450 nA, and the last column is the least ratio of |k| to its bound over the corners.
 
 | Variant | Commit | Units | L (um) | C_C side (um) | Area (um2) | Wiring on det (fF) | Current at ff_85 (nA) | Worst k over bound |
 |---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ With every well at `vdet`, the one-unit variants of 1 um and 2 um lead again at 
 
 ## 6. Attempt 3: the n-well bias
 
-The third attempt drives the well of the four-unit core of attempt 1 (commit 91b095e) from a bench source. `bench/well_search.tcl search` steps the well in 100 mV steps from `vdet` down to `vss` at every corner, and from `vdet` up to `vdd` at `tt_85`, `ff_85`, `sf_85` and `fs_85`, and runs the `ktran` bench at V_B from 4 mV to 1 mV below each V_S. It records the detector current and the current into `vnw` at that V_B (`bench/well_scan_base.csv` and `bench/well_scan_base_reverse.csv`). The table below gives, at each corner, the well of the largest k among those whose junction carries less than 1 nA and whose detector draws no more than 450 nA.
+The third attempt drives the well of the four-unit core of attempt 1 (commit 91b095e) from a bench source. `study/well_search.tcl search` steps the well in 100 mV steps from `vdet` down to `vss` at every corner, and from `vdet` up to `vdd` at `tt_85`, `ff_85`, `sf_85` and `fs_85`, and runs the `ktran` bench at V_B from 4 mV to 1 mV below each V_S. It records the detector current and the current into `vnw` at that V_B (`study/well_scan_base.csv` and `study/well_scan_base_reverse.csv`). The table below gives, at each corner, the well of the largest k among those whose junction carries less than 1 nA and whose detector draws no more than 450 nA.
 
 | Corner | k, well at vdet (1/V) | Current, well at vdet (nA) | Well (mV) | Forward (mV) | k (1/V) | Bound (1/V) | Current (nA) | Well current (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ Forward bias lifts the cold corners several times over, because there k follows 
 
 ## 7. The drawn core's wells and the loop targets
 
-The drawn core of Section 3 was searched in the same way, with the reverse-biased well at the five hot corners and at `ff_m20` (`bench/well_scan.csv`, made by `tclsh bench/well_search.tcl search -netlist build/gain/u1/extracted/envdet_core.spice -reverse tt_85,ss_85,ff_85,sf_85,fs_85,ff_m20 -first -4 -last -1 -scan bench/well_scan.csv -table none` on the one-unit core, whose netlist is the one that `signoff extract` writes for the drawn layout). `tclsh bench/well_search.tcl choose` wrote `sizing/well.csv` from it. The table below gives the scan's figures at the wells of `sizing/well.csv`, beside the same core with its well at `vdet`.
+The drawn core of Section 3 was searched in the same way, with the reverse-biased well at the five hot corners and at `ff_m20` (`study/well_scan.csv`, made by `tclsh study/well_search.tcl search -netlist build/gain/u1/extracted/envdet_core.spice -reverse tt_85,ss_85,ff_85,sf_85,fs_85,ff_m20 -first -4 -last -1 -scan study/well_scan.csv -table none` on the one-unit core, whose netlist is the one that `signoff extract` writes for the drawn layout). `tclsh study/well_search.tcl choose` wrote `sizing/well.csv` from it. The table below gives the scan's figures at the wells of `sizing/well.csv`, beside the same core with its well at `vdet`.
 
 | Corner | k, well at vdet (1/V) | Current, well at vdet (nA) | Well (mV) | Forward (mV) | k (1/V) | Bound (1/V) | Current (nA) | Well current (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -203,4 +203,4 @@ Pigtrim's model, with only the capacitance, the coupling and the follower gain t
 
 ## 10. Run
 
-The figures of Sections 3 and 8 come from `make test`. It runs `signoff run signoff/envdet.toml` on the layout and netlists that it has just built, which writes each corner's `ktran` log, and `make carrier-model`, which writes `build/carrier/carrier.csv`. The figures of Sections 4 to 7 come from the committed tables of the searches run outside CI, each named with its command and commit. `bench/transient_table.tcl` turns them into this document (`make docs`, from `doc/transient_study.md.in`), and `make doc-check` fails CI when the committed copy differs from the one rebuilt from the run.
+The figures of Sections 3 and 8 come from `make test`. It runs `signoff run signoff/envdet.toml` on the layout and netlists that it has just built, which writes each corner's `ktran` log, and `make carrier-model`, which writes `build/carrier/carrier.csv`. The figures of Sections 4 to 7 come from the committed tables of the searches run outside CI, each named with its command and commit. The searches and their tables were kept in `bench/` until they moved to `study/`, so the command that a table's first line records names the old folder. `study/transient_table.tcl` turns them into this document (`make docs`, from `doc/transient_study.md.in`), and `make doc-check` fails CI when the committed copy differs from the one rebuilt from the run.
