@@ -42,6 +42,7 @@ PAPER_TEMP    = 25.0
 
 KITS          = ("ihp-sg13g2",)
 CURVE_HEADER  = ["vb_v", "vin_v", "vout_v", "av", "avp", "k"]
+DEVICES       = ("nmos", "pmos")
 TABLE_COLUMNS = ["device", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
 SHIFT_HEADER  = ["device", "w_um", "l_um", "vds_mv", "vgs_mv", "shift_mv"]
 
@@ -203,11 +204,19 @@ class Device:
     lambda_ds: float
 
 
+# The Tcl tables hold the two devices of the inverter and nothing else
+def check_devices(rows, path):
+    for line_number, row in enumerate(rows, start=2):
+        if row["device"] not in DEVICES:
+            raise CheckError(f"{path} line {line_number}: device is {row['device']!r}, not nmos or pmos")
+
+
 def read_table(path):
     header, rows = read_csv(path, text_columns=("device",))
     missing = [column for column in TABLE_COLUMNS if column not in header]
     if missing:
         raise CheckError(f"{path} has no column {', '.join(missing)}")
+    check_devices(rows, path)
     first = {}
     for line_number, row in enumerate(rows, start=2):
         key = (row["device"], row["l_um"])
@@ -245,6 +254,7 @@ def read_shift_table(path):
     header, rows = read_csv(path, text_columns=("device",))
     if header != SHIFT_HEADER:
         raise CheckError(f"{path} header is {','.join(header)}, not {','.join(SHIFT_HEADER)}")
+    check_devices(rows, path)
     first = {}
     for line_number, row in enumerate(rows, start=2):
         row["line"] = line_number
@@ -688,7 +698,12 @@ def corner_cases(spec_path, sizing_path, params_dir):
         if name in (case.name for case in cases):
             raise CheckError(f"{spec_path} lists the corner {name} twice (corner[{index}])")
         temp = number(corner, ("temp",), spec_path)
+        if temp <= -ZERO_CELSIUS:
+            raise CheckError(f"{spec_path}: corner {name} has temp {temp:g} C, "
+                             f"at or below absolute zero ({-ZERO_CELSIUS:g} C)")
         vdd = number(corner, ("params", "vdet"), spec_path)
+        if vdd <= 0.0:
+            raise CheckError(f"{spec_path}: corner {name} has params.vdet {vdd:g} V, not above 0 V")
         path = Path(params_dir) / f"{name}.csv"
         rows = read_table(path)
         shift_path = Path(params_dir) / f"{name}.shift.csv"

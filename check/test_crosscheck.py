@@ -1217,3 +1217,44 @@ def test_paper_has_no_shift_form(case, capsys):
     assert code == 0, out + err
     paper_block = out.split("\npaper:")[1]
     assert "shift" not in paper_block
+
+
+# ----------------------------------------------------------------------------
+# Devices, temperature and supply
+# ----------------------------------------------------------------------------
+
+# A third device beside the two of the inverter, in a table the check reads
+# whole and in the paper's table, which it reads by device alone
+@pytest.mark.parametrize("name", [f"params/{CORNER}.csv", "paper.csv", f"params/{CORNER}.shift.csv"])
+def test_other_device(case, capsys, name):
+    path = case / name
+    lines = path.read_text().splitlines()
+    fields = lines[1].split(",")
+    fields[0] = "jfet"
+    path.write_text("\n".join(lines + [",".join(fields)]) + "\n")
+    expect_error(case, capsys, f"{path} line {len(lines) + 1}: device is 'jfet', not nmos or pmos")
+
+
+@pytest.mark.parametrize("temp", [-273.15, -300.0])
+def test_temperature_at_absolute_zero(case, capsys, temp):
+    edit_json(case / "spec.json", ("corner", 0, "temp"), lambda value: temp)
+    expect_error(case, capsys, f"{case / 'spec.json'}: corner {CORNER} has temp {temp:g} C, "
+                               f"at or below absolute zero (-273.15 C)")
+
+
+def test_temperature_inside(case):
+    edit_json(case / "spec.json", ("corner", 0, "temp"), lambda value: -273.14)
+    cases = crosscheck.corner_cases(case / "spec.json", case / "sizing.json", case / "params")
+    assert [item.temp for item in cases] == [-273.14]
+
+
+@pytest.mark.parametrize("vdet", [0.0, -0.5])
+def test_supply_not_positive(case, capsys, vdet):
+    edit_json(case / "spec.json", ("corner", 0, "params", "vdet"), lambda value: vdet)
+    expect_error(case, capsys, f"{case / 'spec.json'}: corner {CORNER} has params.vdet {vdet:g} V, not above 0 V")
+
+
+def test_supply_inside(case):
+    edit_json(case / "spec.json", ("corner", 0, "params", "vdet"), lambda value: 1e-6)
+    cases = crosscheck.corner_cases(case / "spec.json", case / "sizing.json", case / "params")
+    assert [item.vdd for item in cases] == [1e-6]
