@@ -10,47 +10,79 @@ foreach part {spec ngspice well} {
 namespace eval gate_offset {
     variable bound_mv  1.0
     variable tolerance 0.2
+
+    # lines that ngspice prints when a run fails or stops early
+    variable failures  {^\s*(error|fatal)\M|simulation\(s\) aborted|simulation aborted|interrupted due to error|timestep too small|doAnalyses: |could not find|no such file}
 }
 
 # ----------------------------------------------------------------------------
 # Readers
 # ----------------------------------------------------------------------------
 
-# Figures printed as 'name = number', one line each. ngspice prints every
-# figure as a mantissa and an exponent of at least two digits (4.6944e-03),
-# so anything shorter in its logs is refused. A figure on a last line
-# without a newline is refused too, because a log cut short ends that way.
-# The whole log must end in a newline, whichever figure is read from it.
-# Logs that Tcl writes take the decimal form, any finite decimal number.
+# The lines of a log, refused when it is empty or holds a failure line,
+# because figures printed before a failure are no measurements. The last
+# element is empty when the log ends in a newline.
+proc gate_offset::log_lines {path} {
+    variable failures
+    set text [pigtrim::spec::read_text $path]
+    if {[string trim $text] eq {}} {
+        error "pigtrim: $path is empty"
+    }
+    set lines [split $text \n]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp -nocase $failures $line]} {
+            error "pigtrim: $path holds a failed run on line $number: [string trim $line]"
+        }
+    }
+    return $lines
+}
+
+# A decimal number that also holds a double. Tcl reads 3.5542e-999 as 0 and
+# 1e-310 as a denormal, so a non-zero figure that small is refused.
+proc gate_offset::number {text what} {
+    set value [pigtrim::spec::number $text $what]
+    regsub {[eE].*$} [string trim $text] {} mantissa
+    if {[regexp {[1-9]} $mantissa] && abs($value) < 2.2250738585072014e-308} {
+        error "pigtrim: $what is '[string trim $text]', which underflows a double"
+    }
+    return $value
+}
+
+# ngspice prints every figure as a mantissa and an exponent of at least two
+# digits (4.6944e-03), so anything shorter in its logs is refused. Logs that
+# Tcl writes take the decimal form, any finite decimal number.
+proc gate_offset::value {name text path {form ngspice}} {
+    if {$form eq "ngspice" && ![regexp {^-?[0-9]\.[0-9]+e[+-][0-9]{2,3}$} $text]} {
+        error "pigtrim: $name in $path is '$text', not a complete ngspice figure"
+    }
+    return [number $text "$name in $path"]
+}
+
+# Figures printed as 'name = number', one line each. A log that does not end
+# in a newline was cut short, so no figure is read from it.
 proc gate_offset::figures {path names {form ngspice}} {
     if {$form ni {ngspice decimal}} {
         error "pigtrim: figures are read in the ngspice or the decimal form, not '$form'"
     }
-    set text [pigtrim::spec::read_text $path]
-    set lines [split $text \n]
-    set last [expr {[llength $lines] - 1}]
-    set whole [expr {[string index $text end] eq "\n"}]
+    set lines [log_lines $path]
+    set whole [expr {[lindex $lines end] eq {}}]
     set values {}
     foreach name $names {
         set found {}
-        set index 0
         foreach line $lines {
             if {[regexp "^\\s*${name}\\s*=(.*)\$" $line -> value]} {
-                lappend found $index [string trim $value]
+                lappend found [string trim $value]
             }
-            incr index
         }
-        if {[llength $found] != 2} {
-            error "pigtrim: expected one line '$name = number' in $path, found [expr {[llength $found] / 2}]"
+        if {[llength $found] != 1} {
+            error "pigtrim: expected one line '$name = number' in $path, found [llength $found]"
         }
-        lassign $found index value
-        if {$index == $last || !$whole} {
+        if {!$whole} {
             error "pigtrim: $name in $path is read from a log without a final newline, so the log was cut short"
         }
-        if {$form eq "ngspice" && ![regexp {^-?[0-9]\.[0-9]+e[+-][0-9]{2,3}$} $value]} {
-            error "pigtrim: $name in $path is '$value', not a complete ngspice figure"
-        }
-        dict set values $name [pigtrim::spec::number $value "$name in $path"]
+        dict set values $name [value $name [lindex $found 0] $path $form]
     }
     return $values
 }
@@ -191,7 +223,11 @@ proc gate_offset::main {arguments} {
     }
     set corner [pigtrim::spec::corner $spec $name]
 
-    set bench [figures [dict get $options -bench] {gate_offset_mv vs_mv}]
+    set bench_path [dict get $options -bench]
+    if {![file isfile $bench_path]} {
+        error "gate offset: cannot read the core bench log of corner $name, $bench_path"
+    }
+    set bench [figures $bench_path {gate_offset_mv vs_mv}]
     set bench_mv [dict get $bench gate_offset_mv]
     set vs_mv [dict get $bench vs_mv]
 

@@ -38,6 +38,36 @@ namespace eval predict_table {
 }
 
 # ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# The figures of each corner's run log, in corner order
+proc predict_table::read_runs {runs corners names {log_name command.log}} {
+    set figures [dict create]
+    foreach corner $corners {
+        set path [file join $runs $corner $log_name]
+        if {![file isfile $path]} {
+            error "predict table: cannot read the run log of corner $corner, $path"
+        }
+        dict set figures $corner [gate_offset::figures $path $names decimal]
+    }
+    return $figures
+}
+
+# A run folder of a corner that the specification does not hold means that
+# the runs and the specification are not of one sign-off run.
+proc predict_table::check_folders {runs corners spec_path} {
+    if {![file isdirectory $runs]} {
+        error "predict table: $runs is not a folder of runs"
+    }
+    foreach folder [lsort [glob -nocomplain -type d -tails -directory $runs *]] {
+        if {$folder ni $corners} {
+            error "predict table: $runs holds a run of $folder, which is not a corner of $spec_path"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Summary of the rows
 # ----------------------------------------------------------------------------
 
@@ -89,9 +119,8 @@ proc predict_table::summary {runs corners spec {log_name command.log}} {
     foreach {row figure heading} $rows {
         set bound [bound $spec $row]
         set figures {}
-        foreach corner $corners {
-            lappend figures $corner [dict get [gate_offset::figures [file join $runs $corner $log_name] \
-                [list $figure] decimal] $figure]
+        dict for {corner values} [read_runs $runs $corners [list $figure] $log_name] {
+            lappend figures $corner [dict get $values $figure]
         }
         lassign [worst $figures $bound] met corner value
         append text [format "| %s | %g | %d of %d | %.2f | `%s` |\n" $heading $bound $met [llength $corners] \
@@ -110,7 +139,12 @@ proc predict_table::summary {runs corners spec {log_name command.log}} {
 proc predict_table::grid_markdown {path spec} {
     variable rows
     set numeric {l_um vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct}
-    set lines [pigtrim::extract::read_csv $path [list corner form {*}$numeric] $numeric]
+    set text [pigtrim::spec::read_text $path]
+    if {[string index $text end] ne "\n"} {
+        error "predict table: $path does not end in a newline, so its last row was cut short"
+    }
+    set lines [pigtrim::extract::rows_from_lines [split [string trim $text] \n] $path \
+        [list corner form {*}$numeric] $numeric]
     if {![llength $lines]} {
         error "predict table: $path holds no rows"
     }
@@ -151,8 +185,7 @@ proc predict_table::markdown {runs corners {log_name command.log} {table columns
         lappend headings $heading
     }
     set text "| [join $headings { | }] |\n|[string repeat ---| [llength $headings]]\n"
-    foreach corner $corners {
-        set figures [gate_offset::figures [file join $runs $corner $log_name] $names decimal]
+    dict for {corner figures} [read_runs $runs $corners $names $log_name] {
         set cells [list "`$corner`"]
         foreach {figure heading form} $columns {
             lappend cells [format $form [dict get $figures $figure]]
@@ -162,29 +195,49 @@ proc predict_table::markdown {runs corners {log_name command.log} {table columns
     return [string trimright $text]
 }
 
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+# Every run and the study are read and judged before the document is
+# written, and a refused input leaves no document, not even an earlier one.
+proc predict_table::main {runs grid_path spec_path template_path output_path} {
+    variable columns
+    variable forms
+    file delete $output_path
+    set spec [pigtrim::spec::load $spec_path]
+    set corners [pigtrim::spec::corner_names $spec]
+    check_folders $runs $corners $spec_path
+    set names [lsort -unique [concat [lmap {figure heading form} $columns {set figure}] \
+        [lmap {figure heading form} $forms {set figure}]]]
+    read_runs $runs $corners $names
+
+    set table [markdown $runs $corners]
+    set form_table [markdown $runs $corners command.log forms]
+    set summary [summary $runs $corners $spec]
+    set grid [grid_markdown $grid_path $spec]
+    set template [pigtrim::spec::read_text $template_path]
+    foreach mark {@TABLE@ @FORMS@ @SUMMARY@ @GRID@} {
+        if {[string first $mark $template] < 0} {
+            error "predict table: $template_path has no $mark line"
+        }
+    }
+
+    # written in full under another name first, so that no half document stays
+    set part $output_path.part
+    set channel [open $part w]
+    puts -nonewline $channel [string map [list @TABLE@ $table @FORMS@ $form_table @SUMMARY@ $summary \
+        @GRID@ $grid] $template]
+    close $channel
+    file rename -force $part $output_path
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 5} {
         puts stderr "usage: predict_table.tcl RUNS_DIR GRID_CSV SPEC_JSON TEMPLATE OUTPUT"
         exit 2
     }
-    lassign $::argv runs grid_path spec_path template_path output_path
-    if {[catch {
-        set spec [pigtrim::spec::load $spec_path]
-        set corners [pigtrim::spec::corner_names $spec]
-        set table [predict_table::markdown $runs $corners]
-        set forms [predict_table::markdown $runs $corners command.log forms]
-        set summary [predict_table::summary $runs $corners $spec]
-        set grid [predict_table::grid_markdown $grid_path $spec]
-        set template [pigtrim::spec::read_text $template_path]
-        foreach mark {@TABLE@ @FORMS@ @SUMMARY@ @GRID@} {
-            if {[string first $mark $template] < 0} {
-                error "predict table: $template_path has no $mark line"
-            }
-        }
-        set channel [open $output_path w]
-        puts -nonewline $channel [string map [list @TABLE@ $table @FORMS@ $forms @SUMMARY@ $summary @GRID@ $grid] $template]
-        close $channel
-    } message]} {
+    if {[catch {predict_table::main {*}$::argv} message]} {
         puts stderr $message
         exit 1
     }

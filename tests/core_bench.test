@@ -59,11 +59,55 @@ test deck-two-ties {a deck with the tie twice is refused} -body {
 
 test printed {figures and the deck's own messages are passed on, and nothing else} -body {
     core_bench::printed [file join $cases edge.out]
-} -result {{vs_coarse = 2.327512e-01} {vs = 2.327500e-01} {ivs = 9.326340e-09} {vs_mv = 2.3275000000e+02} {ivs_na = 9.3263400000e+00} {well_na = -3.7313200000e-04} {well_forward_mv = 5.0000000000e+02} {core: an extreme lies on the edge of the fine sweep from 0.2127 V to 0.2527 V}}
+} -result {{vs_coarse = 2.327512e-01} {vs = 2.327500e-01} {ivs = 9.326340e-09} {vs_mv = 2.3275000000e+02} {ivs_na = 9.3263400000e+00} {gate_offset_mv = 2.4504390000e-03} {gate_offset_abs_mv = 2.4504390000e-03} {pgate_offset_mv = 2.6387720000e-03} {out_at_vs_mv = 6.4385740000e+02} {follower_na = 2.0058630000e+01} {well_na = -3.7313200000e-04} {well_forward_mv = 5.0000000000e+02} {core: an extreme lies on the edge of the fine sweep from 0.2127 V to 0.2527 V}}
 
 test printed-absent {a missing log is an error} -body {
     core_bench::printed [file join $cases absent.out]
 } -returnCodes error -match glob -result {pigtrim: cannot read *absent.out}
+
+test printed-good {every figure of a whole run is passed on} -body {
+    set lines [core_bench::printed [file join $cases good.out]]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {26 {vs_coarse = 1.803441e-01} {avp_max_change_pct = 1.754290e-01}}
+
+test printed-last-figure {a figure on the last line of a log that ends in a newline is read} -body {
+    lindex [core_bench::printed [file join $cases last_figure.out]] end
+} -result {avp_max_change_pct = 1.754290e-01}
+
+test printed-least-normal {the least normal double is read} -body {
+    lsearch -inline [core_bench::printed [file join $cases least_normal.out]] well_na*
+} -result {well_na = -2.2251e-308}
+
+# One bad input each, refused with the log's name
+foreach {name pattern} {
+    nan              {pigtrim: vs_mv in *nan.out is 'nan', not a complete ngspice figure}
+    inf              {pigtrim: avp_max in *inf.out is 'inf', not a complete ngspice figure}
+    hex              {pigtrim: ivs_na in *hex.out is '0x100', not a complete ngspice figure}
+    underflow        {pigtrim: well_na in *underflow.out is '-3.5542e-999', which underflows a double}
+    denormal         {pigtrim: well_na in *denormal.out is '-1.0e-310', which underflows a double}
+    repeated         {core: *repeated.out prints vs_mv a second time on line 47}
+    cut              {core: *cut.out does not end in a newline, so the run was cut short}
+    empty            {pigtrim: *empty.out is empty}
+    no_figures       {core: *no_figures.out has no figure vs_mv}
+    no_follower      {core: *no_follower.out has no figure follower_na}
+    aborted          {pigtrim: *aborted.out holds a failed run on line 62: Error: simulation aborted}
+    timestep         {pigtrim: *timestep.out holds a failed run on line 37: Timestep too small*}
+    part_extremes    {core: *part_extremes.out holds avmin_vv, * but not every A'_V figure of the deck}
+    edge_and_figures {core: *edge_and_figures.out holds A'_V figures beside the message of an extreme on the sweep edge}
+} {
+    test printed-$name "the log $name.out is refused" -body {
+        core_bench::printed [file join $cases $name.out]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test printed-no-extremes {a log without the A'_V figures and without the edge message is refused} -setup {
+    set path [makeFile {} no_extremes.out]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -all -line {^(avmin|avp_).*\n} [pigtrim::spec::read_text [file join $cases good.out]] {}]
+    close $channel
+} -body {
+    core_bench::printed $path
+} -returnCodes error -match glob -result {core: *no_extremes.out has neither the A'_V figures nor the message of an extreme on the sweep edge}
 
 # ----------------------------------------------------------------------------
 # Command

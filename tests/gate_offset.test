@@ -153,6 +153,59 @@ test missing-file {a missing bench log is an error} -body {
     check absent
 } -returnCodes error -match glob -result {*cannot read*absent.out}
 
+test missing-file-corner {a missing bench log names its corner} -body {
+    check absent
+} -returnCodes error -match glob -result {gate offset: cannot read the core bench log of corner sf_m20, *absent.out}
+
+test empty {an empty bench log is an error} -body {
+    check empty
+} -returnCodes error -match glob -result {pigtrim: *empty.out is empty}
+
+test aborted {a log that says the simulation aborted is an error, whatever figures it holds} -body {
+    check aborted
+} -returnCodes error -match glob -result {pigtrim: *aborted.out holds a failed run on line 3: Error: simulation aborted}
+
+test timestep {a log with a time step too small is an error} -body {
+    check timestep
+} -returnCodes error -match glob -result {pigtrim: *timestep.out holds a failed run on line 3: doAnalyses: TRAN:  Timestep too small*}
+
+test notes {the notes of a whole run are no failure} -body {
+    check note
+} -output {*gate offset agrees*} -match glob -result 0
+
+test aborted-script {the script exits non-zero on an aborted log and prints no figure} -body {
+    set status [catch {exec tclsh [file join $root bench gate_offset.tcl] -bench [file join $cases aborted.out] \
+        -hand [file join $cases agree.hand] -spec [file join $cases spec.json]} message options]
+    list $status [lindex [dict get $options -errorcode] 2] [string match {*aborted.out holds a failed run*} $message] \
+        [string match {*V_S*} $message] [string match {*agrees*} $message]
+} -result {1 2 1 0 0}
+
+test underflow {a figure that underflows to zero is an error} -body {
+    check underflow
+} -returnCodes error -match glob -result {pigtrim: gate_offset_mv in *underflow.out is '3.5542e-999', which underflows a double}
+
+test denormal {a figure that underflows to a denormal is an error} -body {
+    check denormal
+} -returnCodes error -match glob -result {pigtrim: gate_offset_mv in *denormal.out is '3.5542e-310', which underflows a double}
+
+test underflow-hand {an R_B that underflows in the hand file is an error} -body {
+    check agree underflow
+} -returnCodes error -match glob -result {pigtrim: rb_mohm in *underflow.hand is '4.634e-999', which underflows a double}
+
+test least-normal {the least normal double is read as it stands} -body {
+    dict get [gate_offset::figures [file join $cases least_normal.out] gate_offset_mv] gate_offset_mv
+} -result 2.2251e-308
+
+test zero {a zero figure is read as zero, and judge refuses it} -body {
+    gate_offset::number 0.0000e+00 zero
+} -result 0.0
+
+# A figure on the last line of a log that ends in a newline is whole. The
+# log is cut short only when the newline is missing.
+test last-line {a figure on the last line of a whole log is read} -body {
+    gate_offset::figures [file join $cases agree.out] {gate_offset_mv vs_mv}
+} -result {gate_offset_mv 0.0035542 vs_mv 210.25}
+
 # ----------------------------------------------------------------------------
 # Specification and options
 # ----------------------------------------------------------------------------

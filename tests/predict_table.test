@@ -127,6 +127,69 @@ test no-grid-line {a template without the grid line is an error} -body {
     list $status [string match {*no_grid.md has no @GRID@ line} $message] $written
 } -result {1 1 0}
 
+test hex {a hexadecimal figure is an error} -body {
+    predict_table::markdown [file join $runs hex] tt_27 command.out
+} -returnCodes error -match glob -result {pigtrim: avp_max_error_pct in *hex/tt_27/command.out is '0x10', not a finite decimal number}
+
+test underflow {a figure that underflows a double is an error} -body {
+    predict_table::markdown [file join $runs underflow] tt_27 command.out forms
+} -returnCodes error -match glob -result {pigtrim: avp_max_error_pct in *underflow/tt_27/command.out is '2.38311e-999', which underflows a double}
+
+test missing-corner-named {a missing run log names its corner} -body {
+    predict_table::summary [file join $runs summary] {tt_27 ff_85} [pigtrim::spec::load [file join $runs spec.json]] \
+        command.out
+} -returnCodes error -match glob -result {predict table: cannot read the run log of corner ff_85, *summary/ff_85/command.out}
+
+# Runs of tt_27 and ss_m20 in a folder of their own, the ss_m20 log copied
+# from the given run of the cases or left out, with an earlier document in
+# place. Returns the exit status, what the command printed on each channel
+# and whether a document is left.
+proc two_corner_document {second {extra {}}} {
+    global root runs
+    set folder [file join [makeDirectory predict_table_two] runs]
+    file delete -force $folder
+    file mkdir [file join $folder tt_27]
+    file copy [file join $runs tt_27 command.out] [file join $folder tt_27 command.log]
+    if {$second ne {}} {
+        file mkdir [file join $folder ss_m20]
+        file copy [file join $runs $second command.out] [file join $folder ss_m20 command.log]
+    }
+    foreach name $extra {
+        file mkdir [file join $folder $name]
+    }
+    set output [file join [file dirname $folder] prediction.md]
+    set channel [open $output w]
+    puts $channel "an earlier document"
+    close $channel
+    set printed [file join [file dirname $folder] stdout.txt]
+    set errors [file join [file dirname $folder] stderr.txt]
+    set status [catch {exec tclsh [file join $root bench predict_table.tcl] $folder [file join $runs grid.csv] \
+        [file join $runs spec_two.json] [file join $runs template.md] $output > $printed 2> $errors}]
+    list $status [pigtrim::spec::read_text $printed] [pigtrim::spec::read_text $errors] [file exists $output]
+}
+
+test bad-corner-prints-nothing {a bad second corner leaves no document and prints nothing but the error} -body {
+    lassign [two_corner_document infinite/tt_27] status printed errors written
+    list $status $printed [string match {*avp_min_error_pct in *ss_m20/command.log is 'inf'*} $errors] $written
+} -result {1 {} 1 0}
+
+test two-corners {two good corners give the document} -body {
+    lassign [two_corner_document tt_27] status printed errors written
+    list $status $printed $errors $written
+} -result {0 {} {} 1}
+
+test missing-corner-log {a corner of the specification without a run log is named} -body {
+    lassign [two_corner_document {}] status printed errors written
+    list $status $printed [string match {predict table: cannot read the run log of corner ss_m20, *ss_m20/command.log*} \
+        $errors] $written
+} -result {1 {} 1 0}
+
+test unknown-corner-run {a run of a corner that the specification does not hold is an error} -body {
+    lassign [two_corner_document tt_27 xx_99] status printed errors written
+    list $status $printed [string match {predict table: *runs holds a run of xx_99, which is not a corner of *spec_two.json*} \
+        $errors] $written
+} -result {1 {} 1 0}
+
 # ----------------------------------------------------------------------------
 # Grid study
 # ----------------------------------------------------------------------------
@@ -171,6 +234,14 @@ test grid-empty {a study without rows is an error} -body {
 test grid-infinite {inf in the study is an error} -body {
     predict_table::grid_markdown [file join $runs grid_inf.csv] $spec
 } -returnCodes error -match glob -result {*inf*}
+
+test grid-cut {a study whose last row was cut short is an error} -body {
+    predict_table::grid_markdown [file join $runs grid_cut.csv] $spec
+} -returnCodes error -match glob -result {predict table: *grid_cut.csv does not end in a newline, so its last row was cut short}
+
+test grid-folded {a study row broken over two lines is an error naming the line} -body {
+    predict_table::grid_markdown [file join $runs grid_folded.csv] $spec
+} -returnCodes error -match glob -result {pigtrim: unparsed line 3 in *grid_folded.csv*}
 
 test grid-missing {a missing study is an error} -body {
     predict_table::grid_markdown [file join $runs no_grid.csv] $spec
