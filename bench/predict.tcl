@@ -29,6 +29,16 @@ proc predict::simulated {log} {
     return [gate_offset::figures $log $figures]
 }
 
+# The hand deck of gate_offset.tcl with the gates and vb at the V_S that the
+# bench simulated. Returns the gate current, R_B and the offset that the
+# current leaves across R_B.
+proc predict::hand {corner sizing netlist simulated folder well} {
+    set hand [gate_offset::simulate $corner $sizing $netlist \
+        [expr {1e-3 * [dict get $simulated vs_mv]}] $folder $well]
+    dict set hand offset_mv [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
+    return $hand
+}
+
 # ----------------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------------
@@ -93,9 +103,9 @@ proc predict::main {arguments} {
     set simulated [simulated [file join $run run.log]]
 
     # predicted figures with the gate offset of R_B
-    set hand [gate_offset::simulate $corner $sizing [file join $project build xschem envdet_core.spice] \
-        [expr {1e-3 * [dict get $simulated vs_mv]}] [file join $folder hand] $well]
-    set offset_mv [gate_offset::hand_mv [dict get $hand leak_pa] [dict get $hand rb_mohm]]
+    set hand [hand $corner $sizing [file join $project build xschem envdet_core.spice] $simulated \
+        [file join $folder hand] $well]
+    set offset_mv [dict get $hand offset_mv]
     lassign [pigtrim::core::devices [file join $project build params] $corner_name $sizing] nmos pmos
     set vdd [dict get $corner params vdet]
     set vt [pigtrim::model::thermal_voltage [dict get $corner temp]]

@@ -108,6 +108,53 @@ test cut-short-output {a log cut inside a figure is an error} -body {
 } -returnCodes error -match glob -result {*vs_mv in *cut_short.out is read from a log without a final newline*}
 
 # ----------------------------------------------------------------------------
+# Hand run of R_B
+# ----------------------------------------------------------------------------
+
+# The hand run at tt_27 on the schematic, at the V_S of a stored predict run
+# of the extracted core (tt_27.out). It reads build/spec.json,
+# build/sizing.json and build/xschem/envdet_core.spice, and runs once.
+proc hand_run {} {
+    global root cases hand_result
+    if {![info exists hand_result]} {
+        set spec [pigtrim::spec::load [file join $root build spec.json]]
+        set simulated [predict::simulated [file join $cases tt_27.out]]
+        set well [pigtrim::well::voltage [pigtrim::well::read $core_bench::wells $spec] tt_27]
+        set folder [file join [makeDirectory predict_hand] tt_27]
+        set hand [predict::hand [pigtrim::spec::corner $spec tt_27] \
+            [gate_offset::read_sizing [file join $root build sizing.json]] \
+            [file join $root build xschem envdet_core.spice] $simulated $folder $well]
+        set hand_result [list $simulated $hand [pigtrim::spec::read_text [file join $folder deck.sp]]]
+    }
+    return $hand_result
+}
+
+test hand-vb-at-vs {the hand R_B run holds both gates and vb at the simulated V_S} -body {
+    lassign [hand_run] simulated hand deck
+    set vs [expr {1e-3 * [dict get $simulated vs_mv]}]
+    set held {}
+    foreach source {vhold vholdp vb} {
+        if {![regexp -line "^$source \\S+ 0 (\\S+)\$" $deck -> value]} {
+            lappend held "$source missing"
+        } elseif {abs($value - $vs) > 1e-9} {
+            lappend held "$source at $value V, not at V_S $vs V"
+        }
+    }
+    set held
+} -result {}
+
+# The offset is the gate current times R_B, and it must agree with the gate
+# offset that the bench itself measured at V_S, within the 0.8 to 1.25 of
+# the gate offset check.
+test hand-offset {the hand offset is leak times R_B and agrees with the bench's gate offset at tt_27} -body {
+    lassign [hand_run] simulated hand deck
+    set product [expr {[dict get $hand leak_pa] * 1e-12 * [dict get $hand rb_mohm] * 1e6 * 1e3}]
+    set bench_mv [dict get [gate_offset::figures [file join $cases tt_27.out] gate_offset_mv] gate_offset_mv]
+    list product [expr {abs([dict get $hand offset_mv] - $product) <= 1e-12 * abs($product)}] \
+        faults [gate_offset::judge $bench_mv [dict get $hand offset_mv]]
+} -result {product 1 faults {}}
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -199,12 +246,20 @@ test main-tt27 {predicted and simulated V_S agree at tt_27 and every error is pr
     }
     set vs_predicted [dict get $values predicted_vs_mv]
     set vs_simulated [dict get $values simulated_vs_mv]
+    set bench_offset [dict get [gate_offset::figures [file join $folder predict run.log] gate_offset_mv] gate_offset_mv]
     list missing $missing \
         vs [expr {abs($vs_predicted - $vs_simulated) < 3.0 ? "agrees" : "$vs_predicted mV against $vs_simulated mV"}] \
         simulated_vs_in_range [expr {$vs_simulated > 150.0 && $vs_simulated < 200.0}] \
+        offset [gate_offset::judge $bench_offset [dict get $values offset_mv]] \
         spiceinit [file exists [file join $folder predict .spiceinit]]
 } -cleanup {
     signoff_settings $saved
-} -result {missing {} vs agrees simulated_vs_in_range 1 spiceinit 1}
+} -result {missing {} vs agrees simulated_vs_in_range 1 offset {} spiceinit 1}
 
+# A failure also sets the exit status, so that this file alone can serve as
+# the command of a fault entry in signoff/envdet.toml.
+set failures $tcltest::numTests(Failed)
 cleanupTests
+if {$failures} {
+    exit 1
+}
