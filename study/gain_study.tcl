@@ -5,6 +5,7 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project study ktran_search.tcl]
+source [file join $project study table.tcl]
 # transient_table.tcl loads this file for its reader, so it is sourced only
 # when it is not loaded yet
 if {[info procs ::transient_table::bound] eq {}} {
@@ -26,9 +27,24 @@ namespace eval gain_study {
     variable cc_least_um   2.0
     variable cc_most_um    30.0
 
-    variable columns {variant units length_um cc_um area_um2 wiring_ff det_ff corner vnw_mv vs_mv vb_mv k_signed
-                      settled current_na commit}
-    variable numeric {units length_um cc_um area_um2 wiring_ff det_ff vnw_mv vs_mv vb_mv k_signed current_na}
+    # columns of the study table and the kind of each (study/table.tcl)
+    variable kinds [dict create \
+        variant    name \
+        units      count \
+        length_um  positive \
+        cc_um      [list between $cc_least_um $cc_most_um] \
+        area_um2   positive \
+        wiring_ff  positive \
+        det_ff     positive \
+        corner     corner \
+        vnw_mv     vdd_mv \
+        vs_mv      vdet_mv \
+        vb_mv      vdet_mv \
+        k_signed   negative \
+        settled    flag \
+        current_na {least 0} \
+        commit     name]
+    variable layout_columns {units length_um cc_um area_um2 wiring_ff det_ff}
 
     # name and its changes to the base sizing
     variable variants {
@@ -305,51 +321,43 @@ proc gain_study::net_wiring {text net path} {
 
 # Each run appends a block that starts with its own comment line. A
 # variant is known by its name and commit, so that a variant run again on
-# a changed layout stands beside its earlier figures.
-proc gain_study::read_table {path} {
-    variable columns
-    variable numeric
-    set header {}
+# a changed layout stands beside its earlier figures. Its rows must agree on
+# its sizes and layout figures, because the study shows them once.
+proc gain_study::read_table {path spec} {
+    variable kinds
+    variable layout_columns
     set rows {}
     set seen {}
-    set number 0
-    foreach line [split [pigtrim::spec::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
+    set layouts {}
+    foreach {number row} [study_table::read "gain study" $path $spec $kinds] {
+        set where "on line $number of $path"
+
+        # A drawn core holds at least the plate of its C_C, and the wiring
+        # on det is part of the core's wiring.
+        set plate [expr {[dict get $row cc_um] ** 2}]
+        if {[dict get $row area_um2] < $plate} {
+            error [format "gain study: area_um2 %s is %s um2, less than the %g um2 of its C_C plate alone" \
+                $where [dict get $row area_um2] $plate]
         }
-        set fields [split $line ,]
-        if {$header eq {}} {
-            if {[join $fields ,] ne [join $columns ,]} {
-                error "gain study: $path has the header '$line', not '[join $columns ,]'"
-            }
-            set header $fields
-            continue
+        if {[dict get $row det_ff] > [dict get $row wiring_ff]} {
+            error [format "gain study: det_ff %s is %s fF, more than the %s fF of all the wiring" \
+                $where [dict get $row det_ff] [dict get $row wiring_ff]]
         }
-        if {[llength $fields] != [llength $columns]} {
-            error "gain study: line $number of $path has [llength $fields] fields, not [llength $columns]"
-        }
-        set row {}
-        foreach key $columns field $fields {
-            if {$key in $numeric} {
-                set field [pigtrim::spec::number $field "$key on line $number of $path"]
-            } elseif {$key eq "settled" && $field ni {0 1}} {
-                error "gain study: settled on line $number of $path is '$field', not 0 or 1"
-            } elseif {![regexp {^[A-Za-z0-9_.-]+$} $field]} {
-                error "gain study: $key on line $number of $path is '$field'"
-            }
-            dict set row $key $field
-        }
+
         set key [list [dict get $row variant] [dict get $row commit] [dict get $row corner]]
         if {$key in $seen} {
             error "gain study: $path repeats variant [lindex $key 0] at commit [lindex $key 1] and corner [lindex $key 2]"
         }
         lappend seen $key
+        set group [lrange $key 0 1]
+        set layout [lmap column $layout_columns {dict get $row $column}]
+        if {![dict exists $layouts $group]} {
+            dict set layouts $group [list $number $layout]
+        } elseif {[lindex [dict get $layouts $group] 1] ne $layout} {
+            error [format "gain study: line %d of %s gives variant %s at commit %s other sizes or layout figures than line %d" \
+                $number $path {*}$group [lindex [dict get $layouts $group] 0]]
+        }
         lappend rows $row
-    }
-    if {$header eq {}} {
-        error "gain study: $path has no header"
     }
     return $rows
 }
@@ -365,10 +373,10 @@ proc gain_study::row_text {row} {
 
 # The text of a run's block, with the header when the table is new
 proc gain_study::block {rows command commit header} {
-    variable columns
+    variable kinds
     set lines [list "# made by '$command' at commit $commit"]
     if {$header} {
-        lappend lines [join $columns ,]
+        lappend lines [join [dict keys $kinds] ,]
     }
     foreach row $rows {
         lappend lines [row_text $row]
@@ -704,6 +712,11 @@ proc gain_study::run {arguments} {
     }
     set folder [file normalize [dict get $options -folder]]
     set commit [ktran_search::commit]
+    set table [dict get $options -table]
+    set header [expr {![file exists $table]}]
+    if {!$header} {
+        read_table $table $spec
+    }
 
     # every variant is built before any simulation
     set sizings {}
@@ -731,12 +744,7 @@ proc gain_study::run {arguments} {
             puts [row_text $row]
         }
     }
-    set table [dict get $options -table]
     set command "tclsh study/gain_study.tcl run -variants [dict get $options -variants] -corners [dict get $options -corners] -base [dict get $options -base] -well [dict get $options -well] -below $below_mv -above $above_mv"
-    set header [expr {![file exists $table]}]
-    if {!$header} {
-        read_table $table
-    }
     set channel [open $table a]
     puts -nonewline $channel [block $rows $command $commit $header]
     close $channel
@@ -771,7 +779,7 @@ proc gain_study::pick {arguments} {
         -table study/gain_study.csv
     }]
     set spec [pigtrim::spec::load [dict get $options -spec]]
-    set groups [candidates [read_table [dict get $options -table]]]
+    set groups [candidates [read_table [dict get $options -table] $spec]]
     lassign [best $groups [bounds $spec $rank_corners]] key score
     puts [format "gain study: %s, worst |k| over its bound %.3f" $key $score]
 }

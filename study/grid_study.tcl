@@ -118,9 +118,11 @@ proc grid_study::main {arguments} {
     set options [pigtrim::spec::options grid_study.tcl $arguments [dict create \
         -spec [file join $project build spec.json] -sizing [file join $project build sizing.json] \
         -grid [file join $project sizing grid.json] -params [file join $project build study params] \
-        -work [file join $project build study grid] -out [file join $project build study grid.csv] -jobs 0]]
+        -work [file join $project build study grid] -out [file join $project build study grid.csv] -jobs cores]]
     set jobs [dict get $options -jobs]
-    if {$jobs ne "0"} {
+    if {$jobs eq "cores"} {
+        set jobs [pigtrim::ngspice::cores]
+    } else {
         set jobs [pigtrim::spec::count $jobs -jobs]
     }
     set spec [pigtrim::spec::load [dict get $options -spec]]

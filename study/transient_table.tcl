@@ -7,6 +7,7 @@ set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project bench gate_offset.tcl]
 source [file join $project study well_search.tcl]
 source [file join $project pigtrim extract.tcl]
+source [file join $project study table.tcl]
 
 namespace eval transient_table {
     variable figures {vb_mv k_signed tone_phase_deg shift_mv gate_mean_mv pgate_ratio coupling_ratio drift_mv}
@@ -41,14 +42,10 @@ proc transient_table::bound {spec corner} {
     return $bound
 }
 
-# Rows of a small CSV with comment lines ahead of its header, keyed by corner
-proc transient_table::read_keyed {path required numeric} {
-    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
-    while {[llength $lines] && [string match #* [lindex $lines 0]]} {
-        set lines [lrange $lines 1 end]
-    }
+# Rows of a study table keyed by corner, each corner once
+proc transient_table::read_keyed {path spec kinds {form exact}} {
     set table {}
-    foreach row [pigtrim::extract::rows_from_lines $lines $path $required $numeric] {
+    foreach {number row} [study_table::read "transient table" $path $spec $kinds $form] {
         set corner [dict get $row corner]
         if {[dict exists $table $corner]} {
             error "transient table: corner $corner is repeated in $path"
@@ -56,6 +53,31 @@ proc transient_table::read_keyed {path required numeric} {
         dict set table $corner $row
     }
     return $table
+}
+
+# The first attempt's search and the tied gates' search, as the ktran
+# search writes them
+proc transient_table::read_first {path spec} {
+    return [read_keyed $path $spec {corner corner vb_mv vdet_mv k_signed negative vs_mv vdet_mv}]
+}
+
+proc transient_table::read_tied {path spec} {
+    return [read_keyed $path $spec {corner corner vb_mv vdet_mv k_signed negative vs_mv vdet_mv settled flag}]
+}
+
+# Pigtrim's carrier model, of which other columns are kept as text
+proc transient_table::read_carrier {path spec} {
+    set kinds {
+        corner         corner
+        vb_mv          vdet_mv
+        current_na     {least 0}
+        conductance_ns positive
+        capacitance_ff positive
+        coupling       {between 0 1}
+        follower_gain  {between 0 1}
+        k              number
+    }
+    return [read_keyed $path $spec $kinds some]
 }
 
 # ----------------------------------------------------------------------------
@@ -78,11 +100,6 @@ proc transient_table::attempt {runs spec corners {log_name command.log}} {
     return [string trimright $text]
 }
 
-# The first attempt's search, one row per corner
-proc transient_table::read_first {path} {
-    return [read_keyed $path {corner vb_mv k_signed vs_mv} {vb_mv k_signed vs_mv}]
-}
-
 proc transient_table::first_attempt {first spec corners path} {
     set text "| Corner | V_S (mV) | V_B (mV) | k (1/V) | Bound (1/V) | Met |\n"
     append text "|---|---|---|---|---|---|\n"
@@ -100,8 +117,7 @@ proc transient_table::first_attempt {first spec corners path} {
 }
 
 # The tied gates as drawn against the first attempt, corner by corner
-proc transient_table::tied {tied_path first corners first_path} {
-    set tied [read_keyed $tied_path {corner vb_mv k_signed settled} {vb_mv k_signed settled}]
+proc transient_table::tied {tied tied_path first corners first_path} {
     set text "| Corner | Tied gates, V_B (mV) | Tied gates, k (1/V) | Tied gates settled | Attempt 1, k (1/V) |\n"
     append text "|---|---|---|---|---|\n"
     foreach corner $corners {
@@ -111,12 +127,8 @@ proc transient_table::tied {tied_path first corners first_path} {
         if {![dict exists $first $corner]} {
             error "transient table: $first_path has no corner $corner"
         }
-        set settled [dict get $tied $corner settled]
-        if {$settled ni {0.0 1.0}} {
-            error "transient table: settled at $corner in $tied_path is '$settled', not 0 or 1"
-        }
         append text [format "| `%s` | %.1f | %.1f | %s | %.1f |\n" $corner [dict get $tied $corner vb_mv] \
-            [dict get $tied $corner k_signed] [expr {$settled == 1.0 ? "yes" : "no"}] \
+            [dict get $tied $corner k_signed] [expr {[dict get $tied $corner settled] ? "yes" : "no"}] \
             [dict get $first $corner k_signed]]
     }
     return [string trimright $text]
@@ -308,12 +320,7 @@ proc transient_table::loop {chosen spec corners} {
 }
 
 # Pigtrim's carrier-frequency k against the bench where both exist
-proc transient_table::model {carrier_path runs {log_name command.log}} {
-    set numeric {vb_mv current_na conductance_ns capacitance_ff coupling follower_gain k}
-    set model [read_keyed $carrier_path [list corner {*}$numeric] $numeric]
-    if {![dict size $model]} {
-        error "transient table: $carrier_path holds no corners"
-    }
+proc transient_table::model {model runs {log_name command.log}} {
     set text "| Corner | V_B (mV) | I (nA) | G (nS) | C (fF) | Coupling | Follower gain | k Pigtrim (1/V) | k bench (1/V) | Pigtrim / bench |\n"
     append text "|---|---|---|---|---|---|---|---|---|---|\n"
     dict for {corner row} $model {
@@ -367,24 +374,27 @@ proc transient_table::main {arguments} {
     set spec [pigtrim::spec::load [dict get $options -spec]]
     set corners [pigtrim::spec::corner_names $spec]
     set first_path [dict get $options -first]
-    set first [read_first $first_path]
-    set groups [gain_groups [gain_study::read_table [dict get $options -gain]]]
+    set first [read_first $first_path $spec]
+    set tied_path [dict get $options -tied]
+    set tied [read_tied $tied_path $spec]
+    set model [read_carrier [dict get $options -carrier] $spec]
+    set groups [gain_groups [gain_study::read_table [dict get $options -gain] $spec]]
     set base_paths [split [dict get $options -base-scans] ,]
-    set base_rows [well_search::read_scans $base_paths]
+    set base_rows [well_search::read_scans $base_paths $spec]
     set paths [split [dict get $options -scans] ,]
-    set rows [well_search::read_scans $paths]
+    set rows [well_search::read_scans $paths $spec]
     set well_path [dict get $options -well]
     set chosen [applied $rows [pigtrim::well::read $well_path $spec] $corners $paths $well_path]
     set marks [dict create \
         @ATTEMPT@    [attempt $runs $spec $corners] \
         @FIRST@      [first_attempt $first $spec $corners $first_path] \
-        @TIED@       [tied [dict get $options -tied] $first $corners $first_path] \
+        @TIED@       [tied $tied $tied_path $first $corners $first_path] \
         @GAIN@       [gain_variants $groups $spec] \
         @GAIN_K@     [gain_k $groups $spec $corners] \
         @BASE_WELLS@ [wells $base_rows [well_search::choose $base_rows $spec] $spec $corners $base_paths] \
         @WELLS@      [wells $rows $chosen $spec $corners $paths] \
         @LOOP@       [loop $chosen $spec $corners] \
-        @MODEL@      [model [dict get $options -carrier] $runs]]
+        @MODEL@      [model $model $runs]]
     set template_path [dict get $options -template]
     set template [pigtrim::spec::read_text $template_path]
     foreach mark [dict keys $marks] {

@@ -5,6 +5,7 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project study ktran_search.tcl]
+source [file join $project study table.tcl]
 
 namespace eval well_search {
     variable step_mv        100
@@ -13,9 +14,22 @@ namespace eval well_search {
     variable sweep_step     1e-4
     variable current_max_na 450.0
     variable well_max_na    1.0
-    variable scan_columns   {corner vnw_mv forward_mv vs_mv vb_mv k_signed detector_na well_na edge faults}
-    variable number_columns {vnw_mv forward_mv vs_mv vb_mv k_signed detector_na well_na edge}
     variable point_columns  {vb_mv k_signed detector_na well_na}
+
+    # columns of the scan and the kind of each (study/table.tcl)
+    variable scan_kinds {
+        corner      corner
+        vnw_mv      vdd_mv
+        forward_mv  number
+        vs_mv       vdet_mv
+        vb_mv       vdet_mv
+        k_signed    negative
+        detector_na {least 0}
+        well_na     number
+        edge        flag
+        faults      text
+    }
+    variable scan_columns [dict keys $scan_kinds]
 }
 
 # ----------------------------------------------------------------------------
@@ -243,41 +257,30 @@ proc well_search::scan_line {row} {
 
 # The scan's rows as dicts. The first line names the run, the header must
 # name the columns exactly, and a row where no V_B passed has its faults and
-# no V_B, k or currents.
-proc well_search::read_scan {path} {
-    variable scan_columns
-    variable number_columns
+# no V_B, k or currents. The forward bias is vdet less the well.
+proc well_search::read_scan {path spec} {
+    variable scan_kinds
     variable point_columns
-    set lines [split [string trimright [pigtrim::spec::read_text $path] \n] \n]
-    if {![string match #* [lindex $lines 0]]} {
+    if {![string match #* [lindex [split [pigtrim::spec::read_text $path] \n] 0]]} {
         error "well search: $path does not begin with a comment naming the run that made it"
-    }
-    if {[lindex $lines 1] ne [join $scan_columns ,]} {
-        error "well search: line 2 of $path is not the header [join $scan_columns ,]"
     }
     set rows {}
     set seen {}
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $scan_columns]} {
-            error "well search: line $number of $path has [llength $fields] fields, not [llength $scan_columns]"
-        }
-        set row {}
-        foreach column $scan_columns field $fields {
-            dict set row $column [string trim $field]
-        }
+    foreach {number row} [study_table::read "well search" $path $spec $scan_kinds exact $point_columns] {
         set failed [expr {[dict get $row faults] ne {}}]
-        foreach column $number_columns {
-            set field [dict get $row $column]
-            if {$failed && $column in $point_columns} {
-                if {$field ne {}} {
-                    error "well search: line $number of $path gives $column beside the faults of a point that did not pass"
-                }
-                continue
+        foreach column $point_columns {
+            if {$failed && [dict get $row $column] ne {}} {
+                error "well search: line $number of $path gives $column beside the faults of a point that did not pass"
             }
-            dict set row $column [pigtrim::spec::number $field "$column on line $number of $path"]
+            if {!$failed && [dict get $row $column] eq {}} {
+                error "well search: line $number of $path gives no $column and no faults"
+            }
+        }
+        set vdet_mv [expr {1e3 * [dict get [pigtrim::spec::corner $spec [dict get $row corner]] params vdet]}]
+        set forward_mv [expr {$vdet_mv - [dict get $row vnw_mv]}]
+        if {abs([dict get $row forward_mv] - $forward_mv) > 1e-3} {
+            error [format "well search: forward_mv on line %d of %s is %g mV, not vdet less the well (%g mV)" \
+                $number $path [dict get $row forward_mv] $forward_mv]
         }
         set key [list [dict get $row corner] [dict get $row vnw_mv]]
         if {$key in $seen} {
@@ -285,9 +288,6 @@ proc well_search::read_scan {path} {
         }
         lappend seen $key
         lappend rows $row
-    }
-    if {![llength $rows]} {
-        error "well search: $path holds no rows"
     }
     return $rows
 }
@@ -509,11 +509,11 @@ proc well_search::search {arguments} {
 }
 
 # The rows of several scans, of which no two may give one corner and well
-proc well_search::read_scans {paths} {
+proc well_search::read_scans {paths spec} {
     set rows {}
     set seen {}
     foreach path $paths {
-        foreach row [read_scan $path] {
+        foreach row [read_scan $path $spec] {
             set key [list [dict get $row corner] [dict get $row vnw_mv]]
             if {$key in $seen} {
                 error "well search: [dict get $row corner] with the well at [dict get $row vnw_mv] mV stands in more than one of [join $paths {, }]"
@@ -529,7 +529,7 @@ proc well_search::read_scans {paths} {
 # that made each, and the summary of the choice
 proc well_search::write_choice {scans table spec} {
     set paths [split $scans ,]
-    set rows [read_scans $paths]
+    set rows [read_scans $paths $spec]
     set chosen [choose $rows $spec]
     set sources {}
     foreach path $paths {

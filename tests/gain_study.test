@@ -14,6 +14,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 set lengths {0.5 1.0 2.0 4.0}
+set spec [pigtrim::spec::load [file join $cases spec.json]]
 set base [gain_study::read_sizing [file join $cases hand.json]]
 
 proc case {name} {
@@ -264,40 +265,40 @@ test points-restore {the ktran search keeps its own range} -body {
 # ----------------------------------------------------------------------------
 
 test table-read {every block of the table is read} -body {
-    set rows [gain_study::read_table [case table.csv]]
+    set rows [gain_study::read_table [case table.csv] $spec]
     list [llength $rows] [dict get [lindex $rows end] commit] [dict get [lindex $rows 4] settled]
 } -result {7 89abcdef0123 0}
 
 test table-garbled {a garbled current is refused} -body {
-    gain_study::read_table [case table_garbled.csv]
+    gain_study::read_table [case table_garbled.csv] $spec
 } -returnCodes error -match glob -result {pigtrim: current_na on line 4 of *table_garbled.csv is '1.4x4', not a finite decimal number}
 
 test table-repeated {a variant repeated at one commit and corner is refused} -body {
-    gain_study::read_table [case table_repeated.csv]
+    gain_study::read_table [case table_repeated.csv] $spec
 } -returnCodes error -match glob -result {gain study: *table_repeated.csv repeats variant base at commit 0123456789ab and corner tt_27}
 
 test table-header {a table without its commit column is refused} -body {
-    gain_study::read_table [case table_header.csv]
+    gain_study::read_table [case table_header.csv] $spec
 } -returnCodes error -match glob -result {gain study: *table_header.csv has the header 'variant,*,current_na', not '*,current_na,commit'}
 
 test table-settled {a settled flag other than 0 or 1 is refused} -body {
-    gain_study::read_table [case table_settled.csv]
+    gain_study::read_table [case table_settled.csv] $spec
 } -returnCodes error -match glob -result {gain study: settled on line 7 of *table_settled.csv is '2', not 0 or 1}
 
 test table-short {a row without its commit is refused} -body {
-    gain_study::read_table [case table_short.csv]
+    gain_study::read_table [case table_short.csv] $spec
 } -returnCodes error -match glob -result {gain study: line 8 of *table_short.csv has 14 fields, not 15}
 
 test table-name {a variant name with a space is refused} -body {
-    gain_study::read_table [case table_name.csv]
+    gain_study::read_table [case table_name.csv] $spec
 } -returnCodes error -match glob -result {gain study: variant on line 6 of *table_name.csv is 'u 1'}
 
 test table-comments {a table of comments alone is refused} -body {
-    gain_study::read_table [case table_comments.csv]
+    gain_study::read_table [case table_comments.csv] $spec
 } -returnCodes error -match glob -result {gain study: *table_comments.csv has no header}
 
 test table-missing {a missing table is refused} -body {
-    gain_study::read_table [case none.csv]
+    gain_study::read_table [case none.csv] $spec
 } -returnCodes error -match glob -result {pigtrim: cannot read *none.csv}
 
 test table-block {a run's block reads back as written} -body {
@@ -305,11 +306,55 @@ test table-block {a run's block reads back as written} -body {
         wiring_ff 18.822 det_ff 0.964 corner ff_85 vnw_mv 1000 vs_mv 157.123 vb_mv 155.1 k_signed -250.25 settled 1 \
         current_na 98.123 commit 0123456789ab]
     set path [file join $scratch block.csv]
-    ktran_check::write $path [gain_study::block [list $row] "tclsh bench/gain_study.tcl run" 0123456789ab 1]
-    set read [lindex [gain_study::read_table $path] 0]
+    ktran_check::write $path [gain_study::block [list $row] "tclsh study/gain_study.tcl run" 0123456789ab 1]
+    set read [lindex [gain_study::read_table $path $spec] 0]
     list [lindex [split [pigtrim::spec::read_text $path] \n] 0] [dict get $read units] [dict get $read vs_mv] \
         [dict get $read k_signed] [dict get $read current_na] [dict get $read vnw_mv]
-} -result {{# made by 'tclsh bench/gain_study.tcl run' at commit 0123456789ab} 1.0 157.12 -250.25 98.12 1000.0}
+} -result {{# made by 'tclsh study/gain_study.tcl run' at commit 0123456789ab} 1 157.12 -250.25 98.12 1000.0}
+
+foreach {name message} {
+    table_unknown_corner  {gain study: line 4 of *table_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
+    table_repeated_column {gain study: line 2 of *table_repeated_column.csv names the column k_signed twice}
+    table_units_fraction  {pigtrim: units on line 6 of *table_units_fraction.csv is '4.7', not a whole number of at least 1}
+    table_units_zero      {pigtrim: units on line 6 of *table_units_zero.csv is '0', not a whole number of at least 1}
+    table_length_zero     {gain study: length_um on line 10 of *table_length_zero.csv is 0, not positive}
+    table_cc_below        {gain study: cc_um on line 10 of *table_cc_below.csv is 1.99, outside 2.0 to 30.0}
+    table_cc_above        {gain study: cc_um on line 10 of *table_cc_above.csv is 30.01, outside 2.0 to 30.0}
+    table_area_plate      {gain study: area_um2 on line 10 of *table_area_plate.csv is 132.24 um2, less than the 132.25 um2 of its C_C plate alone}
+    table_det_wiring      {gain study: det_ff on line 10 of *table_det_wiring.csv is 26.001 fF, more than the 26.0 fF of all the wiring}
+    table_well_below      {gain study: vnw_mv on line 4 of *table_well_below.csv is -0.1, outside 0 mV (vss) to 1200 mV (vdd at ss_m20)}
+    table_well_above      {gain study: vnw_mv on line 4 of *table_well_above.csv is 1200.1, outside 0 mV (vss) to 1200 mV (vdd at ss_m20)}
+    table_vs_below        {gain study: vs_mv on line 8 of *table_vs_below.csv is -0.1, outside 0 mV (vss) to 500 mV (vdet at ff_85)}
+    table_vb_above        {gain study: vb_mv on line 3 of *table_vb_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at tt_27)}
+    table_k_zero          {gain study: k_signed on line 7 of *table_k_zero.csv is 0, not negative}
+    table_current_below   {gain study: current_na on line 5 of *table_current_below.csv is -0.001, below 0}
+    table_layout_differs  {gain study: line 7 of *table_layout_differs.csv gives variant u1 at commit 0123456789ab other sizes or layout figures than line 6}
+    table_cut             {gain study: *table_cut.csv has no final newline, so its last line was cut short}
+    table_folded          {gain study: line 5 of *table_folded.csv has 8 fields, not 15}
+} {
+    test refused-$name "the reader refuses $name.csv" -body {
+        gain_study::read_table [case $name.csv] $spec
+    } -returnCodes error -match glob -result $message
+}
+
+test table-edges {values on every limit of the table are read} -body {
+    set rows [gain_study::read_table [case table_edges.csv] $spec]
+    lmap row $rows {
+        lmap column {units cc_um area_um2 det_ff vnw_mv vs_mv vb_mv k_signed current_na} {dict get $row $column}
+    }
+} -result {{4 11.5 427.99 3.285 0.0 171.87 0.0 -0.001 45.2} {4 11.5 427.99 3.285 1200.0 500.0 500.0 -30.1 1.444} {4 11.5 427.99 3.285 500.0 0.0 155.1 -200.2 0.0} {1 2.0 4.0 18.822 500.0 171.8 169.8 -400.0 11.3} {1 2.0 4.0 18.822 500.0 182.9 180.9 -60.0 0.36} {1 2.0 4.0 18.822 500.0 157.1 155.1 -250.0 98.1} {4 30.0 900.0 3.0 500.0 171.87 169.9 -310.0 45.2}}
+
+foreach {label text} {nan nan inf inf minus-inf -Inf hex 0x1F overflow 1e999 empty {}} {
+    test table-not-decimal-$label "the reader refuses '$text' as a figure" -body {
+        set lines [split [pigtrim::spec::read_text [case table.csv]] \n]
+        set fields [split [lindex $lines 5] ,]
+        lset fields 10 $text
+        lset lines 5 [join $fields ,]
+        set path [file join $scratch not_decimal.csv]
+        ktran_check::write $path [join $lines \n]
+        gain_study::read_table $path $spec
+    } -returnCodes error -match glob -result "pigtrim: vb_mv on line 6 of *not_decimal.csv is '$text', not a finite decimal number"
+}
 
 # ----------------------------------------------------------------------------
 # Choice of a variant
@@ -390,13 +435,31 @@ test best-none {no variant inside the budget is an error} -body {
 } -returnCodes error -result {gain study: no variant holds tt_27, ff_85 settled within 450 nA at ff_85}
 
 test best-from-table {the table's settled variants are ranked} -body {
-    lassign [gain_study::best [gain_study::candidates [gain_study::read_table [case table.csv]]] $bounds] key score
+    lassign [gain_study::best [gain_study::candidates [gain_study::read_table [case table.csv] $spec]] $bounds] key score
     list $key [format %.4f $score]
 } -result {u1@0123456789ab 0.8000}
 
 test pick-command {the pick command names the best variant of a table} -body {
     gain_study::pick [list -spec [case spec.json] -table [case table.csv]]
 } -output "gain study: u1@0123456789ab, worst |k| over its bound 0.800\n"
+
+test pick-unknown-corner {the pick command refuses a table with a corner outside the specification} -body {
+    list [catch {exec tclsh [file join $root study gain_study.tcl] pick -spec [case spec.json] \
+        -table [case table_unknown_corner.csv] 2>@1} message] \
+        [string match {gain study: line 4 of *table_unknown_corner.csv names the corner 'xx_99'*} $message] \
+        [string match {*worst |k|*} $message]
+} -result {1 1 0}
+
+test pick-edges {the pick command takes a table with values on every limit} -body {
+    gain_study::pick [list -spec [case spec.json] -table [case table_edges.csv]]
+} -output "gain study: u1@0123456789ab, worst |k| over its bound 0.800\n"
+
+test run-bad-table {the study refuses a bad table before it builds} -body {
+    set folder [file join $scratch run_bad_table]
+    list [catch {gain_study::run [list -spec [case spec.json] -base [case hand.json] -netlist [case schematic.spice] \
+        -folder $folder -table [case table_unknown_corner.csv]]} message] \
+        [string match {*table_unknown_corner.csv names the corner 'xx_99'*} $message] [file exists $folder]
+} -result {1 1 0}
 
 test command-unknown {an unknown command is refused} -body {
     gain_study::main {draw}

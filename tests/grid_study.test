@@ -113,6 +113,16 @@ test bad-jobs {a -jobs that is no whole number is refused} -body {
     grid_study::main {-jobs two}
 } -returnCodes error -match glob -result {*-jobs is 'two', not a whole number*}
 
+test jobs-zero {-jobs 0 is refused, and the command exits non-zero} -body {
+    list [catch {exec tclsh [file join $root study grid_study.tcl] -jobs 0 2>@1} message] [lindex [split $message \n] 0]
+} -result {1 {pigtrim: -jobs is '0', not a whole number of at least 1}}
+
+test jobs-one {-jobs 1 is taken, so the study goes on to its tables} -body {
+    set work [file join [makeDirectory grid_study_one] work]
+    list [catch {grid_study::main [list -jobs 1 -params [makeDirectory grid_study_one_empty] -work $work]} message] \
+        [string match {*cannot read*tt_27.csv*} $message]
+} -result {1 1}
+
 test unknown-option {an unknown option is refused} -body {
     grid_study::main {-corners tt_27}
 } -returnCodes error -match glob -result {*unknown option -corners*}

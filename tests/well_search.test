@@ -208,14 +208,14 @@ test summary-groups {the summary gives the wells and currents moved from vdet an
 # ----------------------------------------------------------------------------
 
 test scan-good {the scan is read, and a point that did not pass keeps its faults and no figures} -body {
-    set rows [well_search::read_scan [file join $cases good.csv]]
+    set rows [well_search::read_scan [file join $cases good.csv] $spec]
     set failed [lindex $rows end]
     list [llength $rows] [dict get [lindex $rows 0] k_signed] [dict get $failed k_signed] \
         [dict get $failed faults] [dict get $failed vs_mv]
 } -result {5 -256.8 {} {out drifts 3.3 mV over the window; more than its 1.2 mV tone} 207.0}
 
 test scan-choice {the choice from the scan takes the largest |k| within the bounds} -body {
-    chosen_wells [well_search::read_scan [file join $cases good.csv]]
+    chosen_wells [well_search::read_scan [file join $cases good.csv] $spec]
 } -result {tt_27 500 ff_85 500}
 
 foreach {name file message} {
@@ -225,13 +225,56 @@ foreach {name file message} {
     short-row     short_row.csv     {well search: line 3 of *short_row.csv has 9 fields, not 10}
     repeated      repeated.csv      {well search: *repeated.csv gives tt_27 with the well at 500.0 mV twice}
     no-comment    no_comment.csv    {well search: *no_comment.csv does not begin with a comment naming the run that made it}
-    other-header  other_header.csv  {well search: line 2 of *other_header.csv is not the header corner,vnw_mv,*}
+    other-header  other_header.csv  {well search: *other_header.csv has the header '*', not 'corner,vnw_mv,*'}
     header-only   header_only.csv   {well search: *header_only.csv holds no rows}
     absent        absent.csv        {pigtrim: cannot read *absent.csv}
 } {
     test scan-$name "a scan that is $name is refused" -body {
-        well_search::read_scan [file join $cases $file]
+        well_search::read_scan [file join $cases $file] $spec
     } -returnCodes error -match glob -result $message
+}
+
+foreach {name message} {
+    unknown_corner   {well search: line 4 of *unknown_corner.csv names the corner 'xx_99', which is not in the specification}
+    repeated_column  {well search: line 2 of *repeated_column.csv names the column well_na twice}
+    well_below       {well search: vnw_mv on line 4 of *well_below.csv is -0.1, outside 0 mV (vss) to 1200 mV (vdd at tt_27)}
+    well_above       {well search: vnw_mv on line 4 of *well_above.csv is 1200.1, outside 0 mV (vss) to 1200 mV (vdd at tt_27)}
+    forward_differs  {well search: forward_mv on line 4 of *forward_differs.csv is 99 mV, not vdet less the well (100 mV)}
+    vs_below         {well search: vs_mv on line 7 of *vs_below.csv is -0.1, outside 0 mV (vss) to 500 mV (vdet at ff_85)}
+    vb_above         {well search: vb_mv on line 3 of *vb_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at tt_27)}
+    k_zero           {well search: k_signed on line 4 of *k_zero.csv is 0, not negative}
+    detector_below   {well search: detector_na on line 5 of *detector_below.csv is -0.001, below 0}
+    edge_two         {well search: edge on line 6 of *edge_two.csv is '2', not 0 or 1}
+    passed_without_k {well search: line 4 of *passed_without_k.csv gives no k_signed and no faults}
+    cut              {well search: *cut.csv has no final newline, so its last line was cut short}
+    folded           {well search: line 4 of *folded.csv has 5 fields, not 10}
+} {
+    test refused-$name "the scan reader refuses $name.csv" -body {
+        well_search::read_scan [file join $cases $name.csv] $spec
+    } -returnCodes error -match glob -result $message
+}
+
+test scan-edges {wells on vss and vdd, V_B and V_S on 0 mV and vdet, no current and a k just below zero are read} -body {
+    lmap row [well_search::read_scan [file join $cases edges.csv] $spec] {
+        lmap column {vnw_mv forward_mv vs_mv vb_mv k_signed detector_na} {dict get $row $column}
+    }
+} -result {{500.0 0.0 500.0 0.0 -0.001 0.0} {0.0 500.0 0.0 500.0 -240.5 60.3} {500.0 0.0 157.12 155.1 -173.7 392.4} {1200.0 -700.0 165.5 163.5 -164.6 453.5} {0.0 500.0 207.0 {} {} {}}}
+
+test choose-unknown-corner {choose refuses a scan with a corner outside the specification and writes no table} -body {
+    set path [file join [makeDirectory well_search_unknown] well.csv]
+    list [catch {well_search::main [list choose -spec [file join $root tests cases input spec.json] \
+        -scan [file join $cases unknown_corner.csv] -table $path]} message] \
+        [string match {*unknown_corner.csv names the corner 'xx_99'*} $message] [file exists $path]
+} -result {1 1 0}
+
+foreach {label text} {nan nan inf inf minus-inf -Inf hex 0x1F overflow 1e999} {
+    test scan-not-decimal-$label "the scan reader refuses '$text' as a figure" -body {
+        set lines [split [pigtrim::spec::read_text [file join $cases good.csv]] \n]
+        lset lines 3 [join [lreplace [split [lindex $lines 3] ,] 6 6 $text] ,]
+        set path [file join [makeDirectory well_search_not_decimal] scan.csv]
+        ktran_check::write $path [join $lines \n]
+        well_search::read_scan $path $spec
+    } -returnCodes error -match glob -result "pigtrim: detector_na on line 4 of *scan.csv is '$text', not a finite decimal number"
 }
 
 test scan-round-trip {rows written as scan lines read back the same} -body {
@@ -240,7 +283,7 @@ test scan-round-trip {rows written as scan lines read back the same} -body {
     set path [file join [makeDirectory well_search_round] scan.csv]
     set lines [list "# test" [join $well_search::scan_columns ,] {*}[lmap row $rows {well_search::scan_line $row}]]
     ktran_check::write $path "[join $lines \n]\n"
-    set read [well_search::read_scan $path]
+    set read [well_search::read_scan $path $spec]
     list [dict get [lindex $read 0] k_signed] [dict get [lindex $read 0] forward_mv] [dict get [lindex $read 1] faults]
 } -result {-256.8 0.0 {out drifts; slowly}}
 
@@ -270,7 +313,7 @@ test choose-two-scans {the choice runs over two scans and names both} -body {
 } -match glob -output {*worst corner ff_85, k -183.1 1/V*} -result {{tt_27 0.5 ff_85 0.7} 1}
 
 test choose-overlap {two scans that give one corner and well are refused} -body {
-    well_search::read_scans [list [file join $cases good.csv] [file join $cases overlap.csv]]
+    well_search::read_scans [list [file join $cases good.csv] [file join $cases overlap.csv]] $spec
 } -returnCodes error -match glob -result {well search: ff_85 with the well at 500.0 mV stands in more than one of *good.csv, *overlap.csv}
 
 cleanupTests
