@@ -11,21 +11,35 @@
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project pigtrim spec.tcl]
 
+# The aliases go before the .ends of envdet_core alone, so a netlist cut
+# before it, or with its ports folded onto a continuation line, is refused.
 proc tied_core {text path} {
     set old {^\.subckt envdet_core vdet vss rfin vb out\s*$}
     set found 0
+    set closed 0
+    set place outside
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
         if {[regexp $old $line]} {
             incr found
+            set place ports
             set line ".subckt envdet_core vdd vdet vss rfin vb out pbias vnw"
-        } elseif {[regexp {^\.ends\M} $line]} {
+        } elseif {$place eq "ports" && [string match +* $line]} {
+            error "tied core: $path continues the ports of envdet_core on a folded line"
+        } elseif {$place ne "outside" && [regexp {^\.ends\M} $line]} {
             lappend lines "valias_pgate pgate gate 0" "valias_det det out 0"
+            set place outside
+            incr closed
+        } elseif {$place eq "ports"} {
+            set place inside
         }
         lappend lines $line
     }
     if {$found != 1} {
         error "tied core: $path holds $found subcircuit lines 'envdet_core vdet vss rfin vb out', not one"
+    }
+    if {!$closed} {
+        error "tied core: $path has no .ends after envdet_core, so it was cut short"
     }
     return "[join $lines \n]\n"
 }

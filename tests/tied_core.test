@@ -23,6 +23,19 @@ test twice {two old subcircuit lines are refused} -body {
     tied_core "$text$text" twice.spice
 } -returnCodes error -result {tied core: twice.spice holds 2 subcircuit lines 'envdet_core vdet vss rfin vb out', not one}
 
+test other-cell {a subcircuit beside the core gets no aliases} -body {
+    set text [tied_core [pigtrim::spec::read_text [file join $cases two_cells.spice]] two_cells.spice]
+    lrange [split [string trim $text] \n] 1 end
+} -result {{.subckt inner a b} {R1 a b 1k} {.ends inner} {.subckt envdet_core vdd vdet vss rfin vb out pbias vnw} {X0 out gate vss vss sg13_lv_nmos w=0.3u l=2u} {X1 out vss inner} {valias_pgate pgate gate 0} {valias_det det out 0} {.ends envdet_core}}
+
+test cut {a netlist cut before the core's .ends is refused} -body {
+    tied_core [pigtrim::spec::read_text [file join $cases cut.spice]] cut.spice
+} -returnCodes error -result {tied core: cut.spice has no .ends after envdet_core, so it was cut short}
+
+test folded {ports continued on a folded line are refused} -body {
+    tied_core [pigtrim::spec::read_text [file join $cases folded.spice]] folded.spice
+} -returnCodes error -result {tied core: folded.spice continues the ports of envdet_core on a folded line}
+
 test no-output-on-error {a refused netlist writes no output} -body {
     set output [file join [temporaryDirectory] tied_out.spice]
     file delete $output
