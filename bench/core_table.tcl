@@ -33,24 +33,34 @@ namespace eval core_table {
     variable microvolt_rows {core_gate_offset_signed core_pgate_offset_signed}
 }
 
-# Values are checked as they are read, so that a repeated row or a value
-# that is no finite number never reaches a document.
-proc core_table::read_values {path} {
-    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+# Values are checked as they are read, so that a repeated row, a row of a
+# corner outside the specification or a value that is no finite number
+# never reaches a document. Signoff ends the file with a newline, so a file
+# without one was cut short.
+proc core_table::read_values {path {corners {}}} {
+    set text [pigtrim::spec::read_text $path]
+    if {[string index $text end] ne "\n"} {
+        error "core table: $path does not end in a newline, so its last line was cut short"
+    }
+    set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "core table: $path does not start with the signoff values header"
     }
     set values [dict create]
+    set number 1
     foreach line [lrange $lines 1 end] {
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "core table: unparsed line in $path: $line"
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "core table: unparsed line $number in $path, a row broken or cut short: $line"
         }
         lassign $fields row where text unit netlist
+        if {[llength $corners] && $where ni $corners} {
+            error "core table: $row on line $number of $path is given at $where, which is not a corner of the specification"
+        }
         if {[dict exists $values $row $where]} {
             error "core table: $path holds $row at $where twice"
         }
-        dict set values $row $where [list [pigtrim::spec::number $text "$row at $where in $path"] $netlist]
+        dict set values $row $where [list [gate_offset::number $text "$row at $where in $path"] $netlist]
     }
     return $values
 }
@@ -135,18 +145,22 @@ proc core_table::fill {template figures follower resistors} {
 proc core_table::main {values_path spec_path sizing_path netlist template_path output_path} {
     variable columns
     variable follower_columns
+    file delete $output_path
     set spec [pigtrim::spec::load $spec_path]
-    set values [read_values $values_path]
     set corners [pigtrim::spec::corner_names $spec]
+    set values [read_values $values_path $corners]
     set figures [markdown [rows $values $corners $values_path $columns] $columns]
     set follower [markdown [rows $values $corners $values_path $follower_columns] $follower_columns]
     set resistors [resistor_markdown [resistor_rows $values $spec $sizing_path $netlist \
         [file join build checks core_table]]]
     set text [fill [pigtrim::spec::read_text $template_path] $figures $follower $resistors]
 
-    set channel [open $output_path w]
+    # written in full under another name first, so that no half document stays
+    set part $output_path.part
+    set channel [open $part w]
     puts -nonewline $channel $text
     close $channel
+    file rename -force $part $output_path
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -92,6 +92,30 @@ test missing-file {a missing values file is an error} -body {
     write_table absent.csv
 } -returnCodes error -match glob -result {*cannot read*}
 
+test cut {a values file cut inside its last line is an error} -body {
+    write_table cut.csv
+} -returnCodes error -match glob -result {core table: *cut.csv does not end in a newline, so its last line was cut short}
+
+test folded {a row broken over two lines is an error naming the line} -body {
+    write_table folded.csv
+} -returnCodes error -match glob -result {core table: unparsed line 4 in *folded.csv, a row broken or cut short: core_avmin,tt_27,-78.8,}
+
+test hex {a hexadecimal value is an error} -body {
+    write_table hex.csv
+} -returnCodes error -match glob -result {*core_avmin at ss_m20 in *hex.csv is '0x10', not a finite decimal number}
+
+test underflow {a value that underflows a double is an error} -body {
+    write_table underflow.csv
+} -returnCodes error -match glob -result {*core_vs at ss_m20 in *underflow.csv is '1.719e-999', which underflows a double}
+
+test unknown-corner {a row at a corner outside the specification is an error} -body {
+    core_table::read_values [file join $cases unknown_corner.csv] {tt_27 ss_m20}
+} -returnCodes error -match glob -result {core table: core_vs on line 30 of *unknown_corner.csv is given at xx_99, which is not a corner of the specification}
+
+test known-corners {every row at a corner of the specification is taken} -body {
+    dict size [core_table::read_values [file join $cases good.csv] {tt_27 ss_m20}]
+} -result 14
+
 test fill {the three tables land in the template} -body {
     core_table::fill [pigtrim::spec::read_text [file join $cases template.md]] FIGURES FOLLOWER RESISTORS
 } -result "# Core\n\nFIGURES\n\nFOLLOWER\n\nRESISTORS\n"
@@ -118,5 +142,17 @@ test no-document {a refused value leaves no document} -setup {
         [file join $cases spec.json] [file join $cases absent.json] [file join $cases absent.spice] \
         [file join $cases template.md] $output} message] \
         [string match {*core_avp_max at tt_27 in *infinite.csv is 'inf'*} $message] [file exists $output]
+} -result {1 1 0}
+
+test stale-document {a refused value also removes an earlier document} -setup {
+    set output [file join $root build tests core_table_stale.md]
+    set channel [open $output w]
+    puts $channel "an earlier document"
+    close $channel
+} -body {
+    list [catch {exec tclsh [file join $root bench core_table.tcl] [file join $cases unknown_corner.csv] \
+        [file join $cases spec.json] [file join $cases absent.json] [file join $cases absent.spice] \
+        [file join $cases template.md] $output} message] \
+        [string match {*is given at xx_99, which is not a corner*} $message] [file exists $output]
 } -result {1 1 0}
 cleanupTests
