@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice well} {
+foreach part {spec ngspice well extract carrier} {
     source [file join $project pigtrim $part.tcl]
 }
 
@@ -39,52 +39,20 @@ namespace eval ktran {
 # V_B table
 # ----------------------------------------------------------------------------
 
-# Lines that start with '#' are comments. The header must name the columns
-# exactly, and every row is read in full, so that a garbled row anywhere
-# is refused even when it is not the corner asked for.
-proc ktran::read_table {path corner} {
+# The row of one corner, read by Pigtrim's own reader of V_B tables, which
+# refuses a bad row anywhere in the file. Without a specification the
+# build's is taken, as the bench itself takes it.
+proc ktran::read_table {path corner {spec {}}} {
+    global project
     variable table_columns
-    set text [pigtrim::spec::read_text $path]
-    set header {}
-    set values {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line ,]
-        if {$header eq {}} {
-            set header $fields
-            if {$header ne $table_columns} {
-                error "ktran: $path has the header '$line', not '[join $table_columns ,]'"
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $table_columns]} {
-            error "ktran: line $number of $path has [llength $fields] fields, not [llength $table_columns]"
-        }
-        set name [string trim [lindex $fields 0]]
-        if {![regexp {^[A-Za-z]\w*$} $name]} {
-            error "ktran: line $number of $path names the corner '$name'"
-        }
-        if {[dict exists $values $name]} {
-            error "ktran: corner $name is repeated in $path"
-        }
-        set row {}
-        foreach column [lrange $table_columns 1 end] field [lrange $fields 1 end] {
-            dict set row $column [pigtrim::spec::number $field "$column of corner $name in $path"]
-        }
-        dict set values $name $row
+    if {$spec eq {}} {
+        set spec [pigtrim::spec::load [file join $project build spec.json]]
     }
-    if {$header eq {}} {
-        error "ktran: $path has no header"
-    }
-    if {![dict exists $values $corner]} {
+    set rows [pigtrim::carrier::read_vb_table $path $spec $table_columns]
+    if {![dict exists $rows $corner]} {
         error "ktran: corner $corner is not in $path"
     }
-    return [dict get $values $corner]
+    return [dict get $rows $corner]
 }
 
 # ----------------------------------------------------------------------------

@@ -139,30 +139,57 @@ proc pigtrim::carrier::k {nmos pmos vdd vt vb offset units measured} {
 # Inputs and outputs
 # ----------------------------------------------------------------------------
 
-# V_B of each corner, from a table with the columns corner and vb_mv. Other
-# columns are allowed and ignored, and so are comment lines ahead of the
-# header, which name the run that made the table.
-proc pigtrim::carrier::read_vb {path} {
+# The rows of a V_B table by corner, with every column but corner read as a
+# number. Comment lines ahead of the header name the run that made the
+# table. Every corner must stand in the specification, once, and its V_B
+# must lie between 0 V and its vdet, so that a bad row is refused before
+# any run. The columns of required must be present.
+proc pigtrim::carrier::read_vb_table {path spec {required {corner vb_mv}}} {
     set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    set first 1
     while {[llength $lines] && [string match #* [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]
+        incr first
     }
-    set rows [pigtrim::extract::rows_from_lines $lines $path {corner vb_mv} {vb_mv}]
+    if {![llength $lines]} {
+        error "pigtrim: $path has no header"
+    }
+    set names [pigtrim::spec::corner_names $spec]
     set table {}
-    foreach row $rows {
-        set corner [dict get $row corner]
-        if {[dict exists $table $corner]} {
-            error "pigtrim: corner $corner is repeated in $path"
+    set number $first
+    foreach row [pigtrim::extract::rows_from_lines $lines $path [list corner vb_mv {*}$required] {} $first] {
+        incr number
+        set name [string trim [dict get $row corner]]
+        if {$name ni $names} {
+            error "pigtrim: line $number of $path names the corner '$name', which is not in the specification"
         }
-        dict set table $corner [expr {1e-3 * [dict get $row vb_mv]}]
+        if {[dict exists $table $name]} {
+            error "pigtrim: corner $name is repeated in $path"
+        }
+        set values {}
+        dict for {column text} [dict remove $row corner] {
+            dict set values $column [pigtrim::spec::number $text "$column of corner $name in $path"]
+        }
+        set vb [dict get $values vb_mv]
+        set vdet [expr {1e3 * [dict get [pigtrim::spec::corner $spec $name] params vdet]}]
+        if {$vb < 0.0 || $vb > $vdet} {
+            error [format "pigtrim: V_B of corner %s in %s is %g mV, outside 0 mV to its vdet of %g mV" \
+                $name $path $vb $vdet]
+        }
+        dict set table $name $values
     }
     return $table
+}
+
+# V_B of each corner in volts
+proc pigtrim::carrier::read_vb {path spec} {
+    return [dict map {name row} [read_vb_table $path $spec] {expr {1e-3 * [dict get $row vb_mv]}}]
 }
 
 # Every run is made before any figure is computed, so a failed run leaves
 # nothing half done.
 proc pigtrim::carrier::run {spec sizing solved netlist vb_path offset work jobs wells} {
-    set vb_table [read_vb $vb_path]
+    set vb_table [read_vb $vb_path $spec]
     if {![file readable $netlist]} {
         error "pigtrim: cannot read $netlist"
     }

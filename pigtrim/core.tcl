@@ -405,41 +405,34 @@ proc pigtrim::core::solve {nmos pmos vdd vt {offset 0.0} {step 1e-4} {form paper
 # ----------------------------------------------------------------------------
 
 # The model of one device from the rows of a CORNER.csv table, which must
-# hold exactly one row of that device and length
-proc pigtrim::core::device {rows device length} {
-    set found {}
-    foreach row $rows {
-        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
-            lappend found $row
-        }
-    }
-    if {![llength $found]} {
-        error "pigtrim: no $device row at L = [format %g $length] um"
-    }
-    if {[llength $found] > 1} {
-        error "pigtrim: more than one $device row at L = [format %g $length] um"
-    }
-    set row [lindex $found 0]
+# hold exactly one row of that device and length, and of that width when a
+# width is given
+proc pigtrim::core::device {rows device length {width {}} {where {}}} {
+    set row [pigtrim::extract::table_row $rows $device $length $width $where]
     return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
         vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds]]
 }
 
-# Both devices of a corner at the detector's channel lengths, from Table I
-# and the shift table in the parameter folder
+# Both devices of a corner at the detector's widths and channel lengths,
+# from Table I and the shift table in the parameter folder
 proc pigtrim::core::devices {params name sizing {kind natural}} {
-    set rows [pigtrim::extract::read_table [file join $params $name.csv]]
-    set shift_rows [pigtrim::extract::read_shift [file join $params $name.shift.csv]]
+    set table [file join $params $name.csv]
+    set shift_table [file join $params $name.shift.csv]
+    set rows [pigtrim::extract::read_table $table]
+    set shift_rows [pigtrim::extract::read_shift $shift_table]
     set devices {}
     foreach device {nmos pmos} {
+        set width [dict get $sizing unit ${device}_w]
         set length [dict get $sizing unit ${device}_l]
-        lappend devices [with_shift [device $rows $device $length] $shift_rows $device $length $kind]
+        lappend devices [with_shift [device $rows $device $length $width $table] $shift_rows $device $length \
+            $kind $width $shift_table]
     }
     return $devices
 }
 
 # The device with its shift spline from the rows of a CORNER.shift.csv table
-proc pigtrim::core::with_shift {device rows name length {kind natural}} {
-    lassign [pigtrim::extract::shift_knots $rows $name $length] knots values
+proc pigtrim::core::with_shift {device rows name length {kind natural} {width {}} {where {}}} {
+    lassign [pigtrim::extract::shift_knots $rows $name $length $width $where] knots values
     dict set device shift [spline $knots $values $kind]
     return $device
 }

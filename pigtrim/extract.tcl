@@ -20,6 +20,16 @@ namespace eval pigtrim::extract {
     variable shift_step    0.0005
     variable shift_header  device,w_um,l_um,vds_mv,vgs_mv,shift_mv
     variable shift_display {20 50 100 150 250 350 500}
+    variable sweep_tolerance 1e-3
+
+    # ranges of Table I
+    variable table_limits {
+        n         >=  1.0     n         <=  3.0
+        io_ua     >   0.0     io_ua     <=  1e4
+        vt0_mv    >   0.0     vt0_mv    <   1200.0
+        lambda_ds >= -0.1     lambda_ds <=  0.5
+        w_um      >   0.0     l_um      >   0.0
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -74,14 +84,17 @@ proc pigtrim::extract::deck {corner device width length {bulk 0.0}} {
 # Sweep files
 # ----------------------------------------------------------------------------
 
-# A sweep is a list of {|V_GS| |I_D|} pairs from 0 V to stop. Anything that
-# is not two numbers per line, or does not cover the sweep, is an error.
+# A sweep is a list of {|V_GS| |I_D|} pairs from 0 V to stop. Every line
+# holds two numbers as ngspice writes them, and every |V_GS| lies on its
+# own step of the sweep, so a row out of order or missing is refused.
 proc pigtrim::extract::read_sweep {path stop step} {
+    variable sweep_tolerance
     if {![file readable $path]} {
         error "pigtrim: sweep file $path is missing"
     }
     set text [pigtrim::spec::read_text $path]
     set points {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -93,17 +106,43 @@ proc pigtrim::extract::read_sweep {path stop step} {
             error "pigtrim: $path line $number is not two numbers: [string trim $line]"
         }
         lassign $words voltage current
-        set voltage [pigtrim::spec::number $voltage "V_GS on line $number of $path"]
-        set current [pigtrim::spec::number $current "I_D on line $number of $path"]
+        set voltage [printed_number $voltage "V_GS on line $number of $path"]
+        set current [printed_number $current "I_D on line $number of $path"]
         lappend points [list [expr {abs($voltage)}] [expr {abs($current)}]]
+        lappend lines $number
     }
     set expected [expr {int(round($stop / $step)) + 1}]
-    if {[llength $points] != $expected
-        || abs([lindex $points 0 0]) > 1e-9
-        || abs([lindex $points end 0] - $stop) > 1e-6} {
+    if {[llength $points] != $expected} {
         error "pigtrim: $path holds [llength $points] points, not the $expected of a sweep to $stop V"
     }
+    set index 0
+    foreach point $points number $lines {
+        set place [expr {$index * $step}]
+        set voltage [lindex $point 0]
+        if {abs($voltage - $place) > $sweep_tolerance * $step} {
+            if {$index == 0} {
+                set fault "where the sweep starts at 0 V"
+            } elseif {$index == $expected - 1} {
+                set fault "where the sweep ends at $stop V"
+            } else {
+                set fault [format "where its step of %g V puts %.9g V, so a row is out of order or missing" $step $place]
+            }
+            error [format "pigtrim: line %d of %s holds |V_GS| = %.9g V, %s" $number $path $voltage $fault]
+        }
+        incr index
+    }
     return $points
+}
+
+# A number as ngspice's wrdata and print write it, with a mantissa and an
+# exponent of at least two digits. A number cut short in its last line,
+# such as 1.74e-0 for 1.74e-06, would otherwise be read as another number.
+proc pigtrim::extract::printed_number {text what} {
+    set value [pigtrim::spec::number $text $what]
+    if {![regexp {^[+-]?[0-9]+(\.[0-9]*)?[eE][+-][0-9]{2,}$} $text]} {
+        error "pigtrim: $what is '$text', not a number as ngspice writes it (such as 1.25e-06), so it was cut short"
+    }
+    return $value
 }
 
 # ----------------------------------------------------------------------------
@@ -383,11 +422,20 @@ proc pigtrim::extract::read_crossings {log knots where} {
     }
     set text [pigtrim::spec::read_text $log]
     set found {}
-    foreach {line knot value} [regexp -all -inline -line {^vgs_(\d+) = (\S+)$} $text] {
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line]
+        if {![regexp {^vgs_\d+ =( |$)} $line]} {
+            continue
+        }
+        if {![regexp {^vgs_(\d+) = (\S+)$} $line -> knot value]} {
+            error "pigtrim: line $number of $log is '$line', not 'vgs_N = number' (a line broken or cut short)"
+        }
         if {[dict exists $found $knot]} {
             error "pigtrim: $log gives V_GS at V_DS = $knot mV twice"
         }
-        dict set found $knot [expr {abs([pigtrim::spec::number $value "vgs_$knot in $log"])}]
+        dict set found $knot [expr {abs([printed_number $value "vgs_$knot in $log"])}]
     }
     set crossings {}
     foreach knot $knots {
@@ -565,18 +613,24 @@ proc pigtrim::extract::read_shift {path {table_path {}}} {
     return $rows
 }
 
-# Knots and shifts of one device and length, in volts
-proc pigtrim::extract::shift_knots {rows device length} {
+# Knots and shifts of one device and length, in volts, and at one width
+# when a width is given
+proc pigtrim::extract::shift_knots {rows device length {width {}} {where {}}} {
     set voltages {}
     set shifts {}
     foreach row $rows {
-        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+        if {[dict get $row device] eq $device && [dict get $row l_um] == $length
+            && ($width eq {} || [dict get $row w_um] == $width)} {
             lappend voltages [expr {1e-3 * [dict get $row vds_mv]}]
             lappend shifts [expr {1e-3 * [dict get $row shift_mv]}]
         }
     }
     if {![llength $voltages]} {
-        error "pigtrim: the shift table has no $device rows at L = [format %g $length] um"
+        set table [expr {$where eq {} ? "the shift table" : $where}]
+        if {$width eq {}} {
+            error "pigtrim: $table has no $device rows at L = [format %g $length] um"
+        }
+        error "pigtrim: $table has no $device rows at W = [format %g $width] um and L = [format %g $length] um"
     }
     return [list $voltages $shifts]
 }
@@ -633,20 +687,33 @@ proc pigtrim::extract::read_csv {path required numeric} {
     return [rows_from_lines $lines $path $required $numeric]
 }
 
-proc pigtrim::extract::rows_from_lines {lines where required numeric} {
+# Lines are numbered from first, the line of the header in its file. A
+# header with an empty or repeated column name is refused, because the
+# later of two columns of one name would silently win.
+proc pigtrim::extract::rows_from_lines {lines where required numeric {first 1}} {
     set header [split [lindex $lines 0] ,]
+    set names {}
+    foreach key $header {
+        if {[string trim $key] eq {}} {
+            error "pigtrim: the header of $where has an empty column name in column [expr {[llength $names] + 1}]"
+        }
+        if {$key in $names} {
+            error "pigtrim: the header of $where names the column $key twice"
+        }
+        lappend names $key
+    }
     foreach key $required {
         if {$key ni $header} {
             error "pigtrim: $where has no column $key"
         }
     }
     set rows {}
-    set number 1
+    set number $first
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
-            error "pigtrim: unparsed line $number in $where: $line"
+            error "pigtrim: unparsed line $number in $where, with [llength $fields] fields where the header has [llength $header] (a row broken or cut short): $line"
         }
         set row {}
         foreach key $header value $fields {
@@ -664,6 +731,7 @@ proc pigtrim::extract::rows_from_lines {lines where required numeric} {
 proc pigtrim::extract::read_table {path} {
     set numeric {w_um l_um n io_ua vt0_mv lambda_ds vs_mv op_mv window_low_mv window_high_mv rms_ln_id}
     set rows [read_csv $path [list device {*}$numeric] $numeric]
+    check_ranges $rows $path
     set seen {}
     foreach row $rows {
         set key [list [dict get $row device] [dict get $row l_um]]
@@ -675,59 +743,103 @@ proc pigtrim::extract::read_table {path} {
     return $rows
 }
 
-# The paper's Table I, or its calculated figures
-proc pigtrim::extract::read_paper {path} {
-    return [read_csv $path {} {n io_ua vt0_mv lambda_ds l_um w_um value}]
+# Every value of Table I must lie in its range of table_limits. lambda_DS
+# may fall a little below zero on long devices, where the fit meets noise,
+# and V_t0 must lie inside the threshold sweep, which stops at 1.2 V.
+proc pigtrim::extract::check_ranges {rows path} {
+    variable table_limits
+    set number 1
+    foreach row $rows {
+        incr number
+        foreach {column relation bound} $table_limits {
+            if {[dict exists $row $column]
+                && ![::tcl::mathop::$relation [dict get $row $column] $bound]} {
+                error [format "pigtrim: %s on line %d of %s is %g, but must be %s %g" \
+                    $column $number $path [dict get $row $column] $relation $bound]
+            }
+        }
+    }
 }
 
-proc pigtrim::extract::markdown {spec params_dir length} {
+# The one row of a device at a channel length, and at a width when one is
+# given. A sizing whose width has no row is refused with the widths there are.
+proc pigtrim::extract::table_row {rows device length {width {}} {where {}}} {
+    set found {}
+    set widths {}
+    foreach row $rows {
+        if {[dict get $row device] ne $device || [dict get $row l_um] != $length} {
+            continue
+        }
+        lappend widths [format %g [dict get $row w_um]]
+        if {$width eq {} || [dict get $row w_um] == $width} {
+            lappend found $row
+        }
+    }
+    set table [expr {$where eq {} ? "" : "$where has "}]
+    if {![llength $widths]} {
+        error "pigtrim: ${table}no $device row at L = [format %g $length] um"
+    }
+    if {![llength $found]} {
+        error "pigtrim: ${table}no $device row at W = [format %g $width] um and L = [format %g $length] um (only at W = [join [lsort -unique $widths] {, }] um)"
+    }
+    if {[llength $found] > 1} {
+        error "pigtrim: more than one $device row at L = [format %g $length] um[expr {$where eq {} ? {} : " in $where"}]"
+    }
+    return [lindex $found 0]
+}
+
+# The paper's Table I, or its calculated figures
+proc pigtrim::extract::read_paper {path} {
+    set rows [read_csv $path {} {n io_ua vt0_mv lambda_ds l_um w_um value}]
+    check_ranges $rows $path
+    return $rows
+}
+
+# The tables of every corner at the sizes of the sizing's unit, whose two
+# devices share one channel length
+proc pigtrim::extract::markdown {spec params_dir unit} {
     set text {}
     foreach corner [dict get $spec corner] {
         set name [dict get $corner name]
+        set path [file join $params_dir $name.csv]
         append text [format "### %s (mos_%s, %g C)\n\n" $name [dict get $corner process] [dict get $corner temp]]
         append text "| Device | n | I_o (uA) | V_t (mV) | lambda_DS | W/L (um/um) | fit window (mV) | RMS ln I_D |\n"
         append text "|---|---|---|---|---|---|---|---|\n"
-        set found 0
-        foreach row [read_table [file join $params_dir $name.csv]] {
-            dict with row {
-                if {$l_um != $length} {
-                    continue
-                }
-                incr found
-                set vs $vs_mv
-                append text [format "| %s | %.3f | %.4g | %.1f | %.4f | %g/%g | %.1f to %.1f | %.4f |\n" \
-                    [string toupper $device] $n $io_ua $vt0_mv $lambda_ds $w_um $l_um \
-                    $window_low_mv $window_high_mv $rms_ln_id]
-            }
-        }
-        if {$found != 2} {
-            error "pigtrim: $name.csv has $found rows at L = $length um, not 2"
+        set rows [read_table $path]
+        foreach device {nmos pmos} {
+            set row [table_row $rows $device [dict get $unit ${device}_l] [dict get $unit ${device}_w] $path]
+            set vs [dict get $row vs_mv]
+            append text [format "| %s | %.3f | %.4g | %.1f | %.4f | %g/%g | %.1f to %.1f | %.4f |\n" \
+                [string toupper $device] {*}[lmap key {n io_ua vt0_mv lambda_ds w_um l_um window_low_mv
+                    window_high_mv rms_ln_id} {dict get $row $key}]]
         }
         append text [format "\nV_S predicted from the table: %.2f mV.\n\n" $vs]
-        append text [shift_markdown [read_shift [file join $params_dir $name.shift.csv]] $length]
+        set shift_path [file join $params_dir $name.shift.csv]
+        append text [shift_markdown [read_shift $shift_path] $unit $shift_path]
     }
     return [string trimright $text]
 }
 
-# A few knots of the shift table at one channel length, with the local
+# A few knots of the shift table at the sizes of the unit, with the local
 # lambda_DS taken over the neighbouring knots (one-sided at the ends)
-proc pigtrim::extract::shift_markdown {rows length} {
+proc pigtrim::extract::shift_markdown {rows unit {where {}}} {
     variable shift_display
     set text "Shift of V_GS against V_DS at the operating current:\n\n"
     append text "| V_DS (mV) | NMOS V_GS (mV) | NMOS shift (mV) | NMOS local lambda_DS "
     append text "| PMOS V_GS (mV) | PMOS shift (mV) | PMOS local lambda_DS |\n"
     append text "|---|---|---|---|---|---|---|\n"
     foreach device {nmos pmos} {
+        set width [dict get $unit ${device}_w]
+        set length [dict get $unit ${device}_l]
+        shift_knots $rows $device $length $width $where
         set knots($device) {}
         foreach row $rows {
-            if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+            if {[dict get $row device] eq $device && [dict get $row l_um] == $length
+                && [dict get $row w_um] == $width} {
                 lappend knots($device) [dict get $row vds_mv]
                 lappend vgs($device) [dict get $row vgs_mv]
                 lappend shift($device) [dict get $row shift_mv]
             }
-        }
-        if {![llength $knots($device)]} {
-            error "pigtrim: the shift table has no $device rows at L = [format %g $length] um"
         }
     }
     set last [expr {[llength $knots(nmos)] - 1}]

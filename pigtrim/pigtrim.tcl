@@ -55,7 +55,28 @@ proc pigtrim::chosen_corners {value} {
     if {![llength $names] || {} in $names} {
         error "pigtrim: -corners is '$value', not a list of corner names separated by commas"
     }
+    foreach name [lsort -unique $names] {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            error "pigtrim: -corners names $name more than once"
+        }
+    }
     return $names
+}
+
+# Options that name a file or a folder must not be empty
+proc pigtrim::check_paths {command value names} {
+    foreach name $names {
+        if {[string trim [dict get $value $name]] eq {}} {
+            error "$command: $name is empty, not a path"
+        }
+    }
+}
+
+proc pigtrim::output_folder {command option path} {
+    if {[catch {file mkdir $path} message]} {
+        error "$command: cannot make the folder $path of $option ($message)"
+    }
+    return $path
 }
 
 # ----------------------------------------------------------------------------
@@ -64,6 +85,7 @@ proc pigtrim::chosen_corners {value} {
 
 proc pigtrim::extract_command {arguments} {
     set value [options extract $arguments]
+    check_paths "pigtrim extract" $value {-spec -sizing -grid -out -work -well}
     set jobs [dict get $value -jobs]
     if {$jobs eq "cores"} {
         set jobs [pigtrim::ngspice::cores]
@@ -78,12 +100,13 @@ proc pigtrim::extract_command {arguments} {
 # The tables of all corners at one channel length, put into a template
 proc pigtrim::tables_command {arguments} {
     set value [options tables $arguments]
+    check_paths "pigtrim tables" $value {-spec -sizing -params -template -out}
     set spec [pigtrim::spec::load [dict get $value -spec]]
     set sizing [pigtrim::spec::sizing [dict get $value -sizing]]
     if {[dict get $sizing unit nmos_l] != [dict get $sizing unit pmos_l]} {
         error "pigtrim tables: the NMOS and PMOS channel lengths differ in [dict get $value -sizing]"
     }
-    set text [pigtrim::extract::markdown $spec [dict get $value -params] [dict get $sizing unit nmos_l]]
+    set text [pigtrim::extract::markdown $spec [dict get $value -params] [dict get $sizing unit]]
     set template [pigtrim::spec::read_text [dict get $value -template]]
     if {[string first @TABLES@ $template] < 0} {
         error "pigtrim tables: [dict get $value -template] has no @TABLES@ line"
@@ -97,6 +120,7 @@ proc pigtrim::tables_command {arguments} {
 # input leaves no curve behind.
 proc pigtrim::solve_command {arguments} {
     set value [options solve $arguments]
+    check_paths "pigtrim solve" $value {-spec -sizing -params -out -netlist -vb -work -well}
     set offset [pigtrim::spec::number [dict get $value -offset_mv] "-offset_mv of pigtrim solve"]
     set spec [pigtrim::spec::load [dict get $value -spec]]
     set sizing [pigtrim::spec::sizing [dict get $value -sizing]]
@@ -135,8 +159,7 @@ proc pigtrim::solve_command {arguments} {
             [dict get $value -vb] [expr {1e-3 * $offset}] [dict get $value -work] $jobs $wells]
     }
 
-    set out [dict get $value -out]
-    file mkdir $out
+    set out [output_folder "pigtrim solve" -out [dict get $value -out]]
     foreach entry $solved {
         lassign $entry name nmos pmos vdd temp paper shift
         pigtrim::core::write_curve [file join $out $name.csv] $paper
@@ -163,6 +186,7 @@ proc pigtrim::solve_command {arguments} {
 proc pigtrim::paper_command {arguments} {
     global pigtrim_home
     set value [options paper $arguments]
+    check_paths "pigtrim paper" $value -out
     set rows [pigtrim::extract::read_paper [file join $pigtrim_home paper.csv]]
     set nmos [pigtrim::core::device $rows nmos 0.18]
     set pmos [pigtrim::core::device $rows pmos 0.18]
@@ -191,8 +215,7 @@ proc pigtrim::paper_command {arguments} {
             [expr {100.0 * ($own($key) - $quoted($key)) / abs($quoted($key))}]]
     }
 
-    set out [dict get $value -out]
-    file mkdir $out
+    set out [output_folder "pigtrim paper" -out [dict get $value -out]]
     pigtrim::core::write_curve [file join $out paper.csv] $result
     pigtrim::core::write_summary [file join $out paper.json] paper $nmos $pmos $vdd $temp $result
     puts [join $lines \n]

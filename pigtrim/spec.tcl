@@ -5,7 +5,8 @@
 package require json
 
 namespace eval pigtrim::spec {
-    variable kits {ihp-sg13g2}
+    variable kits       {ihp-sg13g2}
+    variable temp_range {-60.0 200.0}
 }
 
 proc pigtrim::spec::read_text {path} {
@@ -20,13 +21,174 @@ proc pigtrim::spec::read_text {path} {
 
 # json2dict stops after the first value, and json::validate passes a second
 # value or a stray bracket after it. The text is therefore also parsed as a
-# sequence of values, of which there must be exactly one.
-proc pigtrim::spec::read_json {path} {
+# sequence of values, of which there must be exactly one. The typed tree of
+# parse_json is left in the variable named by tree_name.
+proc pigtrim::spec::read_json {path {tree_name {}}} {
     set text [read_text $path]
     if {![json::validate $text] || [catch {json::many-json2dict $text} values] || [llength $values] != 1} {
         error "pigtrim: $path is not one JSON value"
     }
+    set tree [parse_json $text $path]
+    if {$tree_name ne {}} {
+        upvar 1 $tree_name typed
+        set typed $tree
+    }
     return [lindex $values 0]
+}
+
+# ----------------------------------------------------------------------------
+# Typed JSON
+# ----------------------------------------------------------------------------
+
+# json2dict keeps neither the type of a value nor a repeated key, of which
+# the last one silently wins, so the text is parsed once more into nodes:
+# {object {key node ...}}, {array {node ...}}, {string text}, {number text}
+# and {literal word}. A repeated key is refused on the way.
+proc pigtrim::spec::parse_json {text where} {
+    set position 0
+    set tree [json_value $text position $where {}]
+    json_space $text position
+    if {$position != [string length $text]} {
+        error "pigtrim: $where is not one JSON value"
+    }
+    return $tree
+}
+
+proc pigtrim::spec::json_space {text position_name} {
+    upvar 1 $position_name position
+    regexp -start $position -indices {\A[ \t\r\n]*} $text span
+    set position [expr {[lindex $span 1] + 1}]
+}
+
+# The next token if it matches a pattern, which then is passed over
+proc pigtrim::spec::json_token {text position_name pattern} {
+    upvar 1 $position_name position
+    if {![regexp -start $position -indices "\\A(?:$pattern)" $text span]} {
+        return {}
+    }
+    set position [expr {[lindex $span 1] + 1}]
+    return [string range $text [lindex $span 0] [lindex $span 1]]
+}
+
+proc pigtrim::spec::json_value {text position_name where path} {
+    upvar 1 $position_name position
+    json_space $text position
+    set string {"(?:[^"\\\x00-\x1f]|\\(?:["\\/bfnrt]|u[0-9a-fA-F]{4}))*"}
+    switch -- [string index $text $position] {
+        "\{" {
+            incr position
+            set members {}
+            json_space $text position
+            if {[json_token $text position "\\\}"] ne {}} {
+                return [list object $members]
+            }
+            while 1 {
+                json_space $text position
+                set quoted [json_token $text position $string]
+                json_space $text position
+                if {$quoted eq {} || [json_token $text position :] eq {}} {
+                    error "pigtrim: $where is not one JSON value"
+                }
+                set key [subst -nocommands -novariables [string range $quoted 1 end-1]]
+                set inner [list {*}$path $key]
+                if {[dict exists $members $key]} {
+                    error "pigtrim: the key [json_label $inner] is repeated in $where"
+                }
+                dict set members $key [json_value $text position $where $inner]
+                json_space $text position
+                if {[json_token $text position "\\\}"] ne {}} {
+                    return [list object $members]
+                }
+                if {[json_token $text position ,] eq {}} {
+                    error "pigtrim: $where is not one JSON value"
+                }
+            }
+        }
+        "\[" {
+            incr position
+            set items {}
+            json_space $text position
+            if {[json_token $text position {\]}] ne {}} {
+                return [list array $items]
+            }
+            while 1 {
+                lappend items [json_value $text position $where [list {*}$path "\[[llength $items]\]"]]
+                json_space $text position
+                if {[json_token $text position {\]}] ne {}} {
+                    return [list array $items]
+                }
+                if {[json_token $text position ,] eq {}} {
+                    error "pigtrim: $where is not one JSON value"
+                }
+            }
+        }
+        "\"" {
+            set quoted [json_token $text position $string]
+            if {$quoted eq {}} {
+                error "pigtrim: $where is not one JSON value"
+            }
+            return [list string [subst -nocommands -novariables [string range $quoted 1 end-1]]]
+        }
+    }
+    set number [json_token $text position {-?(?:0|[1-9][0-9]*)(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}]
+    if {$number ne {}} {
+        return [list number $number]
+    }
+    set word [json_token $text position {true|false|null}]
+    if {$word ne {}} {
+        return [list literal $word]
+    }
+    error "pigtrim: $where is not one JSON value"
+}
+
+# A path of keys and array indices as unit.nmos_l or corner[2].temp
+proc pigtrim::spec::json_label {path} {
+    set label {}
+    foreach step $path {
+        if {[string match {\[*} $step] || $label eq {}} {
+            append label $step
+        } else {
+            append label .$step
+        }
+    }
+    return $label
+}
+
+# The node under a path of keys, or nothing when the last key is absent
+proc pigtrim::spec::json_node {tree keys where} {
+    set node $tree
+    set walked {}
+    foreach key $keys {
+        lassign $node kind value
+        if {$kind ne "object"} {
+            error "pigtrim: [expr {[llength $walked] ? [json_label $walked] : {the top level}}] of $where is [json_kind $node], not an object"
+        }
+        if {![dict exists $value $key]} {
+            return {}
+        }
+        set node [dict get $value $key]
+        lappend walked $key
+    }
+    return $node
+}
+
+proc pigtrim::spec::json_kind {node} {
+    lassign $node kind value
+    switch -- $kind {
+        string  { return "the string \"$value\"" }
+        number  { return "the number $value" }
+        literal { return $value }
+        object  { return "an object" }
+        array   { return "an array" }
+    }
+    return "no value"
+}
+
+# A node that must be of one kind, named by what in the message
+proc pigtrim::spec::json_is {node kind what} {
+    if {[lindex $node 0] ne $kind} {
+        error "pigtrim: $what is [json_kind $node], not a JSON $kind"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -75,34 +237,60 @@ proc pigtrim::spec::options {command arguments defaults} {
 
 # The specification as JSON, converted from the locked limits file in the
 # build. Every corner is checked here, so that a fault names this file, and
-# its temperature and detector supply are replaced by the numbers read.
+# its temperature, supply and detector supply are replaced by the numbers
+# read. The temperature must lie in the range that the kit's models cover.
 proc pigtrim::spec::load {path} {
     variable kits
-    set spec [read_json $path]
+    variable temp_range
+    set spec [read_json $path tree]
+    json_is $tree object "the top level of $path"
     if {![dict exists $spec kit] || ![dict exists $spec corner] || ![llength [dict get $spec corner]]} {
         error "pigtrim: $path has no kit or no corners"
     }
     if {[dict get $spec kit] ni $kits} {
         error "pigtrim: kit [dict get $spec kit] in $path is not supported (only [join $kits {, }])"
     }
+    set nodes [json_node $tree corner $path]
+    json_is $nodes array "corner in $path"
     set corners {}
     set names {}
-    foreach corner [dict get $spec corner] {
+    foreach corner [dict get $spec corner] node [lindex $nodes 1] {
+        json_is $node object "a corner in $path"
         if {![dict exists $corner name]} {
             error "pigtrim: a corner in $path has no name"
         }
         set name [dict get $corner name]
+        json_is [json_node $node name $path] string "the name of a corner in $path"
         if {$name in $names} {
             error "pigtrim: corner $name is repeated in $path"
         }
         lappend names $name
-        foreach key {process temp {params vdet}} {
+        foreach key {process vdd temp {params vdet}} {
             if {![dict exists $corner {*}$key]} {
                 error "pigtrim: corner $name in $path has no [join $key .]"
             }
         }
-        foreach key {temp {params vdet}} {
-            dict set corner {*}$key [number [dict get $corner {*}$key] "[join $key .] of corner $name in $path"]
+        foreach key {vdd temp {params vdet}} {
+            set what "[join $key .] of corner $name in $path"
+            dict set corner {*}$key [number [dict get $corner {*}$key] $what]
+            json_is [json_node $node $key $path] number $what
+        }
+
+        # ranges
+        set temp [dict get $corner temp]
+        set vdd [dict get $corner vdd]
+        set vdet [dict get $corner params vdet]
+        lassign $temp_range coldest hottest
+        if {$temp < $coldest || $temp > $hottest} {
+            error [format "pigtrim: temp of corner %s in %s is %g C, outside the %g C to %g C of the kit's models" \
+                $name $path $temp $coldest $hottest]
+        }
+        if {$vdd <= 0.0} {
+            error [format "pigtrim: vdd of corner %s in %s is %g V, not above 0 V" $name $path $vdd]
+        }
+        if {$vdet <= 0.0 || $vdet > $vdd} {
+            error [format "pigtrim: params.vdet of corner %s in %s is %g V, not above 0 V and at most its vdd of %g V" \
+                $name $path $vdet $vdd]
         }
         lappend corners $corner
     }
@@ -141,26 +329,47 @@ proc pigtrim::spec::corner_names {spec} {
 # Sizing and grid
 # ----------------------------------------------------------------------------
 
+# Every size must be a positive JSON number, and a unit count, where the
+# sizing has one, a whole JSON number of at least 1
 proc pigtrim::spec::sizing {path} {
-    set sizing [read_json $path]
+    set sizing [read_json $path tree]
+    json_is $tree object "the top level of $path"
     foreach key {nmos_w nmos_l pmos_w pmos_l} {
         if {![dict exists $sizing unit $key]} {
             error "pigtrim: $path has no unit.$key"
         }
-        dict set sizing unit $key [number [dict get $sizing unit $key] "unit.$key in $path"]
+        set what "unit.$key in $path"
+        set value [number [dict get $sizing unit $key] $what]
+        json_is [json_node $tree [list unit $key] $path] number $what
+        if {$value <= 0.0} {
+            error "pigtrim: $what is [dict get $sizing unit $key], not a positive size"
+        }
+        dict set sizing unit $key $value
+    }
+    if {[dict exists $sizing detector_units]} {
+        set what "detector_units in $path"
+        dict set sizing detector_units [count [dict get $sizing detector_units] $what]
+        json_is [json_node $tree detector_units $path] number $what
     }
     return $sizing
 }
 
 # Channel lengths of the extraction, each once
 proc pigtrim::spec::grid {path} {
-    set grid [read_json $path]
+    set grid [read_json $path tree]
+    json_is $tree object "the top level of $path"
     if {![dict exists $grid lengths] || ![llength [dict get $grid lengths]]} {
         error "pigtrim: $path has no lengths"
     }
+    set nodes [json_node $tree lengths $path]
+    json_is $nodes array "lengths in $path"
     set lengths {}
-    foreach text [dict get $grid lengths] {
+    foreach text [dict get $grid lengths] node [lindex $nodes 1] {
         set length [number $text "a length in $path"]
+        json_is $node number "a length in $path"
+        if {$length <= 0.0} {
+            error "pigtrim: a length in $path is $text, not a positive size"
+        }
         if {$length in $lengths} {
             error "pigtrim: length $text is repeated in $path"
         }

@@ -102,23 +102,45 @@ test model-sign {k is negative, and quadruples with twice the coupling} -body {
 # V_B table
 # ----------------------------------------------------------------------------
 
+set spec [pigtrim::spec::load [file join $cases spec.json]]
+
 test vb {V_B of each corner is read in volts} -body {
-    dict get [pigtrim::carrier::read_vb [file join $cases vb.csv]] ss_m20
+    dict get [pigtrim::carrier::read_vb [file join $cases vb.csv] $spec] ss_m20
 } -result 0.1809
 
 test vb-comment {comment lines ahead of the header are passed over} -body {
-    dict get [pigtrim::carrier::read_vb [file join $cases vb_comment.csv]] ff_85
+    dict get [pigtrim::carrier::read_vb [file join $cases vb_comment.csv] $spec] ff_85
 } -result 0.1551
 
 foreach {name file message} {
-    repeated   vb_repeated.csv   {*corner tt_27 is repeated in *vb_repeated.csv}
-    hex        vb_hex.csv        {*0x10*not a finite decimal number}
-    no-column  vb_no_column.csv  {*vb_no_column.csv has no column vb_mv}
-    absent     vb_absent.csv     {*cannot read*vb_absent.csv}
+    repeated         vb_repeated.csv         {*corner tt_27 is repeated in *vb_repeated.csv}
+    hex              vb_hex.csv              {pigtrim: vb_mv of corner tt_27 in *vb_hex.csv is '0x10', not a finite decimal number}
+    no-column        vb_no_column.csv        {*vb_no_column.csv has no column vb_mv}
+    absent           vb_absent.csv           {*cannot read*vb_absent.csv}
+    unknown-corner   vb_unknown_corner.csv   {pigtrim: line 3 of *vb_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
+    negative         vb_negative.csv         {pigtrim: V_B of corner tt_27 in *vb_negative.csv is -178.3 mV, outside 0 mV to its vdet of 500 mV}
+    above            vb_above.csv            {pigtrim: V_B of corner ss_m20 in *vb_above.csv is 5000 mV, outside 0 mV to its vdet of 500 mV}
+    repeated-column  vb_repeated_column.csv  {pigtrim: the header of *vb_repeated_column.csv names the column vb_mv twice}
 } {
     test vb-$name "a $name V_B table is refused" -body {
-        pigtrim::carrier::read_vb [file join $cases $file]
+        pigtrim::carrier::read_vb [file join $cases $file] $spec
     } -returnCodes error -match glob -result $message
 }
+
+foreach {name vb accepted} {zero 0 1 below -0.1 0 vdet 500 1 above 500.1 0} {
+    test vb-limit-$name "V_B of $vb mV at vdet 500 mV is [expr {$accepted ? {read} : {refused}}]" -body {
+        set path [makeFile "corner,vb_mv\ntt_27,$vb\n" vb_$name.csv]
+        list [catch {pigtrim::carrier::read_vb $path $spec} message] \
+            [expr {$accepted || [string match "pigtrim: V_B of corner tt_27 in $path is *" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+}
+
+test vb-other-columns {the columns beside vb_mv are read as numbers and kept} -body {
+    pigtrim::carrier::read_vb_table [file join $cases vb.csv] $spec
+} -result {tt_27 {vb_mv 169.9 k_signed -400.0 vs_mv 171.9} ss_m20 {vb_mv 180.9 k_signed -60.0 vs_mv 182.9}}
+
+test vb-required {a column that the caller needs is required} -body {
+    pigtrim::carrier::read_vb_table [file join $cases vb.csv] $spec {corner vb_mv settled}
+} -returnCodes error -match glob -result {*vb.csv has no column settled}
 
 cleanupTests

@@ -165,6 +165,24 @@ test other-length {a row of another length is not a repeat} -body {
     dict get [pigtrim::core::device $two nmos 2] n
 } -result 1.3256
 
+test width {a row is taken at the width asked for} -body {
+    dict get [pigtrim::core::device $rows pmos 2 0.3 tt_27.csv] n
+} -result 1.4734
+
+foreach {device other} {nmos pmos pmos nmos} {
+    test width-other-$device "a $device width without a row is refused, naming the table, the device and the size" -body {
+        set wide [list [dict replace [lindex $rows 0] w_um 1.0] [dict replace [lindex $rows 1] w_um 1.0]]
+        set mixed [lmap row $rows {expr {[dict get $row device] eq $other ? [dict replace $row w_um 1.0] : $row}}]
+        list [catch {pigtrim::core::device $wide $device 2 0.3 tt_27.csv} message] $message \
+            [dict get [pigtrim::core::device $mixed $device 2 0.3 tt_27.csv] n]
+    } -result [list 1 "pigtrim: tt_27.csv has no $device row at W = 0.3 um and L = 2 um (only at W = 1 um)" \
+        [expr {$device eq "nmos" ? 1.3256 : 1.4734}]]
+}
+
+test width-repeated {two rows of one device, length and width are refused, naming the table} -body {
+    pigtrim::core::device [list {*}$rows [lindex $rows 0]] nmos 2 0.3 tt_27.csv
+} -returnCodes error -result {pigtrim: more than one nmos row at L = 2 um in tt_27.csv}
+
 test paper {Table I with the mean n gives the project's own figures} -body {
     set paper [pigtrim::extract::read_paper [file join $root pigtrim paper.csv]]
     set one [pigtrim::core::device $paper nmos 0.18]

@@ -170,7 +170,7 @@ foreach {name text} {nan nan inf inf hex 0x10} {
 }
 
 test truncated {a truncated sweep is an error} -body {
-    pigtrim::extract::inverter [damaged truncated dibl_low.dat " 0.0 1e-12\n 5.0e-4 1.1e-12\n"] $corner
+    pigtrim::extract::inverter [damaged truncated dibl_low.dat " 0.00000000e+00 1.00000000e-12\n 5.00000000e-04 1.10000000e-12\n"] $corner
 } -returnCodes error -match glob -result {*dibl_low.dat holds 2 points, not the 1001*}
 
 test missing-sweep {a missing sweep file is an error} -body {
@@ -178,6 +178,81 @@ test missing-sweep {a missing sweep file is an error} -body {
     file delete [file join [dict get $folders pmos] threshold.dat]
     pigtrim::extract::inverter $folders $corner
 } -returnCodes error -match glob -result {*threshold.dat is missing}
+
+# ----------------------------------------------------------------------------
+# Sweep lines
+# ----------------------------------------------------------------------------
+
+# A sweep of 1001 points from 0 V to 0.5 V as wrdata writes it, with lines
+# replaced by number (1 is the first line)
+proc sweep_file {name {changes {}}} {
+    set lines {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set v [expr {$i * 0.0005}]
+        lappend lines [format " %.8e  %.8e " $v [expr {1e-9 * exp($v / 0.04)}]]
+    }
+    dict for {number text} $changes {
+        lset lines [expr {$number - 1}] $text
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+proc read_sweep_file {name {changes {}}} {
+    llength [pigtrim::extract::read_sweep [sweep_file $name $changes] 0.5 0.0005]
+}
+
+test sweep-good {a sweep as wrdata writes it is read} -body {
+    read_sweep_file sweep_good.dat
+} -result 1001
+
+foreach {name line text pattern} {
+    exponent-cut  1001 { 5.00000000e-01  1.74e-0}         {pigtrim: I_D on line 1001 of *sweep_exponent-cut.dat is '1.74e-0', not a number as ngspice writes it*cut short}
+    exponent-bare 1001 { 5.00000000e-01  1.74e}           {pigtrim: I_D on line 1001 of *sweep_exponent-bare.dat is '1.74e', not a finite decimal number}
+    mantissa-cut  1001 { 5.00000000e-01  1.7377}          {pigtrim: I_D on line 1001 of *sweep_mantissa-cut.dat is '1.7377', not a number as ngspice writes it*}
+    vgs-cut       400  { 1.99500000e-0  1.00000000e-09}   {pigtrim: V_GS on line 400 of *sweep_vgs-cut.dat is '1.99500000e-0', not a number as ngspice writes it*}
+    half-line     1001 { 5.00000000e-01}                  {pigtrim: *sweep_half-line.dat line 1001 is not two numbers: 5.00000000e-01}
+} {
+    test sweep-$name "a sweep line cut inside a number is refused with the file and line" -body {
+        read_sweep_file sweep_$name.dat [list $line $text]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test sweep-order {two rows out of order are refused with the file and line} -body {
+    set changes [list 101 [format " %.8e  %.8e " 0.0505 1e-9] 102 [format " %.8e  %.8e " 0.05 1e-9]]
+    read_sweep_file sweep_order.dat $changes
+} -returnCodes error -match glob -result {pigtrim: line 101 of *sweep_order.dat holds |V_GS| = 0.0505 V, where its step of 0.0005 V puts 0.05 V, so a row is out of order or missing}
+
+test sweep-missing-row {a missing row with one added at the end is refused at the gap} -body {
+    set path [sweep_file sweep_gap.dat]
+    set lines [split [pigtrim::spec::read_text $path] \n]
+    set lines [lreplace $lines 499 499]
+    lappend lines [format " %.8e  %.8e " 0.5005 1e-6]
+    pigtrim::extract::read_sweep [makeFile [join $lines \n] sweep_gap.dat] 0.5 0.0005
+} -returnCodes error -match glob -result {pigtrim: line 500 of *sweep_gap.dat holds |V_GS| = 0.25 V, where its step of 0.0005 V puts 0.2495 V*}
+
+# The tolerance is a thousandth of the step, 0.5 uV here
+foreach {name line voltage accepted} {
+    first-inside  1    2.0e-7       1
+    first-outside 1    1.0e-6       0
+    last-inside   1001 0.5000002    1
+    last-outside  1001 0.500001     0
+    middle-inside 500  0.2495004    1
+    middle-outside 500 0.2495006    0
+} {
+    test sweep-$name "|V_GS| of $voltage V on line $line is [expr {$accepted ? {read} : {refused}}]" -body {
+        set text [format " %.8e  %.8e " $voltage 1e-9]
+        list [catch {read_sweep_file sweep_$name.dat [list $line $text]} message] \
+            [expr {$accepted || [string match "pigtrim: line $line of *sweep_$name.dat holds |V_GS| = *" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+}
+
+test sweep-first-message {a first row off 0 V says that the sweep starts there} -body {
+    read_sweep_file sweep_first.dat [list 1 [format " %.8e  %.8e " 0.0005 1e-9]]
+} -returnCodes error -match glob -result {pigtrim: line 1 of *sweep_first.dat holds |V_GS| = 0.0005 V, where the sweep starts at 0 V}
+
+test sweep-last-message {a last row off the stop says that the sweep ends there} -body {
+    read_sweep_file sweep_last.dat [list 1001 [format " %.8e  %.8e " 0.4995 1e-9]]
+} -returnCodes error -match glob -result {pigtrim: line 1001 of *sweep_last.dat holds |V_GS| = 0.4995 V, where the sweep ends at 0.5 V}
 
 test no-table-on-error {a refused corner writes no table} -body {
     set work [makeDirectory no_table_runs]
@@ -343,14 +418,15 @@ test voltage-below {a level below the sweep is an error} -body {
 # ----------------------------------------------------------------------------
 
 set tables [file join $root tests cases param_check]
+set unit {nmos_w 0.3 nmos_l 2 pmos_w 0.3 pmos_l 2}
 
 test markdown {the tables take V_S from the rows of their own length} -body {
-    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 2]
+    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables $unit]
     list [regexp {V_S predicted from the table: 171.78 mV} $text] [regexp -all {\| NMOS \|} $text]
 } -result {1 1}
 
 test markdown-shift {each corner has its shift at seven knots, with the local lambda_DS over the neighbours} -body {
-    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 2]
+    set text [pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables $unit]
     set rows [regexp -all -inline -line {^\| (20|250|500) \| .*$} $text]
     list [regexp -all -line {^\| [0-9]+ \| [0-9.]+ \| -?[0-9.]+ \| -?[0-9.]+ \| } $text] \
         [lindex $rows 0] [lindex $rows 2] [lindex $rows 4]
@@ -358,12 +434,18 @@ test markdown-shift {each corner has its shift at seven knots, with the local la
 
 test markdown-no-shift {a corner without its shift table is an error naming the file} -body {
     set input [file join $root tests cases input]
-    pigtrim::extract::markdown [pigtrim::spec::load [file join $input spec.json]] [file join $input params_shift_missing] 2
+    pigtrim::extract::markdown [pigtrim::spec::load [file join $input spec.json]] [file join $input params_shift_missing] $unit
 } -returnCodes error -match glob -result {pigtrim: cannot read *params_shift_missing/ff_85.shift.csv}
 
-test markdown-length {a length without rows is an error} -body {
-    pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables 3
-} -returnCodes error -match glob -result {*has 0 rows at L = 3 um, not 2}
+test markdown-length {a length without rows is an error naming the table} -body {
+    pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables {nmos_w 0.3 nmos_l 3 pmos_w 0.3 pmos_l 3}
+} -returnCodes error -match glob -result {pigtrim: *param_check/tt_27.csv has no nmos row at L = 3 um}
+
+foreach {device unit} {nmos {nmos_w 1 nmos_l 2 pmos_w 0.3 pmos_l 2} pmos {nmos_w 0.3 nmos_l 2 pmos_w 1 pmos_l 2}} {
+    test markdown-width-$device "a $device width without rows is an error naming the table, the device and the size" -body {
+        pigtrim::extract::markdown [pigtrim::spec::load [file join $cases spec.json]] $tables $unit
+    } -returnCodes error -match glob -result "pigtrim: *param_check/tt_27.csv has no $device row at W = 1 um and L = 2 um (only at W = 0.3 um)"
+}
 
 test repeated-row {a table that gives a device twice at one length is refused} -body {
     pigtrim::extract::read_table [file join $cases repeated_row.csv]
@@ -376,6 +458,104 @@ test repeated-spelling {2 and 2.0 are the same length} -body {
 test same-device-two-lengths {one device at two lengths is two rows} -body {
     llength [pigtrim::extract::read_table [file join $tables tt_27.csv]]
 } -result 8
+
+# ----------------------------------------------------------------------------
+# Table I readers
+# ----------------------------------------------------------------------------
+
+set table_one [pigtrim::spec::read_text [file join $root tests cases core tt_27.csv]]
+
+# The Table I of the core case with one field of its NMOS row replaced
+proc table_variant {name column value} {
+    global table_one
+    set lines [split [string trim $table_one] \n]
+    set header [split [lindex $lines 0] ,]
+    set fields [split [lindex $lines 1] ,]
+    lset fields [lsearch -exact $header $column] $value
+    lset lines 1 [join $fields ,]
+    return [makeFile [join $lines \n] $name.csv]
+}
+
+foreach {column value accepted} {
+    n          1.0       1
+    n          0.999     0
+    n          3.0       1
+    n          3.001     0
+    n          9.9       0
+    io_ua      1e-6      1
+    io_ua      0         0
+    io_ua      -0.12     0
+    io_ua      1e4       1
+    io_ua      10001     0
+    vt0_mv     0.01      1
+    vt0_mv     0         0
+    vt0_mv     1199.9    1
+    vt0_mv     1200      0
+    lambda_ds  -0.1      1
+    lambda_ds  -0.1001   0
+    lambda_ds  0.5       1
+    lambda_ds  0.5001    0
+    lambda_ds  5e300     0
+    w_um       0.001     1
+    w_um       0         0
+    w_um       -0.3      0
+    l_um       0.001     1
+    l_um       0         0
+} {
+    test range-$column-$value "$column of $value in Table I is [expr {$accepted ? {read} : {refused}}]" -body {
+        set path [table_variant range_${column}_$value $column $value]
+        list [catch {pigtrim::extract::read_table $path} message] \
+            [expr {$accepted || [string match "pigtrim: $column on line 2 of $path is *, but must be *" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+}
+
+test range-message {a value out of range is given with its bound} -body {
+    pigtrim::extract::read_table [table_variant range_message io_ua 0]
+} -returnCodes error -match glob -result {pigtrim: io_ua on line 2 of *range_message.csv is 0, but must be > 0}
+
+test range-paper {the paper's Table I is held to the same ranges} -body {
+    set text [pigtrim::spec::read_text [file join $root pigtrim paper.csv]]
+    pigtrim::extract::read_paper [makeFile [string map {,29.9, ,0, } $text] paper_io_zero.csv]
+} -returnCodes error -match glob -result {pigtrim: io_ua on line 2 of *paper_io_zero.csv is 0, but must be > 0}
+
+test range-paper-good {the paper's own Table I is in range} -body {
+    llength [pigtrim::extract::read_paper [file join $root pigtrim paper.csv]]
+} -result 2
+
+# ----------------------------------------------------------------------------
+# CSV headers and rows
+# ----------------------------------------------------------------------------
+
+foreach {name header pattern} {
+    repeated        device,w_um,l_um,n,io_ua,vt0_mv,lambda_ds,vs_mv,op_mv,window_low_mv,window_high_mv,rms_ln_id,n
+        {pigtrim: the header of *header_repeated.csv names the column n twice}
+    repeated-first  device,device,w_um,l_um,n,io_ua,vt0_mv,lambda_ds,vs_mv,op_mv,window_low_mv,window_high_mv,rms_ln_id
+        {pigtrim: the header of *header_repeated-first.csv names the column device twice}
+    empty           device,w_um,l_um,n,io_ua,vt0_mv,lambda_ds,vs_mv,op_mv,window_low_mv,window_high_mv,rms_ln_id,
+        {pigtrim: the header of *header_empty.csv has an empty column name in column 13}
+    empty-inside    device,w_um,,l_um,n,io_ua,vt0_mv,lambda_ds,vs_mv,op_mv,window_low_mv,window_high_mv,rms_ln_id
+        {pigtrim: the header of *header_empty-inside.csv has an empty column name in column 3}
+} {
+    test header-$name "a Table I header with a $name column is refused, naming the file and the column" -body {
+        set lines [split [string trim $table_one] \n]
+        set extra [expr {[llength [split $header ,]] - 12}]
+        set rows [lmap line [lrange $lines 1 end] {
+            expr {$extra ? "$line[string repeat ,9.9 $extra]" : $line}
+        }]
+        pigtrim::extract::read_table [makeFile [join [list $header {*}$rows] \n] header_$name.csv]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test folded-row {a row broken over two lines is refused with the line and the field counts} -body {
+    set lines [split [string trim $table_one] \n]
+    set fields [split [lindex $lines 1] ,]
+    set folded [list [lindex $lines 0] [join [lrange $fields 0 4] ,] [join [lrange $fields 5 end] ,] [lindex $lines 2]]
+    pigtrim::extract::read_table [makeFile [join $folded \n] folded.csv]
+} -returnCodes error -match glob -result {pigtrim: unparsed line 2 in *folded.csv, with 5 fields where the header has 12 (a row broken or cut short): nmos,0.3,2,1.3256,0.121016}
+
+test rows-first-line {lines are numbered from the line of the header in its file} -body {
+    pigtrim::extract::rows_from_lines {a,b 1,x} table.csv {a b} {a b} 3
+} -returnCodes error -result {pigtrim: b on line 4 of table.csv is 'x', not a finite decimal number}
 
 # ----------------------------------------------------------------------------
 # Whole extraction against the kit

@@ -355,53 +355,76 @@ test waves-window {a window that starts early is an error} -body {
 # V_B table
 # ----------------------------------------------------------------------------
 
+set table_spec [pigtrim::spec::load [file join $cases spec.json]]
+
+proc table {file corner} {
+    global cases table_spec
+    ktran::read_table [file join $cases $file] $corner $table_spec
+}
+
 test table-good {the corner's row is read} -body {
-    ktran::read_table [file join $cases good.csv] ss_m20
+    table good.csv ss_m20
 } -result {vb_mv 180.9 k_signed -60.5 vs_mv 182.9}
 
 test table-missing-file {a missing table is an error} -body {
-    ktran::read_table [file join $cases absent.csv] tt_27
+    table absent.csv tt_27
 } -returnCodes error -match glob -result {pigtrim: cannot read *absent.csv}
 
 test table-missing-corner {a corner not in the table is an error naming the file} -body {
-    ktran::read_table [file join $cases missing_corner.csv] tt_27
+    table missing_corner.csv tt_27
 } -returnCodes error -match glob -result {ktran: corner tt_27 is not in *missing_corner.csv}
 
 test table-repeated-corner {a repeated corner is an error, whichever corner is asked} -body {
-    ktran::read_table [file join $cases repeated_corner.csv] ss_m20
-} -returnCodes error -match glob -result {ktran: corner tt_27 is repeated in *repeated_corner.csv}
+    table repeated_corner.csv ss_m20
+} -returnCodes error -match glob -result {pigtrim: corner tt_27 is repeated in *repeated_corner.csv}
 
 test table-garbled {a garbled V_B is an error naming the file} -body {
-    ktran::read_table [file join $cases garbled_value.csv] tt_27
+    table garbled_value.csv tt_27
 } -returnCodes error -match glob -result {pigtrim: vb_mv of corner tt_27 in *garbled_value.csv is '17O.0', not a finite decimal number}
 
 test table-nan {nan is an error} -body {
-    ktran::read_table [file join $cases nan_value.csv] tt_27
+    table nan_value.csv tt_27
 } -returnCodes error -match glob -result {pigtrim: vb_mv of corner tt_27 in *nan_value.csv is 'nan', not a finite decimal number}
 
 test table-infinite {inf is an error} -body {
-    ktran::read_table [file join $cases infinite_value.csv] tt_27
+    table infinite_value.csv tt_27
 } -returnCodes error -match glob -result {pigtrim: k_signed of corner tt_27 in *infinite_value.csv is '-inf', not a finite decimal number}
 
 test table-garbled-other-row {a garbled row of another corner is an error too} -body {
-    ktran::read_table [file join $cases garbled_other_row.csv] tt_27
+    table garbled_other_row.csv tt_27
 } -returnCodes error -match glob -result {pigtrim: k_signed of corner ss_m20 in *garbled_other_row.csv is '-6O.5', not *}
 
 test table-no-header {a table without its header is an error} -body {
-    ktran::read_table [file join $cases no_header.csv] tt_27
-} -returnCodes error -match glob -result {ktran: *no_header.csv has the header 'tt_27,170.0,-402.9,171.9', not 'corner,vb_mv,k_signed,vs_mv'}
+    table no_header.csv tt_27
+} -returnCodes error -match glob -result {pigtrim: *no_header.csv has no column corner}
 
 test table-short-row {a row with a field missing is an error} -body {
-    ktran::read_table [file join $cases short_row.csv] tt_27
-} -returnCodes error -match glob -result {ktran: line 3 of *short_row.csv has 3 fields, not 4}
+    table short_row.csv tt_27
+} -returnCodes error -match glob -result {pigtrim: unparsed line 3 in *short_row.csv, with 3 fields where the header has 4 *}
 
 test table-empty {an empty table is an error} -body {
-    ktran::read_table [file join $cases empty.csv] tt_27
-} -returnCodes error -match glob -result {ktran: *empty.csv has no header}
+    table empty.csv tt_27
+} -returnCodes error -match glob -result {pigtrim: *empty.csv has no header}
 
 test table-comment-only {a table of a comment alone is an error} -body {
-    ktran::read_table [file join $cases comment_only.csv] tt_27
-} -returnCodes error -match glob -result {ktran: *comment_only.csv has no header}
+    table comment_only.csv tt_27
+} -returnCodes error -match glob -result {pigtrim: *comment_only.csv has no header}
+
+foreach {name file pattern} {
+    unknown-corner   unknown_corner.csv   {pigtrim: line 4 of *unknown_corner.csv names the corner 'xx_99', which is not in the specification}
+    negative         vb_negative.csv      {pigtrim: V_B of corner tt_27 in *vb_negative.csv is -178.3 mV, outside 0 mV to its vdet of 500 mV}
+    above            vb_above.csv         {pigtrim: V_B of corner ss_m20 in *vb_above.csv is 5000 mV, outside 0 mV to its vdet of 500 mV}
+    repeated-column  repeated_column.csv  {pigtrim: the header of *repeated_column.csv names the column k_signed twice}
+    no-column        no_k.csv             {pigtrim: *no_k.csv has no column k_signed}
+} {
+    test table-$name "the table $file is refused before any run, whichever corner is asked" -body {
+        table $file tt_27
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-build-spec {without a specification the build's is taken} -body {
+    ktran::read_table [file join $cases unknown_corner.csv] tt_27
+} -returnCodes error -match glob -result {pigtrim: line 4 of *unknown_corner.csv names the corner 'xx_99', which is not in the specification}
 
 # ----------------------------------------------------------------------------
 # Deck

@@ -110,6 +110,17 @@ test crossings-no-log {a missing log is an error} -body {
     pigtrim::extract::read_crossings [file join $logs absent.out] {20 30 40} "the pmos at L = 2 um at tt_27"
 } -returnCodes error -match glob -result {pigtrim: cannot read *absent.out}
 
+foreach {name pattern} {
+    cut_exponent {pigtrim: vgs_40 in *cut_exponent.out is '-3.407555000e-0', not a number as ngspice writes it*cut short}
+    cut_at_e     {pigtrim: vgs_40 in *cut_at_e.out is '-3.407555000e', not a finite decimal number}
+    cut_mantissa {pigtrim: vgs_40 in *cut_mantissa.out is '-3.4075', not a number as ngspice writes it*cut short}
+    folded       {pigtrim: line 16 of *folded.out is 'vgs_30 =', not 'vgs_N = number' (a line broken or cut short)}
+} {
+    test crossings-$name "a log with $name is refused with the file" -body {
+        pigtrim::extract::read_crossings [file join $logs $name.out] {20 30 40} "the pmos at L = 2 um at tt_27"
+    } -returnCodes error -match glob -result $pattern
+}
+
 # ----------------------------------------------------------------------------
 # Shift formula on a device that follows the model
 # ----------------------------------------------------------------------------
@@ -216,7 +227,7 @@ foreach {name pattern} {
     nan                {pigtrim: shift_mv on line 4 of *nan/tt_27.shift.csv is 'NaN', not a finite decimal number}
     hex                {pigtrim: vds_mv on line 7 of *hex/tt_27.shift.csv is '0x1e', not a finite decimal number}
     empty_field        {pigtrim: vgs_mv on line 5 of *empty_field/tt_27.shift.csv is '', not a finite decimal number}
-    short_line         {pigtrim: unparsed line 6 in *short_line/tt_27.shift.csv: *}
+    short_line         {pigtrim: unparsed line 6 in *short_line/tt_27.shift.csv, with 5 fields where the header has 6 *}
     repeated           {pigtrim: *repeated/tt_27.shift.csv has more than one nmos row at L = 2 um and V_DS = 30 mV}
     repeated_spelling  {pigtrim: *repeated_spelling/tt_27.shift.csv has more than one nmos row at L = 2 um and V_DS = 30 mV}
     descending         {pigtrim: the knots of nmos at L = 2 um in *descending/tt_27.shift.csv do not ascend at line 4}
@@ -228,6 +239,7 @@ foreach {name pattern} {
     extra_length       {pigtrim: *extra_length/tt_27.shift.csv has a shift of nmos at L = 4 um, which *extra_length/tt_27.csv lacks}
     width              {pigtrim: *width/tt_27.shift.csv and *width/tt_27.csv give pmos at L = 2 um other widths}
     header             {pigtrim: *header/tt_27.shift.csv does not begin with the header device,w_um,l_um,vds_mv,vgs_mv,shift_mv}
+    repeated_column    {pigtrim: *repeated_column/tt_27.shift.csv does not begin with the header device,w_um,l_um,vds_mv,vgs_mv,shift_mv}
     device_name        {pigtrim: line 6 of *device_name/tt_27.shift.csv names the device 'pfet', not nmos or pmos}
     header_only        {pigtrim: *header_only/tt_27.shift.csv holds no rows}
     two_knots          {pigtrim: *two_knots/tt_27.shift.csv holds fewer than three knots for each device and length}
@@ -254,6 +266,14 @@ test knots-volts {shift_knots gives the knots and shifts of one device in volts}
 test knots-absent-length {shift_knots names a length that the table lacks} -body {
     pigtrim::extract::shift_knots [pigtrim::extract::read_shift [shift_case good]] nmos 4
 } -returnCodes error -result {pigtrim: the shift table has no nmos rows at L = 4 um}
+
+test knots-width {shift_knots takes the rows of the width asked for} -body {
+    lindex [pigtrim::extract::shift_knots [pigtrim::extract::read_shift [shift_case good]] pmos 2 0.3] 0
+} -result {0.02 0.03 0.04 0.05}
+
+test knots-absent-width {shift_knots names the table, the device and the size of a width that the table lacks} -body {
+    pigtrim::extract::shift_knots [pigtrim::extract::read_shift [shift_case good]] pmos 2 1 tt_27.shift.csv
+} -returnCodes error -result {pigtrim: tt_27.shift.csv has no pmos rows at W = 1 um and L = 2 um}
 
 test knots-absent-device {shift_knots names a device that the table lacks} -body {
     pigtrim::extract::shift_knots [lrange [pigtrim::extract::read_shift [shift_case good]] 0 3] pmos 2

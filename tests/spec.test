@@ -176,4 +176,129 @@ test json-one {one value with surrounding space is read} -body {
     pigtrim::spec::read_json [file join $cases json_one.json]
 } -result {lengths {2 4}}
 
+# ----------------------------------------------------------------------------
+# Typed JSON
+# ----------------------------------------------------------------------------
+
+test typed-tree {the typed tree keeps each value's kind and order} -body {
+    pigtrim::spec::parse_json {{"a": [1, "1", true, null], "b": {"c": -2.5e-3}}} text
+} -result {object {a {array {{number 1} {string 1} {literal true} {literal null}}} b {object {c {number -2.5e-3}}}}}
+
+test typed-escapes {escapes in keys and strings are read as JSON means them} -body {
+    pigtrim::spec::parse_json {{"a\u00e9\/b": "x\"y\\z"}} text
+} -result [list object [list "a\u00e9/b" {string {x"y\z}}]]
+
+test typed-repeated-nested {a key repeated inside an object in an array is named with its path} -body {
+    pigtrim::spec::parse_json {{"corner": [{"temp": 1}, {"temp": 1, "temp": 2}]}} spec.json
+} -returnCodes error -result {pigtrim: the key corner[1].temp is repeated in spec.json}
+
+test typed-same-key-apart {one key in two objects is no repeat} -body {
+    lindex [pigtrim::spec::parse_json {[{"a": 1}, {"a": 2}]} text] 0
+} -result array
+
+foreach {name file pattern} {
+    sizing-string   sizing_string_length.json  {pigtrim: unit.nmos_l in *sizing_string_length.json is the string "2.0", not a JSON number}
+    sizing-array    sizing_array_length.json   {pigtrim: unit.nmos_l in *sizing_array_length.json is an array, not a JSON number}
+    sizing-repeated sizing_repeated_key.json   {pigtrim: the key unit.nmos_l is repeated in *sizing_repeated_key.json}
+    sizing-units    sizing_text_units.json     {pigtrim: detector_units in *sizing_text_units.json is the string "1", not a JSON number}
+    sizing-unit     sizing_unit_array.json     {pigtrim: unit of *sizing_unit_array.json is an array, not an object}
+    sizing-zero     sizing_zero_width.json     {pigtrim: unit.nmos_w in *sizing_zero_width.json is 0, not a positive size}
+    sizing-negative sizing_negative_length.json {pigtrim: unit.pmos_l in *sizing_negative_length.json is -2.0, not a positive size}
+} {
+    test $name "the sizing $file is refused, naming the file and the key" -body {
+        pigtrim::spec::sizing [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test sizing-units-number {a whole number of units is read} -body {
+    dict get [pigtrim::spec::sizing [file join $cases sizing_units.json]] detector_units
+} -result 1
+
+foreach {name file pattern} {
+    grid-string    grid_string.json        {pigtrim: a length in *grid_string.json is the string "4", not a JSON number}
+    grid-number    grid_number.json        {pigtrim: lengths in *grid_number.json is the number 2, not a JSON array}
+    grid-top       grid_top_number.json    {pigtrim: the top level of *grid_top_number.json is the number 2, not a JSON object}
+    grid-repeated  grid_repeated_key.json  {pigtrim: the key lengths is repeated in *grid_repeated_key.json}
+    grid-zero      grid_zero.json          {pigtrim: a length in *grid_zero.json is 0, not a positive size}
+    grid-negative  grid_negative.json      {pigtrim: a length in *grid_negative.json is -1, not a positive size}
+} {
+    test $name "the grid $file is refused, naming the file" -body {
+        pigtrim::spec::grid [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name file pattern} {
+    spec-string-temp  spec_string_temp.json  {pigtrim: temp of corner tt_27 in *spec_string_temp.json is the string "27", not a JSON number}
+    spec-repeated-key spec_repeated_key.json {pigtrim: the key corner\[1\].params.vdet is repeated in *spec_repeated_key.json}
+} {
+    test $name "the specification $file is refused, naming the file" -body {
+        pigtrim::spec::load [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+# ----------------------------------------------------------------------------
+# Limits of the JSON inputs
+# ----------------------------------------------------------------------------
+
+# The good input with one value replaced, written to the scratch folder
+proc variant {source name from to} {
+    global cases
+    set text [pigtrim::spec::read_text [file join $cases $source]]
+    if {[string first $from $text] < 0} {
+        error "variant $name: '$from' is not in $source"
+    }
+    return [makeFile [string map [list $from $to] $text] $name]
+}
+
+set ff_85 {"vdd": 1.2, "temp": 85, "params": {"vdet": 0.5}}
+
+foreach {name replacement accepted} {
+    vdet-least      {"vdd": 1.2, "temp": 85, "params": {"vdet": 0.001}}   1
+    vdet-zero       {"vdd": 1.2, "temp": 85, "params": {"vdet": 0}}       0
+    vdet-at-vdd     {"vdd": 1.2, "temp": 85, "params": {"vdet": 1.2}}     1
+    vdet-past-vdd   {"vdd": 1.2, "temp": 85, "params": {"vdet": 1.2001}}  0
+    temp-coldest    {"vdd": 1.2, "temp": -60, "params": {"vdet": 0.5}}    1
+    temp-too-cold   {"vdd": 1.2, "temp": -60.1, "params": {"vdet": 0.5}}  0
+    temp-hottest    {"vdd": 1.2, "temp": 200, "params": {"vdet": 0.5}}    1
+    temp-too-hot    {"vdd": 1.2, "temp": 200.1, "params": {"vdet": 0.5}}  0
+} {
+    test spec-limit-$name "a corner of $replacement is [expr {$accepted ? {read} : {refused}}]" -body {
+        set path [variant spec.json spec_$name.json $ff_85 $replacement]
+        list [catch {pigtrim::spec::load $path} message] [expr {$accepted || [string match "*corner ff_85 in $path*" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+}
+
+foreach {name file pattern} {
+    vdet-50       spec_vdet_50.json       {pigtrim: params.vdet of corner ff_85 in *spec_vdet_50.json is 50 V, not above 0 V and at most its vdd of 1.2 V}
+    vdet-negative spec_vdet_negative.json {pigtrim: params.vdet of corner ff_85 in *spec_vdet_negative.json is -0.5 V, not above 0 V and at most its vdd of 1.2 V}
+    temp-m300     spec_temp_m300.json     {pigtrim: temp of corner ff_85 in *spec_temp_m300.json is -300 C, outside the -60 C to 200 C of the kit's models}
+} {
+    test spec-range-$name "the specification $file is refused, naming the file and the corner" -body {
+        pigtrim::spec::load [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test spec-vdd-zero {a corner whose vdd is 0 V is refused} -body {
+    pigtrim::spec::load [variant spec.json spec_vdd_zero.json $ff_85 {"vdd": 0, "temp": 85, "params": {"vdet": 0.5}}]
+} -returnCodes error -match glob -result {pigtrim: vdd of corner ff_85 in *spec_vdd_zero.json is 0 V, not above 0 V}
+
+foreach {name width accepted} {least 0.001 1 zero 0 0} {
+    test sizing-limit-$name "a width of $width um is [expr {$accepted ? {read} : {refused}}]" -body {
+        set path [variant sizing.json sizing_$name.json {"pmos_w": 0.3} "\"pmos_w\": $width"]
+        list [catch {pigtrim::spec::sizing $path} message] [expr {$accepted || [string match "*unit.pmos_w in $path*" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+
+    test grid-limit-$name "a length of $width um in the grid is [expr {$accepted ? {read} : {refused}}]" -body {
+        set path [variant grid.json grid_$name.json {[2]} "\[2, $width\]"]
+        list [catch {pigtrim::spec::grid $path} message] [expr {$accepted || [string match "*a length in $path*" $message]}]
+    } -result [list [expr {!$accepted}] 1]
+}
+
+foreach {name units} {one 1 zero 0 fraction 1.5} {
+    test sizing-units-$name "a unit count of $units is [expr {$name eq {one} ? {read} : {refused}}]" -body {
+        set path [variant sizing_units.json units_$name.json {"detector_units": 1} "\"detector_units\": $units"]
+        list [catch {pigtrim::spec::sizing $path} message] [expr {$name eq "one" || [string match "*detector_units in $path*" $message]}]
+    } -result [list [expr {$name ne "one"}] 1]
+}
+
 cleanupTests
