@@ -661,6 +661,9 @@ proc gain_study::selected {text} {
         if {![dict exists $variants $name]} {
             error "gain study: unknown variant '$name' (variants are [join [dict keys $variants] {, }])"
         }
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            error "gain study: variant $name is named twice"
+        }
     }
     return $names
 }
@@ -676,6 +679,9 @@ proc gain_study::corner_list {text spec} {
     foreach name $names {
         if {$name ni $known} {
             error "gain study: corner $name is not in the specification"
+        }
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            error "gain study: corner $name is named twice"
         }
     }
     return $names

@@ -396,6 +396,16 @@ proc well_search::search {arguments} {
     foreach name $reverse {
         pigtrim::spec::corner $spec $name
     }
+    set names [pigtrim::spec::corner_names $spec]
+    if {[dict get $options -corners] ne "all"} {
+        set names [split [dict get $options -corners] ,]
+    }
+    foreach name $names {
+        pigtrim::spec::corner $spec $name
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            error "well search: corner $name is named twice in -corners"
+        }
+    }
     set netlist [file normalize [dict get $options -netlist]]
     if {![file readable $netlist]} {
         error "well search: cannot read the netlist $netlist"
@@ -403,11 +413,6 @@ proc well_search::search {arguments} {
     set folder [file normalize [dict get $options -folder]]
     file delete -force $folder
     set commit [ktran_search::commit]
-
-    set names [pigtrim::spec::corner_names $spec]
-    if {[dict get $options -corners] ne "all"} {
-        set names [split [dict get $options -corners] ,]
-    }
 
     # V_S and currents at every corner and well
     set cases {}

@@ -191,6 +191,14 @@ test run-bad-sizing {the study refuses a bad base sizing before it builds} -body
         -folder [file join $scratch runs] -table [file join $scratch table.csv]]
 } -returnCodes error -match glob -result {gain study: *no_cc.json has no cc.w}
 
+test run-repeated-corner {the study refuses a corner named twice} -body {
+    gain_study::run [list -spec [case spec.json] -corners tt_27,ff_85,tt_27 -netlist [case schematic.spice]]
+} -returnCodes error -result {gain study: corner tt_27 is named twice}
+
+test variant-twice {a variant named twice is refused} -body {
+    gain_study::selected u1,base,u1
+} -returnCodes error -result {gain study: variant u1 is named twice}
+
 test run-unknown-corner {the study refuses a corner outside the specification} -body {
     gain_study::run [list -spec [case spec.json] -corners tt_27,sf_m20 -netlist [case schematic.spice]]
 } -returnCodes error -result {gain study: corner sf_m20 is not in the specification}

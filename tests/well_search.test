@@ -63,6 +63,19 @@ test search-reverse-corner {a reverse-bias corner that the specification lacks i
         -folder [file join $root build tests well_search_reverse]]
 } -returnCodes error -match glob -result {pigtrim: corner nokit_85 is not in the specification *}
 
+test search-repeated-corner {a corner named twice stops the search before any run} -body {
+    set folder [file join [temporaryDirectory] well_search_repeated]
+    list [catch {well_search::main [list search -spec [file join $root tests cases input spec.json] \
+        -corners tt_27,ff_85,tt_27 -folder $folder]} message] $message [file exists $folder]
+} -result {1 {well search: corner tt_27 is named twice in -corners} 0}
+
+test search-unknown-corner {a corner outside the specification stops the search before any run} -body {
+    set folder [file join [temporaryDirectory] well_search_unknown]
+    list [catch {well_search::main [list search -spec [file join $root tests cases input spec.json] \
+        -corners tt_27,xx_99 -folder $folder]} message] [string match {pigtrim: corner xx_99 is not in the specification*} $message] \
+        [file exists $folder]
+} -result {1 1 0}
+
 test command {an unknown command is an error} -body {
     well_search::main {find}
 } -returnCodes error -result {well search: the command is search or choose, not 'find'}
