@@ -282,8 +282,13 @@ proc gain_study::report_figures {path cell} {
 }
 
 # Wiring capacitance on one net of an extracted netlist: every wiring
-# capacitor with one end on the net or one of its pieces (net__*)
+# capacitor with one end on the net or one of its pieces (net__*). The
+# netlist must end on its .ends, because a file cut inside a value would
+# still read as a number.
 proc gain_study::net_wiring {text net path} {
+    if {![regexp {(^|\n)\.ends\M[^\n]*\s*$} $text]} {
+        error "gain study: $path does not end on .ends, so it was cut short"
+    }
     set total 0.0
     set count 0
     set number 0

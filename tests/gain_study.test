@@ -251,6 +251,10 @@ test wiring-garbled {a garbled capacitance is refused} -body {
     gain_study::net_wiring [pigtrim::spec::read_text [case garbled_cap.spice]] det garbled_cap.spice
 } -returnCodes error -result {pigtrim: Cw2 on line 7 of garbled_cap.spice is '3e-16f', not a finite decimal number}
 
+test wiring-cut {a netlist cut inside its last value is refused} -body {
+    gain_study::net_wiring [pigtrim::spec::read_text [case cut_cap.spice]] det cut_cap.spice
+} -returnCodes error -result {gain study: cut_cap.spice does not end on .ends, so it was cut short}
+
 test wiring-short {a capacitor line without its value is refused} -body {
     gain_study::net_wiring [pigtrim::spec::read_text [case short_cap.spice]] det short_cap.spice
 } -returnCodes error -result {gain study: line 6 of short_cap.spice is not a wiring capacitor with two nodes and a value}
