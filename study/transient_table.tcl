@@ -6,7 +6,6 @@
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project bench gate_offset.tcl]
 source [file join $project study well_search.tcl]
-source [file join $project pigtrim extract.tcl]
 source [file join $project study table.tcl]
 
 namespace eval transient_table {
