@@ -7,6 +7,7 @@ set pigtrim_home [file join [file dirname [file dirname [file normalize [info sc
 foreach part {model spec ngspice well extract} {
     source [file join $pigtrim_home $part.tcl]
 }
+source [file join [file dirname $pigtrim_home] bench gate_offset.tcl]
 
 namespace eval param_check {
     variable corners         {tt_27 ff_85}
@@ -51,13 +52,18 @@ proc param_check::shift_table {path device length} {
     return [dict create shift [spline $knots $shifts] vgs [spline $knots $voltages]]
 }
 
+# The current of a whole run. A log that holds a failed run or does not end
+# in a newline gives no current.
 proc param_check::simulated_current {log} {
-    set text [pigtrim::spec::read_text $log]
-    set found [regexp -all -inline -line {^drain_current = (\S+)$} $text]
-    if {[llength $found] != 2} {
+    set lines [gate_offset::log_lines $log]
+    if {[lindex $lines end] ne {}} {
+        error "param check: $log does not end in a newline, so the run was cut short"
+    }
+    set found [lsearch -all -inline -regexp $lines {^drain_current = \S+$}]
+    if {[llength $found] != 1} {
         error "param check: $log has no single 'drain_current = number' line"
     }
-    return [pigtrim::spec::number [lindex $found 1] "drain_current in $log"]
+    return [gate_offset::number [lindex [split [lindex $found 0] =] 1] "drain_current in $log"]
 }
 
 # ----------------------------------------------------------------------------

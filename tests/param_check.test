@@ -232,6 +232,16 @@ test short-line {a short table line is an error} -body {
     param_check::table [file join $cases short_line.csv] nmos 2
 } -returnCodes error -match glob -result {*unparsed line*}
 
+test folded-line {a table row broken over two lines is an error naming the line} -body {
+    param_check::table [file join $cases folded.csv] nmos 2
+} -returnCodes error -match glob -result {pigtrim: unparsed line 4 in *folded.csv*}
+
+# Table I is read by pigtrim::extract::read_table, which trims the text, so
+# a table cut inside its last figure still reads as whole.
+listed_miss table-cut-last-line {a Table I cut inside the last figure of its last line} {
+    catch {param_check::table [file join $cases cut_table.csv] pmos 4}
+} 1
+
 test nonpositive {a zero simulated current fails} -body {
     param_check::judge 1e-8 0.0
 } -match glob -result {*not positive*}
@@ -249,6 +259,21 @@ foreach {name text} {inf inf nan nan hex 0x10} {
         param_check::simulated_current [file join $cases $name.out]
     } -returnCodes error -match glob -result "*drain_current in *$name.out is '$text', not a finite decimal number"
 }
+
+foreach {name pattern} {
+    cut       {param check: *cut.out does not end in a newline, so the run was cut short}
+    aborted   {pigtrim: *aborted.out holds a failed run on line * Error: simulation aborted}
+    underflow {pigtrim: drain_current in *underflow.out is '1.282e-999', which underflows a double}
+    empty     {pigtrim: *empty.out is empty}
+} {
+    test log-$name "the log $name.out gives no current" -body {
+        param_check::simulated_current [file join $cases $name.out]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test log-least-normal {the least normal double is read as a current} -body {
+    param_check::simulated_current [file join $cases least_normal.out]
+} -result 2.2251e-308
 
 test log-negative {a negative current in the log is read, and judge refuses it} -body {
     param_check::judge 1e-8 [param_check::simulated_current [file join $cases negative.out]]
