@@ -57,26 +57,33 @@ proc ktran_check::write {path text} {
 # ----------------------------------------------------------------------------
 
 # The fundamental row of an ngspice fourier block: magnitude and phase, the
-# phase referred to a sine
+# phase referred to a sine. The log must be whole and hold exactly one block
+# for the node.
 proc ktran_check::fourier {path node frequency} {
-    set text [pigtrim::spec::read_text $path]
-    set lines [split $text \n]
-    set start [lsearch -exact $lines "Fourier analysis for $node:"]
-    if {$start < 0} {
+    set lines [gate_offset::log_lines $path]
+    if {[lindex $lines end] ne {}} {
+        error "ktran: $path does not end in a newline, so the run was cut short"
+    }
+    set starts [lsearch -all -exact $lines "Fourier analysis for $node:"]
+    if {![llength $starts]} {
         error "ktran: $path has no fourier analysis for $node"
     }
+    if {[llength $starts] > 1} {
+        error "ktran: $path holds [llength $starts] fourier analyses for $node, not one"
+    }
+    set start [lindex $starts 0]
     foreach line [lrange $lines [expr {$start + 1}] [expr {$start + 8}]] {
         set fields [regexp -all -inline {\S+} $line]
         if {[lindex $fields 0] eq "1"} {
             if {[llength $fields] != 6} {
                 error "ktran: the fundamental of $node in $path reads '[string trim $line]'"
             }
-            set found [pigtrim::spec::number [lindex $fields 1] "fourier frequency of $node in $path"]
+            set found [gate_offset::number [lindex $fields 1] "fourier frequency of $node in $path"]
             if {abs($found - $frequency) > 1e-6 * $frequency} {
                 error "ktran: the fundamental of $node in $path lies at $found Hz, not $frequency Hz"
             }
-            return [list [pigtrim::spec::number [lindex $fields 2] "fourier magnitude of $node in $path"] \
-                [pigtrim::spec::number [lindex $fields 3] "fourier phase of $node in $path"]]
+            return [list [gate_offset::number [lindex $fields 2] "fourier magnitude of $node in $path"] \
+                [gate_offset::number [lindex $fields 3] "fourier phase of $node in $path"]]
         }
     }
     error "ktran: $path has no fundamental in the fourier analysis of $node"
@@ -86,6 +93,7 @@ proc ktran_check::fourier {path node frequency} {
 # last tone period, its sign from out's projection on the envelope, and the
 # gate ratio over the last carrier period.
 proc ktran_check::ngspice_figures {path amplitude} {
+    set gate_mean_mv [dict get [gate_offset::figures $path gate_mean_mv] gate_mean_mv]
     lassign [fourier $path v(out) $ktran::tone_hz] magnitude phase
     lassign [fourier $path envelope $ktran::tone_hz] envelope_magnitude envelope_phase
     if {abs($envelope_magnitude - 1.0) > 1e-3} {
@@ -100,8 +108,7 @@ proc ktran_check::ngspice_figures {path amplitude} {
     if {$gate == 0.0} {
         error "ktran: the gate carries no carrier in the fourier of $path"
     }
-    return [dict create k $k pgate_ratio [expr {$pgate / $gate}] \
-        gate_mean_mv [dict get [gate_offset::figures $path gate_mean_mv] gate_mean_mv]]
+    return [dict create k $k pgate_ratio [expr {$pgate / $gate}] gate_mean_mv $gate_mean_mv]
 }
 
 # Returns the faults, none when the two figures agree in sign and within
