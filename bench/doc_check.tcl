@@ -17,7 +17,9 @@ namespace eval doc_check {
 # ----------------------------------------------------------------------------
 
 # A generated document always ends with a newline, so a last line without
-# one is taken as a cut-off write rather than as a difference.
+# one is taken as a cut-off write rather than as a difference. A table cell
+# of nan, inf or a hexadecimal number would pass as text when both copies
+# hold it, so it is refused as no figure.
 proc doc_check::read_document {path} {
     if {![file isfile $path]} {
         error "doc check: $path is missing or not a file"
@@ -32,7 +34,20 @@ proc doc_check::read_document {path} {
     if {[string index $text end] ne "\n"} {
         error "doc check: $path is truncated (its last line has no newline)"
     }
-    return [split [string range $text 0 end-1] \n]
+    set lines [split [string range $text 0 end-1] \n]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match |* [string trimleft $line]]} {
+            continue
+        }
+        foreach cell [split $line |] {
+            if {[regexp -nocase {^[+-]?(nan|inf|infinity|0x[0-9a-f]+)$} [string trim $cell]]} {
+                error "doc check: line $number of $path holds '[string trim $cell]' in a table, not a finite figure"
+            }
+        }
+    }
+    return $lines
 }
 
 # ----------------------------------------------------------------------------

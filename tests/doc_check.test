@@ -200,6 +200,16 @@ test garbled-figure {a figure that is not finite is an error} -body {
     check garbled.md
 } -match glob -result {exit 2: pigtrim: figure '1e400' on line 12 of *garbled.md is '1e400', not a finite decimal number}
 
+foreach {name cell line} {nan nan 11 inf -inf 12 hex 0x2B 11} {
+    test table-$name "a table cell of $cell in both documents is an error" -body {
+        check $name.md $name.md
+    } -match glob -result "exit 2: doc check: line $line of *$name.md holds '$cell' in a table, not a finite figure"
+}
+
+test nan-as-text {nan as a name in a table or as a word in prose is text} -body {
+    check nan_name.md nan_name.md
+} -match glob -result {exit 0: *nan_name.md matches its run*}
+
 test unknown-option {an unknown option is an error} -body {
     check same.md committed.md -make prediction-doc
 } -match glob -result {exit 2: doc_check: unknown option -make*}
