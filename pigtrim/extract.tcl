@@ -953,7 +953,9 @@ proc pigtrim::extract::write_tables {tables shifts out_dir} {
             [file join $out_dir $name.shift.csv] [dict get $shifts $name]
         lappend report [table_one $corner $results] ""
     }
-    file mkdir $out_dir
+    if {[catch {file mkdir $out_dir} message]} {
+        error "pigtrim: cannot make the folder $out_dir of the tables ($message)"
+    }
     foreach {path lines} $files {
         write_lines $path $lines
     }

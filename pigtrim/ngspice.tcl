@@ -14,10 +14,15 @@ proc pigtrim::ngspice::cores {} {
     return $count
 }
 
-# The kit's .spiceinit, which every run needs
+# The kit's .spiceinit, which every run needs. The kit's .spiceinit finds
+# its models through PDK, so a caller's PDK is kept, and one that names
+# another kit is refused rather than overridden.
 proc pigtrim::ngspice::kit_setup {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk)."
+    }
+    if {[info exists ::env(PDK)] && $::env(PDK) ni {{} ihp-sg13g2}} {
+        error "pigtrim: PDK is '$::env(PDK)', but the runs need ihp-sg13g2. Set PDK=ihp-sg13g2, as the Makefile does."
     }
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $kit]} {
@@ -44,6 +49,7 @@ proc pigtrim::ngspice::run_all {folders {workers 0}} {
     if {$workers == 0} {
         set workers [cores]
     }
+    kit_setup
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
     set failures {}

@@ -454,6 +454,29 @@ test extract-program-no-pdk-root {pigtrim extract without PDK_ROOT stops with st
     list $status $message [file exists $out] [file exists $work]
 } -result {1 {pigtrim: PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2, as the Makefile does (/opt/pdk).} 0 0}
 
+test extract-program-wrong-pdk {pigtrim extract with PDK=nokit stops with status 1 before any run} -body {
+    set out [fresh extract_program_out]
+    set work [fresh extract_program_work]
+    lassign [program {env PDK=nokit} extract -spec [input spec.json] -sizing [input sizing.json] \
+        -grid [input grid.json] -well [input well.csv] -out $out -work $work -jobs 1] status message
+    list $status $message [file exists $out] [file exists $work]
+} -result {1 {pigtrim: PDK is 'nokit', but the runs need ihp-sg13g2. Set PDK=ihp-sg13g2, as the Makefile does.} 0 0}
+
+# run_all checks the kit before it sets PDK, so nokit is never overridden
+foreach {name value accepted} {kit ihp-sg13g2 1 empty {} 1 nokit nokit 0} {
+    test ngspice-pdk-$name "PDK of '$value' is [expr {$accepted ? {taken} : {refused}}] by the runs" -setup {
+        set saved [array get env PDK]
+        set env(PDK) $value
+    } -body {
+        set failed [catch {pigtrim::ngspice::run_all {} 1} message]
+        list $failed [expr {$failed ? $message : $env(PDK)}]
+    } -cleanup {
+        unset -nocomplain env(PDK)
+        array set env $saved
+    } -result [list [expr {!$accepted}] [expr {$accepted ? {ihp-sg13g2}
+        : {pigtrim: PDK is 'nokit', but the runs need ihp-sg13g2. Set PDK=ihp-sg13g2, as the Makefile does.}}]]
+}
+
 # ----------------------------------------------------------------------------
 # Usage
 # ----------------------------------------------------------------------------

@@ -11,6 +11,10 @@ foreach part {model spec ngspice well extract} {
     source [file join $root pigtrim $part.tcl]
 }
 
+# The runs refuse a PDK that names another kit, and the Makefile exports
+# the right one. It is set here as well, so that this file also runs alone.
+set env(PDK) ihp-sg13g2
+
 # ----------------------------------------------------------------------------
 # Synthetic sweeps
 # ----------------------------------------------------------------------------
@@ -253,6 +257,11 @@ test sweep-first-message {a first row off 0 V says that the sweep starts there} 
 test sweep-last-message {a last row off the stop says that the sweep ends there} -body {
     read_sweep_file sweep_last.dat [list 1001 [format " %.8e  %.8e " 0.4995 1e-9]]
 } -returnCodes error -match glob -result {pigtrim: line 1001 of *sweep_last.dat holds |V_GS| = 0.4995 V, where the sweep ends at 0.5 V}
+
+test tables-folder-file {an output folder that is a file is refused with its path} -body {
+    set path [makeFile {} tables_folder_file]
+    pigtrim::extract::write_tables [list $corner {}] {tt_27 {}} $path
+} -returnCodes error -match glob -result {pigtrim: cannot make the folder *tables_folder_file of the tables (*)}
 
 test no-table-on-error {a refused corner writes no table} -body {
     set work [makeDirectory no_table_runs]
