@@ -254,6 +254,20 @@ test sweep-first-message {a first row off 0 V says that the sweep starts there} 
     read_sweep_file sweep_first.dat [list 1 [format " %.8e  %.8e " 0.0005 1e-9]]
 } -returnCodes error -match glob -result {pigtrim: line 1 of *sweep_first.dat holds |V_GS| = 0.0005 V, where the sweep starts at 0 V}
 
+# The case of sweep-first-outside, read by a copy of the sources with the
+# planted bug, must pass there and be refused here
+test fault-sweep-start {the planted bug that skips the first row of a sweep is seen} -body {
+    set copy [makeDirectory fault_sweep_start]
+    file delete -force [file join $copy pigtrim]
+    file copy [file join $root pigtrim] $copy
+    exec patch -s -p1 -d $copy -i [file join $root tests faults sweep_start_unchecked.patch]
+    set path [sweep_file fault_sweep_start.dat [list 1 [format " %.8e  %.8e " 1.0e-6 1e-9]]]
+    set script [makeFile [join [list \
+        "foreach part {spec extract} {source [list [file join $copy pigtrim]]/\$part.tcl}" \
+        "puts \[catch {pigtrim::extract::read_sweep [list $path] 0.5 0.0005}\]"] \n] fault_sweep_start.tcl]
+    list [catch {pigtrim::extract::read_sweep $path 0.5 0.0005}] [exec tclsh $script]
+} -result {1 0}
+
 test sweep-last-message {a last row off the stop says that the sweep ends there} -body {
     read_sweep_file sweep_last.dat [list 1001 [format " %.8e  %.8e " 0.4995 1e-9]]
 } -returnCodes error -match glob -result {pigtrim: line 1001 of *sweep_last.dat holds |V_GS| = 0.4995 V, where the sweep ends at 0.5 V}
