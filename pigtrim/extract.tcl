@@ -416,6 +416,9 @@ proc pigtrim::extract::unreached {log} {
 
 # |V_GS| at every knot, from the printout of a shift deck
 proc pigtrim::extract::read_crossings {log knots where} {
+    if {![file readable $log]} {
+        error "pigtrim: the run of $where left no log $log"
+    }
     set knot [unreached $log]
     if {$knot ne {}} {
         error "pigtrim: $where never reaches its operating current at V_DS = $knot mV ($log)"

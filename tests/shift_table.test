@@ -108,7 +108,7 @@ test crossings-extra {a crossing at a V_DS that is no knot is an error} -body {
 
 test crossings-no-log {a missing log is an error} -body {
     pigtrim::extract::read_crossings [file join $logs absent.out] {20 30 40} "the pmos at L = 2 um at tt_27"
-} -returnCodes error -match glob -result {pigtrim: cannot read *absent.out}
+} -returnCodes error -match glob -result {pigtrim: the run of the pmos at L = 2 um at tt_27 left no log *absent.out}
 
 foreach {name pattern} {
     cut_exponent {pigtrim: vgs_40 in *cut_exponent.out is '-3.407555000e-0', not a number as ngspice writes it*cut short}
