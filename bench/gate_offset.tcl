@@ -88,27 +88,9 @@ proc gate_offset::figures {path names {form ngspice}} {
 }
 
 # Text in a unit count would make the unit loop of the deck endless, and
-# text in a size would reach ngspice. Each field is checked and written
-# back as the number read, so a string such as "08" never reaches Tcl's
-# own number parsing.
+# text in a size would reach ngspice, so every field must be a JSON number.
 proc gate_offset::read_sizing {path} {
-    set sizing [pigtrim::spec::read_json $path]
-    foreach field {{rb w} {rb l} {unit nmos_l} {unit pmos_l} detector_units} {
-        set what "[join $field .] in $path"
-        if {[catch {dict get $sizing {*}$field} text]} {
-            error "pigtrim: $path has no [join $field .]"
-        }
-        if {$field eq "detector_units"} {
-            set value [pigtrim::spec::count $text $what]
-        } else {
-            set value [pigtrim::spec::number $text $what]
-            if {$value <= 0.0} {
-                error "pigtrim: $what is $text, not a positive size"
-            }
-        }
-        dict set sizing {*}$field $value
-    }
-    return $sizing
+    return [pigtrim::spec::json_sizes $path {{rb w} {rb l} {unit nmos_l} {unit pmos_l}} detector_units]
 }
 
 # ----------------------------------------------------------------------------

@@ -26,26 +26,23 @@ namespace eval param_check {
 # Readers
 # ----------------------------------------------------------------------------
 
-# The row of one device and channel length in a CORNER.csv table
-proc param_check::table {path device length} {
-    foreach row [pigtrim::extract::read_table $path] {
-        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
-            return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
-                vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds] \
-                op [expr {[dict get $row op_mv] * 1e-3}]]
-        }
-    }
-    error "param check: $path has no $device row at L = [format %g $length] um"
+# The row of one device, width and channel length in a CORNER.csv table
+proc param_check::table {path device length {width {}}} {
+    set row [pigtrim::extract::table_row [pigtrim::extract::read_table $path] $device $length $width $path]
+    return [dict create n [dict get $row n] io [expr {[dict get $row io_ua] * 1e-6}] \
+        vt0 [expr {[dict get $row vt0_mv] * 1e-3}] lambda [dict get $row lambda_ds] \
+        op [expr {[dict get $row op_mv] * 1e-3}]]
 }
 
-# Splines of the shift and of V_GS at the operating current, for one device
-# and channel length of a CORNER.shift.csv table
-proc param_check::shift_table {path device length} {
+# Splines of the shift and of V_GS at the operating current, for one device,
+# width and channel length of a CORNER.shift.csv table
+proc param_check::shift_table {path device length {width {}}} {
     set rows [pigtrim::extract::read_shift $path]
-    lassign [pigtrim::extract::shift_knots $rows $device $length] knots shifts
+    lassign [pigtrim::extract::shift_knots $rows $device $length $width $path] knots shifts
     set voltages {}
     foreach row $rows {
-        if {[dict get $row device] eq $device && [dict get $row l_um] == $length} {
+        if {[dict get $row device] eq $device && [dict get $row l_um] == $length
+            && ($width eq {} || [dict get $row w_um] == $width)} {
             lappend voltages [expr {1e-3 * [dict get $row vgs_mv]}]
         }
     }
@@ -227,8 +224,9 @@ proc param_check::main {spec_path sizing_path params work {workers 0} {well vdet
         set corner [pigtrim::spec::corner $spec $name]
         foreach device {nmos pmos} {
             set length [dict get $sizing unit ${device}_l]
-            set table [table [file join $params $name.csv] $device $length]
-            dict set table width [dict get $sizing unit ${device}_w]
+            set width [dict get $sizing unit ${device}_w]
+            set table [table [file join $params $name.csv] $device $length $width]
+            dict set table width $width
             dict set table length $length
             set point [dict create corner $corner device $device table $table]
             if {$name in $corners} {
@@ -236,7 +234,7 @@ proc param_check::main {spec_path sizing_path params work {workers 0} {well vdet
                     limit $tolerance folder [file join $work $name $device]]]
             }
             if {$name eq $shift_corner} {
-                set shift [shift_table [file join $params $name.shift.csv] $device $length]
+                set shift [shift_table [file join $params $name.shift.csv] $device $length $width]
                 foreach voltage $shift_vds {
                     set knot [format %g [expr {1e3 * $voltage}]]
                     lappend points [dict merge $point [dict create kind shift shift $shift \

@@ -43,7 +43,7 @@ PAPER_TEMP    = 25.0
 KITS          = ("ihp-sg13g2",)
 CURVE_HEADER  = ["vb_v", "vin_v", "vout_v", "av", "avp", "k"]
 DEVICES       = ("nmos", "pmos")
-TABLE_COLUMNS = ["device", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
+TABLE_COLUMNS = ["device", "w_um", "l_um", "n", "io_ua", "vt0_mv", "lambda_ds"]
 SHIFT_HEADER  = ["device", "w_um", "l_um", "vds_mv", "vgs_mv", "shift_mv"]
 
 # A plain decimal in ASCII digits. Python's float() also takes 1_0, inf, nan
@@ -227,10 +227,11 @@ def read_table(path):
     return rows
 
 
-def device(rows, path, name, length=None):
+def device(rows, path, name, length=None, width=None):
     found = [row for row in rows if row["device"] == name
-             and (length is None or abs(row["l_um"] - length) < 1e-9)]
-    where = "" if length is None else f" at L = {length:g} um"
+             and (length is None or abs(row["l_um"] - length) < 1e-9)
+             and (width is None or abs(row["w_um"] - width) < 1e-9)]
+    where = ("" if width is None else f" at W = {width:g} um") + ("" if length is None else f" at L = {length:g} um")
     if len(found) != 1:
         raise CheckError(f"{path} has {len(found)} {name} rows{where}, expected one")
     row = found[0]
@@ -266,10 +267,11 @@ def read_shift_table(path):
     return rows
 
 
-# The knots of one device and length in volts, in the order of the file
-def shift_knots(rows, path, name, length):
-    found = [row for row in rows if row["device"] == name and abs(row["l_um"] - length) < 1e-9]
-    where = f"{name} at L = {length:g} um"
+# The knots of one device, length and width in volts, in the order of the file
+def shift_knots(rows, path, name, length, width=None):
+    found = [row for row in rows if row["device"] == name and abs(row["l_um"] - length) < 1e-9
+             and (width is None or abs(row["w_um"] - width) < 1e-9)]
+    where = f"{name} at " + ("" if width is None else f"W = {width:g} um and ") + f"L = {length:g} um"
     if not found:
         raise CheckError(f"{path} has no {where}")
     if len(found) < MIN_KNOTS:
@@ -687,6 +689,8 @@ def corner_cases(spec_path, sizing_path, params_dir):
     sizing = read_json(sizing_path)
     nmos_length = number(sizing, ("unit", "nmos_l"), sizing_path)
     pmos_length = number(sizing, ("unit", "pmos_l"), sizing_path)
+    nmos_width = number(sizing, ("unit", "nmos_w"), sizing_path)
+    pmos_width = number(sizing, ("unit", "pmos_w"), sizing_path)
     corners = lookup(spec, ("corner",), spec_path)
     if not isinstance(corners, list) or not corners:
         raise CheckError(f"{spec_path} lists no corners")
@@ -708,10 +712,10 @@ def corner_cases(spec_path, sizing_path, params_dir):
         rows = read_table(path)
         shift_path = Path(params_dir) / f"{name}.shift.csv"
         shift_rows = read_shift_table(shift_path)
-        knots = (shift_knots(shift_rows, shift_path, "nmos", nmos_length),
-                 shift_knots(shift_rows, shift_path, "pmos", pmos_length))
-        cases.append(Case(name, device(rows, path, "nmos", nmos_length),
-                          device(rows, path, "pmos", pmos_length), vdd, temp, knots))
+        knots = (shift_knots(shift_rows, shift_path, "nmos", nmos_length, nmos_width),
+                 shift_knots(shift_rows, shift_path, "pmos", pmos_length, pmos_width))
+        cases.append(Case(name, device(rows, path, "nmos", nmos_length, nmos_width),
+                          device(rows, path, "pmos", pmos_length, pmos_width), vdd, temp, knots))
     return cases
 
 

@@ -1118,8 +1118,8 @@ def test_repeated_knot(case, capsys, rows, message):
 
 # Two knots out of order, at either device
 @pytest.mark.parametrize("first, message", [
-    (10, "line 11: vds_mv 100 of the nmos at L = 2 um does not rise from 110 of line 10"),
-    (70, "line 71: vds_mv 210 of the pmos at L = 2 um does not rise from 220 of line 70")])
+    (10, "line 11: vds_mv 100 of the nmos at W = 0.3 um and L = 2 um does not rise from 110 of line 10"),
+    (70, "line 71: vds_mv 210 of the pmos at W = 0.3 um and L = 2 um does not rise from 220 of line 70")])
 def test_knots_out_of_order(case, capsys, first, message):
     path = case / "params" / SHIFT_TABLE
     lines = path.read_text().splitlines()
@@ -1148,20 +1148,20 @@ def test_three_knots_in_the_table(case, capsys):
     path = case / "params" / SHIFT_TABLE
     lines = path.read_text().splitlines()
     path.write_text("\n".join([line for line in lines if not line.startswith("pmos")] + lines[50:53]) + "\n")
-    expect_error(case, capsys, f"{path} has 3 knots for the pmos at L = 2 um, fewer than 4")
+    expect_error(case, capsys, f"{path} has 3 knots for the pmos at W = 0.3 um and L = 2 um, fewer than 4")
 
 
 def test_shift_table_without_pmos(case, capsys):
     path = case / "params" / SHIFT_TABLE
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith("pmos")) + "\n")
-    expect_error(case, capsys, f"{path} has no pmos at L = 2 um")
+    expect_error(case, capsys, f"{path} has no pmos at W = 0.3 um and L = 2 um")
 
 
 # The table has knots at 2 um only, and the detector may use another length
 def test_shift_table_without_length(case, capsys):
     edit_json(case / "sizing.json", ("unit", "pmos_l"), lambda value: 1.0)
-    expect_error(case, capsys, f"{case / 'params' / SHIFT_TABLE} has no pmos at L = 1 um")
+    expect_error(case, capsys, f"{case / 'params' / SHIFT_TABLE} has no pmos at W = 0.3 um and L = 1 um")
 
 
 @pytest.mark.parametrize("value", ['"0.02, 0.03"', "[]", '[0.02, "0.03", 0.04]', "{}", "[[0.02]]"])
@@ -1258,3 +1258,17 @@ def test_supply_inside(case):
     edit_json(case / "spec.json", ("corner", 0, "params", "vdet"), lambda value: 1e-6)
     cases = crosscheck.corner_cases(case / "spec.json", case / "sizing.json", case / "params")
     assert [item.vdd for item in cases] == [1e-6]
+
+
+# ----------------------------------------------------------------------------
+# Width of the tables
+# ----------------------------------------------------------------------------
+
+def test_other_width(case, capsys):
+    edit_json(case / "sizing.json", ("unit", "nmos_w"), lambda value: 1.0)
+    expect_error(case, capsys, f"{case / 'params' / 'ss_m20.shift.csv'} has no nmos at W = 1 um and L = 2 um")
+
+
+def test_own_width(case):
+    cases = crosscheck.corner_cases(case / "spec.json", case / "sizing.json", case / "params")
+    assert [item.name for item in cases] == ["ss_m20"]

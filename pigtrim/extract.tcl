@@ -552,7 +552,7 @@ proc pigtrim::extract::read_shift {path {table_path {}}} {
     if {$table_path eq {} && ![regsub {\.shift\.csv$} $path .csv table_path]} {
         error "pigtrim: $path is not named CORNER.shift.csv, so its Table I is unknown"
     }
-    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    set lines [split [string trim [whole_text $path]] \n]
     if {[string trim [lindex $lines 0]] ne $shift_header} {
         error "pigtrim: $path does not begin with the header $shift_header"
     }
@@ -686,8 +686,18 @@ proc pigtrim::extract::table_one {corner results} {
 # The rows of a small CSV file as dicts keyed by its header. Every column
 # must be present, and the numeric ones hold the numbers read.
 proc pigtrim::extract::read_csv {path required numeric} {
-    set lines [split [string trim [pigtrim::spec::read_text $path]] \n]
+    set lines [split [string trim [whole_text $path]] \n]
     return [rows_from_lines $lines $path $required $numeric]
+}
+
+# Every table is written with a newline after its last line, so a file
+# without one was cut, possibly inside its last figure.
+proc pigtrim::extract::whole_text {path} {
+    set text [pigtrim::spec::read_text $path]
+    if {$text ne {} && [string index $text end] ne "\n"} {
+        error "pigtrim: $path does not end in a newline, so its last line may be cut"
+    }
+    return $text
 }
 
 # Lines are numbered from first, the line of the header in its file. A

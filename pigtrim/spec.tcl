@@ -354,6 +354,32 @@ proc pigtrim::spec::sizing {path} {
     return $sizing
 }
 
+# Sizes and counts of a sizing file, each a JSON number. A size must be
+# positive and a count a whole number of at least 1.
+proc pigtrim::spec::json_sizes {path sizes counts {prefix pigtrim}} {
+    set sizing [read_json $path tree]
+    json_is $tree object "the top level of $path"
+    foreach field [concat $sizes $counts] {
+        set what "[join $field .] in $path"
+        set node [json_node $tree $field $path]
+        if {$node eq {}} {
+            error "$prefix: $path has no [join $field .]"
+        }
+        set text [dict get $sizing {*}$field]
+        if {$field in $counts} {
+            set value [count $text $what]
+        } else {
+            set value [number $text $what]
+            if {$value <= 0.0} {
+                error "$prefix: $what is $text, not a positive size"
+            }
+        }
+        json_is $node number $what
+        dict set sizing {*}$field $value
+    }
+    return $sizing
+}
+
 # Channel lengths of the extraction, each once
 proc pigtrim::spec::grid {path} {
     set grid [read_json $path tree]

@@ -93,23 +93,7 @@ namespace eval gain_study {
 
 proc gain_study::read_sizing {path} {
     variable sizes
-    set sizing [pigtrim::spec::read_json $path]
-    foreach field [list {*}$sizes detector_units] {
-        set what "[join $field .] in $path"
-        if {[catch {dict get $sizing {*}$field} text]} {
-            error "gain study: $path has no [join $field .]"
-        }
-        if {$field eq "detector_units"} {
-            set value [pigtrim::spec::count $text $what]
-        } else {
-            set value [pigtrim::spec::number $text $what]
-            if {$value <= 0.0} {
-                error "gain study: $what is $text, not a positive size"
-            }
-        }
-        dict set sizing {*}$field $value
-    }
-    return $sizing
+    return [pigtrim::spec::json_sizes $path $sizes detector_units "gain study"]
 }
 
 # The base sizing with a variant's changes: units, the channel length of

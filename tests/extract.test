@@ -663,4 +663,10 @@ test whole-run-shift-reference {the shift of the whole run is lambda_DS V_DS at 
     set misses
 } -result {}
 
+# A failure also sets the exit status, so that this file can serve as the
+# command of a fault entry in signoff/envdet.toml.
+set failures $tcltest::numTests(Failed)
 cleanupTests
+if {$failures} {
+    exit 1
+}

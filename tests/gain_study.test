@@ -58,6 +58,11 @@ test sizing-negative {a negative width is refused} -body {
     gain_study::read_sizing [case negative_width.json]
 } -returnCodes error -match glob -result {gain study: follower.w in *negative_width.json is -0.3, not a positive size}
 
+test sizing-string {a size given as a JSON string is refused} -body {
+    set text [string map {{"nmos_l": 2.0} {"nmos_l": "2.0"}} [pigtrim::spec::read_text [case hand.json]]]
+    gain_study::read_sizing [makeFile $text string_length.json]
+} -returnCodes error -match glob -result {pigtrim: unit.nmos_l in *string_length.json is the string "2.0", not a JSON number}
+
 test sizing-missing-file {a missing sizing file is refused} -body {
     gain_study::read_sizing [case none.json]
 } -returnCodes error -match glob -result {pigtrim: cannot read *none.json}

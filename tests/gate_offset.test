@@ -289,9 +289,9 @@ test sizing-checked-by-main {the command checks the sizing before the hand deck}
         -sizing [file join $cases rb_text.json] -folder [file join $root build tests gate_offset_sizing]]
 } -returnCodes error -match glob -result {*rb.w in *rb_text.json is '0.15u', not a finite decimal number}
 
-test sizing-leading-zero {a unit count with a leading zero is read as decimal} -body {
-    dict get [gate_offset::read_sizing [file join $cases units_leading_zero.json]] detector_units
-} -result 8
+test sizing-count-string {a unit count given as a string is refused} -body {
+    gate_offset::read_sizing [file join $cases units_leading_zero.json]
+} -returnCodes error -match glob -result {pigtrim: detector_units in *units_leading_zero.json is the string "08", not a JSON number}
 
 test sizing-units-zero {no detector unit is an error} -body {
     gate_offset::read_sizing [file join $cases units_zero.json]

@@ -224,6 +224,18 @@ test missing-row {a table without the device is an error} -body {
     param_check::table [file join $cases no_pmos.csv] pmos 2
 } -returnCodes error -match glob -result {*has no pmos row at L = 2 um}
 
+test other-width {a table of another width is an error naming the width} -body {
+    param_check::table [file join $cases tt_27.csv] nmos 2 1
+} -returnCodes error -match glob -result {pigtrim: *tt_27.csv has no nmos row at W = 1 um and L = 2 um (only at W = 0.3 um)}
+
+test other-width-shift {a shift table of another width is an error} -body {
+    param_check::shift_table [file join $cases tt_27.shift.csv] pmos 2 1
+} -returnCodes error -match glob -result {pigtrim: *tt_27.shift.csv*pmos*W = 1 um*}
+
+test own-width {the table of the sizing's own width is read} -body {
+    dict get [param_check::table [file join $cases tt_27.csv] nmos 2 0.3] n
+} -match glob -result {1.*}
+
 test missing-column {a table without the fitted columns is an error} -body {
     param_check::table [file join $cases no_columns.csv] nmos 2
 } -returnCodes error -match glob -result {*has no column n}
@@ -236,11 +248,9 @@ test folded-line {a table row broken over two lines is an error naming the line}
     param_check::table [file join $cases folded.csv] nmos 2
 } -returnCodes error -match glob -result {pigtrim: unparsed line 4 in *folded.csv*}
 
-# Table I is read by pigtrim::extract::read_table, which trims the text, so
-# a table cut inside its last figure still reads as whole.
-listed_miss table-cut-last-line {a Table I cut inside the last figure of its last line} {
-    catch {param_check::table [file join $cases cut_table.csv] pmos 4}
-} 1
+test table-cut-last-line {a Table I cut inside the last figure of its last line is an error} -body {
+    param_check::table [file join $cases cut_table.csv] pmos 4
+} -returnCodes error -match glob -result {pigtrim: *cut_table.csv does not end in a newline*}
 
 test nonpositive {a zero simulated current fails} -body {
     param_check::judge 1e-8 0.0

@@ -301,4 +301,16 @@ test write-needs-shift {a corner without its shift table writes no table} -body 
     list $failed $message [file exists $out]
 } -result {1 {pigtrim: no shift table for corner tt_27} 0}
 
+test cut-last-line {a shift table cut inside its last figure is an error} -body {
+    set folder [makeDirectory shift_cut]
+    file copy -force [file join $cases good tt_27.csv] $folder
+    set channel [open [file join $cases good tt_27.shift.csv]]
+    set text [string trimright [read $channel]]
+    close $channel
+    set channel [open [file join $folder tt_27.shift.csv] w]
+    puts -nonewline $channel [string range $text 0 end-2]
+    close $channel
+    pigtrim::extract::read_shift [file join $folder tt_27.shift.csv]
+} -returnCodes error -match glob -result {pigtrim: *tt_27.shift.csv does not end in a newline*}
+
 cleanupTests

@@ -22,7 +22,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian and Python pa
 | Python | 3.13, with numpy, scipy and pytest in `build/venv` | cross-check of the equation core and its tests |
 | signoff | as installed on the machine | sign-off (Section 4) |
 
-The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for every run, because the machine's default names another kit. numpy, scipy and pytest are taken from PyPI into a virtual environment of `/usr/bin/python3`, since the system Python carries no scipy.
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for every run, because the machine's default names another kit. Pigtrim and the benches refuse any other value of `PDK`, so a command run outside make needs `PDK=ihp-sg13g2` in its environment. numpy, scipy and pytest are taken from PyPI into a virtual environment of `/usr/bin/python3`, since the system Python carries no scipy.
 
 ## 3. Commands
 
