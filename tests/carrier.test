@@ -143,4 +143,13 @@ test vb-required {a column that the caller needs is required} -body {
     pigtrim::carrier::read_vb_table [file join $cases vb.csv] $spec {corner vb_mv settled}
 } -returnCodes error -match glob -result {*vb.csv has no column settled}
 
+test vb-cut {a V_B table cut inside its last figure is refused} -body {
+    set text [string trimright [pigtrim::spec::read_text [file join $root bench ktran_vb.csv]]]
+    set path [file join [makeDirectory vb_cut] ktran_vb.csv]
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 end-1]
+    close $channel
+    pigtrim::carrier::read_vb $path [pigtrim::spec::load [file join $root build spec.json]]
+} -returnCodes error -match glob -result {pigtrim: *ktran_vb.csv does not end in a newline*}
+
 cleanupTests
