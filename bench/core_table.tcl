@@ -60,7 +60,7 @@ proc core_table::read_values {path {corners {}}} {
         if {[dict exists $values $row $where]} {
             error "core table: $path holds $row at $where twice"
         }
-        dict set values $row $where [list [gate_offset::number $text "$row at $where in $path"] $netlist]
+        dict set values $row $where [list [pigtrim::spec::number $text "$row at $where in $path"] $netlist]
     }
     return $values
 }

@@ -39,17 +39,6 @@ proc gate_offset::log_lines {path} {
     return $lines
 }
 
-# A decimal number that also holds a double. Tcl reads 3.5542e-999 as 0 and
-# 1e-310 as a denormal, so a non-zero figure that small is refused.
-proc gate_offset::number {text what} {
-    set value [pigtrim::spec::number $text $what]
-    regsub {[eE].*$} [string trim $text] {} mantissa
-    if {[regexp {[1-9]} $mantissa] && abs($value) < 2.2250738585072014e-308} {
-        error "pigtrim: $what is '[string trim $text]', which underflows a double"
-    }
-    return $value
-}
-
 # ngspice prints every figure as a mantissa and an exponent of at least two
 # digits (4.6944e-03), so anything shorter in its logs is refused. Logs that
 # Tcl writes take the decimal form, any finite decimal number.
@@ -57,7 +46,7 @@ proc gate_offset::value {name text path {form ngspice}} {
     if {$form eq "ngspice" && ![regexp {^-?[0-9]\.[0-9]+e[+-][0-9]{2,3}$} $text]} {
         error "pigtrim: $name in $path is '$text', not a complete ngspice figure"
     }
-    return [number $text "$name in $path"]
+    return [pigtrim::spec::number $text "$name in $path"]
 }
 
 # Figures printed as 'name = number', one line each. A log that does not end

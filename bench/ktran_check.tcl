@@ -78,12 +78,12 @@ proc ktran_check::fourier {path node frequency} {
             if {[llength $fields] != 6} {
                 error "ktran: the fundamental of $node in $path reads '[string trim $line]'"
             }
-            set found [gate_offset::number [lindex $fields 1] "fourier frequency of $node in $path"]
+            set found [pigtrim::spec::number [lindex $fields 1] "fourier frequency of $node in $path"]
             if {abs($found - $frequency) > 1e-6 * $frequency} {
                 error "ktran: the fundamental of $node in $path lies at $found Hz, not $frequency Hz"
             }
-            return [list [gate_offset::number [lindex $fields 2] "fourier magnitude of $node in $path"] \
-                [gate_offset::number [lindex $fields 3] "fourier phase of $node in $path"]]
+            return [list [pigtrim::spec::number [lindex $fields 2] "fourier magnitude of $node in $path"] \
+                [pigtrim::spec::number [lindex $fields 3] "fourier phase of $node in $path"]]
         }
     }
     error "ktran: $path has no fundamental in the fourier analysis of $node"

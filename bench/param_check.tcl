@@ -60,7 +60,7 @@ proc param_check::simulated_current {log} {
     if {[llength $found] != 1} {
         error "param check: $log has no single 'drain_current = number' line"
     }
-    return [gate_offset::number [lindex [split [lindex $found 0] =] 1] "drain_current in $log"]
+    return [pigtrim::spec::number [lindex [split [lindex $found 0] =] 1] "drain_current in $log"]
 }
 
 # ----------------------------------------------------------------------------

@@ -197,11 +197,16 @@ proc pigtrim::spec::json_is {node kind what} {
 
 # Only plain decimal numbers are taken. Tcl itself would also read hex,
 # octal (010 is 8), Inf and NaN, none of which a table or a log may hold.
+# Tcl also reads 3.5542e-999 as 0 and 1e-310 as a denormal, so a non-zero
+# figure below the least normal double is refused.
 proc pigtrim::spec::number {text what} {
     set text [string trim $text]
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text -> mantissa]
         || [scan $text %g value] != 1 || !(abs($value) <= 1.7976931348623157e308)} {
         error "pigtrim: $what is '$text', not a finite decimal number"
+    }
+    if {[regexp {[1-9]} $mantissa] && abs($value) < 2.2250738585072014e-308} {
+        error "pigtrim: $what is '$text', which underflows a double"
     }
     return $value
 }

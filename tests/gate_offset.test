@@ -197,7 +197,7 @@ test least-normal {the least normal double is read as it stands} -body {
 } -result 2.2251e-308
 
 test zero {a zero figure is read as zero, and judge refuses it} -body {
-    gate_offset::number 0.0000e+00 zero
+    pigtrim::spec::number 0.0000e+00 zero
 } -result 0.0
 
 # A figure on the last line of a log that ends in a newline is whole. The

@@ -301,4 +301,12 @@ foreach {name units} {one 1 zero 0 fraction 1.5} {
     } -result [list [expr {$name ne "one"}] 1]
 }
 
+test number-underflow {a non-zero number that underflows a double is refused} -body {
+    pigtrim::spec::number 1.5e-308 {a figure}
+} -returnCodes error -result {pigtrim: a figure is '1.5e-308', which underflows a double}
+
+test number-least-normal {the least normal double and a written zero are read} -body {
+    list [pigtrim::spec::number 2.2251e-308 {a figure}] [pigtrim::spec::number 0.000e-999 {a figure}]
+} -result {2.2251e-308 0.0}
+
 cleanupTests
