@@ -35,13 +35,9 @@ namespace eval core_table {
 
 # Values are checked as they are read, so that a repeated row, a row of a
 # corner outside the specification or a value that is no finite number
-# never reaches a document. Signoff ends the file with a newline, so a file
-# without one was cut short.
+# never reaches a document.
 proc core_table::read_values {path {corners {}}} {
-    set text [pigtrim::spec::read_text $path]
-    if {[string index $text end] ne "\n"} {
-        error "core table: $path does not end in a newline, so its last line was cut short"
-    }
+    set text [pigtrim::spec::whole_text $path "core table"]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "core table: $path does not start with the signoff values header"

@@ -152,12 +152,9 @@ proc ktran::read_waves {path} {
     variable settle
     variable window
     variable step
-    set text [pigtrim::spec::read_text $path]
+    set text [pigtrim::spec::whole_text $path ktran]
     if {[string trim $text] eq {}} {
         error "ktran: $path is empty"
-    }
-    if {[string index $text end] ne "\n"} {
-        error "ktran: $path has no final newline, so it was cut short"
     }
     set lines [split [string trimright $text \n] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]

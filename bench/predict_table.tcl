@@ -139,10 +139,7 @@ proc predict_table::summary {runs corners spec {log_name command.log}} {
 proc predict_table::grid_markdown {path spec} {
     variable rows
     set numeric {l_um vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct}
-    set text [pigtrim::spec::read_text $path]
-    if {[string index $text end] ne "\n"} {
-        error "predict table: $path does not end in a newline, so its last row was cut short"
-    }
+    set text [pigtrim::spec::whole_text $path "predict table"]
     set lines [pigtrim::extract::rows_from_lines [split [string trim $text] \n] $path \
         [list corner form {*}$numeric] $numeric]
     if {![llength $lines]} {

@@ -145,7 +145,7 @@ proc pigtrim::carrier::k {nmos pmos vdd vt vb offset units measured} {
 # must lie between 0 V and its vdet, so that a bad row is refused before
 # any run. The columns of required must be present.
 proc pigtrim::carrier::read_vb_table {path spec {required {corner vb_mv}}} {
-    set lines [split [string trim [pigtrim::extract::whole_text $path]] \n]
+    set lines [split [string trim [pigtrim::spec::whole_text $path]] \n]
     set first 1
     while {[llength $lines] && [string match #* [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]

@@ -552,7 +552,7 @@ proc pigtrim::extract::read_shift {path {table_path {}}} {
     if {$table_path eq {} && ![regsub {\.shift\.csv$} $path .csv table_path]} {
         error "pigtrim: $path is not named CORNER.shift.csv, so its Table I is unknown"
     }
-    set lines [split [string trim [whole_text $path]] \n]
+    set lines [split [string trim [pigtrim::spec::whole_text $path]] \n]
     if {[string trim [lindex $lines 0]] ne $shift_header} {
         error "pigtrim: $path does not begin with the header $shift_header"
     }
@@ -686,35 +686,13 @@ proc pigtrim::extract::table_one {corner results} {
 # The rows of a small CSV file as dicts keyed by its header. Every column
 # must be present, and the numeric ones hold the numbers read.
 proc pigtrim::extract::read_csv {path required numeric} {
-    set lines [split [string trim [whole_text $path]] \n]
+    set lines [split [string trim [pigtrim::spec::whole_text $path]] \n]
     return [rows_from_lines $lines $path $required $numeric]
 }
 
-# Every table is written with a newline after its last line, so a file
-# without one was cut, possibly inside its last figure.
-proc pigtrim::extract::whole_text {path} {
-    set text [pigtrim::spec::read_text $path]
-    if {$text ne {} && [string index $text end] ne "\n"} {
-        error "pigtrim: $path does not end in a newline, so its last line may be cut"
-    }
-    return $text
-}
-
-# Lines are numbered from first, the line of the header in its file. A
-# header with an empty or repeated column name is refused, because the
-# later of two columns of one name would silently win.
+# Lines are numbered from first, the line of the header in its file
 proc pigtrim::extract::rows_from_lines {lines where required numeric {first 1}} {
-    set header [split [lindex $lines 0] ,]
-    set names {}
-    foreach key $header {
-        if {[string trim $key] eq {}} {
-            error "pigtrim: the header of $where has an empty column name in column [expr {[llength $names] + 1}]"
-        }
-        if {$key in $names} {
-            error "pigtrim: the header of $where names the column $key twice"
-        }
-        lappend names $key
-    }
+    set header [column_names [lindex $lines 0] $where]
     foreach key $required {
         if {$key ni $header} {
             error "pigtrim: $where has no column $key"
@@ -738,6 +716,23 @@ proc pigtrim::extract::rows_from_lines {lines where required numeric {first 1}} 
         lappend rows $row
     }
     return $rows
+}
+
+# The column names of a CSV header, each once. The later of two columns of
+# one name would otherwise silently win.
+proc pigtrim::extract::column_names {line where {command pigtrim}} {
+    set names {}
+    foreach name [split $line ,] {
+        set name [string trim $name]
+        if {$name eq {}} {
+            error "$command: the header of $where has an empty column name in column [expr {[llength $names] + 1}]"
+        }
+        if {$name in $names} {
+            error "$command: the header of $where names the column $name twice"
+        }
+        lappend names $name
+    }
+    return $names
 }
 
 # The rows of a CORNER.csv table, one per device and channel length

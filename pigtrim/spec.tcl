@@ -19,6 +19,16 @@ proc pigtrim::spec::read_text {path} {
     return $text
 }
 
+# Every table is written with a newline after its last line, so a file
+# without one was cut short, possibly inside its last figure
+proc pigtrim::spec::whole_text {path {command pigtrim}} {
+    set text [read_text $path]
+    if {$text ne {} && [string index $text end] ne "\n"} {
+        error "$command: $path has no final newline, so it was cut short"
+    }
+    return $text
+}
+
 # json2dict stops after the first value, and json::validate passes a second
 # value or a stray bracket after it. The text is therefore also parsed as a
 # sequence of values, of which there must be exactly one. The typed tree of

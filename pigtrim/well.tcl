@@ -17,10 +17,7 @@ namespace eval pigtrim::well {
 # its final newline is refused, because a table cut short ends that way.
 proc pigtrim::well::read {path spec} {
     variable header
-    set text [pigtrim::spec::read_text $path]
-    if {$text ne {} && [string index $text end] ne "\n"} {
-        error "pigtrim: $path has no final newline, so it was cut short"
-    }
+    set text [pigtrim::spec::whole_text $path]
     set lines [split [string trimright $text \n] \n]
     if {![string match #* [lindex $lines 0]]} {
         error "pigtrim: $path does not begin with a comment naming the run that made it"

@@ -2,20 +2,19 @@
 # table.tcl : reader of the study tables and their ranges
 # ----------------------------------------------------------------------------
 
+foreach part {spec extract} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] pigtrim $part.tcl]
+}
+
 namespace eval study_table {}
 
 # ----------------------------------------------------------------------------
 # Lines and header
 # ----------------------------------------------------------------------------
 
-# Lines of a table as number and text, without comments and blank lines.
-# Every writer ends its table in a newline, so a file without one has lost
-# the end of its last line.
+# Lines of a table as number and text, without comments and blank lines
 proc study_table::lines {command path} {
-    set text [pigtrim::spec::read_text $path]
-    if {$text ne {} && [string index $text end] ne "\n"} {
-        error "$command: $path has no final newline, so its last line was cut short"
-    }
+    set text [pigtrim::spec::whole_text $path $command]
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -32,17 +31,7 @@ proc study_table::lines {command path} {
 # order. With form some it must name each of them, and other columns are
 # kept as text.
 proc study_table::header {command path number line columns form} {
-    set header [lmap name [split $line ,] {string trim $name}]
-    set seen {}
-    foreach name $header {
-        if {$name eq {}} {
-            error "$command: line $number of $path has an empty column name"
-        }
-        if {$name in $seen} {
-            error "$command: line $number of $path names the column $name twice"
-        }
-        lappend seen $name
-    }
+    set header [pigtrim::extract::column_names $line $path $command]
     if {$form eq "exact" && $header ne $columns} {
         error "$command: $path has the header '$line', not '[join $columns ,]'"
     }

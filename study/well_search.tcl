@@ -103,10 +103,7 @@ proc well_search::sweep_deck {header netlist top well} {
 # refused.
 proc well_search::read_currents {path top} {
     variable sweep_step
-    set text [pigtrim::spec::read_text $path]
-    if {[string index $text end] ne "\n"} {
-        error "well search: $path has no final newline, so it was cut short"
-    }
+    set text [pigtrim::spec::whole_text $path "well search"]
     set lines [split [string trimright $text \n] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $header] != 3 || [lrange $header 1 end] ne {detector well}} {

@@ -150,6 +150,6 @@ test vb-cut {a V_B table cut inside its last figure is refused} -body {
     puts -nonewline $channel [string range $text 0 end-1]
     close $channel
     pigtrim::carrier::read_vb $path [pigtrim::spec::load [file join $root build spec.json]]
-} -returnCodes error -match glob -result {pigtrim: *ktran_vb.csv does not end in a newline*}
+} -returnCodes error -match glob -result {pigtrim: *ktran_vb.csv has no final newline, so it was cut short}
 
 cleanupTests

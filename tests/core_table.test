@@ -94,7 +94,7 @@ test missing-file {a missing values file is an error} -body {
 
 test cut {a values file cut inside its last line is an error} -body {
     write_table cut.csv
-} -returnCodes error -match glob -result {core table: *cut.csv does not end in a newline, so its last line was cut short}
+} -returnCodes error -match glob -result {core table: *cut.csv has no final newline, so it was cut short}
 
 test folded {a row broken over two lines is an error naming the line} -body {
     write_table folded.csv

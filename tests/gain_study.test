@@ -331,7 +331,7 @@ test table-block {a run's block reads back as written} -body {
 
 foreach {name message} {
     table_unknown_corner  {gain study: line 4 of *table_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
-    table_repeated_column {gain study: line 2 of *table_repeated_column.csv names the column k_signed twice}
+    table_repeated_column {gain study: the header of *table_repeated_column.csv names the column k_signed twice}
     table_units_fraction  {pigtrim: units on line 6 of *table_units_fraction.csv is '4.7', not a whole number of at least 1}
     table_units_zero      {pigtrim: units on line 6 of *table_units_zero.csv is '0', not a whole number of at least 1}
     table_length_zero     {gain study: length_um on line 10 of *table_length_zero.csv is 0, not positive}
@@ -346,7 +346,7 @@ foreach {name message} {
     table_k_zero          {gain study: k_signed on line 7 of *table_k_zero.csv is 0, not negative}
     table_current_below   {gain study: current_na on line 5 of *table_current_below.csv is -0.001, below 0}
     table_layout_differs  {gain study: line 7 of *table_layout_differs.csv gives variant u1 at commit 0123456789ab other sizes or layout figures than line 6}
-    table_cut             {gain study: *table_cut.csv has no final newline, so its last line was cut short}
+    table_cut             {gain study: *table_cut.csv has no final newline, so it was cut short}
     table_folded          {gain study: line 5 of *table_folded.csv has 8 fields, not 15}
 } {
     test refused-$name "the reader refuses $name.csv" -body {

@@ -250,7 +250,7 @@ test folded-line {a table row broken over two lines is an error naming the line}
 
 test table-cut-last-line {a Table I cut inside the last figure of its last line is an error} -body {
     param_check::table [file join $cases cut_table.csv] pmos 4
-} -returnCodes error -match glob -result {pigtrim: *cut_table.csv does not end in a newline*}
+} -returnCodes error -match glob -result {pigtrim: *cut_table.csv has no final newline, so it was cut short}
 
 test nonpositive {a zero simulated current fails} -body {
     param_check::judge 1e-8 0.0

@@ -311,6 +311,6 @@ test cut-last-line {a shift table cut inside its last figure is an error} -body 
     puts -nonewline $channel [string range $text 0 end-2]
     close $channel
     pigtrim::extract::read_shift [file join $folder tt_27.shift.csv]
-} -returnCodes error -match glob -result {pigtrim: *tt_27.shift.csv does not end in a newline*}
+} -returnCodes error -match glob -result {pigtrim: *tt_27.shift.csv has no final newline, so it was cut short}
 
 cleanupTests

@@ -309,4 +309,18 @@ test number-least-normal {the least normal double and a written zero are read} -
     list [pigtrim::spec::number 2.2251e-308 {a figure}] [pigtrim::spec::number 0.000e-999 {a figure}]
 } -result {2.2251e-308 0.0}
 
+test whole-text-cut {a file without a final newline is refused, named by its reader} -body {
+    set path [makeFile {} cut.csv]
+    set channel [open $path w]
+    puts -nonewline $channel "corner,vb_mv\ntt_27,178.3"
+    close $channel
+    pigtrim::spec::whole_text $path {some reader}
+} -returnCodes error -match glob -result {some reader: *cut.csv has no final newline, so it was cut short}
+
+test whole-text-empty {an empty file is passed on whole, for its reader to refuse} -body {
+    set path [makeFile {} empty.csv]
+    close [open $path w]
+    pigtrim::spec::whole_text $path
+} -result {}
+
 cleanupTests

@@ -253,20 +253,20 @@ test model-missing-run {a corner of the model without its bench run is an error}
 
 foreach {name reader message} {
     first_unknown_corner     read_first   {transient table: line 4 of *first_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
-    first_repeated_column    read_first   {transient table: line 2 of *first_repeated_column.csv names the column k_signed twice}
+    first_repeated_column    read_first   {transient table: the header of *first_repeated_column.csv names the column k_signed twice}
     first_vb_below           read_first   {transient table: vb_mv on line 4 of *first_vb_below.csv is -0.1, outside 0 mV (vss) to 500 mV (vdet at ss_m20)}
     first_vb_above           read_first   {transient table: vb_mv on line 4 of *first_vb_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at ss_m20)}
     first_vs_above           read_first   {transient table: vs_mv on line 3 of *first_vs_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at tt_27)}
     first_k_zero             read_first   {transient table: k_signed on line 4 of *first_k_zero.csv is 0, not negative}
-    first_cut                read_first   {transient table: *first_cut.csv has no final newline, so its last line was cut short}
+    first_cut                read_first   {transient table: *first_cut.csv has no final newline, so it was cut short}
     first_folded             read_first   {transient table: line 4 of *first_folded.csv has 3 fields, not 4}
     tied_unknown_corner      read_tied    {transient table: line 4 of *tied_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
-    tied_repeated_column     read_tied    {transient table: line 2 of *tied_repeated_column.csv names the column vs_mv twice}
+    tied_repeated_column     read_tied    {transient table: the header of *tied_repeated_column.csv names the column vs_mv twice}
     tied_vb_above            read_tied    {transient table: vb_mv on line 3 of *tied_vb_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at tt_27)}
     tied_k_zero              read_tied    {transient table: k_signed on line 3 of *tied_k_zero.csv is 0.0, not negative}
     carrier_unknown_corner   read_carrier {transient table: line 3 of *carrier_unknown_corner.csv names the corner 'xx_99', which is not in the specification}
-    carrier_repeated_column  read_carrier {transient table: line 1 of *carrier_repeated_column.csv names the column k twice}
-    carrier_empty_column     read_carrier {transient table: line 1 of *carrier_empty_column.csv has an empty column name}
+    carrier_repeated_column  read_carrier {transient table: the header of *carrier_repeated_column.csv names the column k twice}
+    carrier_empty_column     read_carrier {transient table: the header of *carrier_empty_column.csv has an empty column name in column *}
     carrier_coupling_below   read_carrier {transient table: coupling on line 2 of *carrier_coupling_below.csv is -0.001, outside 0 to 1}
     carrier_coupling_above   read_carrier {transient table: coupling on line 2 of *carrier_coupling_above.csv is 1.001, outside 0 to 1}
     carrier_follower_above   read_carrier {transient table: follower_gain on line 3 of *carrier_follower_above.csv is 1.001, outside 0 to 1}
@@ -274,7 +274,7 @@ foreach {name reader message} {
     carrier_conductance_zero read_carrier {transient table: conductance_ns on line 2 of *carrier_conductance_zero.csv is 0, not positive}
     carrier_capacitance_zero read_carrier {transient table: capacitance_ff on line 2 of *carrier_capacitance_zero.csv is 0, not positive}
     carrier_vb_above         read_carrier {transient table: vb_mv on line 3 of *carrier_vb_above.csv is 500.1, outside 0 mV (vss) to 500 mV (vdet at ss_m20)}
-    carrier_cut              read_carrier {transient table: *carrier_cut.csv has no final newline, so its last line was cut short}
+    carrier_cut              read_carrier {transient table: *carrier_cut.csv has no final newline, so it was cut short}
 } {
     test refused-$name "$reader refuses $name.csv" -body {
         transient_table::$reader [file join $cases $name.csv] $spec
@@ -388,7 +388,7 @@ foreach {option name fault} {
 } {
     test document-refused$option "a bad table given as $option writes no document" -body {
         lassign [write_document template.md [list $option [file join $cases $name]]] status message written
-        list $status [string match "*: line * of *$name $fault*" $message] $written
+        list $status [string match "*: * of *$name $fault*" $message] $written
     } -result {1 1 0}
 }
 

@@ -249,7 +249,7 @@ foreach {name file message} {
 
 foreach {name message} {
     unknown_corner   {well search: line 4 of *unknown_corner.csv names the corner 'xx_99', which is not in the specification}
-    repeated_column  {well search: line 2 of *repeated_column.csv names the column well_na twice}
+    repeated_column  {well search: the header of *repeated_column.csv names the column well_na twice}
     well_below       {well search: vnw_mv on line 4 of *well_below.csv is -0.1, outside 0 mV (vss) to 1200 mV (vdd at tt_27)}
     well_above       {well search: vnw_mv on line 4 of *well_above.csv is 1200.1, outside 0 mV (vss) to 1200 mV (vdd at tt_27)}
     forward_differs  {well search: forward_mv on line 4 of *forward_differs.csv is 99 mV, not vdet less the well (100 mV)}
@@ -259,7 +259,7 @@ foreach {name message} {
     detector_below   {well search: detector_na on line 5 of *detector_below.csv is -0.001, below 0}
     edge_two         {well search: edge on line 6 of *edge_two.csv is '2', not 0 or 1}
     passed_without_k {well search: line 4 of *passed_without_k.csv gives no k_signed and no faults}
-    cut              {well search: *cut.csv has no final newline, so its last line was cut short}
+    cut              {well search: *cut.csv has no final newline, so it was cut short}
     folded           {well search: line 4 of *folded.csv has 5 fields, not 10}
 } {
     test refused-$name "the scan reader refuses $name.csv" -body {
