@@ -139,9 +139,7 @@ proc predict_table::summary {runs corners spec {log_name command.log}} {
 proc predict_table::grid_markdown {path spec} {
     variable rows
     set numeric {l_um vs_error_mv avmin_error_pct avp_min_error_pct avp_max_error_pct}
-    set text [pigtrim::spec::whole_text $path "predict table"]
-    set lines [pigtrim::extract::rows_from_lines [split [string trim $text] \n] $path \
-        [list corner form {*}$numeric] $numeric]
+    set lines [pigtrim::extract::read_csv $path [list corner form {*}$numeric] $numeric]
     if {![llength $lines]} {
         error "predict table: $path holds no rows"
     }
@@ -199,15 +197,10 @@ proc predict_table::markdown {runs corners {log_name command.log} {table columns
 # Every run and the study are read and judged before the document is
 # written, and a refused input leaves no document, not even an earlier one.
 proc predict_table::main {runs grid_path spec_path template_path output_path} {
-    variable columns
-    variable forms
     file delete $output_path
     set spec [pigtrim::spec::load $spec_path]
     set corners [pigtrim::spec::corner_names $spec]
     check_folders $runs $corners $spec_path
-    set names [lsort -unique [concat [lmap {figure heading form} $columns {set figure}] \
-        [lmap {figure heading form} $forms {set figure}]]]
-    read_runs $runs $corners $names
 
     set table [markdown $runs $corners]
     set form_table [markdown $runs $corners command.log forms]

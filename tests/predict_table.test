@@ -237,7 +237,7 @@ test grid-infinite {inf in the study is an error} -body {
 
 test grid-cut {a study whose last row was cut short is an error} -body {
     predict_table::grid_markdown [file join $runs grid_cut.csv] $spec
-} -returnCodes error -match glob -result {predict table: *grid_cut.csv has no final newline, so it was cut short}
+} -returnCodes error -match glob -result {pigtrim: *grid_cut.csv has no final newline, so it was cut short}
 
 test grid-folded {a study row broken over two lines is an error naming the line} -body {
     predict_table::grid_markdown [file join $runs grid_folded.csv] $spec
