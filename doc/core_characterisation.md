@@ -31,10 +31,12 @@ The cell has the pins listed below, in the order of the subcircuit, each labelle
 | `vdet` | supply | 0.5 V | detector supply |
 | `vss` | ground | 0 V | ground and substrate |
 | `rfin` | input | AC coupled | RF input |
-| `vb` | input | about 0.13 V to 0.21 V | DC bias of both gate nets |
+| `vb` | input | 0.10 V to 0.26 V, just below the V_S of Section 3 at each corner, from a source of low impedance at the 1 MHz tone | DC bias of both gate nets |
 | `out` | output | Section 3 | follower output, at most 20 fF of load |
-| `pbias` | input | bias | gate of the follower's current source |
+| `pbias` | input | gate voltage of a diode-connected PMOS of W 0.3 um, L 4 um carrying 20 nA | gate of the follower's current source |
 | `vnw` | input | the voltage of `sizing/well.csv` at each corner, from a bench source | n-well of the detector PMOS |
+
+The R_B currents that the carrier rectifies return through `vb`, so a source of high impedance at the tone moves both gate nets at the tone, and the inverter's response to that subtracts from k. `vb` must therefore be buffered or decoupled to `vss`. Every figure of this document and of the transient study is taken with `vb` from an ideal source, `vdet` at exactly 0.5 V and `pbias` from the diode of the table at 20 nA. V_S moves with `vdet` and with the voltage of `vnw`, so the bias that drives `vb` must follow both.
 
 The benches also probe the inner nets `gate`, `pgate` and `det`, which are labelled in the top cell, so that extraction keeps their names.
 

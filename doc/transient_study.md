@@ -15,13 +15,13 @@ The cell and its DC figures are given in the envdet_core characterisation.
 
 The `ktran` bench (`bench/ktran.tcl`) runs under `signoff run` on the extracted `envdet_core` at each of the 11 corners. A B-source gives the carrier v_m (1 + m sin(2 pi 1 MHz t)) sin(2 pi 100 MHz t) with v_m of 5 mV and m of 1, starting at zero phase so that C_C takes no charge at the start. The follower is biased with 20 nA through a diode of the current source's size, and `out` carries 20 fF. The transient runs 6 us at a 50 ps step, of which the last 2 us are measured. Out is fitted by least squares to a constant, a linear trend and the 1 MHz tone with its second and third harmonics. k is the tone's amplitude over v_m squared. Its sign is that of the shift of out's mean from its level without carrier, which is the detector's polarity at low frequency. The tone's own phase is no guide, because where the node pole lies below 1 MHz the tone lags the envelope by about 90 degrees.
 
-The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `study/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit.
+The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `study/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit. The search drives `vb` from an ideal source with `vdet` at exactly 0.5 V, so its V_B holds for that supply and that well alone. The V_B that the detector needs moves with `vdet` and with the well voltage, and the bias must follow both.
 
 `make ktran-check` holds the bench against a second simulation at `tt_27` on the schematic in every CI run: the fitted k must agree with ngspice's own `fourier` of the last period, the gate mean with ngspice's `meas`, and a run at half the carrier must give a quarter of the tone, each within 10 percent and in sign.
 
 ## 3. The drawn core
 
-The table below gives the figures of the `ktran` bench on the drawn core at every corner, with the bound that the specification's k_tran rows set there.
+The table below gives the figures of the `ktran` bench on the drawn core at every corner, with the bound that the specification's k_tran rows set there. The rows call for k at the trim code that Pigtrim chooses, and no trim code is chosen yet, so a corner is marked as met when k reaches the bound at the V_B of the search.
 
 | Corner | V_B (mV) | k (1/V) | Bound (1/V) | Met | Tone phase (deg) | Shift of out (mV) | Gate mean (mV) | PMOS gate ratio | Coupling | Drift (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ With the carrier on the NMOS gates only, the NMOS current at a frozen output gai
 
 ## 9. Findings
 
-The drawn core meets the k_tran_corners bound at 10 of the 11 corners and misses it at `ss_m20`, and it misses the k_tran_typical bound at `tt_27`. Both rows stand in `signoff/pending` with these figures.
+At the V_B of the search (1 mV steps, `vb` from an ideal source, `vdet` at 0.5 V), the drawn core meets the k_tran_corners bound at 10 of the 11 corners and misses it at `ss_m20`, and it misses the k_tran_typical bound at `tt_27`. No trim code is chosen yet. Both rows stand in `signoff/pending` with these figures.
 
 Two regimes meet. Where the pole of `det` lies near or above the 1 MHz tone (`tt_27`, the hot corners and `ff_m20`), k is set by the gain of the node. More current lowers the output resistance in step, so forward bias of the well gains little at `tt_27` (finding R8 of the design review) and loses at the hot corners other than `ss_85`, where reverse bias gains instead by lowering the current. Where the pole lies far below the tone (the other cold corners), k follows the detector current over the node capacitance. Forward bias lifts `tt_m20`, `sf_m20` and `fs_m20` about twofold, and `ss_m20` sixfold, but the well at `vss` gives only 2.45 nA there, which falls short of the bound.
 
