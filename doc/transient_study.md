@@ -15,7 +15,7 @@ The cell and its DC figures are given in the envdet_core characterisation.
 
 The `ktran` bench (`bench/ktran.tcl`) runs under `signoff run` on the extracted `envdet_core` at each of the 11 corners. A B-source gives the carrier v_m (1 + m sin(2 pi 1 MHz t)) sin(2 pi 100 MHz t) with v_m of 5 mV and m of 1, starting at zero phase so that C_C takes no charge at the start. The follower is biased with 20 nA through a diode of the current source's size, and `out` carries 20 fF. The transient runs 6 us at a 50 ps step, of which the last 2 us are measured. Out is fitted by least squares to a constant, a linear trend and the 1 MHz tone with its second and third harmonics. k is the tone's amplitude over v_m squared. Its sign is that of the shift of out's mean from its level without carrier, which is the detector's polarity at low frequency. The tone's own phase is no guide, because where the node pole lies below 1 MHz the tone lags the envelope by about 90 degrees.
 
-The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `study/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit. The search drives `vb` from an ideal source with `vdet` at exactly 0.5 V, so its V_B holds for that supply and that well alone. The V_B that the detector needs moves with `vdet` and with the well voltage, and the bias must follow both.
+The bench checks its own carrier (peak, amplitude, index and phases within 1 percent or 1 degree), and fails when the mean of `gate` lies more than 1 mV from `vb`, when out drifts over the window by more than its tone, or when k is positive. V_B at each corner comes from `bench/ktran_vb.csv`, which `study/ktran_search.tcl` wrote from a search outside CI over V_B in 1 mV steps from 8 mV below V_S to 2 mV above it on the extracted core with the well at `sizing/well.csv`, keeping the V_B of the largest k among runs that pass every check. The table names its command and commit.
 
 `make ktran-check` holds the bench against a second simulation at `tt_27` on the schematic in every CI run: the fitted k must agree with ngspice's own `fourier` of the last period, the gate mean with ngspice's `meas`, and a run at half the carrier must give a quarter of the tone, each within 10 percent and in sign.
 
